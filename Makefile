@@ -1,0 +1,40 @@
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+DESIGN ?= designs/column.toml
+CONFIGS := core pixel
+
+.PHONY: all cells unit signoff test clean
+
+all: $(BIN)/ringsizer
+	$(BIN)/ringsizer all $(DESIGN)
+
+$(BIN)/ringsizer: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --no-cache-dir -e '.[test]'
+	touch $@
+
+# committed copies of the emitted views, held equal by the rebuilt check
+cells: all
+	cp build/cells/*.sch build/cells/*.sym build/cells/*.spice cells/
+
+unit: $(BIN)/ringsizer
+	$(BIN)/python -m pytest -q
+
+# every configuration runs, and the pending list is printed, before the verdict
+signoff: all
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  /usr/bin/time -f "signoff run $$config: %U s user, %S s system, %e s elapsed" \
+	    signoff run signoff/$$config.toml || status=1; \
+	done; \
+	echo; echo "signoff/pending, the rows still open:"; \
+	grep -vE '^[[:space:]]*(#|$$)' signoff/pending; \
+	exit $$status
+
+test: all
+	$(MAKE) unit
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,344 @@
+import itertools
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from ringsizer import BUILD, ROOT
+
+CELLS = BUILD / "cells"
+XSCHEM_HOME = BUILD / "xschem_home"
+TOP = "cco_column"
+HEADER = "v {xschem version=3.4.7 file_version=1.2}\n"
+
+# pin offsets of the kit's fet symbols
+FET_PINS = {
+    "nmos": {"G": (-20, 0), "D": (20, -30), "S": (20, 30), "B": (20, 0)},
+    "pmos": {"G": (-20, 0), "S": (20, -30), "D": (20, 30), "B": (20, 0)},
+}
+
+# name, role, gate, drain, source, body
+DELAY_CELL = [
+    ("MPA", "inverter_p", "INP", "OUTN", "VOSC", "VOSC"),
+    ("MNA", "inverter_n", "INP", "OUTN", "VSS", "VSS"),
+    ("MPB", "inverter_p", "INN", "OUTP", "VOSC", "VOSC"),
+    ("MNB", "inverter_n", "INN", "OUTP", "VSS", "VSS"),
+    ("MPC", "feedforward_p", "VSS", "OUTP", "INP", "VOSC"),
+    ("MNC", "feedforward_n", "VOSC", "OUTP", "INP", "VSS"),
+    ("MPD", "feedforward_p", "VSS", "OUTN", "INN", "VOSC"),
+    ("MND", "feedforward_n", "VOSC", "OUTN", "INN", "VSS"),
+]
+DELAY_CELL_PINS = [("INP", "in"), ("INN", "in"), ("OUTP", "out"), ("OUTN", "out"), ("VOSC", "inout"), ("VSS", "inout")]
+
+
+class EmitError(RuntimeError):
+    pass
+
+
+def number(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+def phases(stages):
+    return [f"P{k}" for k in range(stages)] + [f"N{k}" for k in range(stages)]
+
+
+def ring_pins(stages):
+    return [("VOSC", "inout"), ("VSS", "inout")] + [(name, "out") for name in phases(stages)]
+
+
+def column_pins(stages):
+    return [("VDDC", "inout"), ("VSS", "inout"), ("VBP", "in"), ("IIN", "in")] + [(name, "out") for name in phases(stages)]
+
+
+def stage_nets(stages, k):
+    """Nets on INP, INN, OUTP and OUTN of stage k. Stage 0 takes the last outputs crossed over."""
+    last = stages - 1
+    if k == 0:
+        inputs = (f"N{last}", f"P{last}")
+    else:
+        inputs = (f"P{k - 1}", f"N{k - 1}")
+    return inputs + (f"P{k}", f"N{k}")
+
+
+# drawing primitives
+
+def label(x, y, net, name, side):
+    """A lab_pin at (x, y) whose text sits on the given side of the point."""
+    rotation, flip = {"left": (0, 0), "right": (0, 1), "up": (1, 0), "down": (3, 0)}[side]
+    return f"C {{lab_pin.sym}} {x} {y} {rotation} {flip} {{name={name} lab={net}}}\n"
+
+
+def wire(x1, y1, x2, y2, net):
+    return f"N {x1} {y1} {x2} {y2} {{lab={net}}}\n"
+
+
+def pin(x, y, net, direction, index):
+    kind = {"in": "ipin", "out": "opin", "inout": "iopin"}[direction]
+    return f"C {{{kind}.sym}} {x} {y} 0 0 {{name=p{index} lab={net}}}\n"
+
+
+def text(x, y, words, size=0.4):
+    return f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}\n"
+
+
+def fet(x, y, name, device, gate, drain, source, body, labels):
+    model = device["model"].removeprefix("sky130_fd_pr__")
+    kind = "pmos" if model.startswith("pfet") else "nmos"
+    lines = [
+        f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\n"
+        f"W={number(device['w'])}\n"
+        f"L={number(device['l'])}\n"
+        f"nf={device['nf']}\n"
+        "mult=1\n"
+        f"model={model}\n"
+        "spiceprefix=X\n"
+        "}\n"
+    ]
+
+    # gate to the left, drain and source up or down, body to the right
+    pins = FET_PINS[kind]
+    nets = {"G": gate, "D": drain, "S": source, "B": body}
+    for terminal, (dx, dy) in pins.items():
+        px, py = x + dx, y + dy
+        if terminal == "G":
+            end, side = (px - 40, py), "left"
+        elif terminal == "B":
+            end, side = (px + 40, py), "right"
+        elif dy < 0:
+            end, side = (px, py - 30), "up"
+        else:
+            end, side = (px, py + 30), "down"
+        lines.append(wire(px, py, *end, nets[terminal]))
+        lines.append(label(*end, nets[terminal], f"l{next(labels)}", side))
+    return "".join(lines)
+
+
+# schematics
+
+def page():
+    return [HEADER, "G {}\nK {}\nV {}\nS {}\nE {}\n"]
+
+
+def pins_column(pins):
+    return [pin(-600, -300 + 30 * index, name, direction, index + 1) for index, (name, direction) in enumerate(pins)]
+
+
+def delay_cell_schematic(devices):
+    labels = itertools.count(1)
+    lines = page() + pins_column(DELAY_CELL_PINS)
+
+    # one column for each inverter and each transmission gate, pfet above nfet
+    titles = ["inverter A", "inverter B", "feedforward C", "feedforward D"]
+    for column, (title, pair) in enumerate(zip(titles, zip(DELAY_CELL[0::2], DELAY_CELL[1::2]))):
+        x = -200 + 300 * column
+        lines.append(text(x - 40, -340, title))
+        for row, (name, role, gate, drain, source, body) in enumerate(pair):
+            lines.append(fet(x, -150 + 250 * row, name, devices[role], gate, drain, source, body, labels))
+    return "".join(lines)
+
+
+def ring_schematic(stages):
+    labels = itertools.count(1)
+    lines = page() + pins_column(ring_pins(stages))
+
+    # six stages to a row, nets joined by label
+    shape = delay_cell_shape()
+    for k in range(stages):
+        nets = dict(zip(("INP", "INN", "OUTP", "OUTN"), stage_nets(stages, k)), VOSC="VOSC", VSS="VSS")
+        lines.append(instance("delay_cell.sym", 400 * (k % 6), -200 + 300 * (k // 6), f"x{k}", shape, nets, labels))
+
+    last = stages - 1
+    lines.append(text(-200, -420, f"stage {last} drives stage 0 crossed over, P{last} to INN and N{last} to INP"))
+    return "".join(lines)
+
+
+def column_schematic(sizing):
+    stages = sizing["stages"]
+    labels = itertools.count(1)
+    lines = page() + pins_column(column_pins(stages))
+
+    lines.append(fet(-200, -300, "MBIAS", sizing["devices"]["bias_p"], "VBP", "IIN", "VDDC", "VDDC", labels))
+
+    nets = {"VOSC": "IIN", "VSS": "VSS"} | {name: name for name in phases(stages)}
+    lines.append(instance("ring.sym", 200, 0, "xring", ring_shape(stages), nets, labels))
+
+    lines.append(text(-300, -420, "the ring supply VOSC is the signal input IIN"))
+    return "".join(lines)
+
+
+# symbols
+
+def outline(left, right, top, bottom):
+    """Half width, half height and the place of every pin of a box symbol."""
+    half_width = 100
+    half_height = 20 * max(len(left), len(right), 1) + 20
+    places = {}
+    for side, names in (("left", left), ("right", right)):
+        x = -half_width - 20 if side == "left" else half_width + 20
+        for index, name in enumerate(names):
+            places[name] = (x, 40 * index - 20 * (len(names) - 1), side)
+    for side, names in (("up", top), ("down", bottom)):
+        y = -half_height - 20 if side == "up" else half_height + 20
+        for index, name in enumerate(names):
+            places[name] = (40 * index - 20 * (len(names) - 1), y, side)
+    return half_width, half_height, places
+
+
+def symbol(pins, shape):
+    half_width, half_height, places = shape
+    lines = [
+        HEADER,
+        "G {}\n",
+        'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}\n',
+        "V {}\nS {}\nE {}\n",
+        f"L 4 {-half_width} {-half_height} {half_width} {-half_height} {{}}\n",
+        f"L 4 {half_width} {-half_height} {half_width} {half_height} {{}}\n",
+        f"L 4 {half_width} {half_height} {-half_width} {half_height} {{}}\n",
+        f"L 4 {-half_width} {half_height} {-half_width} {-half_height} {{}}\n",
+    ]
+    for name, direction in pins:
+        x, y, side = places[name]
+        if side == "left":
+            lines.append(f"L 4 {x} {y} {-half_width} {y} {{}}\n")
+            lines.append(f"T {{{name}}} {-half_width + 5} {y - 6} 0 0 0.2 0.2 {{}}\n")
+        elif side == "right":
+            lines.append(f"L 4 {half_width} {y} {x} {y} {{}}\n")
+            lines.append(f"T {{{name}}} {half_width - 5} {y - 6} 0 1 0.2 0.2 {{}}\n")
+        elif side == "up":
+            lines.append(f"L 4 {x} {y} {x} {-half_height} {{}}\n")
+            lines.append(f"T {{{name}}} {x} {-half_height + 5} 0 0 0.2 0.2 {{hcenter=true}}\n")
+        else:
+            lines.append(f"L 4 {x} {half_height} {x} {y} {{}}\n")
+            lines.append(f"T {{{name}}} {x} {half_height - 17} 0 0 0.2 0.2 {{hcenter=true}}\n")
+        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={name} dir={direction}}}\n")
+    lines.append(f"T {{@symname}} 0 -10 0 0 0.3 0.3 {{hcenter=true}}\n")
+    lines.append(f"T {{@name}} {half_width - 5} {-half_height - 20} 0 1 0.2 0.2 {{}}\n")
+    return "".join(lines)
+
+
+def delay_cell_shape():
+    return outline(["INP", "INN"], ["OUTP", "OUTN"], ["VOSC"], ["VSS"])
+
+
+def ring_shape(stages):
+    return outline([], phases(stages), ["VOSC"], ["VSS"])
+
+
+def column_shape(stages):
+    return outline(["VBP", "IIN"], phases(stages), ["VDDC"], ["VSS"])
+
+
+def instance(path, x, y, name, shape, nets, labels):
+    """A symbol instance with a label on every pin, named as in nets."""
+    _half_width, _half_height, places = shape
+    lines = [f"C {{{path}}} {x} {y} 0 0 {{name={name}}}\n"]
+    for pin_name, net in nets.items():
+        dx, dy, side = places[pin_name]
+        lines.append(label(x + dx, y + dy, net, f"l{next(labels)}", side))
+    return "".join(lines)
+
+
+# netlist
+
+def kit():
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    pdk = os.environ.get("PDK", "sky130A")
+    rcfile = pdk_root / pdk / "libs.tech" / "xschem" / "xschemrc"
+    if not rcfile.is_file():
+        raise EmitError(f"no xschemrc for kit {pdk} under {pdk_root} ({rcfile})")
+    return pdk_root, pdk, rcfile
+
+
+def check_symbols(devices, rcfile):
+    for role, device in devices.items():
+        path = rcfile.parent / "sky130_fd_pr" / f"{device['model'].removeprefix('sky130_fd_pr__')}.sym"
+        if not path.is_file():
+            raise EmitError(f"device {role} has model {device['model']}, for which the kit has no symbol {path}")
+
+
+# xschem also reads this file when it is started in the folder, so the views open there as they are
+def settings(pdk):
+    return (
+        f"source $env(PDK_ROOT)/{pdk}/libs.tech/xschem/xschemrc\n"
+        "append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]\n"
+    )
+
+
+def netlist(cells, top=TOP):
+    xschem = shutil.which("xschem")
+    if xschem is None:
+        raise EmitError("xschem is not on PATH")
+    pdk_root, pdk, _rcfile = kit()
+
+    # xschem keeps its settings in $HOME/.xschem, so HOME is pointed into build/ for an empty or read-only HOME
+    (XSCHEM_HOME / ".xschem").mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, HOME=str(XSCHEM_HOME), PDK_ROOT=str(pdk_root), PDK=pdk)
+    environment.pop("XSCHEM_USER_LIBRARY_PATH", None)
+    environment.pop("DISPLAY", None)
+
+    # lvs_netlist writes each device with W, L, nf and m alone, without the drain and source areas of the
+    # simulation format, and makes the top level a .subckt in the pin order of its symbol. Undo is kept in
+    # memory, because runs started together otherwise collide in the undo folder.
+    out = cells / f"{top}.spice"
+    log_path = XSCHEM_HOME / f"{top}.log"
+    out.unlink(missing_ok=True)
+    log_path.unlink(missing_ok=True)
+    command = [
+        xschem, "-n", "-s", "-q", "-x",
+        "--rcfile", str(cells / "xschemrc"),
+        "--tcl", "set undo_type memory; set lvs_netlist 1",
+        "-l", str(log_path),
+        "-o", str(cells), "-N", out.name,
+        str(cells / f"{top}.sch"),
+    ]
+    result = subprocess.run(command, env=environment, cwd=ROOT, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True)
+    log = (result.stdout + result.stderr).strip()
+    if log_path.is_file():
+        log = "\n".join(part for part in (log, log_path.read_text().strip()) if part)
+    if result.returncode != 0:
+        raise EmitError(f"xschem exited with {result.returncode} on {top}.sch:\n{log}")
+    if not out.is_file():
+        raise EmitError(f"xschem exited cleanly but wrote no {out}:\n{log}")
+    text = out.read_text()
+    if not re.search(rf"^\.subckt {top} ", text, re.MULTILINE):
+        raise EmitError(f"{out} holds no .subckt {top}:\n{log}")
+
+    out.write_text(relative(text))
+    return out
+
+
+def relative(text):
+    """The netlist with paths relative to the project root, the same in every checkout."""
+    for root in sorted({str(ROOT), os.path.realpath(ROOT)}, key=len, reverse=True):
+        text = text.replace(root + "/", "")
+    return text
+
+
+def run(sizing, cells=CELLS):
+    stages = sizing["stages"]
+    devices = sizing["devices"]
+    _pdk_root, pdk, rcfile = kit()
+    check_symbols(devices, rcfile)
+
+    views = {
+        "delay_cell.sch": delay_cell_schematic(devices),
+        "delay_cell.sym": symbol(DELAY_CELL_PINS, delay_cell_shape()),
+        "ring.sch": ring_schematic(stages),
+        "ring.sym": symbol(ring_pins(stages), ring_shape(stages)),
+        f"{TOP}.sch": column_schematic(sizing),
+        f"{TOP}.sym": symbol(column_pins(stages), column_shape(stages)),
+        "xschemrc": settings(pdk),
+    }
+    cells = Path(cells)
+    cells.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, content in views.items():
+        path = cells / name
+        path.write_text(content)
+        written.append(path)
+
+    written.append(netlist(cells))
+    return written

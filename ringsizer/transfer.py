@@ -1,0 +1,205 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+DATA = "transfer.txt"
+TIME, PHASE, VOSC, SUPPLY, INPUT = "time", "v(p0)", "v(iin)", "i(vddc)", "i(vsense)"
+COLUMNS = (TIME, PHASE, VOSC, SUPPLY, INPUT)
+
+# counting opens at this rising crossing after every step change, which drops the cycle cut by the step
+OPENING_CROSSING = 1
+MIN_CROSSINGS = 3
+MIN_STEPS = 9
+
+# a share of the full-scale input
+LEVEL_TOLERANCE = 1e-4
+# a share of one increment, or of one step's length
+STEP_TOLERANCE = 0.01
+# a share of the run's length
+MIN_PLATEAU = 0.01
+
+# finite and above every linearity limit, printed where the span is zero or negative
+NO_SPAN_LIN_ERR_PCT = 100.0
+
+
+class TransferError(Exception):
+    pass
+
+
+def read(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise TransferError(f"{path}: no such file; the deck did not write its data") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise TransferError(f"{path}: unreadable ({error})") from None
+    if not text.strip():
+        raise TransferError(f"{path}: empty")
+    if not text.endswith("\n"):
+        raise TransferError(f"{path}: truncated, the last line is incomplete")
+
+    lines = text.splitlines()
+    names = [name.lower() for name in lines[0].split()]
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise TransferError(f"{path}: no column {', '.join(missing)} (header has {' '.join(names) or 'nothing'})")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise TransferError(f"{path}: line {number} has {len(fields)} fields, the header {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise TransferError(f"{path}: line {number} is garbled: {line.strip()[:80]!r}") from None
+    if len(rows) < 2:
+        raise TransferError(f"{path}: {len(rows)} data rows")
+
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise TransferError(f"{path}: holds values that are not finite")
+    columns = {name: table[:, names.index(name)] for name in COLUMNS}
+    if not np.all(np.diff(columns[TIME]) > 0):
+        raise TransferError(f"{path}: time does not rise from row to row")
+    return columns
+
+
+def rising_crossings(time, wave, threshold):
+    below = wave[:-1] < threshold
+    at_or_above = wave[1:] >= threshold
+    index = np.nonzero(below & at_or_above)[0]
+    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency_mhz(crossings):
+    if len(crossings) < MIN_CROSSINGS:
+        return 0.0
+    return (len(crossings) - 1) / (crossings[-1] - crossings[0]) / 1e6
+
+
+def mean_between(time, wave, start, end):
+    inside = (time > start) & (time < end)
+    times = np.concatenate(([start], time[inside], [end]))
+    values = np.concatenate(([np.interp(start, time, wave)], wave[inside], [np.interp(end, time, wave)]))
+    area = np.sum((values[1:] + values[:-1]) / 2 * np.diff(times))
+    return area / (end - start)
+
+
+def plateaus(time, current):
+    """(start, end, level) of every stretch of constant input, in time order."""
+    full_scale = np.max(np.abs(current))
+    if full_scale <= 0:
+        raise TransferError("the input current never leaves zero, so there is no staircase")
+    moving = np.nonzero(np.abs(np.diff(current)) > LEVEL_TOLERANCE * full_scale)[0]
+    firsts = np.concatenate(([0], moving + 1))
+    lasts = np.concatenate((moving, [len(time) - 1]))
+
+    # the solver's short steps inside an edge also look level, so short stretches are dropped
+    shortest = MIN_PLATEAU * (time[-1] - time[0])
+    found = [(time[first], time[last], float(np.mean(current[first:last + 1])))
+             for first, last in zip(firsts, lasts) if time[last] - time[first] >= shortest]
+    if not found or found[0][0] != time[0] or found[-1][1] != time[-1]:
+        raise TransferError("the input is not level at the start and the end of the run, so the run is cut short")
+    return found
+
+
+def steps(time, current):
+    """(start, end, level) of each step's window, checked to be an even staircase from zero."""
+    found = plateaus(time, current)
+    if len(found) < MIN_STEPS:
+        raise TransferError(f"the input has {len(found)} levels, fewer than {MIN_STEPS}")
+
+    levels = np.array([level for _, _, level in found])
+    increments = np.diff(levels)
+    increment = levels[-1] / (len(levels) - 1)
+    if increment <= 0 or np.any(np.abs(increments - increment) > STEP_TOLERANCE * increment):
+        raise TransferError("the input levels are not equal increments upward: "
+                            + " ".join(f"{level * 1e6:.4g}" for level in levels) + " uA")
+    if abs(levels[0]) > STEP_TOLERANCE * increment:
+        raise TransferError(f"the first input level is {levels[0] * 1e6:.4g} uA, not zero")
+
+    # the last step runs to the end of the data, so a cut run shows up as a short last step
+    lengths = np.array([end - start for start, end, _ in found[1:]])
+    length = float(np.median(lengths))
+    if np.any(np.abs(lengths - length) > STEP_TOLERANCE * length):
+        raise TransferError("the steps differ in length (" + " ".join(f"{value * 1e9:.4g}" for value in lengths)
+                            + " ns), so the run is cut short or the staircase is uneven")
+    settle_end, zero_end, _ = found[0]
+    if zero_end - settle_end < 2 * length:
+        raise TransferError(f"the zero-input level lasts {(zero_end - settle_end) * 1e9:.4g} ns, "
+                            f"shorter than its settling time and one step ({2 * length * 1e9:.4g} ns)")
+    return [(zero_end - length, zero_end, levels[0])] + found[1:]
+
+
+def step_figures(columns, start, end):
+    """Frequency in MHz, mean VOSC, and the counting window of one step."""
+    time = columns[TIME]
+    vosc = mean_between(time, columns[VOSC], start, end)
+    crossings = rising_crossings(time, columns[PHASE], vosc / 2)
+    counted = crossings[(crossings > start) & (crossings <= end)][OPENING_CROSSING - 1:]
+    frequency = frequency_mhz(counted)
+
+    # a stopped ring has no counting window, so its current is taken over the whole step
+    window = (counted[0], counted[-1]) if frequency > 0 else (start, end)
+    return frequency, vosc, window
+
+
+def linearity(inputs, frequencies):
+    """Span in MHz and the largest distance from the least-squares line as a percentage of it."""
+    inputs, frequencies = np.asarray(inputs, float), np.asarray(frequencies, float)
+    span = float(frequencies[-1] - frequencies[0])
+    if not span > 0:
+        return span, NO_SPAN_LIN_ERR_PCT
+    slope, offset = np.polyfit(inputs, frequencies, 1)
+    worst = float(np.max(np.abs(frequencies - (slope * inputs + offset))))
+    return span, 100 * worst / span
+
+
+def measure(folder):
+    columns = read(Path(folder) / DATA)
+    windows = steps(columns[TIME], columns[INPUT])
+    levels = np.array([level for _, _, level in windows])
+    results = [step_figures(columns, start, end) for start, end, _ in windows]
+    frequencies = [frequency for frequency, _, _ in results]
+
+    middle = [index for index, level in enumerate(levels) if abs(level - levels[-1] / 2) <= STEP_TOLERANCE * levels[1]]
+    if not middle:
+        raise TransferError(f"no input level lies at mid-scale ({levels[-1] / 2 * 1e6:.4g} uA)")
+    start, end = results[middle[0]][2]
+    supply = -mean_between(columns[TIME], columns[SUPPLY], start, end)
+
+    span, lin_err = linearity(levels * 1e6, frequencies)
+    figures = {"span_mhz": span, "lin_err_pct": lin_err, "i_col_mid_ua": supply * 1e6,
+               "kcco_mhz_per_ua": float(np.polyfit(levels * 1e6, frequencies, 1)[0])}
+    for index, (frequency, vosc, _) in enumerate(results):
+        figures[f"f_step{index}_mhz"] = frequency
+        figures[f"vosc_step{index}_v"] = vosc
+    if not all(math.isfinite(value) for value in figures.values()):
+        raise TransferError("a figure came out not finite: " + ", ".join(name for name, value in figures.items() if not math.isfinite(value)))
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("transfer: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(folder)
+    except TransferError as error:
+        print(f"transfer: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

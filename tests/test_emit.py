@@ -1,0 +1,175 @@
+import copy
+
+import pytest
+
+from ringsizer import BUILD, ROOT, emit, size
+
+DESIGN = ROOT / "designs" / "column.toml"
+
+# role, gate, drain, source, body of each delay-cell device
+DELAY_CELL = [
+    ("inverter_p", "INP", "OUTN", "VOSC", "VOSC"),
+    ("inverter_n", "INP", "OUTN", "VSS", "VSS"),
+    ("inverter_p", "INN", "OUTP", "VOSC", "VOSC"),
+    ("inverter_n", "INN", "OUTP", "VSS", "VSS"),
+    ("feedforward_n", "VOSC", "OUTP", "INP", "VSS"),
+    ("feedforward_p", "VSS", "OUTP", "INP", "VOSC"),
+    ("feedforward_n", "VOSC", "OUTN", "INN", "VSS"),
+    ("feedforward_p", "VSS", "OUTN", "INN", "VOSC"),
+]
+STAGE_PORTS = ["INP", "INN", "OUTP", "OUTN", "VOSC", "VSS"]
+
+
+def parse(text):
+    """Subcircuits of a SPICE netlist by name, each as its ports and its elements (lists of tokens)."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+
+    circuits = {}
+    current = None
+    for line in lines:
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            current = tokens[1]
+            circuits[current] = (tokens[2:], [])
+        elif keyword == ".ends":
+            current = None
+        else:
+            assert current is not None, f"element outside a subcircuit: {line}"
+            circuits[current][1].append(tokens)
+    return circuits
+
+
+def devices(elements):
+    """Kit devices as (model, drain, gate, source, body, parameters)."""
+    found = []
+    for tokens in elements:
+        nodes = [token for token in tokens[1:] if "=" not in token]
+        parameters = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
+        if nodes[-1].startswith("sky130_fd_pr__"):
+            found.append((nodes[-1], *nodes[:4], parameters))
+    return found
+
+
+def instances(elements, cell):
+    return {tokens[0]: tokens[1:-1] for tokens in elements if tokens[-1] == cell}
+
+
+def flat_count(circuits, name):
+    total = 0
+    for tokens in circuits[name][1]:
+        cell = [token for token in tokens if "=" not in token][-1]
+        total += flat_count(circuits, cell) if cell in circuits else 1
+    return total
+
+
+def phases(stages):
+    return [f"P{k}" for k in range(stages)] + [f"N{k}" for k in range(stages)]
+
+
+def emitted(sizing, cells):
+    written = emit.run(sizing, cells)
+    netlist = cells / "cco_column.spice"
+    assert netlist in written
+    return netlist.read_text()
+
+
+@pytest.fixture(scope="module")
+def column():
+    sizing = size.size(DESIGN)
+    return sizing, emitted(sizing, emit.CELLS)
+
+
+@pytest.fixture(scope="module")
+def variant():
+    # every size and the stage count differ from the default design
+    sizing = copy.deepcopy(size.size(DESIGN))
+    sizing["stages"] = 5
+    for scale, device in enumerate(sizing["devices"].values(), start=2):
+        device["w"] = round(0.42 * scale * 2, 4)
+        device["l"] = round(0.15 + 0.05 * scale, 4)
+        device["nf"] = 2
+    return sizing, emitted(sizing, BUILD / "test" / "emit_variant")
+
+
+def check(sizing, text):
+    stages = sizing["stages"]
+    circuits = parse(text)
+    assert set(circuits) == {"cco_column", "ring", "delay_cell"}
+
+    # ports
+    assert circuits["cco_column"][0] == ["VDDC", "VSS", "VBP", "IIN"] + phases(stages)
+    assert circuits["ring"][0] == ["VOSC", "VSS"] + phases(stages)
+    assert circuits["delay_cell"][0] == STAGE_PORTS
+
+    # device count
+    assert flat_count(circuits, "cco_column") == 8 * stages + 1
+
+    # bias source and ring in the column
+    column_elements = circuits["cco_column"][1]
+    bias = sizing["devices"]["bias_p"]
+    [(model, drain, gate, source, body, parameters)] = devices(column_elements)
+    assert (model, drain, gate, source, body) == (bias["model"], "IIN", "VBP", "VDDC", "VDDC")
+    assert (float(parameters["W"]), float(parameters["L"]), int(parameters["nf"])) == (bias["w"], bias["l"], bias["nf"])
+    [ring] = instances(column_elements, "ring").values()
+    assert ring == ["IIN", "VSS"] + phases(stages)
+
+    # stage chain, crossed over at the last stage
+    stage_nets = {tuple(nets) for nets in instances(circuits["ring"][1], "delay_cell").values()}
+    last = stages - 1
+    expected = {(f"N{last}", f"P{last}", "P0", "N0", "VOSC", "VSS")}
+    expected |= {(f"P{k - 1}", f"N{k - 1}", f"P{k}", f"N{k}", "VOSC", "VSS") for k in range(1, stages)}
+    assert stage_nets == expected
+
+    # delay-cell devices and sizes
+    found = sorted((model, drain, gate, source, body, float(parameters["W"]), float(parameters["L"]),
+                    int(parameters["nf"]), parameters.get("m"))
+                   for model, drain, gate, source, body, parameters in devices(circuits["delay_cell"][1]))
+    wanted = []
+    for role, gate, drain, source, body in DELAY_CELL:
+        device = sizing["devices"][role]
+        wanted.append((device["model"], drain, gate, source, body, device["w"], device["l"], device["nf"], "1"))
+    assert found == sorted(wanted)
+
+
+def test_column_netlist(column):
+    check(*column)
+
+
+def test_sizing_is_the_only_source(variant):
+    check(*variant)
+
+
+def test_netlist_names_no_checkout(column):
+    _sizing, text = column
+    lines = text.splitlines()
+    assert lines[0] == "** sch_path: build/cells/cco_column.sch"
+    assert str(ROOT) not in text
+    keywords = {line.split()[0].lower() for line in lines if line.startswith(".")}
+    assert keywords == {".subckt", ".ends"}
+
+
+def test_views_written(column):
+    for name in ("delay_cell", "ring", "cco_column"):
+        for suffix in (".sch", ".sym"):
+            assert (emit.CELLS / f"{name}{suffix}").is_file()
+    assert "libs.tech/xschem/xschemrc" in (emit.CELLS / "xschemrc").read_text()
+    ring = (emit.CELLS / "ring.sch").read_text()
+    assert ring.count("{delay_cell.sym}") == column[0]["stages"]
+
+
+def test_missing_xschem_fails(monkeypatch):
+    monkeypatch.setenv("PATH", str(BUILD / "test" / "empty_path"))
+    with pytest.raises(emit.EmitError, match="xschem is not on PATH"):
+        emit.run(size.size(DESIGN), BUILD / "test" / "emit_no_xschem")
+
+
+def test_unknown_kit_fails(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(emit.EmitError, match="nokit"):
+        emit.run(size.size(DESIGN), BUILD / "test" / "emit_nokit")

@@ -1,0 +1,342 @@
+import re
+
+import numpy as np
+import pytest
+
+from ringsizer import ROOT, size, transfer
+
+DECK = ROOT / "benches" / "transfer.sp"
+DESIGN = ROOT / "designs" / "column.toml"
+SAMPLE = 40e-12
+
+
+# waveforms
+
+def sine(frequency, duration, step=20e-12, phase=-0.1, middle=0.45, amplitude=0.4):
+    time = np.arange(0, duration, step)
+    return time, middle + amplitude * np.sin(2 * np.pi * frequency * time + phase)
+
+
+def trapezoid(frequency, duration, edge=300e-12, seed=7):
+    generator = np.random.default_rng(seed)
+    time = np.cumsum(generator.uniform(5e-12, 20e-12, int(duration / 10e-12)))
+    time = time[time < duration]
+    period = 1 / frequency
+    position = np.mod(time, period)
+    rise = np.clip(position / edge, 0, 1)
+    fall = np.clip((position - period / 2) / edge, 0, 1)
+    return time, 0.9 * (rise - fall)
+
+
+def staircase(path, deviations_mhz=None, levels=9, cut_rows=0, step=0.1e-6, settle=0.2e-6, level_error=0.0):
+    """A run as the deck writes it, with known frequencies and supply current."""
+    full_scale, zero_current, edge = 12e-6, 20e-6, 1e-9
+    increment = full_scale / (levels - 1)
+    stop = settle + levels * step
+
+    time = np.arange(0, stop, SAMPLE)
+    # the solver's short steps after each edge's corners
+    corners = [settle + k * step + offset for k in range(1, levels) for offset in (0, edge)]
+    fine = [corner + n * 0.2e-12 for corner in corners for n in range(1, 30)]
+    time = np.unique(np.round(np.concatenate((time, corners, fine, [stop])), 16))
+
+    current = np.zeros_like(time)
+    for k in range(1, levels):
+        start = settle + k * step
+        height = increment * (1 + level_error * (k == levels // 2) - level_error * (k == levels // 2 + 1))
+        current += height * np.clip((time - start) / edge, 0, 1)
+
+    deviations = np.zeros(levels) if deviations_mhz is None else np.asarray(deviations_mhz)
+    level_index = np.clip(np.round(current / increment).astype(int), 0, levels - 1)
+    frequency = 50e6 + 2e12 * current + deviations[level_index] * 1e6
+    # start-up runs fast, and must fall outside the zero-input window
+    frequency[time < 0.75 * settle] += 5e6
+    phase = np.concatenate(([0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))))
+    vosc = 0.9 + 5e3 * current
+    phase_wave = vosc / 2 + 0.4 * np.sin(2 * np.pi * phase)
+    supply = -(zero_current + current + 2e-6 * np.sin(4 * np.pi * phase))
+
+    table = np.column_stack((time, phase_wave, vosc, supply, current))
+    if cut_rows:
+        table = table[:-cut_rows]
+    np.savetxt(path / transfer.DATA, table, fmt="%.12e", header=" ".join(transfer.COLUMNS), comments="")
+    return 50 + 2 * np.arange(levels) * increment * 1e6 + deviations
+
+
+# frequency routine
+
+@pytest.mark.parametrize("make", [sine, trapezoid])
+def test_frequency_of_known_waveform(make):
+    frequency = 73.3e6
+    time, wave = make(frequency, 200e-9)
+    crossings = transfer.rising_crossings(time, wave, 0.45)
+    assert len(crossings) == 15
+    assert transfer.frequency_mhz(crossings) == pytest.approx(73.3, rel=1e-3)
+
+
+def test_two_crossings_read_zero():
+    time, wave = sine(73.3e6, 1.5 / 73.3e6 + 1e-9)
+    crossings = transfer.rising_crossings(time, wave, 0.45)
+    assert len(crossings) == 2
+    assert transfer.frequency_mhz(crossings) == 0.0
+
+
+def test_three_crossings_read_frequency():
+    time, wave = sine(73.3e6, 2.5 / 73.3e6 + 1e-9)
+    crossings = transfer.rising_crossings(time, wave, 0.45)
+    assert len(crossings) == 3
+    assert transfer.frequency_mhz(crossings) == pytest.approx(73.3, rel=1e-3)
+
+
+@pytest.mark.parametrize("count, reads", [(transfer.MIN_CROSSINGS - 1, False), (transfer.MIN_CROSSINGS, True)])
+def test_step_window_crossing_limit(count, reads):
+    period = 1 / 73.3e6
+    inside = count + transfer.OPENING_CROSSING - 1
+    start, end = 0.0, (inside - 0.5) * period
+    time = np.arange(start, end + 1e-12, 20e-12)
+    vosc = np.full_like(time, 0.9)
+    wave = 0.45 + 0.4 * np.sin(2 * np.pi * (time / period - 0.2))
+    columns = {transfer.TIME: time, transfer.PHASE: wave, transfer.VOSC: vosc}
+    frequency, mean_vosc, _ = transfer.step_figures(columns, start, end)
+    assert mean_vosc == pytest.approx(0.9)
+    assert (frequency == pytest.approx(73.3, rel=1e-3)) if reads else frequency == 0.0
+
+
+def test_swing_below_half_vosc_reads_zero():
+    period = 1 / 73.3e6
+    time = np.arange(0, 10 * period, 20e-12)
+    vosc = np.full_like(time, 0.9)
+    wave = 0.25 + 0.15 * np.sin(2 * np.pi * time / period)
+    columns = {transfer.TIME: time, transfer.PHASE: wave, transfer.VOSC: vosc}
+    assert transfer.step_figures(columns, 0.0, time[-1])[0] == 0.0
+
+
+# linearity and span
+
+def test_straight_line_has_no_error():
+    inputs = np.arange(9) * 1.5
+    span, error = transfer.linearity(inputs, 50 + 2 * inputs)
+    assert span == pytest.approx(24)
+    assert error == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("span", [0.0, -1e-6, -24.0])
+def test_no_span_gives_failing_figure(span):
+    inputs = np.arange(9) * 1.5
+    result_span, error = transfer.linearity(inputs, 50 + span * inputs / 12)
+    assert result_span == pytest.approx(span, abs=1e-12)
+    assert error == transfer.NO_SPAN_LIN_ERR_PCT
+
+
+def test_small_positive_span_is_finite_and_fails():
+    inputs = np.arange(9) * 1.5
+    frequencies = 50 + 1e-6 * inputs / 12
+    frequencies[4] += 1e-3
+    span, error = transfer.linearity(inputs, frequencies)
+    assert span == pytest.approx(1e-6)
+    assert np.isfinite(error) and error > 2
+
+
+# second differences, so the least-squares line stays at 50 + 2 I
+EARLY = np.array([0, 0.1, -0.2, 0.1, 0, 0, 0, 0, 0])
+LATE = np.array([0, 0, 0, 0, 0, 0.1, -0.2, 0.1, 0])
+
+
+@pytest.mark.parametrize("deviations", [
+    EARLY, -EARLY, LATE, -LATE,
+    EARLY - 1.5 * LATE, -1.5 * EARLY + LATE,
+    1.5 * EARLY - LATE, -EARLY + 1.5 * LATE,
+], ids=["below early", "above early", "below late", "above late",
+        "above late over below early", "above early over below late",
+        "below early over above late", "below late over above early"])
+def test_linearity_takes_largest_distance(deviations):
+    inputs = np.arange(9) * 1.5
+    span, error = transfer.linearity(inputs, 50 + 2 * inputs + deviations)
+    assert span == pytest.approx(24)
+    assert error == pytest.approx(100 * np.max(np.abs(deviations)) / 24, rel=1e-9)
+
+
+# whole run
+
+def test_run_figures(tmp_path):
+    deviations = -EARLY + 1.5 * LATE
+    expected = staircase(tmp_path, deviations)
+    figures = transfer.measure(tmp_path)
+    measured = [figures[f"f_step{k}_mhz"] for k in range(9)]
+    assert measured == pytest.approx(expected, rel=1e-4)
+    assert figures["span_mhz"] == pytest.approx(24, rel=1e-4)
+    assert figures["lin_err_pct"] == pytest.approx(100 * 0.3 / 24, rel=1e-2)
+    assert figures["i_col_mid_ua"] == pytest.approx(26, rel=1e-3)
+    assert figures["kcco_mhz_per_ua"] == pytest.approx(2, rel=1e-4)
+    assert figures["vosc_step4_v"] == pytest.approx(0.93, rel=1e-6)
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    staircase(tmp_path)
+    assert transfer.main([str(tmp_path)]) == 0
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
+    assert {"span_mhz", "lin_err_pct", "i_col_mid_ua"} <= set(printed)
+    assert all(np.isfinite(float(value)) for value in printed.values())
+
+
+def test_stopped_ring_fails_span(tmp_path):
+    staircase(tmp_path)
+    data = tmp_path / transfer.DATA
+    table = np.loadtxt(data, skiprows=1)
+    table[:, 1] = 0.02
+    np.savetxt(data, table, fmt="%.12e", header=" ".join(transfer.COLUMNS), comments="")
+    figures = transfer.measure(tmp_path)
+    assert figures["span_mhz"] == 0
+    assert figures["lin_err_pct"] == transfer.NO_SPAN_LIN_ERR_PCT
+    assert figures["i_col_mid_ua"] == pytest.approx(26, rel=1e-2)
+
+
+@pytest.mark.parametrize("levels, good", [(transfer.MIN_STEPS - 1, False), (transfer.MIN_STEPS, True)])
+def test_step_count_limit(tmp_path, levels, good):
+    staircase(tmp_path, levels=levels)
+    if good:
+        assert transfer.measure(tmp_path)["span_mhz"] == pytest.approx(24, rel=1e-4)
+    else:
+        with pytest.raises(transfer.TransferError, match="levels"):
+            transfer.measure(tmp_path)
+
+
+@pytest.mark.parametrize("fraction, good", [(0.005, True), (0.015, False)])
+def test_step_length_limit(tmp_path, fraction, good):
+    staircase(tmp_path, cut_rows=int(fraction * 0.1e-6 / SAMPLE))
+    if good:
+        assert transfer.measure(tmp_path)["span_mhz"] == pytest.approx(24, rel=1e-4)
+    else:
+        with pytest.raises(transfer.TransferError, match="length"):
+            transfer.measure(tmp_path)
+
+
+@pytest.mark.parametrize("fraction, good", [(0.005, True), (0.015, False)])
+def test_level_spacing_limit(tmp_path, fraction, good):
+    staircase(tmp_path, level_error=fraction)
+    if good:
+        assert transfer.measure(tmp_path)["span_mhz"] == pytest.approx(24, rel=1e-4)
+    else:
+        with pytest.raises(transfer.TransferError, match="equal increments"):
+            transfer.measure(tmp_path)
+
+
+# a measured step is 99 ns long, the 1 ns edge aside, so the zero level must last 198 ns
+@pytest.mark.parametrize("settle, good", [(0.097e-6, False), (0.099e-6, True)])
+def test_settling_limit(tmp_path, settle, good):
+    staircase(tmp_path, settle=settle)
+    if good:
+        assert transfer.measure(tmp_path)["span_mhz"] == pytest.approx(24, rel=1e-4)
+    else:
+        with pytest.raises(transfer.TransferError, match="settling"):
+            transfer.measure(tmp_path)
+
+
+def test_no_mid_scale_level_fails(tmp_path):
+    staircase(tmp_path, levels=10)
+    with pytest.raises(transfer.TransferError, match="mid-scale"):
+        transfer.measure(tmp_path)
+
+
+# broken output
+
+def damage(path, how):
+    data = path / transfer.DATA
+    lines = data.read_text().splitlines(keepends=True)
+    if how == "missing":
+        data.unlink()
+    elif how == "empty":
+        data.write_text("")
+    elif how == "cut mid-line":
+        data.write_text("".join(lines)[:-20])
+    elif how == "no last newline":
+        data.write_text("".join(lines)[:-1])
+    elif how == "cut at a line":
+        data.write_text("".join(lines[:-1000]))
+    elif how == "garbled":
+        fields = lines[500].split()
+        fields[2] = "9.1x2e-01"
+        lines[500] = " ".join(fields) + "\n"
+        data.write_text("".join(lines))
+    elif how == "short line":
+        lines[500] = " ".join(lines[500].split()[:-1]) + "\n"
+        data.write_text("".join(lines))
+    elif how == "not a number":
+        fields = lines[500].split()
+        fields[3] = "nan"
+        lines[500] = " ".join(fields) + "\n"
+        data.write_text("".join(lines))
+    elif how == "no input column":
+        data.write_text("".join(" ".join(line.split()[:-1]) + "\n" for line in lines))
+
+
+@pytest.mark.parametrize("how", ["missing", "empty", "cut mid-line", "no last newline", "cut at a line", "garbled",
+                                 "short line", "not a number", "no input column"])
+def test_broken_output_fails(tmp_path, capsys, how):
+    staircase(tmp_path)
+    damage(tmp_path, how)
+    with pytest.raises(transfer.TransferError):
+        transfer.measure(tmp_path)
+    assert transfer.main([str(tmp_path)]) != 0
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert out.err.startswith("transfer: ")
+
+
+def test_no_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert transfer.main([]) != 0
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_folder_from_environment(tmp_path, monkeypatch, capsys):
+    staircase(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert transfer.main([]) == 0
+    assert "span_mhz = " in capsys.readouterr().out
+
+
+# deck against the design
+
+def deck_lines():
+    text = re.sub(r"\n\+", " ", DECK.read_text())
+    return [line.strip() for line in text.splitlines() if line.strip() and not line.startswith("*")]
+
+
+def deck_parameters():
+    found = {}
+    for line in deck_lines():
+        if line.lower().startswith(".param"):
+            found |= {name.lower(): value for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:])}
+    return found
+
+
+def test_deck_bias_matches_design():
+    sizing = size.size(DESIGN)
+    bias_p, bias = sizing["devices"]["bias_p"], sizing["bias"]
+    parameters = deck_parameters()
+    device = next(line for line in deck_lines() if line.upper().startswith("XMBIAS "))
+    words = device.split()
+
+    assert words[1:6] == ["VBP", "VBP", "VDDB", "VDDB", bias_p["model"]]
+    assert re.search(r"\bL=\{bias_l\}", device) and re.search(r"\bW=\{bias_w\}", device) and re.search(r"\bnf=\{bias_nf\}", device)
+    assert float(parameters["bias_w"]) == bias_p["w"]
+    assert float(parameters["bias_l"]) == bias_p["l"]
+    assert int(parameters["bias_nf"]) == bias_p["nf"]
+    assert float(parameters["i_zero_ua"]) == bias["i_zero_ua"]
+    assert float(parameters["i_full_scale_ua"]) == bias["i_full_scale_ua"]
+    assert any(re.fullmatch(r"IBIAS VBP 0 \{i_zero_ua\*1e-6\}", line) for line in deck_lines())
+
+
+def test_deck_staircase_reaches_full_scale():
+    divisor = int(re.fullmatch(r"\{i_full_scale_ua\*1e-6/(\d+)\}", deck_parameters()["i_step"])[1])
+    source = next(line for line in deck_lines() if line.upper().startswith("ISIG "))
+    multiples = [int(value) for value in re.findall(r"\{(\d+)\*i_step\}", source)]
+    assert source.split()[1:3] == ["VDDC", "SENSE"]
+    assert max(multiples) == divisor and divisor + 1 >= transfer.MIN_STEPS
+
+
+def test_deck_writes_what_post_reads():
+    written = next(line for line in deck_lines() if line.lower().startswith("wrdata ")).lower().split()
+    assert written[1] == transfer.DATA
+    assert tuple(written[2:]) == transfer.COLUMNS[1:]
