@@ -16,7 +16,7 @@ $(BIN)/ringsizer: pyproject.toml
 
 # committed copies of the emitted views, held equal by the rebuilt check
 cells: all
-	cp build/cells/*.sch build/cells/*.sym build/cells/*.spice cells/
+	cp build/cells/*.sch build/cells/*.sym build/cells/*.spice build/cells/xschemrc cells/
 
 unit: $(BIN)/ringsizer
 	$(BIN)/python -m pytest -q
