@@ -4,7 +4,7 @@ column ring transfer from zero to full-scale input current
 .include ../cells/cco_column.spice
 
 .param vdd=1.8
-.param i_zero_ua=20 i_full_scale_ua=12
+.param i_zero_ua=24 i_full_scale_ua=18
 .param settle=0.2u step=0.1u edge=1n
 .param i_step={i_full_scale_ua*1e-6/8}
 
