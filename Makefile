@@ -21,8 +21,8 @@ cells: all
 unit: $(BIN)/ringsizer
 	$(BIN)/python -m pytest -q
 
-# every configuration runs, and the pending list is printed, before the verdict
-signoff: all
+# judges what was last built, running every configuration and printing the pending list before the verdict
+signoff: $(BIN)/ringsizer
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  /usr/bin/time -f "signoff run $$config: %U s user, %S s system, %e s elapsed" \
@@ -32,9 +32,7 @@ signoff: all
 	grep -vE '^[[:space:]]*(#|$$)' signoff/pending; \
 	exit $$status
 
-test: all
-	$(MAKE) unit
-	$(MAKE) signoff
+test: all unit signoff
 
 clean:
 	rm -rf build

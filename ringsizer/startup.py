@@ -1,4 +1,3 @@
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -56,20 +55,3 @@ def measure(columns, start):
     crossings = rising_crossings(time[after], columns["v(p0)"][after], level)
     return {"f_mhz": frequency_mhz(crossings), "edges": edges(columns, start)}
 
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(".")
-    start = float(argv[1]) if len(argv) > 1 else 150e-9
-    try:
-        figures = measure(read(folder / DATA), start)
-    except StartupError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

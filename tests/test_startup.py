@@ -43,7 +43,8 @@ def test_run_that_ends_before_the_window_fails():
 
 
 def test_missing_file_fails(tmp_path):
-    assert startup.main([str(tmp_path)]) == 1
+    with pytest.raises(startup.StartupError):
+        startup.read(tmp_path / startup.DATA)
 
 
 def test_garbled_file_fails(tmp_path):
