@@ -20,23 +20,10 @@ def snapshot():
     return files
 
 
-def written_stages():
-    """Stage name and module of every stage in the command line whose module exists."""
-    found = []
-    for name, module, _about in STAGES:
-        try:
-            found.append((name, importlib.import_module(module)))
-        except ModuleNotFoundError as error:
-            if error.name != module:
-                raise
-    return found
-
-
 def test_stages_write_only_under_build(monkeypatch):
     monkeypatch.chdir(ROOT)
-    stages = written_stages()
+    stages = [(name, importlib.import_module(module)) for name, module, _about in STAGES]
     names = [name for name, _module in stages]
-    assert names[:2] == ["size", "emit"], f"stages found: {names}"
 
     before = snapshot()
     sizing = size.size(DEFAULT_DESIGN)

@@ -43,5 +43,6 @@ The limits in `signoff/core.limits.toml` and `signoff/pixel.limits.toml` are cop
 | `benches/` | ngspice decks |
 | `signoff/` | the configurations, the copies of the locked limits, and the pending list |
 | `tests/` | unit tests, with inputs in `tests/cases` and patches in `tests/faults` |
-| `docs/` | the design notes and the review table |
+| `docs/` | the design notes and the review table of the plan's findings |
+| `doc/` | the cases of the second review of the plan |
 | `build/` | everything generated, never committed |
