@@ -8,7 +8,7 @@ Two commands do all the set-up on a fresh machine with the SKY130 PDK under `$PD
 
 | command | what it does |
 |---|---|
-| `make` | makes the Python environment in `.venv`, sizes the default design (`designs/column.toml`), emits the schematics and netlists, draws the devices and lays out every cell under `build/` |
+| `make` | makes the Python environment in `.venv`, sizes the default design (`designs/column.toml`), emits the schematics and netlists, draws the devices and lays out the column strip under `build/` |
 | `make test` | `make`, then the unit tests, then `signoff run` on every configuration in `signoff/`, and then prints `signoff/pending` |
 
 `make cells` copies the emitted schematics and netlists into `cells/`, where they are committed. The rebuilt check holds the committed copies equal to the ones just built.
@@ -25,11 +25,12 @@ The limits in `signoff/core.limits.toml` and `signoff/pixel.limits.toml` are cop
 
 | tool | used for |
 |---|---|
-| ngspice 45 | benches and device characterisation |
+| ngspice 45 | benches, run by `signoff` and by the start-up test |
 | xschem | schematics and their netlists |
 | Magic 8.3 | device layouts from the PDK's generators |
 | KLayout (Python module `klayout`) | placement and wiring |
-| Netgen, OpenVAF | LVS through `signoff`, and the Verilog-A hand-over model |
+| Netgen | LVS, run by `signoff` |
+| OpenVAF | the Verilog-A hand-over model, which is not written yet |
 
 `.ci/run` checks that each of these answers, then calls `make test`.
 
