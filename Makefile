@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 DESIGN ?= designs/column.toml
 CONFIGS := core pixel
 
-.PHONY: all cells unit signoff test clean
+.PHONY: all cells unit relations reports signoff test clean
 
 all: $(BIN)/ringsizer
 	$(BIN)/ringsizer all $(DESIGN)
@@ -21,6 +21,15 @@ cells: all
 unit: $(BIN)/ringsizer
 	$(BIN)/python -m pytest -q
 
+# the reference relations in short form, simulated at schematic level
+relations: $(BIN)/ringsizer
+	/usr/bin/time -f "relations: %U s user, %S s system, %e s elapsed" $(BIN)/ringsizer relations $(DESIGN)
+
+# committed copy of the relations report, written by the relations stage
+reports: relations
+	mkdir -p reports
+	cp build/reports/relations.md reports/
+
 # judges what was last built, running every configuration and printing the pending list before the verdict
 signoff: $(BIN)/ringsizer
 	@status=0; \
@@ -32,7 +41,7 @@ signoff: $(BIN)/ringsizer
 	grep -vE '^[[:space:]]*(#|$$)' signoff/pending; \
 	exit $$status
 
-test: all unit signoff
+test: all unit relations signoff
 
 clean:
 	rm -rf build

@@ -2,26 +2,33 @@ import argparse
 import importlib
 import sys
 
-from ringsizer import size as size_stage
+from ringsizer import characterise, predict, relations, ringsim, size as size_stage, wirecap
 
 DEFAULT_DESIGN = "designs/column.toml"
 
-# stage name, module, what it does
+# stage name, module, what it does; "all" runs them in this order
 STAGES = [
     ("size", "ringsizer.size", "widths, lengths and bias of every device"),
+    ("characterise", "ringsizer.characterise", "device tables of the kit's core devices under build/lut"),
     ("emit", "ringsizer.emit", "xschem schematics and netlists under build/cells"),
     ("draw", "ringsizer.draw", "Magic device layouts under build/devices"),
     ("place", "ringsizer.place", "strip layouts under build/gds"),
+    ("predict", "ringsizer.predict", "frequency, KCCO, VOSC and current at every corner"),
+]
+# stages that simulate, run on their own
+EXTRA = [
+    ("relations", "ringsizer.relations", "the reference relations against ngspice, in build/reports"),
 ]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ringsizer", description="Column ring-oscillator quantizer sizing tool")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, _module, about in STAGES:
+    for name, _module, about in STAGES + EXTRA:
         command = commands.add_parser(name, help=about)
         command.add_argument("design", nargs="?", default=DEFAULT_DESIGN)
-    commands.add_parser("all", help="every stage in order").add_argument("design", nargs="?", default=DEFAULT_DESIGN)
+    commands.add_parser("all", help="every stage but the relations, in order").add_argument(
+        "design", nargs="?", default=DEFAULT_DESIGN)
     args = parser.parse_args(argv)
 
     try:
@@ -32,9 +39,16 @@ def main(argv=None):
     size_stage.write(sizing)
 
     names = [name for name, _module, _about in STAGES] if args.command == "all" else [args.command]
-    for name, module, _about in STAGES:
+    for name, module, _about in STAGES + EXTRA:
         if name in names and name != "size":
-            for path in importlib.import_module(module).run(sizing):
+            stage = importlib.import_module(module)
+            try:
+                paths = stage.run(sizing)
+            except (characterise.TableError, characterise.CharacteriseError, predict.PredictError, relations.RelationError,
+                    ringsim.RingsimError, wirecap.WirecapError) as error:
+                print(f"ringsizer: {error}", file=sys.stderr)
+                return 2
+            for path in paths:
                 print(f"{name}: {path}")
     return 0
 

@@ -8,6 +8,8 @@ from pathlib import Path
 from ringsizer import BUILD, ROOT
 
 CELLS = BUILD / "cells"
+# the simulation netlist has its own folder, so it stays out of the committed cells/*.spice
+SIMULATION = "sim"
 XSCHEM_HOME = BUILD / "xschem_home"
 TOP = "cco_column"
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\n"
@@ -266,7 +268,7 @@ def settings(pdk):
     )
 
 
-def netlist(cells, top=TOP):
+def netlist(cells, top=TOP, simulation=False):
     xschem = shutil.which("xschem")
     if xschem is None:
         raise EmitError("xschem is not on PATH")
@@ -279,18 +281,25 @@ def netlist(cells, top=TOP):
     environment.pop("DISPLAY", None)
 
     # lvs_netlist writes each device with W, L, nf and m alone, without the drain and source areas of the
-    # simulation format, and makes the top level a .subckt in the pin order of its symbol. Undo is kept in
-    # memory, because runs started together otherwise collide in the undo folder.
-    out = cells / f"{top}.spice"
-    log_path = XSCHEM_HOME / f"{top}.log"
+    # simulation format, and makes the top level a .subckt in the pin order of its symbol. The simulation
+    # format keeps the kit's area expressions and needs top_is_subckt for the same top level. Undo is kept
+    # in memory, because runs started together otherwise collide in the undo folder.
+    if simulation:
+        folder, mode = cells / SIMULATION, "set lvs_netlist 0; set top_is_subckt 1"
+        log_path = XSCHEM_HOME / f"{top}.{SIMULATION}.log"
+    else:
+        folder, mode = cells, "set lvs_netlist 1"
+        log_path = XSCHEM_HOME / f"{top}.log"
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / f"{top}.spice"
     out.unlink(missing_ok=True)
     log_path.unlink(missing_ok=True)
     command = [
         xschem, "-n", "-s", "-q", "-x",
         "--rcfile", str(cells / "xschemrc"),
-        "--tcl", "set undo_type memory; set lvs_netlist 1",
+        "--tcl", f"set undo_type memory; {mode}",
         "-l", str(log_path),
-        "-o", str(cells), "-N", out.name,
+        "-o", str(folder), "-N", out.name,
         str(cells / f"{top}.sch"),
     ]
     result = subprocess.run(command, env=environment, cwd=ROOT, stdin=subprocess.DEVNULL,
@@ -341,4 +350,5 @@ def run(sizing, cells=CELLS):
         written.append(path)
 
     written.append(netlist(cells))
+    written.append(netlist(cells, simulation=True))
     return written

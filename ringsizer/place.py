@@ -3,7 +3,7 @@ from collections import defaultdict
 
 import klayout.db as db
 
-from ringsizer import BUILD, draw
+from ringsizer import BUILD, draw, wirecap
 
 OUT = BUILD / "gds"
 TOP = "cco_column"
@@ -448,9 +448,28 @@ def build(sizing):
 
 
 def wire_report(strip):
-    return {net: {key: {"length_um": round(length, 3), "area_um2": round(region.merged().area() * 1e-6, 4)}
-                  for key, (length, region) in sorted(layers.items())}
-            for net, layers in sorted(strip.wires.items())}
+    """Each net's geometry per layer over the whole strip (wirecap.report), with the length and area of the wires
+    that this stage draws itself kept as length_um and area_um2 (zero on a layer where it draws none)."""
+    found = wirecap.report(strip.layout, strip.top, LAYERS, MET1_LABEL)
+    nets = found["nets"]
+    for net, layers in strip.wires.items():
+        if any(key not in nets.get(net, {}) for key in layers):
+            raise ValueError(f"the strip has wires of {net} that no net labelled {net} holds")
+    for net, layers in nets.items():
+        for key, entry in layers.items():
+            length, region = strip.wires.get(net, {}).get(key, (0.0, db.Region()))
+            layers[key] = {"length_um": round(length, 3), "area_um2": round(region.merged().area() * 1e-6, 4), **entry}
+    return {"halo_um": found["halo_um"], "nets": nets}
+
+
+def report_text(document):
+    """JSON with one line for each net's layer, since indented fringe tables would run to a quarter of a million lines."""
+    head = [f" {json.dumps(key)}: {json.dumps(value)}," for key, value in document.items() if key != "nets"]
+    body = []
+    for net, layers in document["nets"].items():
+        rows = [f"   {json.dumps(key)}: {json.dumps(entry)}" for key, entry in layers.items()]
+        body.append(f"  {json.dumps(net)}: {{\n" + ",\n".join(rows) + "\n  }")
+    return "{\n" + "\n".join(head) + '\n "nets": {\n' + ",\n".join(body) + "\n }\n}\n"
 
 
 def run(sizing):
@@ -460,6 +479,6 @@ def run(sizing):
     strip.layout.write(str(path))
     box = strip.top.dbbox()
     wires = OUT / f"{TOP}.wires.json"
-    wires.write_text(json.dumps({"cell": TOP, "width_um": round(box.width(), 3), "height_um": round(box.height(), 3),
-                                 "nets": wire_report(strip)}, indent=2) + "\n")
+    wires.write_text(report_text({"cell": TOP, "width_um": round(box.width(), 3), "height_um": round(box.height(), 3),
+                                  **wire_report(strip)}))
     return [path, wires]

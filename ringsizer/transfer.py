@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ringsizer import characterise, corners, predict, size
+
 DATA = "transfer.txt"
 TIME, PHASE, VOSC, SUPPLY, INPUT = "time", "v(p0)", "v(iin)", "i(vddc)", "i(vsense)"
 COLUMNS = (TIME, PHASE, VOSC, SUPPLY, INPUT)
@@ -23,50 +25,60 @@ MIN_PLATEAU = 0.01
 
 # finite and above every linearity limit, printed where the span is zero or negative
 NO_SPAN_LIN_ERR_PCT = 100.0
+# the wiring variant of the netlist that signoff simulates
+BENCH_WIRING = "nominal"
+# finite and above every prediction limit, printed where the measured figure is zero or negative
+NO_FIGURE_ERR_PCT = 100.0
 
 
 class TransferError(Exception):
     pass
 
 
-def read(path):
+def read_columns(path, required, error=TransferError):
+    """Every column of a table that ngspice's wrdata wrote, checked whole; a fault raises error naming the file."""
     path = Path(path)
     try:
         text = path.read_text()
     except FileNotFoundError:
-        raise TransferError(f"{path}: no such file; the deck did not write its data") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise TransferError(f"{path}: unreadable ({error})") from None
+        raise error(f"{path}: no such file; the deck did not write its data") from None
+    except (OSError, UnicodeDecodeError) as problem:
+        raise error(f"{path}: unreadable ({problem})") from None
     if not text.strip():
-        raise TransferError(f"{path}: empty")
+        raise error(f"{path}: empty")
     if not text.endswith("\n"):
-        raise TransferError(f"{path}: truncated, the last line is incomplete")
+        raise error(f"{path}: truncated, the last line is incomplete")
 
     lines = text.splitlines()
     names = [name.lower() for name in lines[0].split()]
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in required if name not in names]
     if missing:
-        raise TransferError(f"{path}: no column {', '.join(missing)} (header has {' '.join(names) or 'nothing'})")
+        raise error(f"{path}: no column {', '.join(missing[:4])} (header has {' '.join(names[:8]) or 'nothing'})")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
         if len(fields) != len(names):
-            raise TransferError(f"{path}: line {number} has {len(fields)} fields, the header {len(names)}")
+            raise error(f"{path}: line {number} has {len(fields)} fields, the header {len(names)}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
-            raise TransferError(f"{path}: line {number} is garbled: {line.strip()[:80]!r}") from None
+            raise error(f"{path}: line {number} is garbled: {line.strip()[:80]!r}") from None
     if len(rows) < 2:
-        raise TransferError(f"{path}: {len(rows)} data rows")
+        raise error(f"{path}: {len(rows)} data rows")
 
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
-        raise TransferError(f"{path}: holds values that are not finite")
-    columns = {name: table[:, names.index(name)] for name in COLUMNS}
+        raise error(f"{path}: holds values that are not finite")
+    columns = {name: table[:, index] for index, name in enumerate(names)}
     if not np.all(np.diff(columns[TIME]) > 0):
-        raise TransferError(f"{path}: time does not rise from row to row")
+        raise error(f"{path}: time does not rise from row to row")
     return columns
+
+
+def read(path):
+    columns = read_columns(path, COLUMNS)
+    return {name: columns[name] for name in COLUMNS}
 
 
 def rising_crossings(time, wave, threshold):
@@ -138,7 +150,7 @@ def steps(time, current):
 
 
 def step_figures(columns, start, end):
-    """Frequency in MHz, mean VOSC, and the counting window of one step."""
+    """Frequency in MHz, mean VOSC, mean ring current and the counting window of one step."""
     time = columns[TIME]
     vosc = mean_between(time, columns[VOSC], start, end)
     crossings = rising_crossings(time, columns[PHASE], vosc / 2)
@@ -147,7 +159,8 @@ def step_figures(columns, start, end):
 
     # a stopped ring has no counting window, so its current is taken over the whole step
     window = (counted[0], counted[-1]) if frequency > 0 else (start, end)
-    return frequency, vosc, window
+    current = -mean_between(time, columns[SUPPLY], *window)
+    return frequency, vosc, current, window
 
 
 def linearity(inputs, frequencies):
@@ -166,23 +179,80 @@ def measure(folder):
     windows = steps(columns[TIME], columns[INPUT])
     levels = np.array([level for _, _, level in windows])
     results = [step_figures(columns, start, end) for start, end, _ in windows]
-    frequencies = [frequency for frequency, _, _ in results]
+    frequencies = [frequency for frequency, _, _, _ in results]
+    currents = np.array([current for _, _, current, _ in results]) * 1e6
 
     middle = [index for index, level in enumerate(levels) if abs(level - levels[-1] / 2) <= STEP_TOLERANCE * levels[1]]
     if not middle:
         raise TransferError(f"no input level lies at mid-scale ({levels[-1] / 2 * 1e6:.4g} uA)")
-    start, end = results[middle[0]][2]
-    supply = -mean_between(columns[TIME], columns[SUPPLY], start, end)
 
     span, lin_err = linearity(levels * 1e6, frequencies)
-    figures = {"span_mhz": span, "lin_err_pct": lin_err, "i_col_mid_ua": supply * 1e6,
-               "kcco_mhz_per_ua": float(np.polyfit(levels * 1e6, frequencies, 1)[0])}
-    for index, (frequency, vosc, _) in enumerate(results):
+    figures = {"span_mhz": span, "lin_err_pct": lin_err, "i_col_mid_ua": currents[middle[0]],
+               "f_mid_mhz": frequencies[middle[0]],
+               "kcco_mhz_per_ua": float(np.polyfit(levels * 1e6, frequencies, 1)[0]),
+               "kcco_ring_mhz_per_ua": float(np.polyfit(currents, frequencies, 1)[0])}
+    for index, (frequency, vosc, current, _) in enumerate(results):
         figures[f"f_step{index}_mhz"] = frequency
         figures[f"vosc_step{index}_v"] = vosc
+        figures[f"i_step{index}_ua"] = current * 1e6
     if not all(math.isfinite(value) for value in figures.values()):
         raise TransferError("a figure came out not finite: " + ", ".join(name for name, value in figures.items() if not math.isfinite(value)))
     return figures
+
+
+def error_pct(predicted, measured):
+    """Distance of a prediction from the ngspice figure, as a share of the ngspice figure."""
+    if not measured > 0 or not math.isfinite(predicted):
+        return NO_FIGURE_ERR_PCT
+    return 100 * abs(predicted - measured) / measured
+
+
+def prediction(figures, model):
+    """Prediction errors, with model(current in A) giving the model's f (Hz) and KCCO (Hz/A) at a ring current."""
+    steps = sorted(int(name[6:-3]) for name in figures if name.startswith("i_step"))
+    currents = [figures[f"i_step{index}_ua"] * 1e-6 for index in steps]
+    predicted_mid = model(figures["i_col_mid_ua"] * 1e-6)
+    # the least-squares slope of a curve whose slope is linear in current is the mean slope at the steps
+    kcco = float(np.mean([model(current)[1] for current in currents])) / 1e12
+    f_mid = predicted_mid[0] / 1e6
+    return {"f_pred_mhz": f_mid, "kcco_pred_mhz_per_ua": kcco,
+            "f_pred_err_pct": error_pct(f_mid, figures["f_mid_mhz"]),
+            "kcco_pred_err_pct": error_pct(kcco, figures["kcco_ring_mhz_per_ua"])}
+
+
+def bench_corner(environment):
+    """The corner that signoff simulates, from its SIGNOFF_ variables."""
+    try:
+        process = environment["SIGNOFF_PROCESS"]
+        temp = float(environment["SIGNOFF_TEMP"])
+        vdd = float(environment["SIGNOFF_VDD"])
+    except KeyError as error:
+        raise TransferError(f"{error.args[0]} is not set, so the bench's corner is unknown") from None
+    except ValueError as error:
+        raise TransferError(f"garbled corner setting ({error})") from None
+    name = environment.get("SIGNOFF_CORNER", process)
+    try:
+        known = corners.named(name)
+    except corners.CornerError:
+        return corners.Corner(name, process, vdd, temp)
+    if (known.process, known.temp, known.vdd) != (process, temp, vdd):
+        raise TransferError(f"corner {name} is {process}, {vdd} V, {temp} C here but "
+                            f"{known.process}, {known.vdd} V, {known.temp} C in the tool's corner list")
+    return known
+
+
+def bench_model(corner):
+    """The delay model of the last sizing at a corner, as (f in Hz, KCCO in Hz/A) at a ring current (A).
+
+    signoff extracts the wiring once, with the kit's nominal coefficients, and simulates that netlist at every
+    corner, so the model takes the nominal wiring too and describes the circuit that was simulated.
+    """
+    ring = predict.model(size.read(), corner, variant=BENCH_WIRING)
+
+    def at(current):
+        point = ring.point(current)
+        return point["f_hz"], point["kcco_hz_per_a"]
+    return at
 
 
 def main(argv=None):
@@ -193,7 +263,8 @@ def main(argv=None):
         return 2
     try:
         figures = measure(folder)
-    except TransferError as error:
+        figures |= prediction(figures, bench_model(bench_corner(os.environ)))
+    except (TransferError, size.DesignError, predict.PredictError, characterise.TableError) as error:
         print(f"transfer: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

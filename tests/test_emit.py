@@ -1,4 +1,5 @@
 import copy
+import re
 
 import pytest
 
@@ -173,3 +174,38 @@ def test_unknown_kit_fails(monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(emit.EmitError, match="nokit"):
         emit.run(size.size(DESIGN), BUILD / "test" / "emit_nokit")
+
+
+# simulation netlist
+
+def squeezed(text):
+    """The netlist with the blanks inside quoted expressions removed, so that each parameter is one token."""
+    return re.sub(r"'[^']*'", lambda found: found.group(0).replace(" ", ""), text)
+
+
+def value(expression, parameters):
+    """A kit area expression evaluated with the device's own W and nf."""
+    names = {"W": float(parameters["W"]), "nf": int(parameters["nf"]), "int": int}
+    return float(eval(expression.strip("'"), {"__builtins__": {}}, names))
+
+
+@pytest.mark.parametrize("which", ["column", "variant"])
+def test_simulation_netlist(which, request):
+    sizing, _text = request.getfixturevalue(which)
+    cells = emit.CELLS if which == "column" else BUILD / "test" / "emit_variant"
+    text = (cells / emit.SIMULATION / "cco_column.spice").read_text()
+    assert text.splitlines()[0] == f"** sch_path: {cells.relative_to(ROOT)}/cco_column.sch"
+    assert str(ROOT) not in text
+    check(sizing, squeezed(text))
+
+
+def test_ring_devices_carry_drawn_areas(column):
+    text = (emit.CELLS / emit.SIMULATION / "cco_column.spice").read_text()
+    ring = devices(parse(squeezed(text))["delay_cell"][1])
+    assert len(ring) == len(DELAY_CELL)
+    for _model, *_nodes, parameters in ring:
+        width = float(parameters["W"])
+        for name in ("ad", "as"):
+            assert value(parameters[name], parameters) == pytest.approx(0.29 * width, abs=1e-4)
+        for name in ("pd", "ps"):
+            assert value(parameters[name], parameters) == pytest.approx(2 * (width + 0.29), abs=1e-4)

@@ -3,11 +3,30 @@ import re
 import numpy as np
 import pytest
 
-from ringsizer import ROOT, size, transfer
+from ringsizer import ROOT, corners, size, transfer
 
 DECK = ROOT / "benches" / "transfer.sp"
 DESIGN = ROOT / "designs" / "column.toml"
 SAMPLE = 40e-12
+
+# the staircase's ring: 50 MHz at 20 uA, and 2 MHz/uA above it
+RING_ZERO_A, RING_F0_HZ, RING_KCCO_HZ_PER_A = 20e-6, 50e6, 2e12
+TT_ENVIRONMENT = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8"}
+
+
+def staircase_model(f_scale=1.0, kcco_scale=1.0):
+    def at(current):
+        return (f_scale * (RING_F0_HZ + RING_KCCO_HZ_PER_A * (current - RING_ZERO_A)),
+                kcco_scale * RING_KCCO_HZ_PER_A)
+    return at
+
+
+@pytest.fixture
+def bench(monkeypatch):
+    """The tt corner as signoff sets it, and the staircase's own ring in place of the delay model."""
+    for name, value in TT_ENVIRONMENT.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(transfer, "bench_model", lambda corner: staircase_model())
 
 
 # waveforms
@@ -96,8 +115,9 @@ def test_step_window_crossing_limit(count, reads):
     time = np.arange(start, end + 1e-12, 20e-12)
     vosc = np.full_like(time, 0.9)
     wave = 0.45 + 0.4 * np.sin(2 * np.pi * (time / period - 0.2))
-    columns = {transfer.TIME: time, transfer.PHASE: wave, transfer.VOSC: vosc}
-    frequency, mean_vosc, _ = transfer.step_figures(columns, start, end)
+    columns = {transfer.TIME: time, transfer.PHASE: wave, transfer.VOSC: vosc, transfer.SUPPLY: np.full_like(time, -3e-5)}
+    frequency, mean_vosc, current, _ = transfer.step_figures(columns, start, end)
+    assert current == pytest.approx(3e-5)
     assert mean_vosc == pytest.approx(0.9)
     assert (frequency == pytest.approx(73.3, rel=1e-3)) if reads else frequency == 0.0
 
@@ -107,7 +127,7 @@ def test_swing_below_half_vosc_reads_zero():
     time = np.arange(0, 10 * period, 20e-12)
     vosc = np.full_like(time, 0.9)
     wave = 0.25 + 0.15 * np.sin(2 * np.pi * time / period)
-    columns = {transfer.TIME: time, transfer.PHASE: wave, transfer.VOSC: vosc}
+    columns = {transfer.TIME: time, transfer.PHASE: wave, transfer.VOSC: vosc, transfer.SUPPLY: np.full_like(time, -3e-5)}
     assert transfer.step_figures(columns, 0.0, time[-1])[0] == 0.0
 
 
@@ -171,11 +191,11 @@ def test_run_figures(tmp_path):
     assert figures["vosc_step4_v"] == pytest.approx(0.93, rel=1e-6)
 
 
-def test_main_prints_figures(tmp_path, capsys):
+def test_main_prints_figures(tmp_path, capsys, bench):
     staircase(tmp_path)
     assert transfer.main([str(tmp_path)]) == 0
     printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
-    assert {"span_mhz", "lin_err_pct", "i_col_mid_ua"} <= set(printed)
+    assert {"span_mhz", "lin_err_pct", "i_col_mid_ua", "f_pred_err_pct", "kcco_pred_err_pct"} <= set(printed)
     assert all(np.isfinite(float(value)) for value in printed.values())
 
 
@@ -272,7 +292,7 @@ def damage(path, how):
 
 @pytest.mark.parametrize("how", ["missing", "empty", "cut mid-line", "no last newline", "cut at a line", "garbled",
                                  "short line", "not a number", "no input column"])
-def test_broken_output_fails(tmp_path, capsys, how):
+def test_broken_output_fails(tmp_path, capsys, how, bench):
     staircase(tmp_path)
     damage(tmp_path, how)
     with pytest.raises(transfer.TransferError):
@@ -289,11 +309,83 @@ def test_no_folder_fails(monkeypatch, capsys):
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
-def test_folder_from_environment(tmp_path, monkeypatch, capsys):
+def test_folder_from_environment(tmp_path, monkeypatch, capsys, bench):
     staircase(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert transfer.main([]) == 0
     assert "span_mhz = " in capsys.readouterr().out
+
+
+# prediction errors
+
+def test_exact_model_has_no_prediction_error(tmp_path):
+    staircase(tmp_path)
+    figures = transfer.measure(tmp_path)
+    assert figures["kcco_ring_mhz_per_ua"] == pytest.approx(2, rel=1e-3)
+    errors = transfer.prediction(figures, staircase_model())
+    assert errors["f_pred_err_pct"] < 0.1
+    assert errors["kcco_pred_err_pct"] < 0.1
+
+
+# a model 15 % off on either side, and just inside and just outside that
+@pytest.mark.parametrize("scale", [1.149, 1.151, 0.851, 0.849])
+@pytest.mark.parametrize("figure", ["f", "kcco"])
+def test_prediction_error_limit(tmp_path, scale, figure):
+    staircase(tmp_path)
+    figures = transfer.measure(tmp_path)
+    model = staircase_model(**{f"{figure}_scale": scale})
+    error = transfer.prediction(figures, model)[f"{figure}_pred_err_pct"]
+    assert error == pytest.approx(100 * abs(scale - 1), abs=0.02)
+    assert (error > 15) == (abs(scale - 1) > 0.15)
+
+
+@pytest.mark.parametrize("predicted, measured, error", [(115.1, 100, 15.1), (84.9, 100, 15.1), (100, 115.1, 13.12)])
+def test_error_is_a_share_of_the_ngspice_figure(predicted, measured, error):
+    assert transfer.error_pct(predicted, measured) == pytest.approx(error, abs=0.01)
+
+
+@pytest.mark.parametrize("measured", [0.0, -1.0, float("nan")])
+def test_no_measured_figure_gives_failing_error(measured):
+    assert transfer.error_pct(50.0, measured) == transfer.NO_FIGURE_ERR_PCT
+    assert transfer.NO_FIGURE_ERR_PCT > 15
+
+
+def test_stopped_ring_fails_the_predictions(tmp_path):
+    staircase(tmp_path)
+    data = tmp_path / transfer.DATA
+    table = np.loadtxt(data, skiprows=1)
+    table[:, 1] = 0.02
+    np.savetxt(data, table, fmt="%.12e", header=" ".join(transfer.COLUMNS), comments="")
+    errors = transfer.prediction(transfer.measure(tmp_path), staircase_model())
+    assert errors["f_pred_err_pct"] == transfer.NO_FIGURE_ERR_PCT
+    assert errors["kcco_pred_err_pct"] == transfer.NO_FIGURE_ERR_PCT
+
+
+def test_bench_corner_from_environment():
+    assert transfer.bench_corner(TT_ENVIRONMENT) == corners.named("tt")
+    other = dict(TT_ENVIRONMENT, SIGNOFF_CORNER="sf_cold", SIGNOFF_PROCESS="sf", SIGNOFF_TEMP="-40")
+    assert transfer.bench_corner(other) == corners.Corner("sf_cold", "sf", 1.8, -40.0)
+
+
+@pytest.mark.parametrize("name, value, words", [
+    ("SIGNOFF_PROCESS", None, "SIGNOFF_PROCESS is not set"), ("SIGNOFF_TEMP", "hot", "garbled"),
+    ("SIGNOFF_VDD", "1.62", "tool's corner list")])
+def test_bad_bench_corner_fails(name, value, words):
+    environment = dict(TT_ENVIRONMENT)
+    if value is None:
+        del environment[name]
+    else:
+        environment[name] = value
+    with pytest.raises(transfer.TransferError, match=words):
+        transfer.bench_corner(environment)
+
+
+def test_main_without_a_corner_fails(tmp_path, monkeypatch, capsys):
+    staircase(tmp_path)
+    for name in TT_ENVIRONMENT:
+        monkeypatch.delenv(name, raising=False)
+    assert transfer.main([str(tmp_path)]) == 1
+    assert "is not set" in capsys.readouterr().err
 
 
 # deck against the design

@@ -1,0 +1,337 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ringsizer import BUILD, ROOT, characterise, emit, size, startup
+from ringsizer.transfer import MIN_CROSSINGS, frequency_mhz, mean_between, read_columns, rising_crossings
+
+DATA = "ring.txt"
+DECK = "ring.sp"
+LOG = "ring.log"
+VOSC = startup.VOSC
+PHASE = "v(p0)"
+TIME_STEP = 20e-12
+JOBS = os.cpu_count() or 1
+
+# settling is counted in rising crossings of P0, and the window holds every crossing after it
+SETTLE_CROSSINGS = 3
+WINDOW_CROSSINGS = 8
+# a lower bound on the 24-stage ring's frequency per uA, which sets the length of each run
+FLOOR_MHZ_PER_UA = 1.2
+FLOOR_STAGES = 24
+
+# netlists of a cells folder, with and without drawn drain and source areas
+NETLISTS = ("sim", "lvs")
+
+# the DR11 case, the first cut's column ring on ideal currents
+CASE_CORNERS = (("tt", 27.0), ("ss", -40.0), ("ff", 85.0))
+CASE_VDD = 1.8
+CASE_CURRENTS_UA = (20.0, 30.0)
+CASE_DESIGN = "designs/column.toml"
+COMMAND = ".venv/bin/python -m ringsizer.ringsim"
+
+
+class RingsimError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Run:
+    netlist: Path
+    stages: int
+    process: str
+    temp: float
+    vdd: float
+    current_a: float
+    stop_s: float
+
+
+def netlist(cells, kind):
+    if kind not in NETLISTS:
+        raise RingsimError(f"no netlist kind {kind!r}; the kinds are {', '.join(NETLISTS)}")
+    cells = Path(cells)
+    return cells / emit.SIMULATION / f"{emit.TOP}.spice" if kind == "sim" else cells / f"{emit.TOP}.spice"
+
+
+def stop_time(stages, current_a, crossings=SETTLE_CROSSINGS + WINDOW_CROSSINGS):
+    """Run length that holds the given crossings at the floor frequency."""
+    floor_hz = FLOOR_MHZ_PER_UA * 1e6 * current_a * 1e6 * FLOOR_STAGES / stages
+    return crossings / floor_hz
+
+
+# kit
+
+def sections(library):
+    return set(re.findall(r"^\.lib\s+(\S+)", Path(library).read_text(errors="replace"), re.MULTILINE))
+
+
+def ngspice_version():
+    """The short version name, such as ngspice-45, for the reports."""
+    return characterise.ngspice_version().split()[0]
+
+
+# deck
+
+def cycle(stages):
+    return [f"v(p{k})" for k in range(stages)] + [f"v(n{k})" for k in range(stages)]
+
+
+def continued(words, first, per_line=12):
+    lines = [" ".join(words[index:index + per_line]) for index in range(0, len(words), per_line)]
+    return "\n".join([f"{first} {lines[0]}"] + [f"+ {line}" for line in lines[1:]])
+
+
+def deck(run, library):
+    phases = emit.phases(run.stages)
+    current_ua = run.current_a * 1e6
+    title = f"column ring of {run.stages} stages on {current_ua:g} uA into IIN at {run.process}, {run.temp:g} C"
+    return f"""{title} and {run.vdd:g} V
+
+.lib {library} {run.process}
+.include {Path(run.netlist).resolve()}
+.temp {run.temp:g}
+
+* bias source off, so the whole ring current comes from IIN
+VDDC VDDC 0 {run.vdd:g}
+VSS VSS 0 0
+IRING VDDC IIN {current_ua:g}u
+
+{continued(["VDDC", "VSS", "VDDC", "IIN"] + phases, "xdut")}
++ {emit.TOP}
+
+* the ring is symmetric, so it is kicked on one phase pair to start it
+.ic v(P0)={run.vdd / 2:g} v(N0)=0
+
+.tran {TIME_STEP:g} {run.stop_s:.6g} 0 {TIME_STEP:g}
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+run
+{continued([VOSC] + cycle(run.stages), "wrdata " + DATA)}
+rusage time
+.endc
+
+.end
+"""
+
+
+def prepare(run, folder):
+    library, spinit = characterise.kit()
+    if run.process not in sections(library):
+        raise RingsimError(f"{library} has no section {run.process!r}")
+    if not Path(run.netlist).is_file():
+        raise RingsimError(f"{run.netlist}: no such netlist; emit the cells first")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / DATA).unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text(spinit.read_text().rstrip("\n") + "\nset num_threads=1\n")
+    (folder / DECK).write_text(deck(run, library))
+    return folder
+
+
+# measurement
+
+def read(path, stages):
+    return read_columns(path, ["time", VOSC] + cycle(stages), RingsimError)
+
+
+def edges(columns, start, stages):
+    """Median count of travelling edges around a ring of any length, by the rule of startup.edges."""
+    time = columns["time"]
+    after = time >= start
+    threshold = columns[VOSC][after] / 2
+    above = np.array([columns[name][after] > threshold for name in cycle(stages)])
+    changes = np.count_nonzero(above != np.roll(above, -1, axis=0), axis=0)
+    return int(np.median(changes)) // 2
+
+
+def measure(columns, stages, source="the run"):
+    time = columns["time"]
+    level = mean_between(time, columns[VOSC], time[0], time[-1]) / 2
+    crossings = rising_crossings(time, columns[PHASE], level)
+    counted = crossings[SETTLE_CROSSINGS:]
+    if len(counted) < MIN_CROSSINGS:
+        raise RingsimError(f"{source}: {len(crossings)} rising crossings of P0 in {time[-1] * 1e9:.4g} ns, "
+                           f"so the window after {SETTLE_CROSSINGS} holds fewer than {MIN_CROSSINGS}; "
+                           "the ring stopped or ran below its floor frequency")
+    figures = {
+        "f_mhz": frequency_mhz(counted),
+        "vosc_v": mean_between(time, columns[VOSC], counted[0], counted[-1]),
+        "edges": edges(columns, counted[0], stages),
+        "crossings": len(counted),
+        "window_ns": (counted[0] * 1e9, counted[-1] * 1e9),
+    }
+    if not all(math.isfinite(value) for value in (figures["f_mhz"], figures["vosc_v"])):
+        raise RingsimError(f"{source}: a figure came out not finite")
+    return figures
+
+
+def measure_folder(folder, stages):
+    path = Path(folder) / DATA
+    return measure(read(path, stages), stages, path)
+
+
+# runs
+
+def simulate(run, folder):
+    """One ngspice run in its own folder. Returns its CPU seconds."""
+    folder = Path(folder)
+    with open(folder / LOG, "w") as log:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", DECK], cwd=folder, stdin=subprocess.DEVNULL,
+                                       stdout=log, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise RingsimError("ngspice is not on PATH") from None
+        _pid, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode != 0:
+        tail = (folder / LOG).read_text(errors="replace")[-2000:]
+        raise RingsimError(f"{folder / DECK}: ngspice exited with {process.returncode}\n{tail}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_all(jobs, parallel=JOBS):
+    """Figures of every (run, folder) pair, with cpu_s added. Runs go side by side, at most parallel at once."""
+    for run, folder in jobs:
+        prepare(run, folder)
+
+    def one(job):
+        run, folder = job
+        seconds = simulate(run, folder)
+        return measure_folder(folder, run.stages) | {"cpu_s": seconds}
+
+    # the longest runs start first, so that the last ones to finish are short
+    with ThreadPoolExecutor(max_workers=max(1, min(parallel, JOBS))) as pool:
+        length = [run.stages * run.stop_s for run, _folder in jobs]
+        order = sorted(range(len(jobs)), key=length.__getitem__, reverse=True)
+        futures = {index: pool.submit(one, jobs[index]) for index in order}
+        return [futures[index].result() for index in range(len(jobs))]
+
+
+# DR11 case
+
+def case_points():
+    return [(process, temp, CASE_VDD, current, kind)
+            for kind in NETLISTS for process, temp in CASE_CORNERS for current in CASE_CURRENTS_UA]
+
+
+def point_name(process, temp, vdd, current_ua, kind):
+    return f"{process}_{temp:g}c_{vdd:g}v_{current_ua:g}ua_{kind}".replace("-", "m")
+
+
+def case_jobs(sizing, cells, runs):
+    jobs = []
+    for process, temp, vdd, current_ua, kind in case_points():
+        run = Run(netlist(cells, kind), sizing["stages"], process, temp, vdd, current_ua * 1e-6,
+                  stop_time(sizing["stages"], current_ua * 1e-6))
+        jobs.append((run, Path(runs) / point_name(process, temp, vdd, current_ua, kind)))
+    return jobs
+
+
+def case_text(sizing, results, version, command):
+    lines = [
+        f"# generated by {command} with {version}",
+        "# column ring fed by an ideal current into IIN, VBP tied to VDDC, kicked on P0 and N0",
+        "# netlist sim carries the drawn drain and source areas, netlist lvs carries none",
+        "",
+        "[ring]",
+        f"stages = {sizing['stages']}",
+        f"settle_crossings = {SETTLE_CROSSINGS}",
+        f"time_step_ps = {TIME_STEP * 1e12:g}",
+        "",
+    ]
+    for role, device in sizing["devices"].items():
+        lines += [f"[ring.devices.{role}]", f'model = "{device["model"]}"',
+                  f"w = {device['w']}", f"l = {device['l']}", f"nf = {device['nf']}", ""]
+    for (process, temp, vdd, current_ua, kind), (run, _folder), figures in results:
+        lines += [
+            "[[point]]",
+            f'process = "{process}"',
+            f"temp = {temp:g}",
+            f"vdd = {vdd:g}",
+            f"current_ua = {current_ua:g}",
+            f'netlist = "{kind}"',
+            f"stop_ns = {run.stop_s * 1e9:.6g}",
+            f"f_mhz = {figures['f_mhz']:.4f}",
+            f"vosc_v = {figures['vosc_v']:.4f}",
+            f"edges = {figures['edges']}",
+            "",
+        ]
+    return "\n".join(lines)
+
+
+def load_case(path):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            case = tomllib.load(handle)
+    except FileNotFoundError:
+        raise RingsimError(f"{path}: no such case file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise RingsimError(f"{path}: garbled case file ({error})") from None
+
+    points = {}
+    for index, point in enumerate(case.get("point", [])):
+        try:
+            key = (point["process"], float(point["temp"]), float(point["vdd"]), float(point["current_ua"]),
+                   point["netlist"])
+            figures = {"stop_ns": float(point["stop_ns"]), "f_mhz": float(point["f_mhz"]),
+                       "vosc_v": float(point["vosc_v"]), "edges": int(point["edges"])}
+        except (KeyError, TypeError, ValueError) as error:
+            raise RingsimError(f"{path}: point {index + 1} is incomplete or garbled ({error})") from None
+        points[key] = figures
+    missing = [point_name(*key) for key in case_points() if key not in points]
+    if missing:
+        raise RingsimError(f"{path}: no point {', '.join(missing)}")
+    if "ring" not in case or "devices" not in case["ring"]:
+        raise RingsimError(f"{path}: no [ring] table with its devices")
+    return case["ring"], points
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ringsizer.ringsim",
+                                     description="column ring on ideal currents, the DR11 case")
+    parser.add_argument("out", help="case file to write")
+    parser.add_argument("--design", default=CASE_DESIGN)
+    args = parser.parse_args(argv)
+
+    out = Path(args.out).resolve()
+    command = f"{COMMAND} {out.relative_to(ROOT) if out.is_relative_to(ROOT) else out}"
+    if args.design != CASE_DESIGN:
+        command += f" --design {args.design}"
+    try:
+        characterise.kit()
+        version = ngspice_version()
+        sizing = size.size(args.design)
+        cells = BUILD / "ringsim" / "cells"
+        emit.run(sizing, cells=cells)
+        jobs = case_jobs(sizing, cells, BUILD / "ringsim" / "runs")
+        figures = run_all(jobs)
+    except (RingsimError, characterise.CharacteriseError, emit.EmitError, size.DesignError) as error:
+        print(f"ringsim: {error}", file=sys.stderr)
+        return 1
+
+    results = list(zip(case_points(), jobs, figures))
+    for (process, temp, vdd, current_ua, kind), _job, point in results:
+        print(f"{process:>3} {temp:>5g} C {current_ua:>4g} uA {kind}: {point['f_mhz']:.4f} MHz, "
+              f"VOSC {point['vosc_v']:.4f} V, {point['edges']} edge(s), {point['crossings']} crossings, "
+              f"{point['cpu_s']:.1f} s CPU")
+    print(f"CPU time of the runs: {sum(point['cpu_s'] for point in figures):.1f} s")
+    out.write_text(case_text(sizing, results, version, command))
+    print(f"ringsim: {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

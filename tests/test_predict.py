@@ -1,0 +1,156 @@
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from ringsizer import characterise, corners, draw, predict, size
+
+CASES = Path(__file__).parent / "cases"
+DESIGN = Path(__file__).parent.parent / "designs" / "column.toml"
+TT = corners.named("tt")
+
+# the specification's bound on a prediction
+BOUND_PCT = 15
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return size.size(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def typical(sizing):
+    return predict.Ring(sizing, TT)
+
+
+# the model against a hand calculation and a second simulation
+
+def test_current_is_charge_per_cycle_plus_losses(typical):
+    point = typical.point(30e-6)
+    frequency, capacitance, vosc = point["f_hz"], point["c_node_f"], point["vosc_v"]
+    by_hand = 2 * 24 * frequency * capacitance * vosc + point["i_short_a"] + point["i_leak_a"]
+    assert by_hand == pytest.approx(30e-6, rel=1e-3)
+    # the node and the losses both matter, so a lost factor of 2 in either shows
+    assert 0.05 < point["i_short_a"] / 30e-6 < 0.5
+    assert 5e-15 < capacitance < 12e-15
+
+
+def test_kcco_equation_is_the_slope_of_frequency(typical):
+    step = 0.5e-6
+    above, below = typical.point(30e-6 + step), typical.point(30e-6 - step)
+    slope = (above["f_hz"] - below["f_hz"]) / (2 * step)
+    assert typical.point(30e-6)["kcco_hz_per_a"] == pytest.approx(slope, rel=0.02)
+
+
+def test_node_charge_against_ngspice(typical, tmp_path):
+    """The charge between the ring's static states, from the tables, against an ngspice run of the node's devices."""
+    vosc = 0.93
+    kit = os.environ.get("PDK_ROOT")
+    assert kit, "PDK_ROOT is not set"
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    combined = Path(kit) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
+    deck = (CASES / "node_charge.sp").read_text()
+    deck = deck.replace("{library}", str(combined / "sky130.lib.spice")).replace("{vosc}", str(vosc))
+    (tmp_path / "node_charge.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text((combined / "spinit").read_text() + "set num_threads=1\n")
+    run = subprocess.run(["ngspice", "-b", "node_charge.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = re.search(r"^node_charge = (\S+)", run.stdout, re.M)
+    assert run.returncode == 0 and found, run.stdout[-2000:] + run.stderr[-2000:]
+
+    assert typical.node_charge(vosc) == pytest.approx(float(found[1]), rel=0.03)
+
+
+# the first cut's ring on ideal currents, simulated with and without the drawn areas
+
+def case_points():
+    case = tomllib.loads((CASES / "ring_ideal_current.toml").read_text())
+    return [pytest.param(point, id=f"{point['netlist']}-{point['process']}{point['temp']:g}-{point['current_ua']:g}ua")
+            for point in case["point"]]
+
+
+@pytest.fixture(scope="module")
+def case_models(sizing):
+    return {}
+
+
+@pytest.mark.parametrize("point", case_points())
+def test_first_cut_ring_without_wires(point, sizing, case_models):
+    key = (point["process"], point["temp"], point["netlist"])
+    if key not in case_models:
+        corner = corners.Corner(f"{point['process']}_{point['temp']:g}", point["process"], point["vdd"], point["temp"])
+        case_models[key] = predict.Ring(sizing, corner, 0.0, drawn=point["netlist"] == "sim")
+    predicted = case_models[key].point(point["current_ua"] * 1e-6)["f_hz"] / 1e6
+    error = 100 * abs(predicted - point["f_mhz"]) / point["f_mhz"]
+    assert error <= BOUND_PCT, f"{predicted:.2f} MHz against {point['f_mhz']} MHz"
+
+
+# wire couplings
+
+@pytest.mark.parametrize("other, factor", [
+    ("P4", 0.0), ("P6", 0.0), ("N5", 2.0), ("N4", 2.0), ("N6", 2.0), ("P7", 1.0), ("N8", 1.0),
+    ("VSS", 1.0), ("IIN", 1.0), ("P24", 1.0)])
+def test_coupling_factor(other, factor):
+    assert predict.coupling_factor("P5", other, 24) == factor
+
+
+@pytest.mark.parametrize("name, other, factor", [("P0", "N23", 0.0), ("N0", "P23", 0.0), ("P0", "P23", 2.0),
+                                                 ("N23", "P0", 0.0), ("P23", "P0", 2.0)])
+def test_coupling_factor_across_the_crossover(name, other, factor):
+    assert predict.coupling_factor(name, other, 24) == factor
+
+
+# bad input
+
+def test_current_outside_the_range_fails(typical):
+    with pytest.raises(predict.PredictError, match="outside the ring's range"):
+        typical.point(1.0)
+
+
+def test_missing_table_names_the_file(sizing, monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "LUT", tmp_path)
+    characterise._CACHE.clear()
+    with pytest.raises(characterise.TableError, match=str(tmp_path)):
+        predict.Ring(sizing, TT)
+    characterise._CACHE.clear()
+
+
+def test_missing_device_index_names_the_file(sizing, monkeypatch, tmp_path):
+    monkeypatch.setattr(draw, "OUT", tmp_path)
+    with pytest.raises(predict.PredictError, match="devices.json"):
+        predict.Ring(sizing, TT)
+
+
+def test_garbled_device_index_names_the_file(sizing, monkeypatch, tmp_path):
+    (tmp_path / "devices.json").write_text("{ roles")
+    monkeypatch.setattr(draw, "OUT", tmp_path)
+    with pytest.raises(predict.PredictError, match="garbled"):
+        predict.Ring(sizing, TT)
+
+
+@pytest.mark.parametrize("text, words", [(None, "no wire report"), ("{ nets", "garbled")])
+def test_bad_wire_report_names_the_file(sizing, tmp_path, text, words):
+    path = tmp_path / "cco_column.wires.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(predict.PredictError, match=words):
+        predict.wire_capacitance(sizing, TT, path)
+
+
+def test_wire_report_without_a_phase_node_fails(sizing, tmp_path):
+    path = tmp_path / "cco_column.wires.json"
+    path.write_text(predict.WIRES.read_text().replace('"P7"', '"Q7"'))
+    with pytest.raises(predict.PredictError, match="P7"):
+        predict.wire_capacitance(sizing, TT, path)
+
+
+# a listed miss: the span with the kit's high wiring capacitance, which signoff does not simulate
+
+@pytest.mark.xfail(strict=True, reason="listed miss ringsizer:miss:span_high_rc_wiring")
+def test_span_with_high_wiring_capacitance(sizing):
+    ring_model = predict.model(sizing, corners.named("ss_hot"))
+    zero, _mid, full = (ring_model.point(current * 1e-6)["f_hz"] for _level, current in predict.levels(sizing))
+    assert (full - zero) / 1e6 >= 20

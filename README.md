@@ -1,6 +1,6 @@
 # ringsizer
 
-ringsizer sizes a column ring-oscillator quantizer on SKY130 at 1.8 V and emits its views. Each image-sensor column turns its pixel signal into a current, and that current speeds up a 24-stage pseudo-differential ring oscillator with 48 phases. The tool sizes the delay cell (two inverters with cross-coupled transmission-gate feedforward) and its bias PMOS from the design file, writes xschem schematics and netlists, draws every transistor with Magic's generator for that device, and places and wires the column strip with klayout.db.
+ringsizer sizes a column ring-oscillator quantizer on SKY130 at 1.8 V, predicts its frequency and KCCO at every corner, and emits its views. Each image-sensor column turns its pixel signal into a current, and that current speeds up a 24-stage pseudo-differential ring oscillator with 48 phases. The tool characterises the kit's nfet_01v8 and pfet_01v8 in ngspice, sizes the delay cell (two inverters with cross-coupled transmission-gate feedforward) and its bias PMOS from the design file, writes xschem schematics and netlists, draws every transistor with Magic's generator for that device, places and wires the column strip with klayout.db, and predicts the ring from the device tables and the strip's wiring.
 
 ## Setting up and running
 
@@ -8,16 +8,26 @@ Two commands do all the set-up on a fresh machine with the SKY130 PDK under `$PD
 
 | command | what it does |
 |---|---|
-| `make` | makes the Python environment in `.venv`, sizes the default design (`designs/column.toml`), emits the schematics and netlists, draws the devices and lays out the column strip under `build/` |
-| `make test` | `make`, then the unit tests, then `signoff run` on every configuration in `signoff/`, and then prints `signoff/pending` |
+| `make` | makes the Python environment in `.venv`, then runs every stage of `ringsizer all` on the default design (`designs/column.toml`) |
+| `make test` | `make`, then the unit tests, the relations stage, `signoff run` on every configuration in `signoff/`, and then prints `signoff/pending` |
 
-`make cells` copies the emitted schematics and netlists into `cells/`, where they are committed. The rebuilt check holds the committed copies equal to the ones just built.
+The stages can also be run one at a time, as `.venv/bin/ringsizer STAGE [DESIGN]`. Everything they write goes under `build/`.
 
-The stages can also be run one at a time, as `.venv/bin/ringsizer size|emit|draw|place [DESIGN]`.
+| stage | what it writes |
+|---|---|
+| `size` | the sizing of every device (`build/size`) |
+| `characterise` | ngspice tables of nfet_01v8 and pfet_01v8 over W, L, VGS, VDS and VSB at every process and temperature of the tool's corner list (`build/lut`), made once and reused while the kit and the grid are unchanged |
+| `emit` | xschem schematics, symbols and the LVS netlist (`build/cells`), and the simulation netlist with the drawn drain and source areas (`build/cells/sim`) |
+| `draw` | one Magic layout for each distinct device shape (`build/devices`) |
+| `place` | the column strip and its wiring geometry by net and layer (`build/gds`) |
+| `predict` | f, KCCO, VOSC, node capacitance, crowbar and leakage current at zero, mid and full scale for every corner, at its supply and at 100 mV less (`build/predict`) |
+| `relations` | the stages relation, KCCO(48)/KCCO(24) and KCCO(24)/KCCO(12), from the model and from ngspice runs of the ring variants (`build/reports`); not part of `all`, because it simulates for a few minutes |
+
+`make cells` copies the emitted schematics and netlists into `cells/`, where they are committed, and the rebuilt check holds the committed copies equal to the ones just built. `make reports` copies the relations report into `reports/`.
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off command that this project needs on the machine and does not contain. `signoff run signoff/core.toml` runs DRC, LVS and extraction of the drawn cells, then every bench on the extracted netlists at the corners tt, ss_hot and ff_cold. Only a last line of SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that all stand in `signoff/pending`, the list of rows not yet met, each with its reason.
+The project is judged by `signoff`, a sign-off command that this project needs on the machine and does not contain. `signoff run signoff/core.toml` runs DRC, LVS and extraction of the drawn cells, then every bench on the extracted netlists at the corners tt, ss_hot and ff_cold, and plants the faults of `tests/faults` in a copy of the project. Only a last line of SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that all stand in `signoff/pending`, the list of rows not yet met, each with its reason.
 
 The limits in `signoff/core.limits.toml` and `signoff/pixel.limits.toml` are copies of the locked specification and are never edited here.
 
@@ -25,10 +35,10 @@ The limits in `signoff/core.limits.toml` and `signoff/pixel.limits.toml` are cop
 
 | tool | used for |
 |---|---|
-| ngspice 45 | benches, run by `signoff` and by the start-up test |
+| ngspice 45 | device tables, benches (run by `signoff`), the start-up test and the relations |
 | xschem | schematics and their netlists |
-| Magic 8.3 | device layouts from the PDK's generators |
-| KLayout (Python module `klayout`) | placement and wiring |
+| Magic 8.3 | device layouts from the PDK's generators, and its technology file's wiring capacitances |
+| KLayout (Python module `klayout`) | placement, wiring and the wiring geometry |
 | Netgen | LVS, run by `signoff` |
 | OpenVAF | the Verilog-A hand-over model, which is not written yet |
 
@@ -38,12 +48,12 @@ The limits in `signoff/core.limits.toml` and `signoff/pixel.limits.toml` are cop
 
 | folder | holds |
 |---|---|
-| `ringsizer/` | the tool, one module a stage |
+| `ringsizer/` | the tool, one module a stage, with the wiring capacitance (`wirecap`), the ring runs of the relations (`ringsim`) and the transfer bench's post script (`transfer`) |
 | `designs/` | design files |
 | `cells/` | schematics and netlists written by the tool |
 | `benches/` | ngspice decks |
 | `signoff/` | the configurations, the copies of the locked limits, and the pending list |
 | `tests/` | unit tests, with inputs in `tests/cases` and patches in `tests/faults` |
-| `docs/` | the design notes and the review table of the plan's findings |
-| `doc/` | the cases of the second review of the plan |
+| `doc/` | the column strip's design notes and the review table of the plan's findings |
+| `reports/` | the relations report, generated |
 | `build/` | everything generated, never committed |
