@@ -97,7 +97,7 @@ The transfer bench compares the model with the extracted column at the bench's c
 Measured figures
 ----------------
 
-The figures below come from ``signoff run signoff/core.toml`` on the netlist extracted from the layout. VBP came from a diode-connected PMOS of the bias source's size on a 24 uA sink in the testbench, because the replica loop is not built yet. The ring current is the measured VDDC current of each step.
+The figures below come from ``signoff run signoff/core.toml`` in ``make test`` on commit 6ffbe79, on the netlist extracted from the layout. VBP came from a diode-connected PMOS of the bias source's size on a 24 uA sink in the testbench, because the replica loop is not built yet. The ring current is the measured VDDC current of each step.
 
 .. list-table::
    :header-rows: 1
@@ -153,13 +153,13 @@ The figures below come from ``signoff run signoff/core.toml`` on the netlist ext
      - 2.1
      - 15 or less
 
-The strip is 11.04 um wide and 57.44 um tall (limit 20 um wide). Each transfer run took about 160 s of CPU time on one thread.
+The strip is 11.04 um wide and 57.44 um tall (limit 20 um wide). That signoff run took 915 s of CPU time for the transfer bench at the three corners and the kcco_stages fault, which rebuilds from the size stage and runs the bench again at each corner.
 
-The model reads the slope of frequency against current 2 % to 10 % low, and the frequency is within the 5 % target at tt and ss_hot but not at ff_cold. The frequency of the rings on ideal currents and the stages relation show the same direction of the KCCO error (8 % low at tt on the netlist with the drawn areas), which points at the crowbar term, whose share of the current grows with V_OSC in the model faster than in ngspice.
+The model reads the slope of frequency against current 2 % to 9 % low, and the frequency is within the 5 % target at tt and ss_hot but not at ff_cold. The rings on ideal currents and the stages relation show KCCO low in the same direction (8 % at tt on the netlist with the drawn areas). The first-cut ring on ideal currents shows one cause. At tt the charge that the simulated ring draws per node and cycle beyond the node's own (I / 2 M f less the model's node charge at the simulated V_OSC) is 1.42 fC at 20 uA and 1.47 fC at 30 uA, while the model's crowbar term rises from 1.28 fC to 1.48 fC. The crowbar term grows with V_OSC faster than the simulated ring's, which flattens the model's frequency against current.
 
 Note that the extracted ring runs at about half the frequency of the LVS netlist, which carries no junction capacitance. At tt and 20 uA the LVS netlist ran at 70.5 MHz, the netlist with the drawn areas at 52.6 MHz, and the extracted one at 34.1 MHz (the last in ``signoff run signoff/core.toml`` on commit 8046c69, with a first cut of 20 uA of bias and 12 uA of full scale, which gave a span of only 16.8 to 17.1 MHz, so both were raised).
 
 Reference relations
 -------------------
 
-``ringsizer relations`` emits the ring with 12, 24 and 48 stages, simulates each with the drawn areas at tt on ideal currents from the zero-input to the full-scale current, and compares the ratios of the least-squares KCCO with the model's ratios and with one half, within 5 %. The report is ``reports/relations.md``, a copy of what the stage writes in ``build/reports``.
+``ringsizer relations`` emits the ring with 12, 24 and 48 stages, simulates each with the drawn areas at tt on ideal currents from the zero-input to the full-scale current, and compares the ratios of the least-squares KCCO with the model's ratios and with one half, within 5 %. The report is ``reports/relations.md``, a copy of what the stage wrote in ``build/reports`` in ``make test`` on commit 6ffbe79. Both ratios are met. The check is a weak one for this model, whose frequency at a given current is proportional to 1 / M apart from the leakage, and in the simulations f M is constant to 1e-4.

@@ -83,9 +83,23 @@ def test_first_cut_ring_without_wires(point, sizing, case_models):
     if key not in case_models:
         corner = corners.Corner(f"{point['process']}_{point['temp']:g}", point["process"], point["vdd"], point["temp"])
         case_models[key] = predict.Ring(sizing, corner, 0.0, drawn=point["netlist"] == "sim")
-    predicted = case_models[key].point(point["current_ua"] * 1e-6)["f_hz"] / 1e6
-    error = 100 * abs(predicted - point["f_mhz"]) / point["f_mhz"]
-    assert error <= BOUND_PCT, f"{predicted:.2f} MHz against {point['f_mhz']} MHz"
+    predicted = case_models[key].point(point["current_ua"] * 1e-6)
+    error = 100 * abs(predicted["f_hz"] / 1e6 - point["f_mhz"]) / point["f_mhz"]
+    assert error <= BOUND_PCT, f"{predicted['f_hz'] / 1e6:.2f} MHz against {point['f_mhz']} MHz"
+    assert predicted["vosc_v"] == pytest.approx(point["vosc_v"], rel=0.02)
+
+
+def test_crowbar_against_the_first_cut_ring(sizing):
+    """The charge per node and cycle that ngspice's ring draws beyond the node's own, against the crowbar term."""
+    case = tomllib.loads((CASES / "ring_ideal_current.toml").read_text())
+    point = next(point for point in case["point"]
+                 if (point["netlist"], point["process"], point["current_ua"]) == ("sim", "tt", 20))
+    ring_model = predict.Ring(sizing, TT, 0.0)
+    vosc, current = point["vosc_v"], point["current_ua"] * 1e-6
+    drawn = current / (2 * 24 * point["f_mhz"] * 1e6)
+    beyond = drawn - ring_model.node_charge(vosc)
+    crowbar = ring_model.crowbar(vosc, ring_model.delay(vosc))
+    assert crowbar == pytest.approx(beyond, rel=0.35)
 
 
 # wire couplings

@@ -21,4 +21,4 @@ Frequencies are in MHz and KCCO in MHz/uA.
 | KCCO(48)/KCCO(24) | 0.5000 | 0.5000 | +0.00 % | +0.00 % | met |
 | KCCO(24)/KCCO(12) | 0.5000 | 0.5000 | -0.01 % | -0.01 % | met |
 
-The 9 ngspice runs took 534 s of CPU time, one thread each.
+The 9 ngspice runs took 443 s of CPU time, one thread each.
