@@ -462,16 +462,6 @@ def wire_report(strip):
     return {"halo_um": found["halo_um"], "nets": nets}
 
 
-def report_text(document):
-    """JSON with one line for each net's layer, since indented fringe tables would run to a quarter of a million lines."""
-    head = [f" {json.dumps(key)}: {json.dumps(value)}," for key, value in document.items() if key != "nets"]
-    body = []
-    for net, layers in document["nets"].items():
-        rows = [f"   {json.dumps(key)}: {json.dumps(entry)}" for key, entry in layers.items()]
-        body.append(f"  {json.dumps(net)}: {{\n" + ",\n".join(rows) + "\n  }")
-    return "{\n" + "\n".join(head) + '\n "nets": {\n' + ",\n".join(body) + "\n }\n}\n"
-
-
 def run(sizing):
     strip, _plan = build(sizing)
     OUT.mkdir(parents=True, exist_ok=True)
@@ -479,6 +469,7 @@ def run(sizing):
     strip.layout.write(str(path))
     box = strip.top.dbbox()
     wires = OUT / f"{TOP}.wires.json"
-    wires.write_text(report_text({"cell": TOP, "width_um": round(box.width(), 3), "height_um": round(box.height(), 3),
-                                  **wire_report(strip)}))
+    # one line, because the fringe tables of every net run to about a megabyte
+    wires.write_text(json.dumps({"cell": TOP, "width_um": round(box.width(), 3), "height_um": round(box.height(), 3),
+                                 **wire_report(strip)}) + "\n")
     return [path, wires]
