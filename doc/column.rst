@@ -74,7 +74,7 @@ Layout
 
 The ring is folded into two columns of 12 stages, stages 0 to 11 going up on the left and 12 to 23 coming down on the right, so that the link from stage 11 to 12 and the crossed-over link from stage 23 to stage 0 stay short. The PMOS of both columns share one n-well on VOSC in the middle of the strip, with an n-tap stripe and the VOSC rail. The NMOS sit outside, with the VSS rails over substrate tap stripes at the outer edges. The bias PMOS sits at the top in an n-well of its own on VDDC, and its guard ring is that well's tap.
 
-The place stage also writes each net's wiring geometry (``build/gds/cco_column.wires.json``), and ``ringsizer.wirecap`` turns it into capacitances with the coefficients of the kit's Magic technology file. The mean phase-node wire capacitance is 4.0 fF with the nominal coefficients, 5.1 fF with the high ones (hrhc) and 3.6 fF with the low ones (lrlc). P11, N11, P23 and N23 carry about 5.4 fF because of the links between the two columns. The estimate lies within 0.7 % of Magic's extraction on every phase node (``tests/test_wirecap.py``).
+The place stage also writes each net's wiring geometry (``build/gds/cco_column.wires.json``), and ``ringsizer.wirecap`` turns it into capacitances with the coefficients of the kit's Magic technology file. The mean phase-node wire capacitance is 4.0 fF with the nominal coefficients, 5.1 fF with the high ones (hrhc) and 3.6 fF with the low ones (lrlc). P11, N11, P23 and N23 carry about 5.4 fF because of the links between the two columns. With the nominal coefficients the estimate lies within 0.55 % of ``signoff extract signoff/core.toml cco_column`` on every phase node, at commit 35043cc. ``tests/test_wirecap.py`` holds it to Magic's extraction of the same strip with each of the three variants, within 2 % on the mean of the phase nodes and 3 % on each.
 
 Delay model
 -----------

@@ -265,6 +265,6 @@ def test_phase_nodes_match_magic(strip, variant):
     magic = magic_totals(strip["gds"], place.TOP, folder, variant)
     mean_ours = sum(ours[phase]["total_f"] for phase in PHASES) / len(PHASES)
     mean_magic = sum(magic[phase] for phase in PHASES) / len(PHASES)
-    assert mean_ours == pytest.approx(mean_magic, rel=0.10)
+    assert mean_ours == pytest.approx(mean_magic, rel=0.02)
     for phase in PHASES:
-        assert ours[phase]["total_f"] == pytest.approx(magic[phase], rel=0.20), phase
+        assert ours[phase]["total_f"] == pytest.approx(magic[phase], rel=0.03), phase
