@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 DESIGN ?= designs/column.toml
 CONFIGS := core pixel
 
-.PHONY: all cells unit relations reports signoff test clean
+.PHONY: all cells unit relations reports signoff crossings test clean
 
 all: $(BIN)/ringsizer
 	$(BIN)/ringsizer all $(DESIGN)
@@ -40,6 +40,11 @@ signoff: $(BIN)/ringsizer
 	echo; echo "signoff/pending, the rows still open:"; \
 	grep -vE '^[[:space:]]*(#|$$)' signoff/pending; \
 	exit $$status
+
+# the transfer bench at the crossings of the supply, temperature and wiring ranges, outside CI
+crossings: $(BIN)/ringsizer
+	/usr/bin/time -f "signoff run crossings: %U s user, %S s system, %e s elapsed" \
+	  signoff run signoff/crossings.toml --only spec
 
 test: all unit relations signoff
 

@@ -5,7 +5,7 @@ column ring transfer from zero to full-scale input current
 
 .param vdd=1.8
 .param i_zero_ua=24 i_full_scale_ua=18
-.param settle=0.2u step=0.1u edge=1n
+.param settle=0.2u step=0.2u edge=1n
 .param i_step={i_full_scale_ua*1e-6/8}
 
 * supplies
@@ -18,7 +18,7 @@ VDDB VDDB 0 {vdd}
 XMBIAS VBP VBP VDDB VDDB sky130_fd_pr__pfet_01v8 L={bias_l} W={bias_w} nf={bias_nf}
 IBIAS VBP 0 {i_zero_ua*1e-6}
 
-* input staircase, nine levels of 0.1 us after the settling time
+* input staircase, nine levels of one step each after the settling time
 ISIG VDDC SENSE PWL(0 0
 + {settle+1*step} {0*i_step} {settle+1*step+edge} {1*i_step}
 + {settle+2*step} {1*i_step} {settle+2*step+edge} {2*i_step}

@@ -103,7 +103,9 @@ def axis(stop, step):
 
 def grid(sizing, model, vstep=VSTEP, vmax=corners.SUPPLY_MAX):
     """Widths per finger and lengths of the grid, with the sizing's devices of this model added."""
-    devices = [device for device in sizing["devices"].values() if device["model"] == model]
+    # the feedforward gate is placed from these tables, so its width is interpolated and never shapes the grid
+    devices = [device for role, device in sizing["devices"].items()
+               if device["model"] == model and not role.startswith("feedforward")]
     widths = {*WIDTHS, *(round(device["w"] / device["nf"], 4) for device in devices)}
     lengths = {*LENGTHS, *(round(device["l"], 4) for device in devices)}
     volts = axis(vmax, vstep)

@@ -2,7 +2,7 @@ import argparse
 import importlib
 import sys
 
-from ringsizer import characterise, predict, relations, ringsim, size as size_stage, wirecap
+from ringsizer import characterise, latchup, predict, relations, ringsim, size as size_stage, wirecap
 
 DEFAULT_DESIGN = "designs/column.toml"
 
@@ -10,6 +10,7 @@ DEFAULT_DESIGN = "designs/column.toml"
 STAGES = [
     ("size", "ringsizer.size", "widths, lengths and bias of every device"),
     ("characterise", "ringsizer.characterise", "device tables of the kit's core devices under build/lut"),
+    ("latchup", "ringsizer.latchup", "static states, start-up and the feedforward window at every corner"),
     ("emit", "ringsizer.emit", "xschem schematics and netlists under build/cells"),
     ("draw", "ringsizer.draw", "Magic device layouts under build/devices"),
     ("place", "ringsizer.place", "strip layouts under build/gds"),
@@ -33,7 +34,8 @@ def main(argv=None):
 
     try:
         sizing = size_stage.size(args.design)
-    except size_stage.DesignError as error:
+    except (size_stage.DesignError, characterise.TableError, characterise.CharacteriseError,
+            latchup.LatchupError) as error:
         print(f"ringsizer: {error}", file=sys.stderr)
         return 2
     size_stage.write(sizing)
@@ -44,7 +46,8 @@ def main(argv=None):
             stage = importlib.import_module(module)
             try:
                 paths = stage.run(sizing)
-            except (characterise.TableError, characterise.CharacteriseError, predict.PredictError, relations.RelationError,
+            except (characterise.TableError, characterise.CharacteriseError, latchup.LatchupError, predict.PredictError,
+                    relations.RelationError,
                     ringsim.RingsimError, wirecap.WirecapError) as error:
                 print(f"ringsizer: {error}", file=sys.stderr)
                 return 2

@@ -19,6 +19,10 @@ CORNERS = (
     Corner("ff_hot", "ff", 1.62, 85),
     Corner("ff_high_rc", "ff", 1.98, -40, "high"),
     Corner("ss_low_rc", "ss", 1.62, 85, "low"),
+    Corner("sf_hot", "sf", 1.62, 85),
+    Corner("fs_hot", "fs", 1.62, 85),
+    Corner("sf_cold", "sf", 1.98, -40),
+    Corner("fs_cold", "fs", 1.98, -40),
 )
 CI = ("tt", "ss_hot", "ff_cold")
 

@@ -205,7 +205,9 @@ class Floorplan:
         self.p_left = snap(self.tracks[-1] + GAP_MARGIN)
         self.p_far = self.p_left + max(invp[0], ffp[0])
         self.vss_line = snap(self.p_left + ffp[0] + ffp[2])
-        self.centre_tap = (snap(self.p_far + DIFF_SPACE), snap(self.p_far + DIFF_SPACE + TAP))
+        # a feedforward pfet wider than the inverter's puts its VSS feed past the inverters, so the tap waits for it
+        tap_left = max(self.p_far + DIFF_SPACE, self.vss_line + PAD_VIA1[0] / 2 + M1_SPACE + 0.1)
+        self.centre_tap = (snap(tap_left), snap(tap_left + TAP))
         self.centre = snap(sum(self.centre_tap) / 2)
         self.width = 2 * self.centre
         self.well_left = snap(self.p_left - max(invp[1], ffp[1]) - 0.05)

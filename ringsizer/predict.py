@@ -10,6 +10,7 @@ from ringsizer import BUILD, characterise, corners, draw
 
 WIRES = BUILD / "gds" / "cco_column.wires.json"
 REPORT = BUILD / "predict" / "column.txt"
+TABLE = BUILD / "predict" / "column.json"
 
 LAYER_DIFF = (65, 20)
 LAYER_POLY = (66, 20)
@@ -387,9 +388,22 @@ def format_table(rows):
     return "\n".join(lines) + "\n"
 
 
+def table_json(rows):
+    """The prediction table as JSON, a record a row; a VDSAT beyond the device table's reach is null."""
+    def finite(value):
+        return float(value) if math.isfinite(value) else None
+
+    records = [{"corner": name, "vdd": round(vdd, 3), "level": level, **{key: float(value) for key, value in point.items()},
+                "bias_vsd_v": finite(vsd), "bias_vdsat_v": finite(vdsat)}
+               for name, vdd, level, point, vsd, vdsat in rows]
+    return json.dumps({"rows": records}, indent=1, allow_nan=False) + "\n"
+
+
 def run(sizing):
-    text = format_table(table(sizing))
+    rows = table(sizing)
+    text = format_table(rows)
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text(text)
+    TABLE.write_text(table_json(rows))
     sys.stdout.write(text)
-    return [REPORT]
+    return [REPORT, TABLE]

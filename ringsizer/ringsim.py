@@ -32,6 +32,20 @@ FLOOR_STAGES = 24
 # netlists of a cells folder, with and without drawn drain and source areas
 NETLISTS = ("sim", "lvs")
 
+# how a run starts: the transfer bench's kick, the operating point alone, or a latched pattern on two stages
+STARTS = ("kick", "equal", "forced_differential", "forced_common")
+# levels of P0, P1, N0 and N1 as shares of the start voltage
+FORCED = {"forced_differential": (1, 1, 0, 0), "forced_common": (1, 0, 1, 0)}
+
+# a verdict is taken over the last of these counts of periods at the floor frequency, so a ring down to 3/8 of
+# its floor frequency still crosses MIN_CROSSINGS times in the window
+VERDICT_SETTLE_PERIODS = 8
+VERDICT_WINDOW_PERIODS = 8
+# a share of VOSC, the most that any node may move over the window and still count as static
+STATIC_SHARE = 0.01
+# a share of VOSC, the least swing of P0 in each half of the window for an oscillating ring
+SWING_SHARE = 0.5
+
 # the DR11 case, the first cut's column ring on ideal currents
 CASE_CORNERS = (("tt", 27.0), ("ss", -40.0), ("ff", 85.0))
 CASE_VDD = 1.8
@@ -53,6 +67,14 @@ class Run:
     vdd: float
     current_a: float
     stop_s: float
+    start: str = "kick"
+    vosc0: float | None = None
+
+    def __post_init__(self):
+        if self.start not in STARTS:
+            raise RingsimError(f"no start {self.start!r}; the starts are {', '.join(STARTS)}")
+        if self.start in FORCED and not (self.vosc0 and self.vosc0 > 0):
+            raise RingsimError(f"start {self.start} needs a positive start voltage vosc0, not {self.vosc0!r}")
 
 
 def netlist(cells, kind):
@@ -90,9 +112,37 @@ def continued(words, first, per_line=12):
     return "\n".join([f"{first} {lines[0]}"] + [f"+ {line}" for line in lines[1:]])
 
 
+def forced_levels(run):
+    """Start voltage of every node of the deck for a forced start, supplies first, then IIN and the phases."""
+    levels = {"VDDC": run.vdd, "VSS": 0.0, "IIN": run.vosc0}
+    for k in range(run.stages):
+        levels[f"P{k}"] = run.vosc0 / 2
+        levels[f"N{k}"] = run.vosc0 / 2
+    for name, share in zip(("P0", "P1", "N0", "N1"), FORCED[run.start]):
+        levels[name] = share * run.vosc0
+    return levels
+
+
+def start_lines(run):
+    """The deck's start lines and the option that ends its .tran line."""
+    if run.start == "kick":
+        return ("* the ring is symmetric, so it is kicked on one phase pair to start it\n"
+                f".ic v(P0)={run.vdd / 2:g} v(N0)=0\n"), ""
+    if run.start == "equal":
+        return "* no initial condition, so the run starts from the operating point with every stage alike\n", ""
+
+    # under uic ngspice starts every node that has no .ic at zero, so every node is listed
+    levels = forced_levels(run)
+    words = [f"v({name})={value:.6g}" for name, value in levels.items()]
+    pattern = "differential" if run.start == "forced_differential" else "common-mode"
+    return (f"* stages 0 and 1 forced into the {pattern} latched pattern, the other phases at half VOSC\n"
+            + continued(words, ".ic", per_line=8) + "\n"), " uic"
+
+
 def deck(run, library):
     phases = emit.phases(run.stages)
     current_ua = run.current_a * 1e6
+    start, option = start_lines(run)
     title = f"column ring of {run.stages} stages on {current_ua:g} uA into IIN at {run.process}, {run.temp:g} C"
     return f"""{title} and {run.vdd:g} V
 
@@ -108,10 +158,8 @@ IRING VDDC IIN {current_ua:g}u
 {continued(["VDDC", "VSS", "VDDC", "IIN"] + phases, "xdut")}
 + {emit.TOP}
 
-* the ring is symmetric, so it is kicked on one phase pair to start it
-.ic v(P0)={run.vdd / 2:g} v(N0)=0
-
-.tran {TIME_STEP:g} {run.stop_s:.6g} 0 {TIME_STEP:g}
+{start}
+.tran {TIME_STEP:g} {run.stop_s:.6g} 0 {TIME_STEP:g}{option}
 
 .control
 set wr_singlescale
@@ -182,34 +230,114 @@ def measure_folder(folder, stages):
     return measure(read(path, stages), stages, path)
 
 
+def pattern(levels, threshold):
+    """Count of changes of side around the cycle P0..P23, N0..N23 and back to P0."""
+    above = np.asarray(levels) > threshold
+    return int(np.count_nonzero(above != np.roll(above, -1)))
+
+
+def verdict(columns, stages, start, source="the run"):
+    """Verdict of a run from its phases and VOSC after time start, with the figures it rests on."""
+    time = columns["time"]
+    after = time >= start
+    if np.count_nonzero(after) < 2:
+        raise RingsimError(f"{source}: the run ends at {time[-1] * 1e9:.4g} ns, before its window opens "
+                           f"at {start * 1e9:.4g} ns")
+    end = time[-1]
+    vosc = float(mean_between(time, columns[VOSC], start, end))
+    if not vosc > 0:
+        raise RingsimError(f"{source}: VOSC is {vosc:.4g} V over the window, not positive")
+    names = cycle(stages)
+    waves = np.array([columns[name][after] for name in [VOSC] + names])
+    spread = float(np.max(np.ptp(waves, axis=1))) / vosc
+
+    # oscillating: enough crossings, still going at the end, and a full swing in both halves of the window
+    crossings = rising_crossings(time, columns[PHASE], vosc / 2)
+    counted = crossings[crossings >= start]
+    middle = (start + end) / 2
+    halves = [columns[PHASE][after & (time < middle)], columns[PHASE][time >= middle]]
+    swing = min(float(np.ptp(half)) if len(half) else 0.0 for half in halves) / vosc
+    found = edges(columns, start, stages)
+    # the rate of rising crossings per phase node also shows an edge too slow for P0 to cross often enough
+    passes = sum(len(rising_crossings(time[after], columns[name][after], vosc / 2)) for name in names)
+    figures = {"vosc_v": vosc, "crossings": len(counted), "edges": found, "spread": spread, "swing": swing,
+               "f_mhz": float(frequency_mhz(counted)), "changes": None,
+               "f_nodes_mhz": float(passes / len(names) / (end - start) / 1e6)}
+    if len(counted) >= MIN_CROSSINGS:
+        going = end - counted[-1] <= 2 * float(np.max(np.diff(counted)))
+        if going and swing >= SWING_SHARE and found >= 1:
+            return figures | {"verdict": "oscillating"}
+        return figures | {"verdict": "undecided"}
+
+    # latched: every node static, then the side of each node at the end of the run
+    if spread > STATIC_SHARE:
+        return figures | {"verdict": "undecided"}
+    changes = pattern([columns[name][-1] for name in names], vosc / 2)
+    figures["changes"] = changes
+    if changes == 2:
+        return figures | {"verdict": "latched_differential"}
+    if changes == 2 * stages:
+        return figures | {"verdict": "latched_common"}
+    return figures | {"verdict": "undecided"}
+
+
+def verdict_stop(stages, current_a):
+    return stop_time(stages, current_a, VERDICT_SETTLE_PERIODS + VERDICT_WINDOW_PERIODS)
+
+
+def window_start(run):
+    """Time at which the verdict's window opens, as a share of the run's length.
+
+    A run of a sizing scaled up at a current scaled with it is set by the unscaled current, so the window is
+    taken from the length alone.
+    """
+    return run.stop_s * VERDICT_SETTLE_PERIODS / (VERDICT_SETTLE_PERIODS + VERDICT_WINDOW_PERIODS)
+
+
+def judge_folder(run, folder):
+    path = Path(folder) / DATA
+    return verdict(read(path, run.stages), run.stages, window_start(run), path)
+
+
 # runs
 
-def simulate(run, folder):
-    """One ngspice run in its own folder. Returns its CPU seconds."""
+def batch(folder, deck=DECK, log=LOG, error=RingsimError):
+    """ngspice in batch mode on one deck in its own folder. Returns its CPU seconds; a failure raises error."""
     folder = Path(folder)
-    with open(folder / LOG, "w") as log:
+    with open(folder / log, "w") as written:
         try:
-            process = subprocess.Popen(["ngspice", "-b", DECK], cwd=folder, stdin=subprocess.DEVNULL,
-                                       stdout=log, stderr=subprocess.STDOUT)
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdin=subprocess.DEVNULL,
+                                       stdout=written, stderr=subprocess.STDOUT)
         except FileNotFoundError:
-            raise RingsimError("ngspice is not on PATH") from None
+            raise error("ngspice is not on PATH") from None
         _pid, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    if process.returncode != 0:
-        tail = (folder / LOG).read_text(errors="replace")[-2000:]
-        raise RingsimError(f"{folder / DECK}: ngspice exited with {process.returncode}\n{tail}")
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        tail = (folder / log).read_text(errors="replace")[-2000:]
+        raise error(f"{folder / deck}: ngspice exited with {code}\n{tail}")
     return usage.ru_utime + usage.ru_stime
 
 
-def run_all(jobs, parallel=JOBS):
-    """Figures of every (run, folder) pair, with cpu_s added. Runs go side by side, at most parallel at once."""
+def simulate(run, folder):
+    """One ngspice run in its own folder. Returns its CPU seconds."""
+    return batch(folder)
+
+
+def run_all(jobs, parallel=JOBS, judge=False):
+    """Figures of every (run, folder) pair, with cpu_s added. Runs go side by side, at most parallel at once.
+
+    With judge, each run gives its verdict and the figures behind it instead of a frequency that must exist.
+    """
     for run, folder in jobs:
         prepare(run, folder)
 
     def one(job):
         run, folder = job
         seconds = simulate(run, folder)
-        return measure_folder(folder, run.stages) | {"cpu_s": seconds}
+        figures = judge_folder(run, folder) if judge else measure_folder(folder, run.stages)
+        # the waveforms of 48 phases run to about 20 MB a run, and signoff copies a project of over 3 GB in part
+        (Path(folder) / DATA).unlink()
+        return figures | {"cpu_s": seconds}
 
     # the longest runs start first, so that the last ones to finish are short
     with ThreadPoolExecutor(max_workers=max(1, min(parallel, JOBS))) as pool:

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import sys
@@ -166,6 +167,9 @@ def step_figures(columns, start, end):
 def linearity(inputs, frequencies):
     """Span in MHz and the largest distance from the least-squares line as a percentage of it."""
     inputs, frequencies = np.asarray(inputs, float), np.asarray(frequencies, float)
+    # any stopped step zeroes the span, because a stopped first step reads 0 MHz and would raise it
+    if not np.all(frequencies > 0):
+        return 0.0, NO_SPAN_LIN_ERR_PCT
     span = float(frequencies[-1] - frequencies[0])
     if not span > 0:
         return span, NO_SPAN_LIN_ERR_PCT
@@ -189,6 +193,8 @@ def measure(folder):
     span, lin_err = linearity(levels * 1e6, frequencies)
     figures = {"span_mhz": span, "lin_err_pct": lin_err, "i_col_mid_ua": currents[middle[0]],
                "f_mid_mhz": frequencies[middle[0]],
+               "stopped_steps": sum(1 for frequency in frequencies if not frequency > 0),
+               "step_ns": min(end - start for start, end, _ in windows) * 1e9,
                "kcco_mhz_per_ua": float(np.polyfit(levels * 1e6, frequencies, 1)[0]),
                "kcco_ring_mhz_per_ua": float(np.polyfit(currents, frequencies, 1)[0])}
     for index, (frequency, vosc, current, _) in enumerate(results):
@@ -208,16 +214,54 @@ def error_pct(predicted, measured):
 
 
 def prediction(figures, model):
-    """Prediction errors, with model(current in A) giving the model's f (Hz) and KCCO (Hz/A) at a ring current."""
-    steps = sorted(int(name[6:-3]) for name in figures if name.startswith("i_step"))
-    currents = [figures[f"i_step{index}_ua"] * 1e-6 for index in steps]
-    predicted_mid = model(figures["i_col_mid_ua"] * 1e-6)
-    # the least-squares slope of a curve whose slope is linear in current is the mean slope at the steps
-    kcco = float(np.mean([model(current)[1] for current in currents])) / 1e12
-    f_mid = predicted_mid[0] / 1e6
-    return {"f_pred_mhz": f_mid, "kcco_pred_mhz_per_ua": kcco,
-            "f_pred_err_pct": error_pct(f_mid, figures["f_mid_mhz"]),
-            "kcco_pred_err_pct": error_pct(kcco, figures["kcco_ring_mhz_per_ua"])}
+    """Prediction errors, with model(current in A) giving the model's f (Hz) and KCCO (Hz/A) at a ring current.
+
+    The mid-scale error needs a running mid-scale step and the KCCO error a running ring at every step. A figure
+    without them keeps the failing error, and the model is not asked, because a latched ring's current can lie
+    outside the range that the model solves.
+    """
+    errors = {"f_pred_err_pct": NO_FIGURE_ERR_PCT, "kcco_pred_err_pct": NO_FIGURE_ERR_PCT}
+    if figures["f_mid_mhz"] > 0:
+        f_mid = model(figures["i_col_mid_ua"] * 1e-6)[0] / 1e6
+        errors |= {"f_pred_mhz": f_mid, "f_pred_err_pct": error_pct(f_mid, figures["f_mid_mhz"])}
+    if figures["stopped_steps"] == 0:
+        steps = sorted(int(name[6:-3]) for name in figures if name.startswith("i_step"))
+        currents = [figures[f"i_step{index}_ua"] * 1e-6 for index in steps]
+        # the least-squares slope of a curve whose slope is linear in current is the mean slope at the steps
+        kcco = float(np.mean([model(current)[1] for current in currents])) / 1e12
+        errors |= {"kcco_pred_mhz_per_ua": kcco, "kcco_pred_err_pct": error_pct(kcco, figures["kcco_ring_mhz_per_ua"])}
+    return errors
+
+
+def lowest_prediction(path):
+    """(f in Hz, corner, VDD) of the lowest zero-input frequency in the predict stage's JSON table."""
+    path = Path(path)
+    try:
+        rows = json.loads(path.read_text())["rows"]
+        zero = [(float(row["f_hz"]), str(row["corner"]), float(row["vdd"])) for row in rows if row["level"] == "zero"]
+    except FileNotFoundError:
+        raise TransferError(f"{path}: no prediction table; run 'ringsizer predict' first") from None
+    except (OSError, UnicodeDecodeError) as problem:
+        raise TransferError(f"{path}: unreadable ({problem})") from None
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as problem:
+        raise TransferError(f"{path}: garbled prediction table ({type(problem).__name__}: {problem})") from None
+    if not all(math.isfinite(frequency) for frequency, _, _ in zero):
+        raise TransferError(f"{path}: a zero-input frequency is not finite")
+
+    # a table older than the corner list would hide its newest corners from the lowest frequency
+    missing = [corner.name for corner in corners.CORNERS if corner.name not in {name for _, name, _ in zero}]
+    if missing:
+        raise TransferError(f"{path}: no zero-input row at {', '.join(missing)}; run 'ringsizer predict' again")
+    return min(zero)
+
+
+def check_step(length, lowest):
+    """Fail unless a step of this length (s) holds enough counted crossings at the lowest predicted frequency."""
+    frequency, corner, vdd = lowest
+    count = math.floor(length * frequency)
+    if count < MIN_CROSSINGS:
+        raise TransferError(f"a step of {length * 1e9:.4g} ns holds {count} crossings at {frequency / 1e6:.4g} MHz, "
+                            f"the lowest zero-input prediction ({corner} at {vdd:.2f} V), fewer than {MIN_CROSSINGS}")
 
 
 def bench_corner(environment):
@@ -263,6 +307,7 @@ def main(argv=None):
         return 2
     try:
         figures = measure(folder)
+        check_step(figures["step_ns"] * 1e-9, lowest_prediction(predict.TABLE))
         figures |= prediction(figures, bench_model(bench_corner(os.environ)))
     except (TransferError, size.DesignError, predict.PredictError, characterise.TableError) as error:
         print(f"transfer: {error}", file=sys.stderr)

@@ -165,15 +165,17 @@ def test_views_written(column):
 
 
 def test_missing_xschem_fails(monkeypatch):
+    sizing = size.size(DESIGN)
     monkeypatch.setenv("PATH", str(BUILD / "test" / "empty_path"))
     with pytest.raises(emit.EmitError, match="xschem is not on PATH"):
-        emit.run(size.size(DESIGN), BUILD / "test" / "emit_no_xschem")
+        emit.run(sizing, BUILD / "test" / "emit_no_xschem")
 
 
 def test_unknown_kit_fails(monkeypatch):
+    sizing = size.size(DESIGN)
     monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(emit.EmitError, match="nokit"):
-        emit.run(size.size(DESIGN), BUILD / "test" / "emit_nokit")
+        emit.run(sizing, BUILD / "test" / "emit_nokit")
 
 
 # simulation netlist

@@ -16,7 +16,8 @@ def test_fault_says_what_it_is(patch):
 @pytest.mark.parametrize("patch", FAULTS, ids=lambda path: path.stem)
 def test_fault_applies_to_the_sources(patch, tmp_path):
     assert shutil.which("patch"), "patch is not on PATH"
-    shutil.copytree(ROOT / "ringsizer", tmp_path / "ringsizer", ignore=shutil.ignore_patterns("__pycache__"))
+    for folder in ("ringsizer", "designs"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
     run = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
 

@@ -1,12 +1,16 @@
+import json
+import math
 import re
+import tomllib
 
 import numpy as np
 import pytest
 
-from ringsizer import ROOT, corners, size, transfer
+from ringsizer import ROOT, corners, predict, size, transfer
 
 DECK = ROOT / "benches" / "transfer.sp"
 DESIGN = ROOT / "designs" / "column.toml"
+CROSSINGS = ROOT / "signoff" / "crossings.toml"
 SAMPLE = 40e-12
 
 # the staircase's ring: 50 MHz at 20 uA, and 2 MHz/uA above it
@@ -21,12 +25,32 @@ def staircase_model(f_scale=1.0, kcco_scale=1.0):
     return at
 
 
+def predict_point(f_hz):
+    return {"current_a": 24e-6, "vosc_v": 0.95, "f_hz": f_hz, "kcco_hz_per_a": 1.4e12, "c_node_f": 10.7e-15,
+            "i_short_a": 4e-6, "i_leak_a": 1e-9}
+
+
+def predict_table(path, changes=None):
+    """A predict stage table at every corner, 40 MHz at zero input, with changes = {(corner, VDD, level): MHz}."""
+    changes = changes or {}
+    rows = []
+    for corner in corners.CORNERS:
+        for level, usual_mhz in (("zero", 40.0), ("mid", 52.0), ("full", 64.0)):
+            for vdd in (corner.vdd, corner.vdd - 0.1):
+                f_mhz = changes.get((corner.name, round(vdd, 2), level), usual_mhz)
+                rows.append((corner.name, vdd, level, predict_point(f_mhz * 1e6), vdd - 0.95, 0.2))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(predict.table_json(rows))
+    return path
+
+
 @pytest.fixture
-def bench(monkeypatch):
-    """The tt corner as signoff sets it, and the staircase's own ring in place of the delay model."""
+def bench(monkeypatch, tmp_path):
+    """The tt corner as signoff sets it, the staircase's own ring in place of the delay model, and a predict table."""
     for name, value in TT_ENVIRONMENT.items():
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(transfer, "bench_model", lambda corner: staircase_model())
+    monkeypatch.setattr(predict, "TABLE", predict_table(tmp_path / "predict" / "column.json"))
 
 
 # waveforms
@@ -80,6 +104,16 @@ def staircase(path, deviations_mhz=None, levels=9, cut_rows=0, step=0.1e-6, sett
         table = table[:-cut_rows]
     np.savetxt(path / transfer.DATA, table, fmt="%.12e", header=" ".join(transfer.COLUMNS), comments="")
     return 50 + 2 * np.arange(levels) * increment * 1e6 + deviations
+
+
+def stop(path, indices, step=0.1e-6, settle=0.2e-6):
+    """Hold the phase below its threshold from each given step's edge to the step's end."""
+    data = path / transfer.DATA
+    table = np.loadtxt(data, skiprows=1)
+    for index in indices:
+        start = settle + index * step
+        table[(table[:, 0] >= start) & (table[:, 0] <= start + step), 1] = 0.02
+    np.savetxt(data, table, fmt="%.12e", header=" ".join(transfer.COLUMNS), comments="")
 
 
 # frequency routine
@@ -157,6 +191,15 @@ def test_small_positive_span_is_finite_and_fails():
     assert np.isfinite(error) and error > 2
 
 
+@pytest.mark.parametrize("stopped", [[0], [4], [8], [0, 8]], ids=["first", "middle", "last", "first and last"])
+@pytest.mark.parametrize("slope", [2.0, -2.0], ids=["rising", "falling"])
+def test_stopped_step_zeroes_span(stopped, slope):
+    inputs = np.arange(9) * 1.5
+    frequencies = 50 + slope * inputs
+    frequencies[stopped] = 0.0
+    assert transfer.linearity(inputs, frequencies) == (0.0, transfer.NO_SPAN_LIN_ERR_PCT)
+
+
 # second differences, so the least-squares line stays at 50 + 2 I
 EARLY = np.array([0, 0.1, -0.2, 0.1, 0, 0, 0, 0, 0])
 LATE = np.array([0, 0, 0, 0, 0, 0.1, -0.2, 0.1, 0])
@@ -211,6 +254,27 @@ def test_stopped_ring_fails_span(tmp_path):
     assert figures["i_col_mid_ua"] == pytest.approx(26, rel=1e-2)
 
 
+@pytest.mark.parametrize("stopped", [[0], [4], [8], [0, 4], [4, 8]],
+                         ids=["first", "middle", "last", "first and middle", "middle and last"])
+def test_stopped_step_fails_span(tmp_path, stopped):
+    expected = staircase(tmp_path)
+    stop(tmp_path, stopped)
+    figures = transfer.measure(tmp_path)
+    assert figures["span_mhz"] == 0
+    assert figures["lin_err_pct"] == transfer.NO_SPAN_LIN_ERR_PCT
+    assert figures["stopped_steps"] == len(stopped)
+    for index in range(9):
+        measured = figures[f"f_step{index}_mhz"]
+        assert measured == 0.0 if index in stopped else measured == pytest.approx(expected[index], rel=1e-4)
+
+
+def test_running_steps_are_not_stopped(tmp_path):
+    staircase(tmp_path)
+    figures = transfer.measure(tmp_path)
+    assert figures["stopped_steps"] == 0
+    assert figures["step_ns"] == pytest.approx(99, abs=0.1)
+
+
 @pytest.mark.parametrize("levels, good", [(transfer.MIN_STEPS - 1, False), (transfer.MIN_STEPS, True)])
 def test_step_count_limit(tmp_path, levels, good):
     staircase(tmp_path, levels=levels)
@@ -256,6 +320,100 @@ def test_no_mid_scale_level_fails(tmp_path):
     staircase(tmp_path, levels=10)
     with pytest.raises(transfer.TransferError, match="mid-scale"):
         transfer.measure(tmp_path)
+
+
+# step length against the lowest prediction
+
+@pytest.mark.parametrize("crossings, good", [(2.99, False), (3.01, True)])
+def test_step_crossing_rule(crossings, good):
+    lowest = (25e6, "sf_cold", 1.88)
+    length = crossings / lowest[0]
+    if good:
+        transfer.check_step(length, lowest)
+    else:
+        with pytest.raises(transfer.TransferError, match=r"119.6 ns holds 2 crossings at 25 MHz.*sf_cold at 1.88 V"):
+            transfer.check_step(length, lowest)
+
+
+# the staircase's step is 1 ns longer than its counting window, which holds 3 crossings at 30 MHz from 100 ns
+@pytest.mark.parametrize("step, good", [(100.5e-9, False), (101.5e-9, True)])
+def test_main_step_crossing_rule(tmp_path, capsys, bench, step, good):
+    staircase(tmp_path, step=step)
+    predict_table(predict.TABLE, {("ss_cold", 1.52, "zero"): 30.0})
+    code = transfer.main([str(tmp_path)])
+    out = capsys.readouterr()
+    if good:
+        assert code == 0
+        assert "span_mhz = " in out.out
+    else:
+        assert code == 1
+        assert out.out == ""
+        assert re.fullmatch(r"transfer: a step of 99.5 ns holds 2 crossings at 30 MHz, the lowest zero-input "
+                            r"prediction \(ss_cold at 1.52 V\), fewer than 3\n", out.err)
+
+
+@pytest.mark.parametrize("changes, lowest", [
+    ({("tt", 1.8, "zero"): 30.0, ("fs_cold", 1.88, "zero"): 31.0}, (30e6, "tt", 1.8)),
+    ({("tt", 1.8, "zero"): 31.0, ("fs_cold", 1.88, "zero"): 30.0}, (30e6, "fs_cold", 1.88)),
+    ({("sf_cold", 1.98, "zero"): 23.0, ("sf_cold", 1.88, "zero"): 24.0}, (23e6, "sf_cold", 1.98)),
+    ({("sf_cold", 1.98, "zero"): 24.0, ("sf_cold", 1.88, "zero"): 23.0}, (23e6, "sf_cold", 1.88)),
+    ({("tt", 1.8, "mid"): 20.0, ("ss_hot", 1.62, "zero"): 35.0}, (35e6, "ss_hot", 1.62)),
+], ids=["first corner", "last corner", "nominal supply", "lower supply", "zero input only"])
+def test_lowest_prediction(tmp_path, changes, lowest):
+    frequency, corner, vdd = transfer.lowest_prediction(predict_table(tmp_path / "column.json", changes))
+    assert (frequency, corner) == (pytest.approx(lowest[0]), lowest[1])
+    assert vdd == pytest.approx(lowest[2])
+
+
+def test_predict_table_json_keeps_every_row(tmp_path):
+    rows = [("tt", 1.8, "zero", predict_point(41.7e6), 0.87, 0.2), ("tt", 1.7, "full", predict_point(64.8e6), 0.1, math.inf)]
+    records = json.loads(predict.table_json(rows))["rows"]
+    assert [(record["corner"], record["vdd"], record["level"], record["f_hz"]) for record in records] == [
+        ("tt", 1.8, "zero", 41.7e6), ("tt", 1.7, "full", 64.8e6)]
+    assert records[0]["bias_vdsat_v"] == 0.2 and records[1]["bias_vdsat_v"] is None
+    assert set(predict_point(0)) <= set(records[0])
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "no prediction table"),
+    ("", "garbled"),
+    ('{"rows": [{"corner": "tt", "vdd": 1.8, "level": "zero"', "garbled"),
+    ('{"table": []}', "garbled"),
+    ('{"rows": [{"corner": "tt", "vdd": 1.8, "level": "zero"}]}', "garbled"),
+    ('{"rows": [{"corner": "tt", "vdd": 1.8, "level": "zero", "f_hz": "fast"}]}', "garbled"),
+    ('{"rows": [{"corner": "tt", "vdd": 1.8, "level": "zero", "f_hz": NaN}]}', "not finite"),
+    ('{"rows": []}', "no zero-input row at tt, ss_hot"),
+], ids=["missing", "empty", "cut", "no rows", "no frequency", "frequency not a number", "frequency not finite",
+        "no corners"])
+def test_bad_prediction_table_fails(tmp_path, text, words):
+    path = tmp_path / "column.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(transfer.TransferError, match=words) as raised:
+        transfer.lowest_prediction(path)
+    assert str(raised.value).startswith(f"{path}: ")
+
+
+def test_prediction_table_without_a_corner_fails(tmp_path):
+    path = predict_table(tmp_path / "column.json")
+    table = json.loads(path.read_text())
+    table["rows"] = [row for row in table["rows"] if row["corner"] != "fs_cold"]
+    path.write_text(json.dumps(table))
+    with pytest.raises(transfer.TransferError, match="no zero-input row at fs_cold"):
+        transfer.lowest_prediction(path)
+
+
+@pytest.mark.parametrize("how", ["missing", "garbled"])
+def test_main_without_prediction_table_fails(tmp_path, capsys, bench, how):
+    staircase(tmp_path)
+    if how == "missing":
+        predict.TABLE.unlink()
+    else:
+        predict.TABLE.write_text("{ rows")
+    assert transfer.main([str(tmp_path)]) == 1
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert out.err.startswith(f"transfer: {predict.TABLE}: ")
 
 
 # broken output
@@ -361,10 +519,49 @@ def test_stopped_ring_fails_the_predictions(tmp_path):
     assert errors["kcco_pred_err_pct"] == transfer.NO_FIGURE_ERR_PCT
 
 
+def test_stopped_mid_step_keeps_the_model_out(tmp_path):
+    staircase(tmp_path)
+    stop(tmp_path, [4])
+    asked = []
+    errors = transfer.prediction(transfer.measure(tmp_path), lambda current: asked.append(current))
+    assert asked == []
+    assert errors == {"f_pred_err_pct": transfer.NO_FIGURE_ERR_PCT, "kcco_pred_err_pct": transfer.NO_FIGURE_ERR_PCT}
+
+
+def test_stopped_zero_step_keeps_the_mid_scale_prediction(tmp_path):
+    staircase(tmp_path)
+    stop(tmp_path, [0])
+    errors = transfer.prediction(transfer.measure(tmp_path), staircase_model(f_scale=1.1))
+    assert errors["f_pred_err_pct"] == pytest.approx(10, abs=0.02)
+    assert errors["kcco_pred_err_pct"] == transfer.NO_FIGURE_ERR_PCT
+
+
+def test_latched_ring_prints_failing_figures(tmp_path, capsys, bench, monkeypatch):
+    staircase(tmp_path)
+    stop(tmp_path, range(-2, 9))
+
+    def latched(corner):
+        def at(current):
+            raise predict.PredictError(f"{current * 1e6:.4g} uA lies outside the ring's range")
+        return at
+    monkeypatch.setattr(transfer, "bench_model", latched)
+
+    assert transfer.main([str(tmp_path)]) == 0
+    printed = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out)}
+    assert all(math.isfinite(value) for value in printed.values())
+    assert printed["span_mhz"] == 0
+    assert printed["lin_err_pct"] == transfer.NO_SPAN_LIN_ERR_PCT
+    assert printed["stopped_steps"] == 9
+    assert printed["f_pred_err_pct"] == printed["kcco_pred_err_pct"] == transfer.NO_FIGURE_ERR_PCT
+    assert printed["i_col_mid_ua"] == pytest.approx(26, rel=1e-2)
+
+
 def test_bench_corner_from_environment():
     assert transfer.bench_corner(TT_ENVIRONMENT) == corners.named("tt")
-    other = dict(TT_ENVIRONMENT, SIGNOFF_CORNER="sf_cold", SIGNOFF_PROCESS="sf", SIGNOFF_TEMP="-40")
-    assert transfer.bench_corner(other) == corners.Corner("sf_cold", "sf", 1.8, -40.0)
+    known = dict(TT_ENVIRONMENT, SIGNOFF_CORNER="sf_cold", SIGNOFF_PROCESS="sf", SIGNOFF_TEMP="-40", SIGNOFF_VDD="1.98")
+    assert transfer.bench_corner(known) == corners.named("sf_cold")
+    other = dict(TT_ENVIRONMENT, SIGNOFF_CORNER="nocorner", SIGNOFF_PROCESS="sf", SIGNOFF_TEMP="-40")
+    assert transfer.bench_corner(other) == corners.Corner("nocorner", "sf", 1.8, -40.0)
 
 
 @pytest.mark.parametrize("name, value, words", [
@@ -382,6 +579,7 @@ def test_bad_bench_corner_fails(name, value, words):
 
 def test_main_without_a_corner_fails(tmp_path, monkeypatch, capsys):
     staircase(tmp_path)
+    monkeypatch.setattr(predict, "TABLE", predict_table(tmp_path / "predict" / "column.json"))
     for name in TT_ENVIRONMENT:
         monkeypatch.delenv(name, raising=False)
     assert transfer.main([str(tmp_path)]) == 1
@@ -432,3 +630,20 @@ def test_deck_writes_what_post_reads():
     written = next(line for line in deck_lines() if line.lower().startswith("wrdata ")).lower().split()
     assert written[1] == transfer.DATA
     assert tuple(written[2:]) == transfer.COLUMNS[1:]
+
+
+# crossings configuration against the corner list
+
+def test_crossings_corners_match_the_corner_list():
+    configuration = tomllib.loads(CROSSINGS.read_text())
+    assert configuration["include"] == "signoff/core.limits.toml"
+    assert [bench["deck"] for bench in configuration["bench"]] == ["benches/transfer.sp"]
+    assert "fault" not in configuration and "rebuilt" not in configuration
+
+    names = [entry["name"] for entry in configuration["corner"]]
+    assert names == [name for name in (corner.name for corner in corners.CORNERS) if name not in corners.CI]
+    rc = {"nom": None, "high": "high", "low": "low"}
+    for entry in configuration["corner"]:
+        corner = corners.named(entry["name"])
+        assert (entry["process"], entry["vdd"], entry["temp"]) == (corner.process, corner.vdd, corner.temp)
+        assert entry.get("res") == entry.get("cap") == rc[corner.rc]

@@ -1,6 +1,6 @@
 # ringsizer
 
-ringsizer sizes a column ring-oscillator quantizer on SKY130 at 1.8 V, predicts its frequency and KCCO at every corner, and emits its views. Each image-sensor column turns its pixel signal into a current, and that current speeds up a 24-stage pseudo-differential ring oscillator with 48 phases. The tool characterises the kit's nfet_01v8 and pfet_01v8 in ngspice, sizes the delay cell (two inverters with cross-coupled transmission-gate feedforward) and its bias PMOS from the design file, writes xschem schematics and netlists, draws every transistor with Magic's generator for that device, places and wires the column strip with klayout.db, and predicts the ring from the device tables and the strip's wiring.
+ringsizer sizes a column ring-oscillator quantizer on SKY130 at 1.8 V, predicts its frequency and KCCO at every corner, and emits its views. Each image-sensor column turns its pixel signal into a current, and that current speeds up a 24-stage pseudo-differential ring oscillator with 48 phases. The tool characterises the kit's nfet_01v8 and pfet_01v8 in ngspice, sizes the delay cell (two inverters with cross-coupled transmission-gate feedforward) and its bias PMOS from the design file, placing the feedforward width inside the window where the ring neither latches nor fails to start, writes xschem schematics and netlists, draws every transistor with Magic's generator for that device, places and wires the column strip with klayout.db, and predicts the ring from the device tables and the strip's wiring.
 
 ## Setting up and running
 
@@ -10,20 +10,25 @@ Two commands do all the set-up on a fresh machine with the SKY130 PDK under `$PD
 |---|---|
 | `make` | makes the Python environment in `.venv`, then runs every stage of `ringsizer all` on the default design (`designs/column.toml`) |
 | `make test` | `make`, then the unit tests, the relations stage, `signoff run` on every configuration in `signoff/`, and then prints `signoff/pending` |
+| `make crossings` | `signoff run` of the transfer bench at the crossing corners (`signoff/crossings.toml`), which is not part of `make test` |
+| `.venv/bin/python -m ringsizer.ffratio crossings NETLIST` | the extracted ring (such as `build/signoff/core/netlists/cco_column.spice`) at the four sf and fs crossings, started from forced latched patterns and from equal nodes, at the zero-input and full-scale currents (`build/reports/ffratio_crossings.md`), outside CI |
 
 The stages can also be run one at a time, as `.venv/bin/ringsizer STAGE [DESIGN]`. Everything they write goes under `build/`.
 
 | stage | what it writes |
 |---|---|
-| `size` | the sizing of every device (`build/size`) |
+| `size` | the sizing of every device, with the feedforward width placed inside the latch-free window with the design file's margin (`build/size`) |
 | `characterise` | ngspice tables of nfet_01v8 and pfet_01v8 over W, L, VGS, VDS and VSB at every process and temperature of the tool's corner list (`build/lut`), made once and reused while the kit and the grid are unchanged |
+| `latchup` | the ring's static states from the device tables, their patterns and stability, the start-up condition at the midpoint, and the edges of the feedforward window with their margins, at every corner at the zero-input and full-scale currents (`build/latchup`); it reports and never stops the build |
 | `emit` | xschem schematics, symbols and the LVS netlist (`build/cells`), and the simulation netlist with the drawn drain and source areas (`build/cells/sim`) |
 | `draw` | one Magic layout for each distinct device shape (`build/devices`) |
 | `place` | the column strip and its wiring geometry by net and layer (`build/gds`) |
 | `predict` | f, KCCO, VOSC, node capacitance, crowbar and leakage current at zero, mid and full scale for every corner, at its supply and at 100 mV less (`build/predict`) |
-| `relations` | the stages relation, KCCO(48)/KCCO(24) and KCCO(24)/KCCO(12), from the model and from ngspice runs of the ring variants (`build/reports`); not part of `all`, because it simulates for a few minutes |
+| `relations` | the reference relations against ngspice (`build/reports/relations.md`): KCCO by stage count, the PMOS-to-NMOS width ratio, and the feedforward window's edges; not part of `all`, because it simulates for several minutes |
 
 `make cells` copies the emitted schematics and netlists into `cells/`, where they are committed, and the rebuilt check holds the committed copies equal to the ones just built. `make reports` copies the relations report into `reports/`.
+
+The relations stage fails on a missed relation unless its row (`ringsizer:relation:NAME`) stands in `signoff/pending`, and on a met relation whose row is still there.
 
 ## Sign-off
 
@@ -48,7 +53,7 @@ The limits in `signoff/core.limits.toml` and `signoff/pixel.limits.toml` are cop
 
 | folder | holds |
 |---|---|
-| `ringsizer/` | the tool, one module a stage, with the wiring capacitance (`wirecap`), the ring runs of the relations (`ringsim`) and the transfer bench's post script (`transfer`) |
+| `ringsizer/` | the tool, one module a stage, with the wiring capacitance (`wirecap`), the ring runs (`ringsim`), the relations' ngspice sides (`pnratio`, `ffratio`) and the transfer bench's post script (`transfer`) |
 | `designs/` | design files |
 | `cells/` | schematics and netlists written by the tool |
 | `benches/` | ngspice decks |
