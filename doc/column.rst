@@ -31,7 +31,7 @@ Ports
 Devices
 -------
 
-The sizes are those of ``designs/column.toml``, with the reference ratios of PMOS about twice NMOS width and inverter about twice feedforward width.
+The inverters are those of ``designs/column.toml``, with the PMOS twice the NMOS width. The feedforward gate is placed by the size stage inside the latch-free window (see Feedforward window) with the design file's margin of 100 %, so that each edge lies at least a factor of two from the drawn width at every corner of the tool's list. The least width that keeps that margin is 0.19 um, below the kit's least width, so the gate is drawn at 0.42 um and the inverter is twice the feedforward width, as in the reference.
 
 .. list-table::
    :header-rows: 1
@@ -94,6 +94,39 @@ The charge between the static states agrees with an ngspice run of the node's ei
 
 The transfer bench compares the model with the extracted column at the bench's corner. signoff extracts the wiring once with the nominal coefficients and simulates that netlist at every corner, so the bench's model takes the nominal wiring too. The design-time prediction of ``ringsizer predict`` takes each corner's own wiring coefficients. At ss_hot with the high coefficients it gives a span of 19.96 MHz (36.71 MHz at zero input and 56.67 MHz at full scale), below the 20 MHz row, while the extracted netlist that signoff simulates at ss_hot carries the nominal wiring and spans 24.2 MHz. The case stands in the pending list as ``ringsizer:miss:span_high_rc_wiring``.
 
+Feedforward window
+------------------
+
+The ``latchup`` stage solves the ring's DC equations from the device tables for its static states, with VOSC set by the ring current and held at the supply where a state draws less than that current, because the bias source cannot lift it higher. The solver starts from the midpoint and from the rail patterns that the ring's symmetry allows (common-mode, differential with one, three and five walls, and alternating stages), and steps by a pseudo-transient Newton's method, because plain Newton's method stalls on the kinks of the piecewise-linear tables. Each state is classified by its pattern and tested for stability by the eigenvalues of its Jacobian with the node capacitances of the tables, VOSC being held. The lower edge of the window is the largest feedforward width with a stable common-mode state, and the upper edge the smallest width with a stable differential state, each bisected on a log scale between 0.001 and 8 inverter widths. The midpoint's fastest-growing eigenvalue is reported as the start-up condition, which needs a growing complex pair. The stage writes ``build/latchup/column.json`` and never stops the build.
+
+At the zero-input and full-scale currents of every corner of the tool's list, the lower edge lies between 0.005 um (sf_cold, zero input) and 0.094 um (ss_hot and ss_low_rc, full scale), no stable differential state exists up to 6.72 um, the drawn width holds no stable static state, and the midpoint grows as a complex pair (``ringsizer latchup`` at commit f5f8b4e). The least margin is 346 % to the lower edge, at ss_hot and full scale. The common-mode latch is lost at so small a width because the ring is fed by a current: the fights through the gates pull VOSC down until the inverters lose their gain.
+
+The feedforward window relation holds these edges to ngspice at tt, ss_hot and ff_cold at the zero-input current, with runs 25 % inside and outside each edge, started from equal nodes and from the edge's latched pattern forced on two stages, and a bisection for the simulated edge, which must lie within 20 % of the predicted one (``reports/relations.md``, made by ``ringsizer relations`` on commit f5f8b4e). The miss at ff_cold stands in the pending list. The equal start oscillated outside the lower edge too, so the oscillation and the common-mode latch coexist there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - lower edge, predicted (um)
+     - lower edge, simulated (um)
+     - relation
+   * - tt
+     - 0.0521
+     - 0.051
+     - met
+   * - ss_hot
+     - 0.0801
+     - 0.0965
+     - met, 17 % apart
+   * - ff_cold
+     - 0.0154
+     - 0.0126
+     - missed, 22 % apart
+
+The plan expects a differential latch past an upper edge. Neither the tables nor ngspice show one. Runs from a forced differential pattern oscillated up to three inverter widths at the three corners, and from the transfer bench's kick the ring still carried a travelling edge at 20 inverter widths at every CI corner (about 1.3 to 1.5 MHz, too slow to count in the run) and at 100 inverter widths at tt. The wider gates slow the ring instead of stopping it. The over-sized feedforward fault (``tests/faults/ff_oversize.patch``) therefore cannot be a width that stops the ring. It draws the gate at the inverter's width, twice the placed width, which the delay model puts at spans of 15.8 to 19.9 MHz at the CI corners, and the span row must fail.
+
+At the four sf and fs crossings, the extracted strip oscillated with one travelling edge from a forced differential pattern, a forced common-mode pattern and equal nodes, at 24 uA and 42 uA on an ideal current (``python -m ringsizer.ffratio crossings`` on the netlist of ``signoff extract signoff/core.toml cco_column``, with the strip of commit f5f8b4e).
+
 Measured figures
 ----------------
 
@@ -153,6 +186,68 @@ The figures below come from ``signoff run signoff/core.toml`` in ``make test`` o
      - 2.1
      - 15 or less
 
+The transfer bench holds nine steps of 0.2 us after 0.2 us of settling. The post script refuses a step that holds fewer than three crossings at the lowest zero-input frequency that the tool predicts over its corner list (23.13 MHz at sf_cold, which gives four in the 199 ns counting window), and a step without a frequency sets the span to 0, so that the span row fails instead of reading the stopped step as a larger span. With these steps, ``signoff run signoff/core.toml`` on commit f5f8b4e gives every figure of the table within 0.01 MHz and 0.05 percentage points.
+
+At the crossings of the operating range, ``make crossings`` on commit f5f8b4e ran the transfer bench on the extracted strip and met the span, linearity, current and prediction rows at every one. The high and low wiring crossings give the figures of ff_cold and ss_hot, because signoff extracts the wiring with the nominal coefficients. At sf, 1.98 V and -40 C, the case of the design review whose zero-input step read 0 MHz with 0.1 us steps now reads 24.78 MHz, and the span is 20.67 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - corner
+     - span (MHz)
+     - deviation (% of span)
+     - current at mid-scale (uA)
+     - frequency at zero input (MHz)
+   * - ss_cold
+     - ss, 1.62 V, -40 C
+     - 21.99
+     - 0.67
+     - 32.2
+     - 31.99
+   * - ff_hot
+     - ff, 1.62 V, 85 C
+     - 27.10
+     - 0.98
+     - 32.9
+     - 43.65
+   * - ff_high_rc
+     - ff, 1.98 V, -40 C, high R and C
+     - 24.39
+     - 0.62
+     - 33.0
+     - 36.79
+   * - ss_low_rc
+     - ss, 1.62 V, 85 C, low R and C
+     - 24.20
+     - 1.07
+     - 32.5
+     - 40.56
+   * - sf_hot
+     - sf, 1.62 V, 85 C
+     - 23.76
+     - 0.74
+     - 32.3
+     - 36.25
+   * - fs_hot
+     - fs, 1.62 V, 85 C
+     - 25.31
+     - 0.72
+     - 33.1
+     - 37.77
+   * - sf_cold
+     - sf, 1.98 V, -40 C
+     - 20.67
+     - 0.46
+     - 32.3
+     - 24.78
+   * - fs_cold
+     - fs, 1.98 V, -40 C
+     - 25.09
+     - 0.83
+     - 33.3
+     - 40.45
+
 The strip is 11.04 um wide and 57.44 um tall (limit 20 um wide). That signoff run took 915 s of CPU time for the transfer bench at the three corners and the kcco_stages fault, which rebuilds from the size stage and runs the bench again at each corner.
 
 The model reads the slope of frequency against current 2 % to 9 % low, and the frequency is within the 5 % target at tt and ss_hot but not at ff_cold. The rings on ideal currents and the stages relation show KCCO low in the same direction (8 % at tt on the netlist with the drawn areas). The first-cut ring on ideal currents shows one cause. At tt the charge that the simulated ring draws per node and cycle beyond the node's own (I / 2 M f less the model's node charge at the simulated V_OSC) is 1.42 fC at 20 uA and 1.47 fC at 30 uA, while the model's crowbar term rises from 1.28 fC to 1.48 fC. The crowbar term grows with V_OSC faster than the simulated ring's, which flattens the model's frequency against current.
@@ -162,4 +257,22 @@ Note that the extracted ring runs at about half the frequency of the LVS netlist
 Reference relations
 -------------------
 
-``ringsizer relations`` emits the ring with 12, 24 and 48 stages, simulates each with the drawn areas at tt on ideal currents from the zero-input to the full-scale current, and compares the ratios of the least-squares KCCO with the model's ratios and with one half, within 5 %. The report is ``reports/relations.md``, a copy of what the stage wrote in ``build/reports`` in ``make test`` on commit 6ffbe79. Both ratios are met. The check is a weak one for this model, whose frequency at a given current is proportional to 1 / M apart from the leakage, and in the simulations f M is constant to 1e-4.
+``ringsizer relations`` runs three relations against ngspice and writes one report, ``reports/relations.md``, a copy of what the stage wrote in ``build/reports`` on commit f5f8b4e. A missed relation passes the stage only while its row stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - relation
+     - what is compared
+     - result
+   * - stages
+     - KCCO(48)/KCCO(24) and KCCO(24)/KCCO(12) from rings of 12, 24 and 48 stages at tt on ideal currents, against the model's ratios and one half, within 5 %
+     - met. The check is a weak one for this model, whose frequency at a given current is proportional to 1 / M apart from the leakage.
+   * - pn_ratio
+     - the PMOS-to-NMOS width ratio for equal on-resistance at V_GS = V_OSC from the tables, against ngspice's ratio for equal rise and fall delay in a chain of the ring's inverters, within 20 %, at tt, ss_hot and ff_cold
+     - missed. The tables give 5.06, 3.40 and 10.15, ngspice 1.22, 0.97 and 1.26, and the reference about 2.
+   * - ff_ratio
+     - the feedforward window's edges, predicted against ngspice (see Feedforward window)
+     - missed at ff_cold by 22 % against 20 %, met at tt and ss_hot
+
+The pn_ratio relation compares two different criteria. At V_OSC near 1 V the pfet's threshold lies close to the supply, so its on-resistance at V_DS = 0 is three to ten times the nfet's per unit width. In the chain each stage switches only near the end of its input's swing, so the delays at half the supply hold most of the input's edge and change little with the pfet width. At tt, doubling the pfet from 1.68 um to 3.36 um shortened the 10 to 90 % rise time at stage 4 from 179 ps to 159 ps, while the fall delay grew from 172 ps to 192 ps and the rise delay from 164 ps to 176 ps (ngspice runs of the relation's chain deck with measurements added, which are not part of the stage). The delay-equal ratio is therefore weakly determined, and the on-resistance ratio does not predict it.

@@ -19,7 +19,7 @@ EDGES = BUILD / "latchup" / "edges.json"
 INVERTERS = ("inverter_n", "inverter_p")
 FEEDFORWARD = ("feedforward_n", "feedforward_p")
 
-# solver: steps and halvings are counted, the residual is a share of the ring current
+# solver: its steps are counted, and its residual is a share of the ring current
 NEWTON_STEPS = 150
 # pseudo-transient steps (s) and the nominal node capacitance (F) that they act on
 FIRST_STEP = 1e-13
