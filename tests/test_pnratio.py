@@ -118,9 +118,9 @@ def test_root_outside_the_bracket_fails(root):
 # the tool's ratio
 
 def test_tool_ratio_against_the_table(sizing):
-    """At V_OSC = 1 V, a grid point, the ratio from the stored currents by hand."""
+    """At V_OSC = 1 V, a grid point, the ratio recomputed from the currents stored in the tables."""
     corner = corners.named("tt")
-    by_hand = {}
+    stored = {}
     for role in ("inverter_n", "inverter_p"):
         entry = sizing["devices"][role]
         table = characterise.load(entry["model"], corner.process, corner.temp)
@@ -129,11 +129,11 @@ def test_tool_ratio_against_the_table(sizing):
                  int(np.argmin(abs(axes["vgs"] - 1.0))), 1)
         assert axes["w"][index[0]] == pytest.approx(entry["w"]) and axes["vgs"][index[3]] == pytest.approx(1.0)
         current = float(table.data["id"][index])
-        by_hand[role] = axes["vds"][1] / (current / entry["w"])
+        stored[role] = axes["vds"][1] / (current / entry["w"])
     found = pnratio.tool_ratio(sizing, corner, 1.0)
-    assert found["r_n"] == pytest.approx(by_hand["inverter_n"], rel=1e-5)
-    assert found["r_p"] == pytest.approx(by_hand["inverter_p"], rel=1e-5)
-    assert found["ratio"] == pytest.approx(by_hand["inverter_p"] / by_hand["inverter_n"], rel=1e-5)
+    assert found["r_n"] == pytest.approx(stored["inverter_n"], rel=1e-5)
+    assert found["r_p"] == pytest.approx(stored["inverter_p"], rel=1e-5)
+    assert found["ratio"] == pytest.approx(stored["inverter_p"] / stored["inverter_n"], rel=1e-5)
 
 
 def test_missing_table_fails(sizing, monkeypatch, tmp_path):
