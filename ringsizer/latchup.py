@@ -484,19 +484,22 @@ def windows(sizing, width_um=None, names=None, jobs=None, with_edges=True):
 def margins(width_um, found):
     """The least margin (a share of the width) to each edge over every corner and level, with where it falls.
 
-    A margin is width / lower - 1 and upper / width - 1, and an edge past the search counts as its widest width.
+    A margin is width / lower - 1 and upper / width - 1. An upper edge past the search counts as its widest width,
+    and upper_past then says that the margin is a bound.
     """
-    lower = upper = (math.inf, None)
+    lower = (math.inf, None)
+    upper = (math.inf, None, False)
     for corner_name, entries in found.items():
         for level, entry in entries.items():
             if entry["lower_um"] is None:
                 below = -math.inf
             else:
                 below = width_um / entry["lower_um"] - 1 if entry["lower_um"] > 0 else math.inf
-            above = (entry["upper_um"] if entry["upper_um"] is not None else entry["widest_um"]) / width_um - 1
+            past = entry["upper_um"] is None
+            above = (entry["widest_um"] if past else entry["upper_um"]) / width_um - 1
             lower = min(lower, (below, f"{corner_name} {level}"), key=lambda item: item[0])
-            upper = min(upper, (above, f"{corner_name} {level}"), key=lambda item: item[0])
-    return {"lower": lower[0], "lower_at": lower[1], "upper": upper[0], "upper_at": upper[1]}
+            upper = min(upper, (above, f"{corner_name} {level}", past), key=lambda item: item[0])
+    return {"lower": lower[0], "lower_at": lower[1], "upper": upper[0], "upper_at": upper[1], "upper_past": upper[2]}
 
 
 # edges, kept between runs
@@ -599,8 +602,9 @@ def summary(sizing, width_um, found, margin):
             real, imag = entry.get("startup", {}).get("eigenvalue", [math.nan, math.nan])
             lines.append(f"{corner_name:<11}{level:>6}{entry['current_ua']:>7.1f}{lower:>10}{upper:>10}{stable:>15}"
                          f"{real:>12.3g}{imag:>+11.3g}j")
+    bound = "more than " if least["upper_past"] else ""
     lines.append(f"least margin to the lower edge {100 * least['lower']:.0f} % ({least['lower_at']}), "
-                 f"to the upper edge {100 * least['upper']:.0f} % ({least['upper_at']})")
+                 f"to the upper edge {bound}{100 * least['upper']:.0f} % ({least['upper_at']})")
     lines.append("verdict: free of latches at every corner" if free else "verdict: " + "; ".join(reasons))
     return "\n".join(lines) + "\n"
 

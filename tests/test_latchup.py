@@ -135,6 +135,8 @@ def test_margins_take_the_least_in_either_order(order):
 def test_margin_to_an_edge_past_the_search_counts_the_widest_width():
     least = latchup.margins(0.42, {"tt": {"zero": window(0.05, None, widest=6.72)}})
     assert least["upper"] == pytest.approx(6.72 / 0.42 - 1)
+    assert least["upper_past"]
+    assert not latchup.margins(0.42, {"tt": {"zero": window(0.05, 2.0)}})["upper_past"]
 
 
 @pytest.fixture
