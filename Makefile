@@ -14,9 +14,10 @@ $(BIN)/ringsizer: pyproject.toml
 	$(BIN)/pip install --quiet --no-cache-dir -e '.[test]'
 	touch $@
 
-# committed copies of the emitted views, held equal by the rebuilt check
+# committed copies of the emitted views and bench decks, held equal by the rebuilt check
 cells: all
 	cp build/cells/*.sch build/cells/*.sym build/cells/*.spice build/cells/xschemrc cells/
+	cp build/benches/*.sp benches/
 
 unit: $(BIN)/ringsizer
 	$(BIN)/python -m pytest -q

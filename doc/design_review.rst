@@ -14,7 +14,7 @@ Every case of the "Design review of the column quantizer plan" (DR1 to DR25) has
    * - DR1 counting crossings cannot resolve the 2 % rows
      - high
      - frequency from interpolated rising crossings, (n - 1) / (t_last - t_first), with fewer than three crossings read as 0 MHz
-     - ``tests/test_transfer.py``, the frequency routine on waveforms of known frequency and on windows of two and three crossings. The mismatch bench, which must show different values across samples, is not written (``core:spec:mismatch``).
+     - ``tests/test_transfer.py`` and ``tests/test_mismatch.py``, the frequency routine on waveforms of known frequency and on windows of two and three crossings, and the mismatch bench, whose 30 samples differ (core spec row mismatch)
    * - DR2 the column's current cannot be told from the replica's
      - high
      - separate supplies, VDDC for the column and VDDR for the replica
@@ -70,7 +70,7 @@ Every case of the "Design review of the column quantizer plan" (DR1 to DR25) has
    * - DR15 VBP carries the array's load
      - high
      - the design file states the greatest column count, and the lock, transfer and supply-step benches load VBP with that many columns' capacitance, with the pump and filter sized for it
-     - none yet, the replica loop is not built. The case stands as ``ringsizer:miss:vbp_array_load``.
+     - none yet, the replica loop is not built. The design file states 1024 columns. The case stands as ``ringsizer:miss:vbp_array_load``.
    * - DR16 every bench hides start-up with .ic
      - medium
      - none needed for the column ring, which started by itself in the one-edge mode from equal nodes, and a cold lock bench with no .ic
@@ -109,5 +109,5 @@ Every case of the "Design review of the column quantizer plan" (DR1 to DR25) has
      - ``ringsizer latchup`` at the four skewed crossings, and ``python -m ringsizer.ffratio crossings`` on the extracted netlist, outside CI
    * - DR25 the transfer bench cannot read a slow ring, and a stopped step raises the span
      - high
-     - every step holds three counted crossings at the lowest frequency that the tool predicts over its corner list, and a step without a frequency fails the span
+     - every step holds three counted crossings at the lowest frequency that the tool predicts over its corner list, and a step without a frequency fails the span. The size stage holds the zero-input current high enough for the bench's step at every corner of the list
      - ``tests/test_transfer.py`` (stopped first, middle and last steps, and step lengths just short of and past the rule), and ``make crossings`` at sf, 1.98 V and -40 C

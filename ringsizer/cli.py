@@ -39,6 +39,8 @@ def main(argv=None):
         print(f"ringsizer: {error}", file=sys.stderr)
         return 2
     size_stage.write(sizing)
+    if args.command in ("size", "all"):
+        size_stage.run(sizing)
 
     names = [name for name, _module, _about in STAGES] if args.command == "all" else [args.command]
     for name, module, _about in STAGES + EXTRA:

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from ringsizer import BUILD, ROOT
 
+BENCHES = BUILD / "benches"
 CELLS = BUILD / "cells"
 # the simulation netlist has its own folder, so it stays out of the committed cells/*.spice
 SIMULATION = "sim"
@@ -351,4 +352,21 @@ def run(sizing, cells=CELLS):
 
     written.append(netlist(cells))
     written.append(netlist(cells, simulation=True))
+    return written + benches(sizing)
+
+
+def benches(sizing, folder=BENCHES):
+    """The bench decks that carry the sizing's currents, bias and VBP."""
+    from ringsizer import mismatch, transfer
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    decks = {"transfer.sp": transfer.deck(sizing)}
+    if "vbp" in sizing:
+        generator = f"'ringsizer emit' from the sizing of design {sizing['design']}"
+        decks["mismatch.sp"] = mismatch.deck(sizing["vbp"]["tt"]["vsg_v"], sizing["bias"]["i_full_scale_ua"] / 2,
+                                             generator=generator)
+    written = []
+    for name, text in decks.items():
+        (folder / name).write_text(text)
+        written.append(folder / name)
     return written

@@ -524,18 +524,27 @@ def _key(sizing):
     return hashlib.sha256(text.encode()).hexdigest()
 
 
+CACHED_RINGS = 4
+
+
 def edges_of(sizing, cache=EDGES):
-    """{corner: {level: window}} with the edges alone, from the cache when nothing they depend on has changed."""
+    """{corner: {level: window}} with the edges alone, from the cache when nothing they depend on has changed.
+
+    The cache keeps the last few rings, because the tests size the first cut beside the default design.
+    """
     key = _key(sizing)
     try:
         stored = json.loads(cache.read_text())
-        if stored.get("key") == key:
-            return stored["windows"]
-    except (FileNotFoundError, json.JSONDecodeError, AttributeError):
-        pass
+        entries = stored["entries"] if isinstance(stored, dict) and isinstance(stored.get("entries"), dict) else {}
+    except (FileNotFoundError, json.JSONDecodeError):
+        entries = {}
+    if key in entries:
+        return entries[key]
     found = windows(sizing)
+    entries = {name: value for name, value in list(entries.items())[-(CACHED_RINGS - 1):]}
+    entries[key] = found
     cache.parent.mkdir(parents=True, exist_ok=True)
-    cache.write_text(json.dumps({"key": key, "windows": found}, indent=1) + "\n")
+    cache.write_text(json.dumps({"entries": entries}, indent=1) + "\n")
     return found
 
 

@@ -426,7 +426,8 @@ class Floorplan:
             strip.via1(bar.center().x, drain_y, VOSC)
         strip.box("met2", drains[0].center().x - WIDE_LINE / 2, drain_y - PAD_VIA1[1] / 2,
                   drains[-1].center().x + WIDE_LINE / 2, drain_y + PAD_VIA1[1] / 2, VOSC)
-        down = min(drains, key=lambda bar: abs(bar.center().x - self.centre)).center().x
+        # the drop runs down the strip's centre, between the columns' tracks, whichever bar is there
+        down = self.centre
         strip.box("met2", down - WIDE_LINE / 2, sum(self.top_strap) / 2, down + WIDE_LINE / 2, drain_y, VOSC)
         strip.via1(down, sum(self.top_strap) / 2, VOSC)
 

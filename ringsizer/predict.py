@@ -14,6 +14,8 @@ TABLE = BUILD / "predict" / "column.json"
 
 LAYER_DIFF = (65, 20)
 LAYER_POLY = (66, 20)
+# diffusion beside the gate of a one-finger device with one contact row, as Magic's generator draws it (um)
+SOURCE_DRAIN_LENGTH = 0.29
 RING = ("inverter_n", "inverter_p", "feedforward_n", "feedforward_p")
 
 # the kit's capacitance variant for a corner's wiring corner
@@ -50,6 +52,15 @@ def _diffusion(path):
     return largest.area() * layout.dbu ** 2, largest.perimeter() * layout.dbu
 
 
+def generated(sizing):
+    """{role: (area, perimeter)} of each ring device's source and drain as Magic's generator draws one finger."""
+    shapes = {}
+    for role in RING:
+        width = sizing["devices"][role]["w"] / sizing["devices"][role]["nf"]
+        shapes[role] = (SOURCE_DRAIN_LENGTH * width, 2 * (width + SOURCE_DRAIN_LENGTH))
+    return shapes
+
+
 def diffusions(drawn=True):
     """{role: (area, perimeter)} of each ring device's source and drain, as drawn, or none given."""
     if not drawn:
@@ -80,6 +91,8 @@ class Device:
         self.nf = entry["nf"]
         self.area, self.perimeter = diffusion
         self.sign = -1.0 if "pfet" in entry["model"] else 1.0
+        # threshold shift (V), raising the magnitude of either polarity's threshold
+        self.shift = 0.0
         self.overlap_source = self._sample("cgso", 0.0, 0.0, 0.0)
         self.overlap_drain = self._sample("cgdo", 0.0, 0.0, 0.0)
 
@@ -95,6 +108,8 @@ class Device:
 
     def current(self, gate, drain, source, body):
         vgs, vds, vsb, _ = self._bias(gate, drain, source, body)
+        if self.shift:
+            vgs = np.clip(vgs - self.shift, self.table.axes["vgs"][0], None)
         return self._sample("id", vgs, vds, vsb)
 
     def charge(self, terminal, gate, drain, source, body):
@@ -125,11 +140,11 @@ class Device:
 class Ring:
     """The delay model of one sizing at one corner, with a wire capacitance on every phase node."""
 
-    def __init__(self, sizing, corner, wire_f=0.0, drawn=True):
+    def __init__(self, sizing, corner, wire_f=0.0, drawn=True, shapes=None):
         self.stages = sizing["stages"]
         self.corner = corner
         self.wire_f = wire_f
-        shapes = diffusions(drawn)
+        shapes = shapes or diffusions(drawn)
         self.devices = {}
         for role in RING:
             entry = sizing["devices"][role]
@@ -399,9 +414,34 @@ def table_json(rows):
     return json.dumps({"rows": records}, indent=1, allow_nan=False) + "\n"
 
 
+def placed_problems(sizing, path=WIRES):
+    """Where the placed strip breaks what the size stage assumed: wider than the pitch, or a phase node wired
+    beyond the allowance. Reported and not stopped on, because a planted fault must reach the benches."""
+    from ringsizer import size
+    if "targets" not in sizing:
+        return []
+    try:
+        width = float(json.loads(path.read_text())["width_um"])
+    except FileNotFoundError:
+        raise PredictError(f"{path}: no wire report; run 'ringsizer place' first") from None
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise PredictError(f"{path}: garbled wire report ({error})") from None
+    problems = []
+    pitch = sizing["targets"]["pitch_um"]
+    if width > pitch:
+        problems.append(f"the placed strip is {width:g} um wide, more than the pitch of {pitch:g} um")
+    tt = corners.named("tt")
+    for variant, allowance in size.WIRE_ALLOWANCE_F.items():
+        placed = wire_capacitance(sizing, tt, path, variant)
+        if placed > allowance:
+            problems.append(f"a phase node carries {placed * 1e15:.2f} fF of {variant} wiring, more than the "
+                            f"{allowance * 1e15:.2f} fF that the size stage allowed")
+    return problems
+
+
 def run(sizing):
     rows = table(sizing)
-    text = format_table(rows)
+    text = format_table(rows) + "".join(f"beyond the sizing: {problem}\n" for problem in placed_problems(sizing))
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text(text)
     TABLE.write_text(table_json(rows))

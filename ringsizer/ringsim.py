@@ -302,12 +302,14 @@ def judge_folder(run, folder):
 # runs
 
 def batch(folder, deck=DECK, log=LOG, error=RingsimError):
-    """ngspice in batch mode on one deck in its own folder. Returns its CPU seconds; a failure raises error."""
+    """ngspice in batch mode on one deck in its own folder, on one thread. Returns its CPU seconds; a failure
+    raises error."""
     folder = Path(folder)
     with open(folder / log, "w") as written:
         try:
             process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdin=subprocess.DEVNULL,
-                                       stdout=written, stderr=subprocess.STDOUT)
+                                       stdout=written, stderr=subprocess.STDOUT,
+                                       env=os.environ | {"OMP_NUM_THREADS": "1"})
         except FileNotFoundError:
             raise error("ngspice is not on PATH") from None
         _pid, status, usage = os.wait4(process.pid, 0)

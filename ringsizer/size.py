@@ -1,16 +1,78 @@
+import hashlib
 import json
+import math
+import os
 import tomllib
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from ringsizer import BUILD
+import numpy as np
+
+from ringsizer import BUILD, ROOT
 
 MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+NFET, PFET = MODELS
 ROLES = ("inverter_n", "inverter_p", "feedforward_n", "feedforward_p", "bias_p")
 FEEDFORWARD = ("feedforward_n", "feedforward_p")
+OUT = BUILD / "size"
+JOBS = os.cpu_count()
 
 # kit limits of the 1.8 V core devices
 MIN_W = 0.42
 MIN_L = 0.15
+
+# targets of a derived design: kind and the range a value may take
+TARGETS = {
+    "f_zero_mhz": (float, 1.0, 1000.0),
+    "span_mhz": (float, 0.1, 1000.0),
+    "span_margin": (float, 0.0, 5.0),
+    "linearity_pct": (float, 0.01, 50.0),
+    "linearity_margin": (float, 0.0, 5.0),
+    "i_mid_ua": (float, 0.1, 1000.0),
+    "mismatch_pct": (float, 0.01, 50.0),
+    "mismatch_margin": (float, 0.0, 5.0),
+    "pitch_um": (float, 1.0, 1000.0),
+    "columns": (int, 1, 1 << 20),
+}
+
+# ring devices are sized on the device tables' own widths, so that no sizing reshapes the tables
+RING_N = (0.42, 0.84)
+RING_P = (0.42, 0.84, 1.68)
+RING_L = 0.15
+BIAS_WIDTHS = (0.84, 1.68, 4.0)
+BIAS_LENGTHS = (0.5, 1.0, 2.0)
+# an even count, so that drains stand at both ends and their strap crosses the strip's centre
+BIAS_FINGERS = (2, 4, 6, 8, 10, 12)
+
+# wiring of one phase node, the placed first-cut strip's figures (3.48, 4.68 and 2.96 fF) rounded up; the predict
+# stage reports a placed strip that carries more
+WIRE_ALLOWANCE_F = {"nominal": 3.5e-15, "high": 4.7e-15, "low": 3.0e-15}
+
+# the transfer bench's step, and the crossings that it must count at the slowest zero input, with a margin
+BENCH_STEP_S = 0.25e-6
+BENCH_CROSSINGS = 3
+BENCH_MARGIN = 0.1
+
+# the bias source, kept saturated with the supply 100 mV low, and its share of the supply-step row
+SUPPLY_DROP = 0.1
+HEADROOM_V = 0.1
+SUPPLY_STEP_PCT = 2.0
+SUPPLY_STEP_SHARE = 0.25
+
+# width of the generator's guarded pfet: fingers at L plus a contacted diffusion each, and the guard ring (um)
+BIAS_FINGER_EXTRA = 0.56
+BIAS_GUARD_EXTRA = 0.6
+# the widest bias pfet that the strip's VSS rails leave room for above the ring: 9.96 um placed clean beside the
+# 11.04 um ring of 0.84/1.68 um inverters, and 10.84 um put its guard ring on the rails
+BIAS_ROOM_UM = 10.0
+
+# the curves of f and I over VOSC that every candidate is judged on
+VOSC_GRID = np.round(np.arange(0.40, 1.6001, 0.01), 4)
+LINEARITY_POINTS = 9
+# device sets whose curves stay cached beside the ones just asked for
+CACHED_CURVES = 20
+# threshold step of the mismatch sensitivities (V)
+VT_STEP = 0.005
 
 
 class DesignError(ValueError):
@@ -44,16 +106,39 @@ def _device(path, role, entry, width=None):
     return {"model": model, "w": round(w, 4), "l": round(l, 4), "nf": nf}
 
 
+def _stages(path, design):
+    stages = design.get("stages")
+    if not isinstance(stages, int) or isinstance(stages, bool) or stages < 3:
+        raise DesignError(f"{path}: stages must be a whole number of 3 or more, not {stages!r}")
+    return stages
+
+
+def _vdd(path, design):
+    vdd = design.get("supply", {}).get("vdd", 1.8)
+    if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not 1.0 <= vdd <= 2.0:
+        raise DesignError(f"{path}: supply vdd must be a number from 1.0 to 2.0 V, not {vdd!r}")
+    return float(vdd)
+
+
 def size(path):
+    """The sizing of a design file: derived from its [targets], or as given in its [device] tables."""
     design = load(path)
+    if "targets" in design:
+        if "device" in design or "bias" in design:
+            raise DesignError(f"{path}: a design with [targets] has its devices and bias derived, so it gives no "
+                              "[device] or [bias] table")
+        return derive(path, design)
+    return given(path, design)
+
+
+# a design that gives its devices
+
+def given(path, design):
     devices = design.get("device", {})
     missing = [role for role in ROLES if role not in devices]
     if missing:
-        raise DesignError(f"{path}: no device entry for {', '.join(missing)}")
-
-    stages = design.get("stages")
-    if not isinstance(stages, int) or stages < 3:
-        raise DesignError(f"{path}: stages must be a whole number of 3 or more, not {stages!r}")
+        raise DesignError(f"{path}: no [targets] and no device entry for {', '.join(missing)}")
+    stages = _stages(path, design)
 
     bias = design.get("bias", {})
     try:
@@ -67,7 +152,7 @@ def size(path):
     sizing = {
         "design": design.get("name", Path(path).stem),
         "stages": stages,
-        "vdd": float(design.get("supply", {}).get("vdd", 1.8)),
+        "vdd": _vdd(path, design),
         "bias": {"i_zero_ua": i_zero, "i_full_scale_ua": i_full, "i_mid_ua": i_zero + i_full / 2},
     }
     feedforward = design.get("feedforward")
@@ -76,20 +161,30 @@ def size(path):
         return sizing
 
     # the gate's width is placed inside the latch-free window
-    given = [role for role in FEEDFORWARD if "w" in devices[role]]
-    if given:
-        raise DesignError(f"{path}: {', '.join(given)} gives a width and [feedforward] asks for one to be placed; "
-                          "give one or the other")
+    given_widths = [role for role in FEEDFORWARD if "w" in devices[role]]
+    if given_widths:
+        raise DesignError(f"{path}: {', '.join(given_widths)} gives a width and [feedforward] asks for one to be "
+                          "placed; give one or the other")
+    margin = _margin(path, feedforward)
     try:
-        margin = float(feedforward["margin"])
         ratio = float(feedforward["p_to_n"])
     except (KeyError, TypeError, ValueError) as error:
-        raise DesignError(f"{path}: [feedforward] needs numeric margin and p_to_n ({error})") from None
-    if not margin >= 0 or not ratio > 0:
-        raise DesignError(f"{path}: [feedforward] margin must be zero or more and p_to_n positive")
+        raise DesignError(f"{path}: [feedforward] needs a numeric p_to_n ({error})") from None
+    if not ratio > 0:
+        raise DesignError(f"{path}: [feedforward] p_to_n must be positive")
     widths = {"feedforward_n": MIN_W, "feedforward_p": round(MIN_W * ratio, 4)}
     sizing["devices"] = {role: _device(path, role, devices[role], widths.get(role)) for role in ROLES}
     return place(sizing, margin, ratio)
+
+
+def _margin(path, feedforward):
+    try:
+        margin = float(feedforward["margin"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise DesignError(f"{path}: [feedforward] needs a numeric margin ({error})") from None
+    if not margin >= 0:
+        raise DesignError(f"{path}: [feedforward] margin must be zero or more")
+    return margin
 
 
 def place(sizing, margin, ratio):
@@ -103,15 +198,506 @@ def place(sizing, margin, ratio):
     return sizing
 
 
+# a design that states targets
+
+def targets(path, design):
+    """The [targets] table checked key by key, with the feedforward margin."""
+    table = design["targets"]
+    if not isinstance(table, dict):
+        raise DesignError(f"{path}: targets must be a table")
+    unknown = sorted(set(table) - set(TARGETS))
+    if unknown:
+        raise DesignError(f"{path}: targets has no key {unknown[0]!r}; the keys are {', '.join(TARGETS)}")
+    found = {}
+    for key, (kind, low, high) in TARGETS.items():
+        if key not in table:
+            raise DesignError(f"{path}: targets.{key} is missing")
+        value = table[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int)):
+            raise DesignError(f"{path}: targets.{key} must be a {'whole number' if kind is int else 'number'}, "
+                              f"not {value!r}")
+        if not low <= value <= high:
+            raise DesignError(f"{path}: targets.{key} = {value!r} lies outside {low:g} to {high:g}")
+        found[key] = kind(value)
+    feedforward = design.get("feedforward")
+    if not isinstance(feedforward, dict):
+        raise DesignError(f"{path}: no [feedforward] table with the latch-up margin")
+    found["feedforward_margin"] = _margin(path, feedforward)
+    return found
+
+
+def candidates():
+    """Ring device sets of the search, the feedforward gate at the kit's least width with the inverter's P/N."""
+    found = []
+    for width_n in RING_N:
+        for width_p in RING_P:
+            if width_p < width_n:
+                continue
+            ratio = width_p / width_n
+            found.append({
+                "inverter_n": {"model": NFET, "w": width_n, "l": RING_L, "nf": 1},
+                "inverter_p": {"model": PFET, "w": width_p, "l": RING_L, "nf": 1},
+                "feedforward_n": {"model": NFET, "w": MIN_W, "l": RING_L, "nf": 1},
+                "feedforward_p": {"model": PFET, "w": round(MIN_W * ratio, 4), "l": RING_L, "nf": 1},
+            })
+    return found
+
+
+# curves of the delay model
+
+def ring_model(sizing, corner, variant=None):
+    """The delay model of a sizing before it is drawn: generated diffusions and the wiring allowance."""
+    from ringsizer import predict
+    wiring = variant or predict.WIRE_VARIANTS.get(corner.rc, "nominal")
+    return predict.Ring(sizing, corner, WIRE_ALLOWANCE_F[wiring], shapes=predict.generated(sizing))
+
+
+def _curve_job(arguments):
+    """Curves of every device set at one corner, so that a worker loads one corner's tables."""
+    from ringsizer import corners
+    sets, stages, corner_name = arguments
+    corner = corners.named(corner_name)
+    found = []
+    for devices in sets:
+        model = ring_model({"stages": stages, "devices": devices}, corner)
+        currents = [model.current(vosc) for vosc in VOSC_GRID]
+        frequencies = [model.frequency(vosc) for vosc in VOSC_GRID]
+        found.append({"vosc": VOSC_GRID.tolist(), "current": currents, "frequency": frequencies})
+    return corner_name, found
+
+
+def _source_stamp():
+    text = "".join((ROOT / "ringsizer" / name).read_text() for name in ("size.py", "predict.py", "characterise.py"))
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def _curves_key(devices, stages):
+    from ringsizer import characterise, corners
+    stamps = []
+    for process, temp in corners.device_corners():
+        for model in MODELS:
+            stamps.append(characterise.stored_stamp(characterise.path(model, process, temp)))
+    text = json.dumps({"devices": devices, "stages": stages, "stamps": stamps, "source": _source_stamp(),
+                       "corners": [list(vars(corner).values()) for corner in corners.CORNERS]}, sort_keys=True)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def curves(sets, stages, cache=None):
+    """[{corner: curve}] for each device set, from the cache where nothing they depend on has changed."""
+    from ringsizer import corners
+    cache = Path(cache or OUT / "curves.json")
+    try:
+        stored = json.loads(cache.read_text())
+    except (FileNotFoundError, json.JSONDecodeError):
+        stored = {}
+    keys = [_curves_key(devices, stages) for devices in sets]
+    missing = {key: devices for devices, key in zip(sets, keys) if key not in stored}
+    if missing:
+        tasks = [(list(missing.values()), stages, corner.name) for corner in corners.CORNERS]
+        with ProcessPoolExecutor(max_workers=max(1, min(JOBS, len(tasks)))) as pool:
+            for corner_name, found in pool.map(_curve_job, tasks):
+                for key, curve in zip(missing, found):
+                    stored.setdefault(key, {})[corner_name] = curve
+        kept = [key for key in stored if key not in keys][-CACHED_CURVES:] + keys
+        stored = {key: stored[key] for key in dict.fromkeys(kept)}
+        cache.parent.mkdir(parents=True, exist_ok=True)
+        cache.write_text(json.dumps(stored) + "\n")
+    return [stored[key] for key in keys]
+
+
+class Curve:
+    """f (Hz) and VOSC (V) of the ring at a ring current (A), between the points of the model's curve."""
+
+    def __init__(self, curve, corner_name):
+        self.corner = corner_name
+        self.current = np.asarray(curve["current"], float)
+        self.frequency = np.asarray(curve["frequency"], float)
+        self.vosc = np.asarray(curve["vosc"], float)
+
+        # below the devices' thresholds the ring stops and the curve starts where it runs
+        running = self.frequency > 0
+        self.current, self.frequency, self.vosc = self.current[running], self.frequency[running], self.vosc[running]
+        if len(self.current) < 2 or not (np.all(np.diff(self.current) > 0) and np.all(np.diff(self.frequency) > 0)):
+            raise DesignError(f"the ring's current and frequency do not rise with VOSC at {corner_name}")
+
+    def reaches(self, current):
+        return self.current[0] <= current <= self.current[-1]
+
+    def f(self, current):
+        return float(np.interp(current, self.current, self.frequency))
+
+    def v(self, current):
+        return float(np.interp(current, self.current, self.vosc))
+
+    def at_frequency(self, frequency):
+        if not self.frequency[0] <= frequency <= self.frequency[-1]:
+            return math.nan
+        return float(np.interp(frequency, self.frequency, self.current))
+
+
+def linearity(inputs, frequencies):
+    """Largest distance from the least-squares line, as a percentage of the span."""
+    inputs, frequencies = np.asarray(inputs, float), np.asarray(frequencies, float)
+    span = frequencies[-1] - frequencies[0]
+    if not span > 0:
+        return math.inf
+    slope, offset = np.polyfit(inputs, frequencies, 1)
+    return float(100 * np.max(np.abs(frequencies - (slope * inputs + offset))) / span)
+
+
+def judge(ring, found, goals):
+    """Currents and figures of one device set at every corner, or the target that it cannot reach.
+
+    The zero-input current gives f_zero at tt and is held at every corner, as the transfer bench holds it. The
+    full-scale current is the least that gives every corner the span with its margin.
+    """
+    curves_ = {name: Curve(curve, name) for name, curve in found.items()}
+    result = {"devices": ring, "reason": None}
+    zero = curves_["tt"].at_frequency(goals["f_zero_mhz"] * 1e6)
+    if not math.isfinite(zero):
+        result["reason"] = ("f_zero_mhz", f"{goals['f_zero_mhz']:g} MHz lies outside the ring's range at tt")
+        return result
+
+    slowest = min(curves_.values(), key=lambda curve: curve.f(zero) if curve.reaches(zero) else -1.0)
+    floor = BENCH_CROSSINGS / BENCH_STEP_S * (1 + BENCH_MARGIN)
+    low_f = slowest.f(zero) if slowest.reaches(zero) else 0.0
+    if low_f < floor:
+        result["reason"] = ("f_zero_mhz", f"the zero-input current of {zero * 1e6:.2f} uA runs {slowest.corner} at "
+                                          f"{low_f / 1e6:.2f} MHz, below the {floor / 1e6:.1f} MHz that the transfer "
+                                          f"bench's {BENCH_STEP_S * 1e9:g} ns step needs")
+        return result
+
+    # least full-scale current for the span
+    wanted = goals["span_mhz"] * (1 + goals["span_margin"]) * 1e6
+    top = min(curve.current[-1] for curve in curves_.values()) - zero
+
+    def least_span(full):
+        return min(curve.f(zero + full) - curve.f(zero) for curve in curves_.values())
+    if not top > 0 or least_span(top) < wanted:
+        result["reason"] = ("span_mhz", f"no full-scale current inside the model's range gives {wanted / 1e6:.1f} MHz")
+        return result
+    low, high = 0.0, top
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if least_span(middle) < wanted else (low, middle)
+    full = high
+
+    inputs = np.linspace(0.0, full, LINEARITY_POINTS)
+    rows = {}
+    for name, curve in curves_.items():
+        frequencies = [curve.f(zero + value) for value in inputs]
+        rows[name] = {"f_zero_mhz": frequencies[0] / 1e6, "f_mid_mhz": curve.f(zero + full / 2) / 1e6,
+                      "f_full_mhz": frequencies[-1] / 1e6, "span_mhz": (frequencies[-1] - frequencies[0]) / 1e6,
+                      "lin_err_pct": linearity(inputs, frequencies),
+                      "vosc_zero_v": curve.v(zero), "vosc_mid_v": curve.v(zero + full / 2),
+                      "vosc_full_v": curve.v(zero + full)}
+    result |= {"i_zero_ua": zero * 1e6, "i_full_scale_ua": full * 1e6, "i_mid_ua": (zero + full / 2) * 1e6,
+               "corners": rows}
+    worst = max(rows, key=lambda name: rows[name]["lin_err_pct"])
+    allowed = goals["linearity_pct"] / (1 + goals["linearity_margin"])
+    if rows[worst]["lin_err_pct"] > allowed:
+        result["reason"] = ("linearity_pct", f"{rows[worst]['lin_err_pct']:.2f} % at {worst}, above {allowed:.2f} %")
+    elif result["i_mid_ua"] > goals["i_mid_ua"]:
+        result["reason"] = ("i_mid_ua", f"{result['i_mid_ua']:.2f} uA at mid-scale")
+    return result
+
+
+def choose(judged):
+    """The device set of least mid-scale current among those that meet every target, or the nearest miss."""
+    met = [entry for entry in judged if entry["reason"] is None]
+    if met:
+        return min(met, key=lambda entry: (entry["i_mid_ua"], _ring_area(entry["devices"])))
+    return None
+
+
+def _ring_area(devices):
+    return sum(device["w"] * device["l"] for device in devices.values())
+
+
+def unreachable(path, judged):
+    """The error for a design whose targets no device set meets, naming the key that stops the nearest."""
+    order = ("i_mid_ua", "linearity_pct", "span_mhz", "f_zero_mhz")
+    nearest = min(judged, key=lambda entry: (order.index(entry["reason"][0]), entry.get("i_mid_ua", math.inf)))
+    key, why = nearest["reason"]
+    devices = nearest["devices"]
+    ring = f"inverters {devices['inverter_n']['w']:g}/{devices['inverter_p']['w']:g} um"
+    if key == "i_mid_ua":
+        return DesignError(f"{path}: targets.i_mid_ua cannot be met; the least mid-scale current that meets the "
+                           f"other targets is {nearest['i_mid_ua']:.2f} uA ({ring})")
+    return DesignError(f"{path}: targets.{key} cannot be met; at best {why} ({ring})")
+
+
+# the bias source
+
+def bias_source(path, chosen, goals, vdd_of):
+    """The bias pfet of least gate area that stays saturated, holds its supply-step share and meets mismatch.
+
+    gm/ID follows from the width, length and current. The source-drain voltage left at every corner with the
+    supply 100 mV low and full-scale input bounds VDSAT, the current change over a 100 mV supply step bounds gds,
+    and the threshold mismatch over the gate area bounds the current's sigma.
+    """
+    from ringsizer import vtmismatch
+    zero = chosen["i_zero_ua"] * 1e-6
+    full = chosen["i_full_scale_ua"] * 1e-6
+    share = SUPPLY_STEP_PCT * SUPPLY_STEP_SHARE / 100
+    ring_sigma = chosen["mismatch"]["ring_pct"] / 100
+    allowed = goals["mismatch_pct"] / (1 + goals["mismatch_margin"]) / 100
+    best, nearest = None, None
+    for length in BIAS_LENGTHS:
+        for finger in BIAS_WIDTHS:
+            for count in BIAS_FINGERS:
+                device = {"model": PFET, "w": round(finger * count, 4), "l": length, "nf": count}
+                width = bias_width(device)
+                if width > min(goals["pitch_um"], BIAS_ROOM_UM):
+                    continue
+                figures = bias_figures(device, chosen, vdd_of)
+                if figures is None:
+                    continue
+                tt = figures["tt"]
+                sigma_vt = vtmismatch.sigma_vt(PFET, device["w"], length)
+                bias_sigma = tt["gm_id"] * sigma_vt * tt["kcco_zero"] * zero / tt["f_mid"]
+                total = math.hypot(ring_sigma, bias_sigma)
+                fits = all(entry["vsd_v"] - entry["vdsat_v"] >= HEADROOM_V and entry["step_ua"] * 1e-6 <= share * full
+                           for entry in figures.values())
+                entry = {"device": device, "corners": figures, "width_um": width, "sigma_vt_mv": sigma_vt * 1e3,
+                         "bias_pct": 100 * bias_sigma, "total_pct": 100 * total}
+                area = device["w"] * length
+                if fits and total <= allowed:
+                    if best is None or (area, count) < (best["device"]["w"] * best["device"]["l"], best["device"]["nf"]):
+                        best = entry
+                elif fits and (nearest is None or total < nearest["total_pct"] / 100):
+                    nearest = entry
+    if best is None:
+        if nearest is not None:
+            raise DesignError(f"{path}: targets.mismatch_pct cannot be met; the best bias source inside the pitch "
+                              f"gives {nearest['total_pct']:.2f} % against {100 * allowed:.2f} %")
+        raise DesignError(f"{path}: no bias source inside targets.pitch_um stays saturated at every corner with "
+                          f"the supply {SUPPLY_DROP * 1e3:.0f} mV low and holds its supply-step share")
+    return best
+
+
+def bias_width(device):
+    """The drawn width (um) of the guarded bias pfet."""
+    return device["nf"] * (device["l"] + BIAS_FINGER_EXTRA) + BIAS_GUARD_EXTRA
+
+
+def _gate_for(table, finger, length, current, vsd):
+    """Source-gate voltage (V) at which one finger carries the current with vsd across it, or nan."""
+    gates = table.axes["vgs"]
+    currents = table.lookup("id", w=finger, l=length, vgs=gates, vds=np.full_like(gates, vsd))
+    if not currents[-1] > current:
+        return math.nan
+    rising = np.maximum.accumulate(currents)
+    return float(np.interp(current, rising, gates))
+
+
+def bias_figures(device, chosen, vdd_of):
+    """{corner: figures} of one bias pfet at the zero-input current, or None where it cannot carry it."""
+    from ringsizer import characterise, corners
+    finger, length, count = device["w"] / device["nf"], device["l"], device["nf"]
+    zero = chosen["i_zero_ua"] * 1e-6
+    found = {}
+    for corner in corners.CORNERS:
+        table = characterise.load(PFET, corner.process, corner.temp)
+        row = chosen["corners"][corner.name]
+        vdd = vdd_of(corner)
+
+        # worst headroom: supply 100 mV low at full scale
+        vsd = vdd - SUPPLY_DROP - row["vosc_full_v"]
+        if vsd <= 0.05:
+            return None
+        vsg = _gate_for(table, finger, length, zero / count, vsd)
+        if not math.isfinite(vsg):
+            return None
+        vdsat = float(table.lookup("vdsat", w=finger, l=length, vgs=vsg, vds=vsd))
+
+        # gate held against the supply at mid-scale; the step lowers vsd by 100 mV
+        vsd_mid = vdd - row["vosc_mid_v"]
+        vsg_mid = _gate_for(table, finger, length, zero / count, vsd_mid)
+        if not math.isfinite(vsg_mid):
+            return None
+        after = float(table.lookup("id", w=finger, l=length, vgs=vsg_mid, vds=vsd_mid - SUPPLY_DROP)) * count
+        gm_id = float(table.lookup("gm_id", w=finger, l=length, vgs=vsg_mid, vds=vsd_mid))
+        found[corner.name] = {"vsd_v": vsd, "vdsat_v": vdsat, "vsg_v": vsg_mid, "vbp_v": vdd - vsg_mid,
+                              "gm_id": gm_id, "step_ua": (zero - after) * 1e6,
+                              "kcco_zero": row["kcco_mid_hz_per_a"], "f_mid": row["f_mid_mhz"] * 1e6}
+    return found
+
+
+# mismatch of the ring itself
+
+def ring_mismatch(sizing, chosen):
+    """Sigma over mean of the mid-scale frequency at tt from the ring devices' threshold mismatch (%).
+
+    A shift of every device of one role moves f by S; the 2M devices of the role shift independently, so the
+    role adds S sigma_VT / sqrt(2M).
+    """
+    from ringsizer import corners, vtmismatch
+    tt = corners.named("tt")
+    current = chosen["i_mid_ua"] * 1e-6
+    base = ring_model(sizing, tt).point(current)["f_hz"]
+    count = 2 * sizing["stages"]
+    parts = {}
+    for role in ("inverter_n", "inverter_p", "feedforward_n", "feedforward_p"):
+        model = ring_model(sizing, tt)
+        model.devices[role].shift = VT_STEP
+        slope = (model.point(current)["f_hz"] - base) / VT_STEP / base
+        device = sizing["devices"][role]
+        sigma = vtmismatch.sigma_vt(device["model"], device["w"], device["l"])
+        parts[role] = 100 * abs(slope) * sigma / math.sqrt(count)
+    return {"ring_pct": math.sqrt(sum(value ** 2 for value in parts.values())), "roles_pct": parts}
+
+
+def _slopes(chosen):
+    """Each corner's df/dI at mid-scale (Hz/A), from the curve."""
+    from ringsizer import corners
+    for corner in corners.CORNERS:
+        row = chosen["corners"][corner.name]
+        curve = Curve(chosen["curves"][corner.name], corner.name)
+        middle = chosen["i_mid_ua"] * 1e-6
+        step = 0.05 * chosen["i_full_scale_ua"] * 1e-6
+        row["kcco_mid_hz_per_a"] = (curve.f(middle + step) - curve.f(middle - step)) / (2 * step)
+
+
+# the derivation
+
+_DERIVED = {}
+
+
+def derive(path, design):
+    """The sizing of a target design, kept for the process while the design and the tables are unchanged."""
+    from ringsizer import characterise
+    key = str(path) + json.dumps(design, sort_keys=True, default=str)
+    base = {"design": "", "stages": 2, "vdd": 1.8, "devices": candidates()[0]}
+    characterise.run(base)
+    key += _curves_key(candidates()[0], 0)
+    if key not in _DERIVED:
+        _DERIVED[key] = _derive(path, design)
+    return json.loads(json.dumps(_DERIVED[key]))
+
+
+def _derive(path, design):
+    from ringsizer import latchup
+    stages = _stages(path, design)
+    if stages % 2:
+        raise DesignError(f"{path}: stages = {stages}, but the folded strip needs an even stage count")
+    vdd = _vdd(path, design)
+    goals = targets(path, design)
+    name = design.get("name", Path(path).stem)
+
+    sets = candidates()
+    judged = [judge(devices, found, goals) for devices, found in zip(sets, curves(sets, stages))]
+    chosen = choose(judged)
+    if chosen is None:
+        raise unreachable(path, judged)
+
+    # feedforward gate inside the latch-up window
+    ring = chosen["devices"]
+    sizing = {"design": name, "stages": stages, "vdd": vdd,
+              "bias": {key: round(chosen[key], 3) for key in ("i_zero_ua", "i_full_scale_ua")},
+              "devices": {role: dict(device) for role, device in ring.items()}}
+    sizing["bias"]["i_mid_ua"] = round(sizing["bias"]["i_zero_ua"] + sizing["bias"]["i_full_scale_ua"] / 2, 3)
+    sizing["devices"]["bias_p"] = {"model": PFET, "w": 4.0, "l": 1.0, "nf": 1}
+    ratio = ring["inverter_p"]["w"] / ring["inverter_n"]["w"]
+    width, _windows = latchup.place(sizing, goals["feedforward_margin"])
+    if width != ring["feedforward_n"]["w"]:
+        ring = {**ring, "feedforward_n": {**ring["feedforward_n"], "w": width},
+                "feedforward_p": {**ring["feedforward_p"], "w": round(width * ratio, 2)}}
+        rejudged = judge(ring, curves([ring], stages)[0], goals)
+        if rejudged["reason"] is not None:
+            key, why = rejudged["reason"]
+            raise DesignError(f"{path}: targets.{key} cannot be met with the feedforward gate at {width:g} um, "
+                              f"where the latch-up margin places it; {why}")
+        chosen = rejudged
+    chosen["curves"] = curves([ring], stages)[0]
+    _slopes(chosen)
+    sizing["devices"].update({role: dict(device) for role, device in ring.items()})
+
+    # bias source for headroom, supply step and mismatch
+    chosen["mismatch"] = ring_mismatch(sizing, chosen)
+    source = bias_source(path, chosen, goals, lambda corner: corner.vdd)
+    sizing["devices"]["bias_p"] = source["device"]
+    sizing["feedforward"] = {"margin": goals["feedforward_margin"], "p_to_n": round(ratio, 4), "placed_um": width}
+    sizing["targets"] = goals
+    sizing["vbp"] = {name_: {"vsg_v": round(entry["vsg_v"], 4), "vbp_v": round(entry["vbp_v"], 4)}
+                     for name_, entry in source["corners"].items()}
+    sizing["predicted"] = {
+        "corners": {name_: {**{key: round(value, 4) for key, value in row.items()},
+                            **{key: round(source["corners"][name_][key], 4)
+                               for key in ("vsd_v", "vdsat_v", "gm_id", "step_ua")}}
+                    for name_, row in chosen["corners"].items()},
+        "mismatch": {"ring_pct": round(chosen["mismatch"]["ring_pct"], 4),
+                     "roles_pct": {key: round(value, 4) for key, value in chosen["mismatch"]["roles_pct"].items()},
+                     "bias_pct": round(source["bias_pct"], 4), "total_pct": round(source["total_pct"], 4),
+                     "sigma_vt_bias_mv": round(source["sigma_vt_mv"], 4)},
+        "bias_width_um": round(source["width_um"], 3),
+        "candidates": [{"inverters_um": [entry["devices"]["inverter_n"]["w"], entry["devices"]["inverter_p"]["w"]],
+                        "i_mid_ua": round(entry.get("i_mid_ua", math.nan), 3) if "i_mid_ua" in entry else None,
+                        "reason": entry["reason"][1] if entry["reason"] else None} for entry in judged],
+    }
+    return sizing
+
+
+# the sizing table
+
+def table(sizing):
+    """The derived sizes and each row's predicted figure and margin at every corner, as text."""
+    lines = [f"design {sizing['design']}, {sizing['stages']} stages, derived by 'ringsizer size'", "",
+             f"{'device':<15}{'model':<26}{'W um':>8}{'L um':>7}{'nf':>4}"]
+    for role in ROLES:
+        device = sizing["devices"][role]
+        lines.append(f"{role:<15}{device['model']:<26}{device['w']:>8g}{device['l']:>7g}{device['nf']:>4}")
+    bias = sizing["bias"]
+    lines += ["", f"zero-input current {bias['i_zero_ua']:.3f} uA, full scale {bias['i_full_scale_ua']:.3f} uA, "
+                  f"mid-scale {bias['i_mid_ua']:.3f} uA"]
+    if "predicted" not in sizing:
+        return "\n".join(lines) + "\n"
+
+    goals = sizing["targets"]
+    predicted = sizing["predicted"]
+    span = goals["span_mhz"]
+    lin = goals["linearity_pct"]
+    lines += ["", f"{'corner':<11}{'f0 MHz':>8}{'span MHz':>10}{'margin':>8}{'lin %':>7}{'margin':>8}"
+                  f"{'VOSC full':>10}{'VSD':>7}{'VDSAT':>7}{'gm/ID':>7}{'step %':>8}"]
+    full = bias["i_full_scale_ua"]
+    for name, row in predicted["corners"].items():
+        step = 100 * row["step_ua"] / full
+        lines.append(f"{name:<11}{row['f_zero_mhz']:>8.2f}{row['span_mhz']:>10.2f}{100 * (row['span_mhz'] / span - 1):>7.0f}%"
+                     f"{row['lin_err_pct']:>7.2f}{100 * (lin / row['lin_err_pct'] - 1) if row['lin_err_pct'] > 0 else math.inf:>7.0f}%"
+                     f"{row['vosc_full_v']:>10.3f}{row['vsd_v']:>7.3f}{row['vdsat_v']:>7.3f}{row['gm_id']:>7.2f}{step:>8.3f}")
+    mismatch = predicted["mismatch"]
+    lines += ["", f"mid-scale current {bias['i_mid_ua']:.2f} uA at every corner, target {goals['i_mid_ua']:g} uA",
+              f"mismatch at tt {mismatch['total_pct']:.3f} % (ring {mismatch['ring_pct']:.3f} %, bias source "
+              f"{mismatch['bias_pct']:.3f} % from sigma VT {mismatch['sigma_vt_bias_mv']:.3f} mV), "
+              f"target {goals['mismatch_pct']:g} % with margin {goals['mismatch_margin']:g}",
+              f"bias source {predicted['bias_width_um']:.2f} um wide as drawn, pitch {goals['pitch_um']:g} um",
+              f"VBP at tt {sizing['vbp']['tt']['vbp_v']:.4f} V (source-gate {sizing['vbp']['tt']['vsg_v']:.4f} V)",
+              "", "inverters n/p um   mid-scale uA   verdict"]
+    for entry in predicted["candidates"]:
+        current = f"{entry['i_mid_ua']:.2f}" if entry["i_mid_ua"] is not None else "-"
+        lines.append(f"{entry['inverters_um'][0]:>5g}/{entry['inverters_um'][1]:<12g}{current:>10}   "
+                     f"{entry['reason'] or 'meets every target'}")
+    return "\n".join(lines) + "\n"
+
+
+def run(sizing):
+    text = table(sizing)
+    path = OUT / f"{sizing['design']}.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(text, end="")
+    return [path]
+
+
 def write(sizing, out=None):
-    out = Path(out) if out else BUILD / "size" / f"{sizing['design']}.json"
+    out = Path(out) if out else OUT / f"{sizing['design']}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(sizing, indent=2, sort_keys=True) + "\n")
     return out
 
 
 def read(path=None):
-    path = Path(path) if path else BUILD / "size" / "column.json"
+    path = Path(path) if path else OUT / "column.json"
     try:
         return json.loads(path.read_text())
     except FileNotFoundError:

@@ -248,6 +248,10 @@ def test_edges_come_from_the_cache_only_while_their_inputs_hold(tmp_path, monkey
     latchup.edges_of(wider, cache)
     assert len(computed) == 2
 
+    # both rings stay cached
+    latchup.edges_of(sizing, cache)
+    assert len(computed) == 2
+
     # a garbled cache is computed again, never read
     cache.write_text("{ not json")
     latchup.edges_of(sizing, cache)

@@ -161,10 +161,48 @@ def test_wire_report_without_a_phase_node_fails(sizing, tmp_path):
         predict.wire_capacitance(sizing, TT, path)
 
 
-# a listed miss: the span with the kit's high wiring capacitance, which signoff does not simulate
+# the span with the kit's high wiring capacitance, which signoff does not simulate
 
-@pytest.mark.xfail(strict=True, reason="listed miss ringsizer:miss:span_high_rc_wiring")
 def test_span_with_high_wiring_capacitance(sizing):
     ring_model = predict.model(sizing, corners.named("ss_hot"))
     zero, _mid, full = (ring_model.point(current * 1e-6)["f_hz"] for _level, current in predict.levels(sizing))
     assert (full - zero) / 1e6 >= 20
+
+
+# the placed strip against what the size stage assumed
+
+def test_placed_strip_keeps_to_the_sizing(sizing):
+    assert predict.placed_problems(sizing) == []
+
+
+@pytest.mark.parametrize("variant", list(size.WIRE_ALLOWANCE_F))
+def test_wiring_just_past_the_allowance_is_reported(sizing, monkeypatch, variant):
+    placed = predict.wire_capacitance(sizing, TT, variant=variant)
+    monkeypatch.setitem(size.WIRE_ALLOWANCE_F, variant, placed * 1.001)
+    assert predict.placed_problems(sizing) == []
+    monkeypatch.setitem(size.WIRE_ALLOWANCE_F, variant, placed * 0.999)
+    problems = predict.placed_problems(sizing)
+    assert len(problems) == 1 and f"of {variant} wiring" in problems[0]
+
+
+def test_strip_just_wider_than_the_pitch_is_reported(sizing):
+    width = predict.json.loads(predict.WIRES.read_text())["width_um"]
+    narrow = {**sizing, "targets": {**sizing["targets"], "pitch_um": width - 0.01}}
+    assert predict.placed_problems(narrow) == [f"the placed strip is {width:g} um wide, more than the pitch of "
+                                               f"{width - 0.01:g} um"]
+
+
+@pytest.mark.parametrize("text", [None, "{ not json", '{"cell": "cco_column"}'])
+def test_missing_or_garbled_wire_report_fails(sizing, tmp_path, text):
+    path = tmp_path / "wires.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(predict.PredictError, match="wire report"):
+        predict.placed_problems(sizing, path)
+
+
+def test_generated_diffusions_match_the_drawn_ones(sizing):
+    drawn = predict.diffusions()
+    for role, (area, perimeter) in predict.generated(sizing).items():
+        assert area == pytest.approx(drawn[role][0], rel=1e-3), role
+        assert perimeter == pytest.approx(drawn[role][1], rel=1e-3), role

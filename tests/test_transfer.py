@@ -346,10 +346,10 @@ def test_main_step_crossing_rule(tmp_path, capsys, bench, step, good):
         assert code == 0
         assert "span_mhz = " in out.out
     else:
-        assert code == 1
-        assert out.out == ""
+        assert code == 0
+        assert "span_mhz = 0\n" in out.out and "lin_err_pct = 100\n" in out.out and "short_step = 1\n" in out.out
         assert re.fullmatch(r"transfer: a step of 99.5 ns holds 2 crossings at 30 MHz, the lowest zero-input "
-                            r"prediction \(ss_cold at 1.52 V\), fewer than 3\n", out.err)
+                            r"prediction \(ss_cold at 1.52 V\), fewer than 3; the span is read as 0\n", out.err)
 
 
 @pytest.mark.parametrize("changes, lowest", [

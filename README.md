@@ -1,6 +1,6 @@
 # ringsizer
 
-ringsizer sizes a column ring-oscillator quantizer on SKY130 at 1.8 V, predicts its frequency and KCCO at every corner, and emits its views. Each image-sensor column turns its pixel signal into a current, and that current speeds up a 24-stage pseudo-differential ring oscillator with 48 phases. The tool characterises the kit's nfet_01v8 and pfet_01v8 in ngspice, sizes the delay cell (two inverters with cross-coupled transmission-gate feedforward) and its bias PMOS from the design file, placing the feedforward width inside the window where the ring neither latches nor fails to start, writes xschem schematics and netlists, draws every transistor with Magic's generator for that device, places and wires the column strip with klayout.db, and predicts the ring from the device tables and the strip's wiring.
+ringsizer sizes a column ring-oscillator quantizer on SKY130 at 1.8 V, predicts its frequency and KCCO at every corner, and emits its views. Each image-sensor column turns its pixel signal into a current, and that current speeds up a 24-stage pseudo-differential ring oscillator with 48 phases. The tool characterises the kit's nfet_01v8 and pfet_01v8 in ngspice, derives the delay cell (two inverters with cross-coupled transmission-gate feedforward), its currents and its bias PMOS from the targets of the design file, placing the feedforward width inside the window where the ring neither latches nor fails to start, writes xschem schematics and netlists, draws every transistor with Magic's generator for that device, places and wires the column strip with klayout.db, and predicts the ring from the device tables and the strip's wiring.
 
 ## Setting up and running
 
@@ -11,22 +11,40 @@ Two commands do all the set-up on a fresh machine with the SKY130 PDK under `$PD
 | `make` | makes the Python environment in `.venv`, then runs every stage of `ringsizer all` on the default design (`designs/column.toml`) |
 | `make test` | `make`, then the unit tests, the relations stage, `signoff run` on every configuration in `signoff/`, and then prints `signoff/pending` |
 | `make crossings` | `signoff run` of the transfer bench at the crossing corners (`signoff/crossings.toml`), which is not part of `make test` |
+| `.venv/bin/python -m ringsizer.vtmismatch` | the Monte Carlo of single nfet_01v8 and pfet_01v8 devices at two gate areas that gives the threshold-mismatch coefficients of the size stage (`tests/cases/vt_mismatch.json`) |
 | `.venv/bin/python -m ringsizer.ffratio crossings NETLIST` | the extracted ring (such as `build/signoff/core/netlists/cco_column.spice`) at the four sf and fs crossings, started from forced latched patterns and from equal nodes, at the zero-input and full-scale currents (`build/reports/ffratio_crossings.md`), outside CI |
 
 The stages can also be run one at a time, as `.venv/bin/ringsizer STAGE [DESIGN]`. Everything they write goes under `build/`.
 
 | stage | what it writes |
 |---|---|
-| `size` | the sizing of every device, with the feedforward width placed inside the latch-free window with the design file's margin (`build/size`) |
+| `size` | every width, length and current, derived from the design file's targets by the delay model and the device tables, with the feedforward width placed inside the latch-free window; it prints the sizing table with each target's predicted figure and margin at every corner (`build/size`) |
 | `characterise` | ngspice tables of nfet_01v8 and pfet_01v8 over W, L, VGS, VDS and VSB at every process and temperature of the tool's corner list (`build/lut`), made once and reused while the kit and the grid are unchanged |
 | `latchup` | the ring's static states from the device tables, their patterns and stability, the start-up condition at the midpoint, and the edges of the feedforward window with their margins, at every corner at the zero-input and full-scale currents (`build/latchup`); it reports and never stops the build |
-| `emit` | xschem schematics, symbols and the LVS netlist (`build/cells`), and the simulation netlist with the drawn drain and source areas (`build/cells/sim`) |
+| `emit` | xschem schematics, symbols and the LVS netlist (`build/cells`), the simulation netlist with the drawn drain and source areas (`build/cells/sim`), and the transfer and mismatch bench decks with the sizing's currents and bias (`build/benches`) |
 | `draw` | one Magic layout for each distinct device shape (`build/devices`) |
 | `place` | the column strip and its wiring geometry by net and layer (`build/gds`) |
 | `predict` | f, KCCO, VOSC, node capacitance, crowbar and leakage current at zero, mid and full scale for every corner, at its supply and at 100 mV less (`build/predict`) |
 | `relations` | the reference relations against ngspice (`build/reports/relations.md`): KCCO by stage count, the PMOS-to-NMOS width ratio, and the feedforward window's edges; not part of `all`, because it simulates for several minutes |
 
-`make cells` copies the emitted schematics and netlists into `cells/`, where they are committed, and the rebuilt check holds the committed copies equal to the ones just built. `make reports` copies the relations report into `reports/`.
+A design file states targets, and the size stage derives every device from them. A missing, garbled or unreachable target stops the size stage with one line that names its key.
+
+| key | meaning |
+|---|---|
+| `stages` | delay stages of the ring, even, because the strip is folded |
+| `supply.vdd` | nominal supply (V) |
+| `targets.f_zero_mhz` | zero-input frequency at tt, the replica loop's reference |
+| `targets.span_mhz`, `span_margin` | least span at every corner, and the share by which the prediction must pass it |
+| `targets.linearity_pct`, `linearity_margin` | largest deviation from the least-squares line, and its margin |
+| `targets.i_mid_ua` | largest mid-scale column current, input included |
+| `targets.mismatch_pct`, `mismatch_margin` | column-to-column sigma of the mid-scale frequency at tt, and its margin |
+| `targets.pitch_um` | column pitch, which bounds the strip's width |
+| `targets.columns` | greatest column count of the array |
+| `feedforward.margin` | least distance from the feedforward width to each edge of the latch-free window, as a share of the width |
+
+A design file may instead give every device and the bias currents in `[device]` and `[bias]` tables, as the test cases do, and the size stage then keeps them.
+
+`make cells` copies the emitted schematics and netlists into `cells/` and the bench decks into `benches/`, where they are committed, and the rebuilt check holds the committed copies equal to the ones just built. `make reports` copies the relations report into `reports/`.
 
 The relations stage fails on a missed relation unless its row (`ringsizer:relation:NAME`) stands in `signoff/pending`, and on a met relation whose row is still there.
 
@@ -53,10 +71,10 @@ The limits in `signoff/core.limits.toml` and `signoff/pixel.limits.toml` are cop
 
 | folder | holds |
 |---|---|
-| `ringsizer/` | the tool, one module a stage, with the wiring capacitance (`wirecap`), the ring runs (`ringsim`), the relations' ngspice sides (`pnratio`, `ffratio`) and the transfer bench's post script (`transfer`) |
-| `designs/` | design files |
+| `ringsizer/` | the tool, one module a stage, with the wiring capacitance (`wirecap`), the ring runs (`ringsim`), the relations' ngspice sides (`pnratio`, `ffratio`), the threshold-mismatch coefficients (`vtmismatch`), and the decks and post scripts of the transfer and mismatch benches (`transfer`, `mismatch`) |
+| `designs/` | design files, which state targets |
 | `cells/` | schematics and netlists written by the tool |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks, written by the emit stage |
 | `signoff/` | the configurations, the copies of the locked limits, and the pending list |
 | `tests/` | unit tests, with inputs in `tests/cases` and patches in `tests/faults` |
 | `doc/` | the column strip's design notes and the review table of the plan's findings |
