@@ -28,10 +28,51 @@ Ports
      - out
      - the 48 phases, labelled in place on each stage's output metal
 
-Devices
--------
+Sizing
+------
 
-The inverters are those of ``designs/column.toml``, with the PMOS twice the NMOS width. The feedforward gate is placed by the size stage inside the latch-free window (see Feedforward window) with the design file's margin of 100 %, so that each edge lies at least a factor of two from the drawn width at every corner of the tool's list. The least width that keeps that margin is 0.19 um, below the kit's least width, so the gate is drawn at 0.42 um and the inverter is twice the feedforward width, as in the reference.
+``designs/column.toml`` states targets, and the size stage derives every width, length and current from them with the device tables and the delay model. No device width is typed in the design file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - target
+     - value
+   * - zero-input frequency at tt (the replica loop's FREF)
+     - 30 MHz
+   * - span at every corner of the tool's list, and its margin
+     - 20 MHz, 15 %
+   * - deviation from the best-fit line, and its margin
+     - 2 % of span, 3 %
+   * - mid-scale column current, input included
+     - 27 uA or less
+   * - column-to-column sigma of the mid-scale frequency at tt, and its margin
+     - 2 %, 200 %
+   * - column pitch
+     - 20 um
+   * - greatest column count
+     - 1024
+   * - feedforward margin to each edge of the latch-free window
+     - 100 %
+
+The ring is chosen among the inverters that lie on the device tables' own widths (nfet 0.42 or 0.84 um, pfet 0.42, 0.84 or 1.68 um and no narrower than the nfet, all at 0.15 um), so that no sizing reshapes the tables. Each candidate's feedforward gate starts at the kit's least width with the inverter's P/N ratio. For each candidate and corner the delay model gives the ring current and frequency over VOSC from 0.40 V to 1.60 V in 10 mV steps, with the drain and source diffusions that Magic's generator draws (0.29 um beside the gate) and a wiring allowance on every phase node of 3.5 fF nominal, 4.7 fF high and 3.0 fF low. The allowance is the first-cut strip's wiring rounded up, and the predict stage stops if a placed strip carries more.
+
+- The zero-input current gives f_zero at tt, and the transfer bench holds it at every corner. It must run the slowest corner at 13.2 MHz or more, three counted crossings in a 0.25 us step with 10 % to spare.
+- The full-scale current is the least that gives every corner the span with its margin. Each corner's span is taken with its own wiring coefficients, so ss_hot is sized with the high ones.
+- The deviation from the best-fit line is taken at nine equally spaced inputs.
+- Of the candidates that meet every target, the one of least mid-scale current is drawn.
+
+The latch-up stage then places the feedforward gate (see Feedforward window). The bias source is searched over lengths of 0.5, 1 and 2 um, fingers of 0.84, 1.68 and 4 um and an even count of 2 to 12 fingers, and the one of least gate area is drawn that meets three conditions at every corner of the list.
+
+- It stays saturated with 0.1 V to spare when the supply is 100 mV low and the input at full scale.
+- A 100 mV supply step at mid-scale, with the gate held against the supply, moves its current by no more than 0.5 % of the full-scale current, a quarter of the supply-step row.
+- The predicted column-to-column sigma at tt meets the mismatch target with its margin.
+
+The strip's VSS rails run up beside the bias source, so a guarded bias pfet wider than 10 um does not fit above the 11.04 um ring, and the search leaves it out.
+
+The predicted sigma adds two parts. The bias source's threshold spread moves the zero-input current by gm/ID times sigma VT, which moves the mid-scale frequency by df/dI at mid-scale. Each ring role's threshold shift moves the frequency at the mid-scale current by a slope S that the delay model gives, and the 48 devices of the role shift independently, so the role adds S sigma VT / sqrt(48). sigma VT is A / sqrt(WL), with A of 3.5 mV um for nfet_01v8 and 6.3 mV um for pfet_01v8 (one device against the mean), and with the geometry factor that the kit's nfet_01v8 model applies, which is 2.6 at 0.84 by 0.15 um. The coefficients come from ``python -m ringsizer.vtmismatch``, a Monte Carlo of 200 single devices at 1 by 1 um and 4 by 4 um in the kit's tt_mm section (``tests/cases/vt_mismatch.json``). The two areas agree within 1 % for the pfet and, after the geometry factor, within 1.2 % for the nfet. The kit's own coefficients are 3.356 and 5.856 mV um, so the 200-device draw reads about 5 % high.
+
+``ringsizer size`` prints the derived sizes, each candidate's verdict and each target's predicted figure and margin at every corner (``build/size/column.txt``). The tables below are that output at commit 55af775.
 
 .. list-table::
    :header-rows: 1
@@ -63,16 +104,125 @@ The inverters are those of ``designs/column.toml``, with the PMOS twice the NMOS
      - 1
    * - bias source
      - pfet_01v8
-     - 16
-     - 1
-     - 4
+     - 8
+     - 2
+     - 2
 
-The zero-input bias is 24 uA and full scale is 18 uA of IIN. The bias PMOS has an Early voltage near 38 V at 30 uA (tt, ngspice operating points at 0.5 V and 1.0 V across it).
+The zero-input current is 16.13 uA and full scale 20.08 uA of IIN, so the mid-scale column current is 26.17 uA. VBP at tt is 0.4435 V, 1.3565 V below VDDC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - f_zero (MHz)
+     - span (MHz)
+     - deviation (% of span)
+     - VSD - VDSAT of the bias (V)
+     - supply-step share (% of span)
+   * - tt
+     - 30.00
+     - 27.67
+     - 1.69
+     - 0.407
+     - 0.18
+   * - ss_hot
+     - 26.51
+     - 24.06
+     - 1.89
+     - 0.196
+     - 0.30
+   * - ff_cold
+     - 29.78
+     - 29.73
+     - 1.44
+     - 0.606
+     - 0.14
+   * - ss_cold
+     - 24.50
+     - 25.31
+     - 1.34
+     - 0.117
+     - 0.46
+   * - ff_hot
+     - 31.01
+     - 30.41
+     - 1.67
+     - 0.318
+     - 0.22
+   * - ff_high_rc
+     - 25.29
+     - 25.42
+     - 1.40
+     - 0.606
+     - 0.14
+   * - ss_low_rc
+     - 30.79
+     - 27.78
+     - 1.92
+     - 0.196
+     - 0.30
+   * - sf_hot
+     - 28.53
+     - 26.65
+     - 1.62
+     - 0.245
+     - 0.26
+   * - fs_hot
+     - 24.80
+     - 28.23
+     - 1.35
+     - 0.245
+     - 0.27
+   * - sf_cold
+     - 13.95
+     - 23.00
+     - 0.28
+     - 0.505
+     - 0.16
+   * - fs_cold
+     - 30.16
+     - 28.75
+     - 1.61
+     - 0.566
+     - 0.15
+
+The predicted sigma at tt is 0.544 %, 0.330 % from the ring and 0.433 % from the bias source (sigma VT 1.58 mV).
+
+Why the current stays above 20 uA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The issue's aim was 20 uA at mid-scale. The candidates' verdicts show what stops each ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - inverters n/p (um)
+     - least mid-scale current (uA)
+     - verdict
+   * - 0.42/0.42
+     - -
+     - the zero-input current for 30 MHz at tt (14.07 uA) runs sf_cold at 7.42 MHz, short of 13.2 MHz
+   * - 0.42/0.84
+     - 24.38
+     - deviation 2.74 % at ss_low_rc, above 1.94 %
+   * - 0.42/1.68
+     - 31.31
+     - deviation 2.69 % at ss_low_rc
+   * - 0.84/0.84
+     - -
+     - sf_cold at 10.83 MHz for 14.14 uA
+   * - 0.84/1.68
+     - 26.17
+     - meets every target
+
+Two targets hold the current up. At sf and -40 C the slow nfet leaves the ring nearly stopped at low currents, so the zero-input current that the bench holds at every corner must stay near 16 uA for sf_cold to count three crossings in a step. The span at ss_hot with the high wiring coefficients and its 15 % margin then needs 20 uA of full scale. With the 0.2 us step of the first cut the same ring needs 28.4 uA, and the model puts the ring of 0.42/0.84 um inverters at 19.2 uA only with a 0.4 us step, where it reads a 2.9 % deviation (``size.judge`` over the cached curves, called from a script outside the tool with the step and f_zero set to the least that the sf_cold floor allows). The model's deviation from the best-fit line reads higher than the bench's. The 0.42/0.84 um ring, simulated on its extracted strip at 14 uA of zero input and 20.2 uA of full scale with 0.25 us steps, read 1.64 %, 1.70 % and 1.40 % at tt, ss_hot and ff_cold, where the model gives 2.3 % to 2.8 % (``signoff sim signoff/core.toml transfer`` in a scratch copy with that ring given). The 0.84/1.68 um ring at 15.5 uA and 20.1 uA read 1.17 %, 1.47 % and 0.72 %. The smaller ring may therefore meet the row in ngspice, but the tool sizes on its own model and keeps the larger ring.
+
+Under the replica loop each corner's zero-input current is the one that gives FREF there. The model puts that at 18.73 uA at ss_hot, 20.19 uA at ss_cold and 30.03 uA at sf_cold for 30 MHz, so sf_cold's mid-scale current would be 40.07 uA, past the 40 uA row. The case is listed as ``ringsizer:miss:loop_current_sf_cold`` until the loop's benches exist.
 
 Layout
 ------
 
-The ring is folded into two columns of 12 stages, stages 0 to 11 going up on the left and 12 to 23 coming down on the right, so that the link from stage 11 to 12 and the crossed-over link from stage 23 to stage 0 stay short. The PMOS of both columns share one n-well on VOSC in the middle of the strip, with an n-tap stripe and the VOSC rail. The NMOS sit outside, with the VSS rails over substrate tap stripes at the outer edges. The bias PMOS sits at the top in an n-well of its own on VDDC, and its guard ring is that well's tap.
+The ring is folded into two columns of 12 stages, stages 0 to 11 going up on the left and 12 to 23 coming down on the right, so that the link from stage 11 to 12 and the crossed-over link from stage 23 to stage 0 stay short. The PMOS of both columns share one n-well on VOSC in the middle of the strip, with an n-tap stripe and the VOSC rail. The NMOS sit outside, with the VSS rails over substrate tap stripes at the outer edges. The bias PMOS sits at the top in an n-well of its own on VDDC, and its guard ring is that well's tap. Its drains join on met2 and drop to the VOSC strap down the strip's centre, between the two columns' tracks, whatever finger stands there, and its sources join the guard ring on met1.
 
 The place stage also writes each net's wiring geometry (``build/gds/cco_column.wires.json``), and ``ringsizer.wirecap`` turns it into capacitances with the coefficients of the kit's Magic technology file. The mean phase-node wire capacitance is 4.0 fF with the nominal coefficients, 5.1 fF with the high ones (hrhc) and 3.6 fF with the low ones (lrlc). P11, N11, P23 and N23 carry about 5.4 fF because of the links between the two columns. With the nominal coefficients the estimate lies within 0.55 % of ``signoff extract signoff/core.toml cco_column`` on every phase node, at commit 35043cc. ``tests/test_wirecap.py`` holds it to Magic's extraction of the same strip with each of the three variants, within 2 % on the mean of the phase nodes and 3 % on each.
 
@@ -92,16 +242,16 @@ For a ring current, the model solves for V_OSC and gives f. KCCO follows from f 
 
 The charge between the static states agrees with an ngspice run of the node's eight devices within 3 % (``tests/test_predict.py``). On ideal currents, the model without wires lies within 5.4 % of ngspice runs of the first-cut ring at tt, at ss and -40 C and at ff and 85 C, at 20 uA and 30 uA, both with the drawn areas and without them (``tests/cases/ring_ideal_current.toml``). The ff and 85 C figures of that case (72.9 MHz and 103.4 MHz without the areas) do not reproduce the probe figures given in the design review (60.7 MHz and 86.0 MHz). The probe figures are five sixths of these at both currents, and the tt and ss figures match the probe within 0.2 %.
 
-The transfer bench compares the model with the extracted column at the bench's corner. signoff extracts the wiring once with the nominal coefficients and simulates that netlist at every corner, so the bench's model takes the nominal wiring too. The design-time prediction of ``ringsizer predict`` takes each corner's own wiring coefficients. At ss_hot with the high coefficients it gives a span of 19.96 MHz (36.71 MHz at zero input and 56.67 MHz at full scale), below the 20 MHz row, while the extracted netlist that signoff simulates at ss_hot carries the nominal wiring and spans 24.2 MHz. The case stands in the pending list as ``ringsizer:miss:span_high_rc_wiring``.
+The transfer bench compares the model with the extracted column at the bench's corner. signoff extracts the wiring once with the nominal coefficients and simulates that netlist at every corner, so the bench's model takes the nominal wiring too. The design-time prediction of ``ringsizer predict`` takes each corner's own wiring coefficients, and the size stage sizes ss_hot with the high ones, so the span there is 24.06 MHz in the sizing table against the 20 MHz row. The first cut, whose devices and currents were given in its design file, had given 19.96 MHz there, and that case is mended.
 
 Feedforward window
 ------------------
 
 The ``latchup`` stage solves the ring's DC equations from the device tables for its static states, with VOSC set by the ring current and held at the supply where a state draws less than that current, because the bias source cannot lift it higher. The solver starts from the midpoint and from the rail patterns that the ring's symmetry allows (common-mode, differential with one, three and five walls, and alternating stages), and steps by a pseudo-transient Newton's method, because plain Newton's method stalls on the kinks of the piecewise-linear tables. Each state is classified by its pattern and tested for stability by the eigenvalues of its Jacobian with the node capacitances of the tables, VOSC being held. The lower edge of the window is the largest feedforward width with a stable common-mode state, and the upper edge the smallest width with a stable differential state, each bisected on a log scale between 0.001 and 8 inverter widths. The midpoint's fastest-growing eigenvalue is reported as the start-up condition, which needs a growing complex pair. The stage writes ``build/latchup/column.json`` and never stops the build.
 
-At the zero-input and full-scale currents of every corner of the tool's list, the lower edge lies between 0.005 um (sf_cold, zero input) and 0.094 um (ss_hot and ss_low_rc, full scale), no stable differential state exists up to 6.72 um, the drawn width holds no stable static state, and the midpoint grows as a complex pair (``ringsizer latchup`` at commit f5f8b4e). The least margin is 346 % to the lower edge, at ss_hot and full scale. The common-mode latch is lost at so small a width because the ring is fed by a current: the fights through the gates pull VOSC down until the inverters lose their gain.
+At the zero-input and full-scale currents of every corner of the tool's list (16.13 uA and 36.21 uA), the lower edge lies between 0.004 um (sf_cold, zero input) and 0.087 um (ss_hot and ss_low_rc, full scale), no stable differential state exists up to 6.72 um, the drawn width holds no stable static state, and the midpoint grows as a complex pair (``ringsizer latchup`` at commit 55af775). The least margin is 382 % to the lower edge, at ss_hot and full scale. At the first cut's 24 uA and 42 uA the edges lay between 0.005 um and 0.094 um (commit f5f8b4e). The common-mode latch is lost at so small a width because the ring is fed by a current: the fights through the gates pull VOSC down until the inverters lose their gain.
 
-The feedforward window relation holds these edges to ngspice at tt, ss_hot and ff_cold at the zero-input current, with runs 25 % inside and outside each edge, started from equal nodes and from the edge's latched pattern forced on two stages, and a bisection for the simulated edge, which must lie within 20 % of the predicted one (``reports/relations.md``, made by ``ringsizer relations`` on commit f5f8b4e). The miss at ff_cold stands in the pending list. The equal start oscillated outside the lower edge too, so the oscillation and the common-mode latch coexist there.
+The feedforward window relation holds these edges to ngspice at tt, ss_hot and ff_cold at the zero-input current, with runs 25 % inside and outside each edge, started from equal nodes and from the edge's latched pattern forced on two stages, and a bisection for the simulated edge, which must lie within 20 % of the predicted one (``reports/relations.md``, made by ``ringsizer relations`` at commit 55af775, at 16.13 uA). The misses at ss_hot and ff_cold stand in the pending list. The equal start oscillated outside the lower edge too, so the oscillation and the common-mode latch coexist there.
 
 .. list-table::
    :header-rows: 1
@@ -111,26 +261,28 @@ The feedforward window relation holds these edges to ngspice at tt, ss_hot and f
      - lower edge, simulated (um)
      - relation
    * - tt
-     - 0.0521
-     - 0.051
+     - 0.0484
+     - 0.0491
      - met
    * - ss_hot
-     - 0.0801
-     - 0.0965
-     - met, 17 % apart
-   * - ff_cold
-     - 0.0154
-     - 0.0126
+     - 0.0699
+     - 0.0895
      - missed, 22 % apart
+   * - ff_cold
+     - 0.0133
+     - 0.0102
+     - missed, 30 % apart
 
-The plan expects a differential latch past an upper edge. Neither the tables nor ngspice show one. Runs from a forced differential pattern oscillated up to three inverter widths at the three corners, and from the transfer bench's kick the ring still carried a travelling edge at 20 inverter widths at every CI corner (about 1.3 to 1.5 MHz, too slow to count in the run) and at 100 inverter widths at tt. The wider gates slow the ring instead of stopping it. The over-sized feedforward fault (``tests/faults/ff_oversize.patch``) therefore cannot be a width that stops the ring. It draws the gate at the inverter's width, twice the placed width, which the delay model puts at spans of 15.8 to 19.9 MHz at the CI corners, and the span row must fail.
+At the first cut's 24 uA the same relation gave 0.0521 against 0.051 um at tt, 0.0801 against 0.0965 um at ss_hot and 0.0154 against 0.0126 um at ff_cold (commit f5f8b4e). The simulated edges sit at a few percent of the placed 0.42 um in every case.
 
-At the four sf and fs crossings, the extracted strip oscillated with one travelling edge from a forced differential pattern, a forced common-mode pattern and equal nodes, at 24 uA and 42 uA on an ideal current (``python -m ringsizer.ffratio crossings`` on the netlist of ``signoff extract signoff/core.toml cco_column``, with the strip of commit f5f8b4e).
+The plan expects a differential latch past an upper edge. Neither the tables nor ngspice show one. Runs from a forced differential pattern oscillated up to three inverter widths at the three corners, and from the transfer bench's kick the ring still carried a travelling edge at 20 inverter widths at every CI corner (about 1.3 to 1.5 MHz, too slow to count in the run) and at 100 inverter widths at tt. The wider gates slow the ring instead of stopping it. The over-sized feedforward fault (``tests/faults/ff_oversize.patch``) therefore cannot be a width that stops the ring. It draws the gate at twice the inverter's width, four times the placed width, after every other size is derived. In its run within ``signoff run signoff/core.toml`` at commit 55af775 the extracted ring still oscillated and spanned 12.5, 12.1 and 13.2 MHz at tt, ss_hot and ff_cold, and the predict stage put sf_cold at 5.68 MHz at zero input, too slow for the bench's step, so the span was read as 0 and the span row failed. The inverter's width alone, which the first cut's fault drew, would leave the derived design's span at 20.8 to 22.7 MHz in the model at the CI corners, and would not fail the row.
+
+At the four sf and fs crossings, the extracted strip oscillated with one travelling edge from a forced differential pattern, a forced common-mode pattern and equal nodes, at 24 uA and 42 uA on an ideal current (``python -m ringsizer.ffratio crossings`` on the netlist of ``signoff extract signoff/core.toml cco_column``, with the first cut's strip of commit f5f8b4e). It was not run again for the derived design, whose ring devices are the same and whose bias source is narrower.
 
 Measured figures
 ----------------
 
-The figures below come from ``signoff run signoff/core.toml`` in ``make test`` on commit 6ffbe79, on the netlist extracted from the layout. VBP came from a diode-connected PMOS of the bias source's size on a 24 uA sink in the testbench, because the replica loop is not built yet. The ring current is the measured VDDC current of each step.
+The figures below come from ``signoff run signoff/core.toml`` on the netlist extracted from the layout, at commit 55af775. VBP came from a diode-connected PMOS of the bias source's size on a 16.13 uA sink in the testbench, because the replica loop is not built yet. The ring current is the measured VDDC current of each step.
 
 .. list-table::
    :header-rows: 1
@@ -141,54 +293,67 @@ The figures below come from ``signoff run signoff/core.toml`` in ``make test`` o
      - ff_cold
      - limit
    * - span (MHz)
-     - 24.28
-     - 24.20
-     - 24.39
+     - 28.45
+     - 28.68
+     - 28.16
      - 20 or more
    * - deviation from the best-fit line (% of span)
-     - 0.89
-     - 1.08
-     - 0.62
+     - 1.15
+     - 1.43
+     - 0.72
      - 2 or less
    * - column current at mid-scale (uA)
-     - 32.8
-     - 32.5
-     - 33.0
+     - 26.05
+     - 25.96
+     - 26.10
      - 40 or less
+   * - frequency at zero input (MHz)
+     - 28.35
+     - 28.96
+     - 25.25
+     -
    * - frequency at mid-scale (MHz)
-     - 52.40
-     - 53.09
-     - 49.24
+     - 43.11
+     - 43.97
+     - 39.67
      -
    * - predicted frequency at the measured current (MHz)
-     - 53.41
-     - 51.67
-     - 52.56
+     - 44.52
+     - 43.31
+     - 43.09
      -
    * - frequency prediction error (%)
-     - 1.9
-     - 2.7
-     - 6.7
+     - 3.2
+     - 1.5
+     - 8.6
      - 15 or less
    * - KCCO, least-squares slope over the ring current (MHz/uA)
-     - 1.352
-     - 1.350
-     - 1.358
+     - 1.418
+     - 1.431
+     - 1.404
      -
    * - predicted KCCO (MHz/uA)
-     - 1.289
-     - 1.229
-     - 1.329
+     - 1.385
+     - 1.327
+     - 1.420
      -
    * - KCCO prediction error (%)
-     - 4.7
-     - 9.0
-     - 2.1
+     - 2.3
+     - 7.3
+     - 1.1
      - 15 or less
 
-The transfer bench holds nine steps of 0.2 us after 0.2 us of settling. The post script refuses a step that holds fewer than three crossings at the lowest zero-input frequency that the tool predicts over its corner list (23.13 MHz at sf_cold, which gives four in the 199 ns counting window), and a step without a frequency sets the span to 0, so that the span row fails instead of reading the stopped step as a larger span. With these steps, ``signoff run signoff/core.toml`` on commit f5f8b4e gives every figure of the table within 0.01 MHz and 0.05 percentage points.
+At ss_hot the span is 19 % above the sizing table's, because signoff simulates that corner with the nominal wiring while the size stage sizes it with the high coefficients. At tt and ff_cold the two lie within 6 %. The first cut (24 uA of zero input and 18 uA of full scale) drew 32.5 to 33.0 uA at mid-scale and spanned 24.20 to 24.39 MHz (commit 6ffbe79).
 
-At the crossings of the operating range, ``make crossings`` on commit f5f8b4e ran the transfer bench on the extracted strip and met the span, linearity, current and prediction rows at every one. The high and low wiring crossings give the figures of ff_cold and ss_hot, because signoff extracts the wiring with the nominal coefficients. At sf, 1.98 V and -40 C, the case of the design review whose zero-input step read 0 MHz with 0.1 us steps now reads 24.78 MHz, and the span is 20.67 MHz.
+The transfer bench holds nine steps of 0.25 us after 0.25 us of settling, and the emit stage writes it with the sizing's currents and bias source (``benches/transfer.sp``). The post script reads the span as 0 when a step holds fewer than three crossings at the lowest zero-input frequency that the tool predicts over its corner list (13.95 MHz at sf_cold, which gives three in the 249 ns counting window), and a step without a frequency also sets the span to 0, so that the span row fails instead of reading a ring too slow for the bench as a larger span.
+
+The strip is 11.04 um wide and 57.44 um tall (limit 20 um wide). The signoff run of the measured figures took 4141 s of CPU time and 941 s elapsed for the transfer bench at the three corners, the mismatch bench's 30 samples and both faults, each of which rebuilds from the size stage and runs the transfer bench again at each corner. It shared the machine with a run of the relations stage.
+
+The model reads the slope of frequency against current 2.3 % and 7.3 % low at tt and ss_hot and 1.1 % high at ff_cold, and the frequency is within 5 % at tt and ss_hot and 8.6 % high at ff_cold (the first cut gave 2 % to 9 % low slopes). The rings on ideal currents and the stages relation show KCCO low in the same direction (8 % at tt on the netlist with the drawn areas). The first-cut ring on ideal currents shows one cause. At tt the charge that the simulated ring draws per node and cycle beyond the node's own (I / 2 M f less the model's node charge at the simulated V_OSC) is 1.42 fC at 20 uA and 1.47 fC at 30 uA, while the model's crowbar term rises from 1.28 fC to 1.48 fC. The crowbar term grows with V_OSC faster than the simulated ring's, which flattens the model's frequency against current.
+
+Note that the extracted ring runs at about half the frequency of the LVS netlist, which carries no junction capacitance. At tt and 20 uA the LVS netlist ran at 70.5 MHz, the netlist with the drawn areas at 52.6 MHz, and the extracted one at 34.1 MHz (the last in ``signoff run signoff/core.toml`` on commit 8046c69, with a first cut of 20 uA of bias and 12 uA of full scale, which gave a span of only 16.8 to 17.1 MHz, so both were raised).
+
+At the crossings of the operating range, ``make crossings`` at commit 55af775 ran the transfer bench on the extracted strip and met the span, linearity, current and prediction rows at every one. The high and low wiring crossings give the figures of ff_cold and ss_hot, because signoff extracts the wiring with the nominal coefficients. sf at 1.98 V and -40 C is the slowest at zero input, 15.87 MHz against the 13.95 MHz that the size stage predicts, and spans 23.60 MHz. The run took 3084 s of CPU time and 635 s elapsed. Its verdict is FAIL, because the six rows whose benches or cells are not built have no pending rows under the name core-crossings.
 
 .. list-table::
    :header-rows: 1
@@ -199,65 +364,108 @@ At the crossings of the operating range, ``make crossings`` on commit f5f8b4e ra
      - deviation (% of span)
      - current at mid-scale (uA)
      - frequency at zero input (MHz)
-   * - ss_cold
-     - ss, 1.62 V, -40 C
-     - 21.99
-     - 0.67
-     - 32.2
-     - 31.99
-   * - ff_hot
-     - ff, 1.62 V, 85 C
-     - 27.10
-     - 0.98
-     - 32.9
-     - 43.65
-   * - ff_high_rc
-     - ff, 1.98 V, -40 C, high R and C
-     - 24.39
-     - 0.62
-     - 33.0
-     - 36.79
-   * - ss_low_rc
-     - ss, 1.62 V, 85 C, low R and C
-     - 24.20
-     - 1.07
-     - 32.5
-     - 40.56
-   * - sf_hot
-     - sf, 1.62 V, 85 C
-     - 23.76
-     - 0.74
-     - 32.3
-     - 36.25
-   * - fs_hot
-     - fs, 1.62 V, 85 C
-     - 25.31
+   * - ss, 1.62 V, -40 C
+     - ss_cold
+     - 25.40
+     - 0.78
+     - 25.87
+     - 22.30
+   * - ff, 1.62 V, 85 C
+     - ff_hot
+     - 31.94
+     - 1.22
+     - 26.05
+     - 30.49
+   * - ff, 1.98 V, -40 C, high R and C
+     - ff_high_rc
+     - 28.16
      - 0.72
-     - 33.1
-     - 37.77
-   * - sf_cold
-     - sf, 1.98 V, -40 C
-     - 20.67
-     - 0.46
-     - 32.3
-     - 24.78
-   * - fs_cold
-     - fs, 1.98 V, -40 C
-     - 25.09
-     - 0.83
-     - 33.3
-     - 40.45
+     - 26.10
+     - 25.25
+   * - ss, 1.62 V, 85 C, low R and C
+     - ss_low_rc
+     - 28.68
+     - 1.43
+     - 25.96
+     - 28.96
+   * - sf, 1.62 V, 85 C
+     - sf_hot
+     - 27.59
+     - 0.91
+     - 25.91
+     - 25.57
+   * - fs, 1.62 V, 85 C
+     - fs_hot
+     - 29.40
+     - 0.78
+     - 26.09
+     - 25.62
+   * - sf, 1.98 V, -40 C
+     - sf_cold
+     - 23.60
+     - 0.49
+     - 25.93
+     - 15.87
+   * - fs, 1.98 V, -40 C
+     - fs_cold
+     - 29.38
+     - 1.05
+     - 26.19
+     - 28.03
 
-The strip is 11.04 um wide and 57.44 um tall (limit 20 um wide). That signoff run took 915 s of CPU time for the transfer bench at the three corners and the kcco_stages fault, which rebuilds from the size stage and runs the bench again at each corner.
+Mismatch
+--------
 
-The model reads the slope of frequency against current 2 % to 9 % low, and the frequency is within the 5 % target at tt and ss_hot but not at ff_cold. The rings on ideal currents and the stages relation show KCCO low in the same direction (8 % at tt on the netlist with the drawn areas). The first-cut ring on ideal currents shows one cause. At tt the charge that the simulated ring draws per node and cycle beyond the node's own (I / 2 M f less the model's node charge at the simulated V_OSC) is 1.42 fC at 20 uA and 1.47 fC at 30 uA, while the model's crowbar term rises from 1.28 fC to 1.48 fC. The crowbar term grows with V_OSC faster than the simulated ring's, which flattens the model's frequency against current.
+The mismatch bench (``benches/mismatch.sp``, written by the emit stage) holds VBP 1.3565 V below VDDC, the size stage's value for tt, feeds the mid-scale 10.04 uA into IIN, and kicks the ring as the transfer bench does. It runs 0.2 us, and the post script counts the rising crossings of P0 at half of VOSC after the first three. signoff runs it at tt with 30 seeds.
 
-Note that the extracted ring runs at about half the frequency of the LVS netlist, which carries no junction capacitance. At tt and 20 uA the LVS netlist ran at 70.5 MHz, the netlist with the drawn areas at 52.6 MHz, and the extracted one at 34.1 MHz (the last in ``signoff run signoff/core.toml`` on commit 8046c69, with a first cut of 20 uA of bias and 12 uA of full scale, which gave a span of only 16.8 to 17.1 MHz, so both were raised).
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - predicted by the size stage
+     - measured (30 samples)
+   * - sigma over mean of the mid-scale frequency (%)
+     - 0.544
+     - 1.375
+   * - bias source's share: sigma of the column current over the zero-input current (%)
+     - 0.88
+     - 0.91
+   * - ring's share, the frequency's sigma left after the column current is regressed out (%)
+     - 0.330
+     - 1.140
+
+The row's limit is 2 %, so it is met with 31 % to spare, but the prediction is 2.5 times low. The bias source's share agrees. The ring's part is low because the delay model's slopes of frequency against the ring devices' thresholds are low. A probe of the tt deck with mismatch off and a 10 mV offset in series with the gate of every device of one role gave the slopes below (ngspice on the deck and netlist of sample 1, from a script outside the tool). With ngspice's slopes the ring's part would be 1.03 %, and the whole 1.12 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - role
+     - sigma VT (mV)
+     - slope in ngspice (1/V)
+     - slope in the delay model (1/V)
+   * - inverter NMOS
+     - 25.4
+     - -0.93
+     - 0.23
+   * - inverter PMOS
+     - 12.6
+     - -1.47
+     - 1.23
+   * - feedforward NMOS
+     - 57.8
+     - +1.11
+     - 0.27
+   * - feedforward PMOS
+     - 17.8
+     - +0.37
+     - 0.12
+
+The size stage's magnitudes are listed (it takes the slope's size alone). The case stands as ``ringsizer:miss:mismatch_prediction``, a strict xfail in ``tests/test_mismatch.py`` that compares the prediction with the committed samples (``tests/fixtures/mismatch_tt.csv``) within 30 %. The design file asks for a mismatch margin of 200 %, so that the under-predicted ring still leaves the row met. The 30 samples took 1263 s of CPU time, 42 s a sample, in a run that shared the machine's 8 cores with other work, against a budget of about 30 s.
 
 Reference relations
 -------------------
 
-``ringsizer relations`` runs three relations against ngspice and writes one report, ``reports/relations.md``, a copy of what the stage wrote in ``build/reports`` on commit f5f8b4e. A missed relation passes the stage only while its row stands in the pending list.
+``ringsizer relations`` runs three relations against ngspice and writes one report, ``reports/relations.md``, a copy of what the stage wrote in ``build/reports`` for the derived design (zero-input 16.13 uA, mid-scale 26.17 uA) at commit 55af775. A missed relation passes the stage only while its row stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -270,9 +478,9 @@ Reference relations
      - met. The check is a weak one for this model, whose frequency at a given current is proportional to 1 / M apart from the leakage.
    * - pn_ratio
      - the PMOS-to-NMOS width ratio for equal on-resistance at V_GS = V_OSC from the tables, against ngspice's ratio for equal rise and fall delay in a chain of the ring's inverters, within 20 %, at tt, ss_hot and ff_cold
-     - missed. The tables give 5.06, 3.40 and 10.15, ngspice 1.22, 0.97 and 1.26, and the reference about 2.
+     - missed. The tables give 5.10, 3.30 and 11.14, ngspice 1.08, 0.88 and 1.07, and the reference about 2.
    * - ff_ratio
      - the feedforward window's edges, predicted against ngspice (see Feedforward window)
-     - missed at ff_cold by 22 % against 20 %, met at tt and ss_hot
+     - missed at ss_hot by 22 % and at ff_cold by 30 %, against 20 %, and met at tt. For the first cut at 24 uA it was missed at ff_cold alone (commit f5f8b4e).
 
 The pn_ratio relation compares two different criteria. At V_OSC near 1 V the pfet's threshold lies close to the supply, so its on-resistance at V_DS = 0 is three to ten times the nfet's per unit width. In the chain each stage switches only near the end of its input's swing, so the delays at half the supply hold most of the input's edge and change little with the pfet width. At tt, doubling the pfet from 1.68 um to 3.36 um shortened the 10 to 90 % rise time at stage 4 from 179 ps to 159 ps, while the fall delay grew from 172 ps to 192 ps and the rise delay from 164 ps to 176 ps (ngspice runs of the relation's chain deck with measurements added, which are not part of the stage). The delay-equal ratio is therefore weakly determined, and the on-resistance ratio does not predict it.
