@@ -347,7 +347,7 @@ At ss_hot the span is 19 % above the sizing table's, because signoff simulates t
 
 The transfer bench holds nine steps of 0.25 us after 0.25 us of settling, and the emit stage writes it with the sizing's currents and bias source (``benches/transfer.sp``). The post script reads the span as 0 when a step holds fewer than three crossings at the lowest zero-input frequency that the tool predicts over its corner list (13.95 MHz at sf_cold, which gives three in the 249 ns counting window), and a step without a frequency also sets the span to 0, so that the span row fails instead of reading a ring too slow for the bench as a larger span.
 
-The strip is 11.04 um wide and 57.44 um tall (limit 20 um wide). The signoff run of the measured figures took 4141 s of CPU time and 941 s elapsed for the transfer bench at the three corners, the mismatch bench's 30 samples and both faults, each of which rebuilds from the size stage and runs the transfer bench again at each corner. It shared the machine with a run of the relations stage.
+The strip is 11.04 um wide and 57.44 um tall (limit 20 um wide). The signoff run of the measured figures took 4141 s of CPU time and 941 s elapsed for the transfer bench at the three corners, the mismatch bench's 30 samples and both faults, each of which rebuilds from the size stage and runs the transfer bench again at each corner. It shared the machine with a run of the relations stage. In the ``make test`` of ``.ci/run`` on a fresh clone of commit 3c150aa, with the same figures, it took 3967 s of CPU time and 745 s elapsed, after the relations stage's 4650 s and 1255 s, and the whole of ``.ci/run`` took 2646 s.
 
 The model reads the slope of frequency against current 2.3 % and 7.3 % low at tt and ss_hot and 1.1 % high at ff_cold, and the frequency is within 5 % at tt and ss_hot and 8.6 % high at ff_cold (the first cut gave 2 % to 9 % low slopes). The rings on ideal currents and the stages relation show KCCO low in the same direction (8 % at tt on the netlist with the drawn areas). The first-cut ring on ideal currents shows one cause. At tt the charge that the simulated ring draws per node and cycle beyond the node's own (I / 2 M f less the model's node charge at the simulated V_OSC) is 1.42 fC at 20 uA and 1.47 fC at 30 uA, while the model's crowbar term rises from 1.28 fC to 1.48 fC. The crowbar term grows with V_OSC faster than the simulated ring's, which flattens the model's frequency against current.
 
@@ -460,7 +460,7 @@ The row's limit is 2 %, so it is met with 31 % to spare, but the prediction is 2
      - +0.37
      - 0.12
 
-The size stage's magnitudes are listed (it takes the slope's size alone). The case stands as ``ringsizer:miss:mismatch_prediction``, a strict xfail in ``tests/test_mismatch.py`` that compares the prediction with the committed samples (``tests/fixtures/mismatch_tt.csv``) within 30 %. The design file asks for a mismatch margin of 200 %, so that the under-predicted ring still leaves the row met. The 30 samples took 1263 s of CPU time, 42 s a sample, in a run that shared the machine's 8 cores with other work, against a budget of about 30 s.
+The size stage's magnitudes are listed (it takes the slope's size alone). The case stands as ``ringsizer:miss:mismatch_prediction``, a strict xfail in ``tests/test_mismatch.py`` that compares the prediction with the committed samples (``tests/fixtures/mismatch_tt.csv``) within 30 %. The design file asks for a mismatch margin of 200 %, so that the under-predicted ring still leaves the row met. The 30 samples took 1263 s of CPU time, 42 s a sample, in a run that shared the machine's 8 cores with other work, and 754 s, 25 s a sample, in the ``make test`` of ``.ci/run`` on a fresh clone of commit 3c150aa, against a budget of about 30 s.
 
 Reference relations
 -------------------
