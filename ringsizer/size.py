@@ -403,7 +403,7 @@ def judge(ring, found, goals):
 
 
 def choose(judged):
-    """The device set of least mid-scale current among those that meet every target, or the nearest miss."""
+    """The device set of least mid-scale current among those that meet every target, or None."""
     met = [entry for entry in judged if entry["reason"] is None]
     if met:
         return min(met, key=lambda entry: (entry["i_mid_ua"], _ring_area(entry["devices"])))
@@ -455,7 +455,7 @@ def bias_source(path, chosen, goals, vdd_of):
                     continue
                 tt = figures["tt"]
                 sigma_vt = vtmismatch.sigma_vt(PFET, device["w"], length)
-                bias_sigma = tt["gm_id"] * sigma_vt * tt["kcco_zero"] * zero / tt["f_mid"]
+                bias_sigma = tt["gm_id"] * sigma_vt * tt["kcco_mid"] * zero / tt["f_mid"]
                 total = math.hypot(ring_sigma, bias_sigma)
                 fits = all(entry["vsd_v"] - entry["vdsat_v"] >= HEADROOM_V and entry["step_ua"] * 1e-6 <= share * full
                            for entry in figures.values())
@@ -520,7 +520,7 @@ def bias_figures(device, chosen, vdd_of):
         gm_id = float(table.lookup("gm_id", w=finger, l=length, vgs=vsg_mid, vds=vsd_mid))
         found[corner.name] = {"vsd_v": vsd, "vdsat_v": vdsat, "vsg_v": vsg_mid, "vbp_v": vdd - vsg_mid,
                               "gm_id": gm_id, "step_ua": (zero - after) * 1e6,
-                              "kcco_zero": row["kcco_mid_hz_per_a"], "f_mid": row["f_mid_mhz"] * 1e6}
+                              "kcco_mid": row["kcco_mid_hz_per_a"], "f_mid": row["f_mid_mhz"] * 1e6}
     return found
 
 
@@ -597,7 +597,6 @@ def _derive(path, design):
               "bias": {key: round(chosen[key], 3) for key in ("i_zero_ua", "i_full_scale_ua")},
               "devices": {role: dict(device) for role, device in ring.items()}}
     sizing["bias"]["i_mid_ua"] = round(sizing["bias"]["i_zero_ua"] + sizing["bias"]["i_full_scale_ua"] / 2, 3)
-    sizing["devices"]["bias_p"] = {"model": PFET, "w": 4.0, "l": 1.0, "nf": 1}
     ratio = ring["inverter_p"]["w"] / ring["inverter_n"]["w"]
     width, _windows = latchup.place(sizing, goals["feedforward_margin"])
     if width != ring["feedforward_n"]["w"]:

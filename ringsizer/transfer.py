@@ -265,7 +265,7 @@ def check_step(length, lowest):
     count = math.floor(length * frequency)
     if count < MIN_CROSSINGS:
         raise StepError(f"a step of {length * 1e9:.4g} ns holds {count} crossings at {frequency / 1e6:.4g} MHz, "
-                            f"the lowest zero-input prediction ({corner} at {vdd:.2f} V), fewer than {MIN_CROSSINGS}")
+                        f"the lowest zero-input prediction ({corner} at {vdd:.2f} V), fewer than {MIN_CROSSINGS}")
 
 
 def bench_corner(environment):
