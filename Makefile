@@ -1,41 +1,94 @@
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
+RINGSIZER := $(BIN)/ringsizer
 DESIGN ?= designs/column.toml
 CONFIGS := core pixel
+TIME := /usr/bin/time -f
+TESTS := $(patsubst tests/%.py,%,$(wildcard tests/test_*.py))
+JOBS ?= $(shell nproc)
 
-.PHONY: all cells unit relations reports signoff crossings test clean
+# the floors of the package; a stage is made again when its own module, a floor below it or its inputs change
+GROUND := $(addprefix ringsizer/,__init__.py kit.py corners.py designfile.py waves.py)
+DEVICES := $(addprefix ringsizer/,characterise.py wirecap.py draw.py transfer.py mismatch.py startup.py)
+MODEL := $(addprefix ringsizer/,device.py model.py latchup.py)
+BELOW_SIZE := $(GROUND) $(DEVICES) $(MODEL)
 
-all: $(BIN)/ringsizer
-	$(BIN)/ringsizer all $(DESIGN)
+SIZING := build/size/column.json
+LATCHUP := build/latchup/column.json
+CELLS := build/cells/cco_column.spice
+DEVICE_INDEX := build/devices/devices.json
+STRIP := build/gds/cco_column.gds
+PREDICTION := build/predict/bench.json
 
-$(BIN)/ringsizer: pyproject.toml
+.PHONY: all cells unit relations relations-short signoff crossings test clean
+
+all: $(SIZING) $(LATCHUP) $(CELLS) $(STRIP) $(PREDICTION)
+
+$(RINGSIZER): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet --no-cache-dir -e '.[test]'
 	touch $@
+
+# The size stage makes the device tables it reads, and rewrites the sizing only where it changed, so the stages
+# after it run again only for a new sizing.
+build/size/made: $(DESIGN) $(BELOW_SIZE) ringsizer/size.py $(RINGSIZER)
+	$(RINGSIZER) size $(DESIGN)
+	$(RINGSIZER) characterise $(DESIGN)
+	touch $@
+
+$(SIZING): build/size/made
+	@test -f $@
+
+$(LATCHUP): $(SIZING) $(BELOW_SIZE)
+	$(RINGSIZER) latchup $(DESIGN)
+
+$(CELLS): $(SIZING) $(BELOW_SIZE) ringsizer/size.py ringsizer/emit.py
+	$(RINGSIZER) emit $(DESIGN)
+
+$(DEVICE_INDEX): $(SIZING) $(GROUND) ringsizer/draw.py
+	$(RINGSIZER) draw $(DESIGN)
+
+$(STRIP): $(DEVICE_INDEX) $(GROUND) $(DEVICES) ringsizer/place.py
+	$(RINGSIZER) place $(DESIGN)
+
+$(PREDICTION): $(SIZING) $(STRIP) $(BELOW_SIZE) ringsizer/predict.py
+	$(RINGSIZER) predict $(DESIGN)
 
 # committed copies of the emitted views and bench decks, held equal by the rebuilt check
 cells: all
 	cp build/cells/*.sch build/cells/*.sym build/cells/*.spice build/cells/xschemrc cells/
 	cp build/benches/*.sp benches/
 
-unit: $(BIN)/ringsizer
-	$(BIN)/python -m pytest -q
+# The unit tests, one pytest a test file and as many side by side as the machine has cores. Each file's closing
+# line is printed, then the sum.
+unit: all
+	@rm -rf build/unit && mkdir -p build/unit
+	@$(TIME) "unit tests: %U s user, %S s system, %e s elapsed" \
+	  sh -c 'printf "%s\n" $(TESTS) | xargs -P $(JOBS) -I {} sh -c \
+	    "$(BIN)/python -m pytest -q -p no:cacheprovider tests/{}.py > build/unit/{}.log 2>&1 || { cat build/unit/{}.log; exit 1; }"'; \
+	  status=$$?; \
+	  closing=$$(tail -q -n 1 build/unit/*.log); echo "$$closing"; \
+	  echo "$$closing" | awk '{ for (i = 1; i < NF; i++) { \
+	    if ($$(i+1) ~ /^passed/) passed += $$i; if ($$(i+1) ~ /^(failed|errors?)/) failed += $$i } } \
+	    END { printf "unit: %d passed, %d failed\n", passed, failed }'; \
+	  exit $$status
 
-# the reference relations in short form, simulated at schematic level
-relations: $(BIN)/ringsizer
-	/usr/bin/time -f "relations: %U s user, %S s system, %e s elapsed" $(BIN)/ringsizer relations $(DESIGN)
+# the reference relations in short form, the runs at the ends of each tolerance band
+relations-short: all
+	$(TIME) "relations, short form: %U s user, %S s system, %e s elapsed" $(RINGSIZER) relations $(DESIGN)
 
-# committed copy of the relations report, written by the relations stage
-reports: relations
+# the relations in full, with the bisections that give the simulated figures, outside CI; the report is committed
+relations: all
+	$(TIME) "relations, full: %U s user, %S s system, %e s elapsed" $(RINGSIZER) relations --full $(DESIGN)
 	mkdir -p reports
-	cp build/reports/relations.md reports/
+	cp build/reports/relations_full.md reports/relations.md
 
 # judges what was last built, running every configuration and printing the pending list before the verdict
-signoff: $(BIN)/ringsizer
+signoff: all
 	@status=0; \
 	for config in $(CONFIGS); do \
-	  /usr/bin/time -f "signoff run $$config: %U s user, %S s system, %e s elapsed" \
+	  $(TIME) "signoff run $$config: %U s user, %S s system, %e s elapsed" \
 	    signoff run signoff/$$config.toml || status=1; \
 	done; \
 	echo; echo "signoff/pending, the rows still open:"; \
@@ -43,11 +96,15 @@ signoff: $(BIN)/ringsizer
 	exit $$status
 
 # the transfer bench at the crossings of the supply, temperature and wiring ranges, outside CI
-crossings: $(BIN)/ringsizer
-	/usr/bin/time -f "signoff run crossings: %U s user, %S s system, %e s elapsed" \
+crossings: all
+	$(TIME) "signoff run crossings: %U s user, %S s system, %e s elapsed" \
 	  signoff run signoff/crossings.toml --only spec
 
-test: all unit relations signoff
+# After the build, the unit tests, the relations and signoff run side by side, each part's output printed whole
+# when it ends, with its CPU time.
+test: $(RINGSIZER)
+	$(TIME) "build: %U s user, %S s system, %e s elapsed" $(MAKE) --no-print-directory -j 3 --output-sync=target all
+	$(MAKE) --no-print-directory -j 3 --output-sync=target unit relations-short signoff
 
 clean:
 	rm -rf build

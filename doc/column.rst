@@ -233,7 +233,7 @@ The ``characterise`` stage sweeps nfet_01v8 and pfet_01v8 in ngspice over W, L, 
 
 The ring current is I = 2 M f C V_OSC + I_short + I_leak, with M the number of stages. The terms are found as follows.
 
-- C V_OSC is the charge that a phase node takes from VOSC in one cycle. It is the change of the charges on every terminal at the node (channel, overlap and the junctions at the drawn areas and perimeters) between the ring's two static states. The edges of neighbouring stages overlap, so every neighbour is taken as switching with the node, and a coupling to a node that moves the same way carries no charge. Wire couplings are weighted the same way, by ``predict.coupling_factor``.
+- C V_OSC is the charge that a phase node takes from VOSC in one cycle. It is the change of the charges on every terminal at the node (channel, overlap and the junctions at the drawn areas and perimeters) between the ring's two static states. The edges of neighbouring stages overlap, so every neighbour is taken as switching with the node, and a coupling to a node that moves the same way carries no charge. Wire couplings are weighted the same way, by ``model.coupling_factor``.
 - The stage delay is C V_OSC / 2 over the inverters' effective current, the mean of the current with the input switched and the output at half swing and with the input at half swing and the whole swing across the device. The feedforward gates add no drive to a travelling edge, because each passes on to the next node what it takes from the previous one. The frequency is 1 / (2 M t_d).
 - I_short is the charge that passes from VOSC to VSS while a node's inverter still holds the old level and the feedforward gate from the previous node and the inverter's other device push against it. Each edge ramps linearly over twice the stage delay. At tt and 24 uA it is about 17 % of the ring current.
 - I_leak is the off current of the inverters.
@@ -242,7 +242,7 @@ For a ring current, the model solves for V_OSC and gives f. KCCO follows from f 
 
 The charge between the static states agrees with an ngspice run of the node's eight devices within 3 % (``tests/test_predict.py``). On ideal currents, the model without wires lies within 5.4 % of ngspice runs of the first-cut ring at tt, at ss and -40 C and at ff and 85 C, at 20 uA and 30 uA, both with the drawn areas and without them (``tests/cases/ring_ideal_current.toml``). The ff and 85 C figures of that case (72.9 MHz and 103.4 MHz without the areas) do not reproduce the probe figures given in the design review (60.7 MHz and 86.0 MHz). The probe figures are five sixths of these at both currents, and the tt and ss figures match the probe within 0.2 %.
 
-The transfer bench compares the model with the extracted column at the bench's corner. signoff extracts the wiring once with the nominal coefficients and simulates that netlist at every corner, so the bench's model takes the nominal wiring too. The design-time prediction of ``ringsizer predict`` takes each corner's own wiring coefficients, and the size stage sizes ss_hot with the high ones, so the span there is 24.06 MHz in the sizing table against the 20 MHz row. The first cut, whose devices and currents were given in its design file, had given 19.96 MHz there, and that case is mended.
+The transfer bench compares the model with the extracted column at the bench's corner. signoff extracts the wiring once with the nominal coefficients and simulates that netlist at every corner, so the bench's model takes the nominal wiring too. The predict stage writes that model's f, KCCO and VOSC against the ring current at every corner (``build/predict/bench.json``), over VOSC in 0.5 mV steps from the VOSC of 0.75 times the zero-input current to that of 1.25 times the full-scale ring current, and the post script interpolates it at the measured currents without importing the model. The design-time prediction of ``ringsizer predict`` takes each corner's own wiring coefficients, and the size stage sizes ss_hot with the high ones, so the span there is 24.06 MHz in the sizing table against the 20 MHz row. The first cut, whose devices and currents were given in its design file, had given 19.96 MHz there, and that case is mended.
 
 Feedforward window
 ------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Every case of the "Design review of the column quantizer plan" (DR1 to DR25) has one row. The severity is rated here by reading each case: high where a block that misses its specification could be signed off, or one that meets it could not; medium where a check, a budget or a start-up margin is weakened; low where only cost or convenience suffers. Where the part that carries the test is not built, the row says so and the case stands in ``signoff/pending``.
+Every case of the "Design review of the column quantizer plan" (DR1 to DR34) has one row. The severity is rated here by reading each case: high where a block that misses its specification could be signed off, or one that meets it could not; medium where a check, a budget or a start-up margin is weakened; low where only cost or convenience suffers. Where the part that carries the test is not built, the row says so and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,7 @@ Every case of the "Design review of the column quantizer plan" (DR1 to DR25) has
    * - DR8 a symmetric ring may never start
      - high
      - a differential .ic on P0 and N0 in every bench, with windows opened after a set number of crossings
-     - the transfer bench at zero input at every corner, and ``tests/test_startup.py``, which starts the ring from equal nodes at the probe's stopped points (5 uA at tt, 10 uA at ss and -40 C) and counts one travelling edge. The replica ring is not drawn.
+     - the transfer bench at zero input at every corner, and ``tests/test_startup.py``, which starts the ring from equal nodes at 5 uA at tt and at 10 uA at ss and -40 C and counts one travelling edge. These are the points the plan names for the probe's stopped runs, but the probe set no temperature, so its ss point ran at 27 C, as the correction to DR8 records. The replica ring is not drawn.
    * - DR9 the planted faults might not be caught
      - medium
      - post scripts print finite failing figures, and the latch-up stage reports without stopping the build
@@ -111,3 +111,39 @@ Every case of the "Design review of the column quantizer plan" (DR1 to DR25) has
      - high
      - every step holds three counted crossings at the lowest frequency that the tool predicts over its corner list, and a step without a frequency fails the span. The size stage holds the zero-input current high enough for the bench's step at every corner of the list
      - ``tests/test_transfer.py`` (stopped first, middle and last steps, and step lengths just short of and past the rule), and ``make crossings`` at sf, 1.98 V and -40 C
+   * - DR26 the P/N relation compared two different quantities
+     - medium
+     - both sides measure one quantity, equal effective on-resistance over an edge, which ngspice gives as equal 10 to 90 % rise and fall times of a phase node in the running ring. The delay-balance ratio of a chain is printed as a design figure only, and the tolerance stays 20 %.
+     - none yet, the like-for-like relation is not built. The pn_ratio relation still holds the tables' ratio for equal on-resistance at V_GS = V_OSC against ngspice's ratio for equal rise and fall delay in a chain, and its miss stands as ``ringsizer:relation:pn_ratio``. ``tests/test_pnratio.py`` tests that relation's delay reader, bisection and tolerance.
+   * - DR27 a sizing with one zero-input current is not the one the loop runs
+     - high
+     - the size stage sizes each corner at the zero-input current that gives FREF there, chooses FREF, and minimises the largest mid-scale current over the corners and crossings
+     - none yet, the replica loop is not built, and the size stage still holds the zero-input current that gives FREF at tt at every corner, as the transfer bench's diode does. The case stands as ``ringsizer:miss:loop_current_sf_cold``, a strict xfail in ``tests/test_size.py`` that takes each corner of the tool's list at its own current for FREF from the delay model and holds its mid-scale current to 40 uA. The lock bench at the sf and fs crossings and the transfer bench on cco_core are not written.
+   * - DR28 CI outgrows its hour as the blocks arrive
+     - medium
+     - in CI each relation runs in short form, and the runs at the two ends of its tolerance band decide the verdict. The bisections run outside CI in ``make relations``, whose report (``reports/relations.md``) names its commit. ``make test`` reuses what ``make`` built. The modules of ringsizer stand in floors, so that each block adds its own modules without an import that runs up a floor. CI is held to 30 minutes on 8 cores.
+     - ``.ci/run``, which prints the CPU time of the unit tests, the relations and each signoff run for each review to read, and ``tests/test_floors.py``, which reads every module's imports and fails on one that runs up a floor or closes a circle. No run of ``.ci/run`` with these changes is timed here, so the 30 minutes are not yet shown to hold.
+   * - DR29 the over-sized feedforward fault cannot be a latch
+     - medium
+     - the patch draws the feedforward gate at twice the inverter width, four times the placed width, after every other size is derived, and the span row catches the slowed ring. No differential latch is claimed.
+     - the ff_oversize entry of ``signoff/core.toml`` (``tests/faults/ff_oversize.patch``, fails = "spec:span"), and ``tests/test_faults.py``, which checks that each patch opens by naming itself a deliberate test bug and applies to the sources. In that entry's run within ``signoff run signoff/core.toml`` at commit 55af775 the extracted ring spanned 12.1 to 13.2 MHz at the CI corners, and the span was read as 0 because the predict stage put sf_cold at 5.68 MHz at zero input, too slow for the bench's step ("Column strip cco_column", Feedforward window). ``tests/test_latchup.py`` finds no stable differential state at eight inverter widths at tt.
+   * - DR30 the reset level follows VDD, so the V-to-I stage's zero point moves by more than its full scale
+     - high
+     - the reset drain and the reset pfet's n-well sit on a pin of their own, VRST, at a level that does not follow VDD and keeps the follower saturated with VDD at 1.52 V. The tool sizes the V-to-I stage at that level at every corner, with the follower's gate-source spread over the corners counted.
+     - none yet, the pixel column is not built. The pixel transfer bench at the CI corners and at tt with 1.62 V and 1.98 V, and the supply-step case with a reset after the step, are not written. The case stands in ``pixel:spec:span``, ``pixel:spec:i_column`` and ``pixel:spec:supply_step``, and the cells in ``ringsizer:cell:pixel_4t`` and ``ringsizer:cell:vtoi_column``.
+   * - DR31 the loop's benches cannot settle from the model's VBP in 0.2 us
+     - high
+     - the transfer and supply-step benches settle until the loop has locked, for the lock bench's measured time from the tool's VBP with a margin, and check lock when the first window opens. The settle is counted in the CI budget, and no simulated figure feeds the model.
+     - none yet, the replica loop is not built. The column's transfer bench takes VBP from a diode-connected PMOS on a sink in the testbench, so it has no loop to settle. The case stands as ``core:spec:lock_time`` and ``ringsizer:miss:vbp_array_load``.
+   * - DR32 the bench budget does not hold the core on the loop
+     - medium
+     - the transfer step is set from FREF, long enough for three counted crossings with 10 % to spare, and the size stage weighs FREF against the step's cost. The bench table is rebuilt from measured costs, simulator tolerances are relaxed only where one run at the default tolerances agrees within a tenth of each row's limit, and each review holds CI to the budget of DR28.
+     - the CPU times that ``.ci/run`` prints for the unit tests, the relations and each signoff run, ``tests/test_size.py``, which holds every corner of the tool's list to three counted crossings in the size stage's step, and ``tests/test_transfer.py`` on the post script's rule for a run's step against the lowest prediction, just short of and past three crossings. The transfer step is still the fixed 0.25 us step, which holds three counted crossings at the lowest zero-input frequency that the tool predicts over its corner list, because the loop that guarantees FREF at every corner is not built. The step set from FREF and the bench table rebuilt from measured costs on cco_core wait for the replica loop. The benches relax no simulator tolerance.
+   * - DR33 the supply step's return is measured against a window still recovering
+     - high
+     - the low supply is held for 0.4 us, and the return is compared with the settled window from 0.2 to 0.4 us after the step down
+     - none yet, the supply-step bench is not written, and neither are its shift routine and that routine's unit test on a record with equal decaying offsets after both steps. The case stands as ``core:spec:supply_step``.
+   * - DR34 the diffusion's coupling to VDD is set by the reset drain's junction, not by the overlaps
+     - high
+     - the reset pfet's n-well sits on VRST (DR30), so a VDD step does not reach the diffusion through the reset drain's junction, and the tool's coupling rule counts every junction and overlap on the diffusion
+     - none yet, the pixel column is not built. The pixel supply-step bench and the unit test of the coupling ratio against the extracted pixel, with VDD stepped and the diffusion floating, are not written. The case stands in ``pixel:spec:supply_step`` and ``ringsizer:cell:pixel_4t``.

@@ -7,12 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from ringsizer import BUILD, corners, size
+from ringsizer import BUILD, corners, kit
 
 LUT = BUILD / "lut"
 JOBS = os.cpu_count()
-PREFIX = "sky130_fd_pr__"
-MODELS = size.MODELS
 FORMAT = 1
 
 # ngspice 45 gives the kit's BSIM4 quantities at the subcircuit's terminals, so gm, gds and gmbs belong to the
@@ -53,46 +51,18 @@ class CharacteriseError(RuntimeError):
     pass
 
 
-# names and the kit
-
-def short(model):
-    return model.removeprefix(PREFIX)
-
+# names
 
 def _number(value):
     return f"{float(value):g}".replace("-", "m").replace(".", "p")
 
 
 def name(model, process, temp):
-    return f"{short(model)}_{process}_{_number(temp)}"
+    return f"{kit.short(model)}_{process}_{_number(temp)}"
 
 
 def path(model, process, temp, folder=None):
     return Path(folder or LUT) / f"{name(model, process, temp)}.npz"
-
-
-def kit():
-    """The combined library and its spinit; a missing PDK_ROOT or kit is an error, never a default."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharacteriseError("PDK_ROOT is not set, so the sky130 device models cannot be found")
-    combined = Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
-    library, spinit = combined / "sky130.lib.spice", combined / "spinit"
-    for needed in (library, spinit):
-        if not needed.exists():
-            raise CharacteriseError(f"{needed}: not in the kit")
-    return library, spinit
-
-
-def ngspice_version():
-    try:
-        run = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise CharacteriseError("ngspice is not on the path") from None
-    for line in run.stdout.splitlines():
-        if "ngspice-" in line:
-            return line.strip("* ").strip()
-    raise CharacteriseError(f"ngspice --version gave no version line: {run.stdout.strip()[:200]}")
 
 
 # the grid and the stamp
@@ -114,7 +84,7 @@ def grid(sizing, model, vstep=VSTEP, vmax=corners.SUPPLY_MAX):
 
 
 def stamp(model, process, temp, grid, version):
-    library, _ = kit()
+    library, _ = kit.models()
     info = library.stat()
     return {"format": FORMAT, "model": model, "process": process, "temp": float(temp),
             "library": str(library), "library_size": info.st_size, "library_mtime": info.st_mtime,
@@ -218,15 +188,13 @@ def _vector(vectors, key, file):
 
 def make(model, process, temp, grid, folder=None, version=None):
     """Run ngspice for one table and write it; returns the table path."""
-    library, spinit = kit()
-    version = version or ngspice_version()
+    version = version or kit.ngspice_version()
     sign = -1 if "pfet" in model else 1
     out = path(model, process, temp, folder)
     run_folder = Path(folder or LUT) / "run" / name(model, process, temp)
-    run_folder.mkdir(parents=True, exist_ok=True)
+    library = kit.run_folder(run_folder)
     for stale in run_folder.glob("*.raw"):
         stale.unlink()
-    (run_folder / ".spiceinit").write_text(spinit.read_text().rstrip("\n") + "\nset num_threads=1\n")
     text, devices = deck(model, process, temp, grid, library)
     (run_folder / "deck.sp").write_text(text)
     log = run_folder / "ngspice.log"
@@ -301,9 +269,9 @@ def _job(arguments):
 def run(sizing, jobs=None, folder=None):
     """Make the tables whose stamps do not match, side by side; returns every table path."""
     started = time.monotonic()
-    version = ngspice_version()
+    version = kit.ngspice_version()
     wanted, needed = [], []
-    for model in MODELS:
+    for model in kit.MODELS:
         model_grid = grid(sizing, model)
         for process, temp in corners.device_corners():
             file = path(model, process, temp, folder)
@@ -399,14 +367,14 @@ class Table:
         if outside.any():
             bad = value[outside].flat[0] if value.ndim else float(value)
             raise TableError(f"{self.file}: {key} = {bad:g} is outside the grid {low:g} .. {high:g} "
-                             f"(at {point})")
+                             f"(at {_describe(point)})")
         value = np.clip(value, low, high)
         index = np.clip(np.searchsorted(grid, value, side="right") - 1, 0, grid.size - 2)
         return index, (value - grid[index]) / (grid[index + 1] - grid[index])
 
     def _interpolate(self, quantity, point):
         values = self._values(quantity)
-        located = [self._locate(key, point[key], _describe(point)) for key in AXES]
+        located = [self._locate(key, point[key], point) for key in AXES]
         shape = np.broadcast_shapes(*(np.shape(index) for index, _ in located))
         result = np.zeros(shape)
         for corner in range(1 << len(AXES)):

@@ -1,25 +1,30 @@
 import argparse
-import importlib
 import sys
 
-from ringsizer import characterise, latchup, predict, relations, ringsim, size as size_stage, wirecap
+from ringsizer import (characterise, designfile, device, draw, emit, kit, latchup, model, place, predict, relations,
+                       ringsim, size, wirecap)
 
 DEFAULT_DESIGN = "designs/column.toml"
 
 # stage name, module, what it does; "all" runs them in this order
 STAGES = [
-    ("size", "ringsizer.size", "widths, lengths and bias of every device"),
-    ("characterise", "ringsizer.characterise", "device tables of the kit's core devices under build/lut"),
-    ("latchup", "ringsizer.latchup", "static states, start-up and the feedforward window at every corner"),
-    ("emit", "ringsizer.emit", "xschem schematics and netlists under build/cells"),
-    ("draw", "ringsizer.draw", "Magic device layouts under build/devices"),
-    ("place", "ringsizer.place", "strip layouts under build/gds"),
-    ("predict", "ringsizer.predict", "frequency, KCCO, VOSC and current at every corner"),
+    ("size", size, "widths, lengths and bias of every device"),
+    ("characterise", characterise, "device tables of the kit's core devices under build/lut"),
+    ("latchup", latchup, "static states, start-up and the feedforward window at every corner"),
+    ("emit", emit, "xschem schematics and netlists under build/cells"),
+    ("draw", draw, "Magic device layouts under build/devices"),
+    ("place", place, "strip layouts under build/gds"),
+    ("predict", predict, "frequency, KCCO, VOSC and current at every corner"),
 ]
 # stages that simulate, run on their own
 EXTRA = [
-    ("relations", "ringsizer.relations", "the reference relations against ngspice, in build/reports"),
+    ("relations", relations, "the reference relations against ngspice, in build/reports"),
 ]
+
+# a stage's own errors, printed as one line; anything else is a fault of the tool and keeps its traceback
+ERRORS = (designfile.DesignError, kit.KitError, characterise.TableError, characterise.CharacteriseError,
+          latchup.LatchupError, device.DeviceError, model.ModelError, predict.PredictError, emit.EmitError, draw.DrawError,
+          relations.RelationError, ringsim.RingsimError, wirecap.WirecapError)
 
 
 def main(argv=None):
@@ -28,33 +33,28 @@ def main(argv=None):
     for name, _module, about in STAGES + EXTRA:
         command = commands.add_parser(name, help=about)
         command.add_argument("design", nargs="?", default=DEFAULT_DESIGN)
+        if name == "relations":
+            command.add_argument("--full", action="store_true",
+                                 help="the bisections that give each simulated figure, where the short form runs "
+                                      "only the ends of each tolerance band")
     commands.add_parser("all", help="every stage but the relations, in order").add_argument(
         "design", nargs="?", default=DEFAULT_DESIGN)
     args = parser.parse_args(argv)
 
     try:
-        sizing = size_stage.size(args.design)
-    except (size_stage.DesignError, characterise.TableError, characterise.CharacteriseError,
-            latchup.LatchupError) as error:
+        sizing = size.size(args.design)
+        size.write(sizing)
+        if args.command in ("size", "all"):
+            size.run(sizing)
+        names = [name for name, _module, _about in STAGES] if args.command == "all" else [args.command]
+        for name, module, _about in STAGES + EXTRA:
+            if name in names and name != "size":
+                paths = module.run(sizing, full=args.full) if name == "relations" else module.run(sizing)
+                for path in paths:
+                    print(f"{name}: {path}")
+    except ERRORS as error:
         print(f"ringsizer: {error}", file=sys.stderr)
         return 2
-    size_stage.write(sizing)
-    if args.command in ("size", "all"):
-        size_stage.run(sizing)
-
-    names = [name for name, _module, _about in STAGES] if args.command == "all" else [args.command]
-    for name, module, _about in STAGES + EXTRA:
-        if name in names and name != "size":
-            stage = importlib.import_module(module)
-            try:
-                paths = stage.run(sizing)
-            except (characterise.TableError, characterise.CharacteriseError, latchup.LatchupError, predict.PredictError,
-                    relations.RelationError,
-                    ringsim.RingsimError, wirecap.WirecapError) as error:
-                print(f"ringsizer: {error}", file=sys.stderr)
-                return 2
-            for path in paths:
-                print(f"{name}: {path}")
     return 0
 
 

@@ -1,10 +1,8 @@
 import json
-import os
 import re
 import subprocess
-from pathlib import Path
 
-from ringsizer import BUILD
+from ringsizer import BUILD, kit
 
 OUT = BUILD / "devices"
 
@@ -62,13 +60,7 @@ def script(cells, folder):
 
 
 def magic(tcl, log):
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise DrawError("PDK_ROOT is not set, so the sky130A generators cannot be found")
-    rcfile = Path(kit) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not rcfile.exists():
-        raise DrawError(f"{rcfile}: no Magic start-up file")
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(tcl)],
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(tcl)],
                          cwd=tcl.parent, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log.write_text(run.stdout + run.stderr)
     return run.stdout + run.stderr

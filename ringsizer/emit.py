@@ -5,7 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from ringsizer import BUILD, ROOT
+from ringsizer import BUILD, ROOT, kit, mismatch, size, transfer
 
 BENCHES = BUILD / "benches"
 CELLS = BUILD / "cells"
@@ -245,15 +245,6 @@ def instance(path, x, y, name, shape, nets, labels):
 
 # netlist
 
-def kit():
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    pdk = os.environ.get("PDK", "sky130A")
-    rcfile = pdk_root / pdk / "libs.tech" / "xschem" / "xschemrc"
-    if not rcfile.is_file():
-        raise EmitError(f"no xschemrc for kit {pdk} under {pdk_root} ({rcfile})")
-    return pdk_root, pdk, rcfile
-
-
 def check_symbols(devices, rcfile):
     for role, device in devices.items():
         path = rcfile.parent / "sky130_fd_pr" / f"{device['model'].removeprefix('sky130_fd_pr__')}.sym"
@@ -273,25 +264,24 @@ def netlist(cells, top=TOP, simulation=False):
     xschem = shutil.which("xschem")
     if xschem is None:
         raise EmitError("xschem is not on PATH")
-    pdk_root, pdk, _rcfile = kit()
+    pdk = kit.root()
 
     # xschem keeps its settings in $HOME/.xschem, so HOME is pointed into build/ for an empty or read-only HOME
     (XSCHEM_HOME / ".xschem").mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, HOME=str(XSCHEM_HOME), PDK_ROOT=str(pdk_root), PDK=pdk)
+    environment = dict(os.environ, HOME=str(XSCHEM_HOME), PDK_ROOT=str(pdk.parent), PDK=pdk.name)
     environment.pop("XSCHEM_USER_LIBRARY_PATH", None)
     environment.pop("DISPLAY", None)
 
     # lvs_netlist writes each device with W, L, nf and m alone, without the drain and source areas of the
     # simulation format, and makes the top level a .subckt in the pin order of its symbol. The simulation
     # format keeps the kit's area expressions and needs top_is_subckt for the same top level. Undo is kept
-    # in memory, because runs started together otherwise collide in the undo folder.
+    # in memory, and the log written beside the netlist, because runs started together otherwise collide.
     if simulation:
         folder, mode = cells / SIMULATION, "set lvs_netlist 0; set top_is_subckt 1"
-        log_path = XSCHEM_HOME / f"{top}.{SIMULATION}.log"
     else:
         folder, mode = cells, "set lvs_netlist 1"
-        log_path = XSCHEM_HOME / f"{top}.log"
     folder.mkdir(parents=True, exist_ok=True)
+    log_path = folder / f"{top}.log"
     out = folder / f"{top}.spice"
     out.unlink(missing_ok=True)
     log_path.unlink(missing_ok=True)
@@ -327,10 +317,12 @@ def relative(text):
     return text
 
 
-def run(sizing, cells=CELLS):
+def views(sizing, cells=CELLS):
+    """Schematics, symbols and both netlists of a sizing in a cells folder, without the bench decks, so that the
+    variants of a study leave the stage's own decks as they are."""
     stages = sizing["stages"]
     devices = sizing["devices"]
-    _pdk_root, pdk, rcfile = kit()
+    rcfile = kit.xschemrc()
     check_symbols(devices, rcfile)
 
     views = {
@@ -340,7 +332,7 @@ def run(sizing, cells=CELLS):
         "ring.sym": symbol(ring_pins(stages), ring_shape(stages)),
         f"{TOP}.sch": column_schematic(sizing),
         f"{TOP}.sym": symbol(column_pins(stages), column_shape(stages)),
-        "xschemrc": settings(pdk),
+        "xschemrc": settings(kit.root().name),
     }
     cells = Path(cells)
     cells.mkdir(parents=True, exist_ok=True)
@@ -352,15 +344,18 @@ def run(sizing, cells=CELLS):
 
     written.append(netlist(cells))
     written.append(netlist(cells, simulation=True))
-    return written + benches(sizing)
+    return written
+
+
+def run(sizing):
+    return views(sizing) + benches(sizing)
 
 
 def benches(sizing, folder=BENCHES):
     """The bench decks that carry the sizing's currents, bias and VBP."""
-    from ringsizer import mismatch, transfer
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    decks = {"transfer.sp": transfer.deck(sizing)}
+    decks = {"transfer.sp": transfer.deck(sizing, size.BENCH_STEP_S)}
     if "vbp" in sizing:
         generator = f"'ringsizer emit' from the sizing of design {sizing['design']}"
         decks["mismatch.sp"] = mismatch.deck(sizing["vbp"]["tt"]["vsg_v"], sizing["bias"]["i_full_scale_ua"] / 2,

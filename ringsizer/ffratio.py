@@ -1,5 +1,6 @@
 import argparse
 import copy
+import functools
 import json
 import math
 import sys
@@ -7,7 +8,7 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ringsizer import BUILD, ROOT, characterise, corners, emit, predict, ringsim, size
+from ringsizer import BUILD, ROOT, characterise, corners, emit, kit, model, ringsim, size
 
 FOLDER = BUILD / "ffratio"
 EDGES = BUILD / "latchup" / "column.json"
@@ -39,6 +40,7 @@ LATCHED = {
     "forced_common": ("latched_common",),
     "forced_differential": ("latched_differential",),
 }
+VERDICTS = ("oscillating", "latched_differential", "latched_common", "undecided")
 CROSSINGS = ("sf_hot", "fs_hot", "sf_cold", "fs_cold")
 CROSSING_STARTS = ("forced_differential", "forced_common", "equal")
 GATE = ("feedforward_n", "feedforward_p")
@@ -64,7 +66,7 @@ def variant(sizing, width_um):
     gate_n, gate_p = devices["feedforward_n"], devices["feedforward_p"]
     widths = {"feedforward_n": width_um, "feedforward_p": width_um * gate_p["w"] / gate_n["w"]}
     narrowest = min(widths[role] / devices[role]["nf"] for role in GATE)
-    scale = max(1.0, size.MIN_W / narrowest)
+    scale = max(1.0, kit.MIN_W / narrowest)
     if scale > 1:
         widths |= {role: devices[role]["w"] for role in ("inverter_n", "inverter_p")}
 
@@ -82,8 +84,8 @@ def ratio(sizing):
 def start_voltage(sizing, corner, current_ua):
     """The delay model's V_OSC of the sizing itself at a ring current, the start voltage of a forced run."""
     try:
-        return float(predict.ring(sizing, corner, current_ua * 1e-6, wires=False)["vosc_v"])
-    except (predict.PredictError, characterise.TableError) as error:
+        return float(model.ring(sizing, corner, current_ua * 1e-6, wires=False)["vosc_v"])
+    except (model.ModelError, characterise.TableError) as error:
         raise FfratioError(f"no start voltage at {corner.name} and {current_ua:g} uA ({error})") from error
 
 
@@ -97,6 +99,7 @@ class Bench:
         self.lock = threading.Lock()
         self.netlists = {}
         self.starts = {}
+        self.guards = {}
         self.records = []
 
     def netlist(self, shaped):
@@ -105,13 +108,16 @@ class Bench:
         with self.lock:
             if key not in self.netlists:
                 cells = self.folder / "cells" / "ff{}_{}_inv{}_{}".format(*(emit.number(value) for value in key))
-                emit.run(shaped, cells=cells)
+                emit.views(shaped, cells)
                 self.netlists[key] = ringsim.netlist(cells, "sim")
             return self.netlists[key]
 
     def start_voltage(self, corner, current_ua):
+        # one lock a corner and current, so that the delay model works out several corners side by side
+        key = (corner.name, current_ua)
         with self.lock:
-            key = (corner.name, current_ua)
+            guard = self.guards.setdefault(key, threading.Lock())
+        with guard:
             if key not in self.starts:
                 self.starts[key] = start_voltage(self.sizing, corner, current_ua)
             return self.starts[key]
@@ -342,6 +348,16 @@ def reach(kind):
     return words
 
 
+def rules():
+    """How each run is judged, in words."""
+    return (f"Each run lasts {ringsim.VERDICT_SETTLE_PERIODS + ringsim.VERDICT_WINDOW_PERIODS} periods at the "
+            f"floor frequency and is judged over the last {ringsim.VERDICT_WINDOW_PERIODS}. A ring oscillates with "
+            f"at least {ringsim.MIN_CROSSINGS} rising crossings of P0 at half VOSC, a swing of P0 of at least "
+            f"{100 * ringsim.SWING_SHARE:g} % of VOSC in both halves of the window and one or more travelling "
+            f"edges. It is latched when no node moves by more than {100 * ringsim.STATIC_SHARE:g} % of VOSC and "
+            "the nodes form the differential or the common-mode pattern.")
+
+
 def relation_text(sizing, rows, runs, cpu_s):
     zero = sizing["bias"]["i_zero_ua"]
     gate = sizing["devices"]["feedforward_p"]["w"] / sizing["devices"]["feedforward_n"]["w"]
@@ -361,16 +377,10 @@ def relation_text(sizing, rows, runs, cpu_s):
         "edge, both inside runs oscillate and the "
         "forced outside run stays latched in the pattern it was given. The outside run from equal nodes is "
         "shown only, because the oscillation can coexist with a stable latched state. Widths below the kit "
-        f"minimum of {size.MIN_W} um (marked *) are drawn with the gate's narrower device at the minimum and "
+        f"minimum of {kit.MIN_W} um (marked *) are drawn with the gate's narrower device at the minimum and "
         "the inverters and the current scaled up by the same factor.",
         "",
-        f"Each run lasts {ringsim.VERDICT_SETTLE_PERIODS + ringsim.VERDICT_WINDOW_PERIODS} periods at the floor "
-        f"frequency and is judged over the last {ringsim.VERDICT_WINDOW_PERIODS}. A ring oscillates with at least "
-        f"{ringsim.MIN_CROSSINGS} rising crossings of P0 at half VOSC, a swing of P0 of at least "
-        f"{100 * ringsim.SWING_SHARE:g} % of VOSC in both halves of the window and one or more travelling "
-        f"edges. It is latched when no node moves by more than {100 * ringsim.STATIC_SHARE:g} % of VOSC and "
-        "the nodes form the differential or the common-mode pattern. Any other run is undecided and counts "
-        "neither way.",
+        rules() + " Any other run is undecided and counts neither way.",
     ]
     for name in corners.CI:
         corner = corners.named(name)
@@ -442,6 +452,124 @@ def run(sizing, edges, folder=FOLDER / "relation", parallel=PARALLEL):
     text = relation_text(sizing, rows, len(bench.records), bench.cpu_s())
     return {"text": text, "met": all(row["met"] for row in rows), "rows": rows,
             "runs": len(bench.records), "cpu_s": bench.cpu_s()}
+
+
+# short form
+
+def band(predicted_um):
+    """Narrowest and widest simulated edge that lie within TOLERANCE of their own width of the predicted edge."""
+    return predicted_um / (1 + TOLERANCE), predicted_um / (1 - TOLERANCE)
+
+
+def decisive(sizing, edge, predicted_um):
+    """The runs that decide one edge, each as (end of the band, width, start, verdicts that meet the relation).
+
+    The window lies above the lower edge and below the upper one, so the inner end of the band is its wide end
+    for the lower edge and its narrow end for the upper edge.
+    """
+    start = EDGE_STARTS[edge]
+    if predicted_um is None:
+        _near, ends = bracket(sizing, edge)
+        return [("far", ends[-1], start, ("oscillating",))]
+    narrow, wide = band(predicted_um)
+    inner, outer = (wide, narrow) if edge == "lower" else (narrow, wide)
+    return [("inner", inner, "equal", ("oscillating",)),
+            ("inner", inner, start, ("oscillating",)),
+            ("outer", outer, start, LATCHED[start])]
+
+
+def short_row(name, edge, predicted_um, decided):
+    """One edge at one corner from its decisive runs, each given as (end, verdicts that meet it, record)."""
+    reasons = []
+    for end, needed, record in decided:
+        if not isinstance(record, dict) or record.get("verdict") not in VERDICTS:
+            raise FfratioError(f"{name} {edge} edge: the run at the {end} end gave no verdict ({record!r})")
+        if record["verdict"] not in needed:
+            reasons.append(f"{end} end from {record['start']}, {record['verdict']}")
+    return {"corner": name, "edge": edge, "predicted_um": predicted_um,
+            "band_um": None if predicted_um is None else band(predicted_um),
+            "runs": [record | {"end": end, "needed": list(needed)} for end, needed, record in decided],
+            "met": not reasons, "reason": "; ".join(reasons)}
+
+
+def short_text(sizing, rows, runs, cpu_s):
+    zero = sizing["bias"]["i_zero_ua"]
+    gate = sizing["devices"]["feedforward_p"]["w"] / sizing["devices"]["feedforward_n"]["w"]
+    lines = [
+        "## Feedforward window",
+        "",
+        f"The ring of design {sizing['design']} is emitted with the feedforward nfet at each width below and "
+        f"its pfet at the gate's own ratio of {gate:.3g}, and simulated at the CI corners on an ideal "
+        f"{zero:g} uA, the zero-input ring current, into IIN with the bias source off. A predicted edge meets "
+        f"the relation when the simulated edge lies within {100 * TOLERANCE:g} % of its own width of it, that "
+        f"is between the predicted width divided by {1 + TOLERANCE:g} and divided by {1 - TOLERANCE:g}. In this "
+        "short form each edge is decided by runs at the two ends of that band, and no simulated edge is placed. "
+        "At the inner end, inside the window, the ring is started from equal nodes (the operating point, no "
+        ".ic) and from the latched pattern of that edge forced on stages 0 and 1 (common-mode for the lower "
+        "edge, differential for the upper), and both runs must oscillate. At the outer end the forced run must "
+        "stay latched in the pattern it was given. Where no edge is predicted, one forced run at the far end of "
+        f"the bracket must oscillate, at {BRACKETS['lower'][-1]:g} times the inverter nfet's width for the "
+        f"lower edge and {BRACKETS['upper'][-1]:g} times for the upper edge. Widths below the kit minimum of "
+        f"{kit.MIN_W} um (marked *) are drawn with the gate's narrower device at the minimum and the inverters "
+        "and the current scaled up by the same factor.",
+        "",
+        rules() + " Any other run is undecided and misses the relation.",
+        "",
+        "| corner | edge | predicted (um) | band (um) | relation |",
+        "|---|---|---|---|---|",
+    ]
+    for row in rows:
+        span = "none" if row["band_um"] is None else f"{row['band_um'][0]:.3g} to {row['band_um'][1]:.3g}"
+        verdict = "met" if row["met"] else f"missed ({row['reason']})"
+        lines.append(f"| {row['corner']} | {row['edge']} | {um(row['predicted_um'])} | {span} | {verdict} |")
+    lines += [
+        "",
+        "The verdicts rest on these runs.",
+        "",
+        "| corner | edge | end | width (um) | start | verdict | needed |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        for record in row["runs"]:
+            lines.append(f"| {row['corner']} | {row['edge']} | {record['end']} | "
+                         f"{record['width_um']:.3g}{mark(record)} | {record['start']} | {record['verdict']} | "
+                         f"{' or '.join(record['needed'])} |")
+    lines += ["", "The simulated edges, and the window that they span at each corner, are placed by bisection "
+              "in the full form (`make relations`).",
+              "", f"The {runs} ngspice runs took {cpu_s:.0f} s of CPU time, one thread each.", ""]
+    return "\n".join(lines)
+
+
+def short(sizing, edges, folder=FOLDER / "short", parallel=PARALLEL):
+    """The decisive runs of every edge at the CI corners, as (length, run) pairs for a shared pool, and a
+    function that turns their records, in the same order, into text, met and rows."""
+    check_edges(sizing, edges)
+    zero = sizing["bias"]["i_zero_ua"]
+    stages = sizing["stages"]
+    bench = Bench(sizing, folder, parallel)
+    length = stages * ringsim.verdict_stop(stages, zero * 1e-6) / ringsim.TIME_STEP
+
+    planned, runs = [], []
+    for name in corners.CI:
+        corner = corners.named(name)
+        for edge in EDGE_STARTS:
+            predicted = edges[name][f"{edge}_um"]
+            for end, width, start, needed in decisive(sizing, edge, predicted):
+                planned.append((name, edge, predicted, end, needed))
+                runs.append((length, functools.partial(bench.verdict, width, corner, zero, start, edge)))
+
+    def finish(records):
+        if len(records) != len(planned):
+            raise FfratioError(f"{len(records)} records for the {len(planned)} runs of the short form")
+        grouped = {}
+        for (name, edge, predicted, end, needed), record in zip(planned, records):
+            grouped.setdefault((name, edge, predicted), []).append((end, needed, record))
+        rows = [short_row(name, edge, predicted, decided) for (name, edge, predicted), decided in grouped.items()]
+        cpu_s = sum(record["cpu_s"] for record in records)
+        return {"text": short_text(sizing, rows, len(records), cpu_s), "met": all(row["met"] for row in rows),
+                "rows": rows, "runs": len(records), "cpu_s": cpu_s}
+
+    return runs, finish
 
 
 # over-sized feedforward fault
@@ -617,7 +745,7 @@ def main(argv=None):
     if args.design != "designs/column.toml":
         command = f"{COMMAND} --design {args.design} {args.command}"
     try:
-        characterise.kit()
+        kit.models()
         version = ringsim.ngspice_version()
         sizing = size.size(args.design)
         if args.command == "relation":
@@ -637,8 +765,8 @@ def main(argv=None):
             points, figures = crossings(sizing, args.netlist, parallel=args.parallel)
             report = REPORTS / "ffratio_crossings.md"
             text, met = crossings_text(sizing, shown(args.netlist), points, figures, version, command)
-    except (FfratioError, ringsim.RingsimError, characterise.CharacteriseError, characterise.TableError,
-            emit.EmitError, size.DesignError, predict.PredictError) as error:
+    except (FfratioError, ringsim.RingsimError, kit.KitError, characterise.TableError,
+            emit.EmitError, size.DesignError, model.ModelError) as error:
         print(f"ffratio: {error}", file=sys.stderr)
         return 2
     report.parent.mkdir(parents=True, exist_ok=True)

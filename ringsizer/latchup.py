@@ -10,11 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from ringsizer import BUILD, characterise, corners, predict
+from ringsizer import BUILD, characterise, corners, device, kit
 
 REPORT = BUILD / "latchup" / "column.json"
 SUMMARY = BUILD / "latchup" / "column.txt"
 EDGES = BUILD / "latchup" / "edges.json"
+STATES = BUILD / "latchup" / "states.json"
 
 INVERTERS = ("inverter_n", "inverter_p")
 FEEDFORWARD = ("feedforward_n", "feedforward_p")
@@ -127,7 +128,7 @@ class Network:
     c + 1 by feedforward gates, because the last stage's crossover closes both chains into one cycle.
     """
 
-    def __init__(self, stages, devices, design_um, inverter_um, corner=None, ring=None):
+    def __init__(self, stages, devices, design_um, inverter_um, corner=None, charged=None):
         self.stages = stages
         self.corner = corner
         self.nodes = 2 * stages
@@ -135,18 +136,20 @@ class Network:
         self.devices = devices
         self.design_um = design_um
         self.inverter_um = inverter_um
-        self.ring = ring
+        self.charged = charged
         self.set_feedforward(design_um)
 
     @classmethod
     def of(cls, sizing, corner):
         """The network of a sizing at a corner, with the node charges of the tables and no wiring."""
-        devices = {}
+        devices, charged = {}, {}
         for role in INVERTERS + FEEDFORWARD:
             entry = sizing["devices"][role]
-            devices[role] = Slice(characterise.load(entry["model"], corner.process, corner.temp), entry)
+            table = characterise.load(entry["model"], corner.process, corner.temp)
+            devices[role] = Slice(table, entry)
+            charged[role] = device.Device(table, entry, (0.0, 0.0))
         return cls(sizing["stages"], devices, sizing["devices"]["feedforward_n"]["w"],
-                   sizing["devices"]["inverter_n"]["w"], corner, predict.Ring(sizing, corner, 0.0, drawn=False))
+                   sizing["devices"]["inverter_n"]["w"], corner, charged)
 
     def set_feedforward(self, width_um):
         """Scales both gate devices from their drawn width; the gate's own pfet-to-nfet ratio is kept."""
@@ -207,7 +210,7 @@ class Network:
         high, low, x_high, x_low = vdd, None, x, None
         v = vdd
         for _ in range(SUPPLY_STEPS):
-            v = max(v - SUPPLY_STEP, predict.V_LOW)
+            v = max(v - SUPPLY_STEP, device.V_LOW)
             trial = self._newton(x_high * (v / high), v, current)
             if trial is None:
                 return None
@@ -215,7 +218,7 @@ class Network:
                 low, x_low = v, trial
                 break
             high, x_high = v, trial
-            if v <= predict.V_LOW:
+            if v <= device.V_LOW:
                 return None
         if low is None:
             return None
@@ -262,8 +265,8 @@ class Network:
 
     def charges(self, x, v):
         """Charge (C) on every node from the device tables, for node voltages x (..., 48)."""
-        inv_n, inv_p = self.ring.devices["inverter_n"], self.ring.devices["inverter_p"]
-        ff_n, ff_p = self.ring.devices["feedforward_n"], self.ring.devices["feedforward_p"]
+        inv_n, inv_p = self.charged["inverter_n"], self.charged["inverter_p"]
+        ff_n, ff_p = self.charged["feedforward_n"], self.charged["feedforward_p"]
         scale = self.feedforward_um / self.design_um
         driver = np.roll(x, -(self.stages - 1), axis=-1)
         driven = np.roll(x, self.stages + 1, axis=-1)
@@ -273,7 +276,7 @@ class Network:
         stored = stored + inv_n.charge("g", x, driven, 0.0, 0.0) + inv_p.charge("g", x, driven, v, v)
         gates = (ff_n.charge("d", v, x, before, 0.0) + ff_p.charge("d", 0.0, x, before, v)
                  + ff_n.charge("s", v, after, x, 0.0) + ff_p.charge("s", 0.0, after, x, v))
-        return stored + scale * gates + self.ring.wire_f * x
+        return stored + scale * gates
 
     def capacitance(self, x, v):
         steps = np.eye(x.size) * DQ
@@ -428,12 +431,11 @@ def _bisect(network, low, high, current, vdd, kind):
 
 def reference(sizing):
     """The sizing with the gates at the kit's least width, the size that the window's widths scale from."""
-    from ringsizer import size
     scaled = copy.deepcopy(sizing)
     nfet, pfet = scaled["devices"]["feedforward_n"], scaled["devices"]["feedforward_p"]
     ratio = pfet["w"] / nfet["w"]
-    nfet.update(w=size.MIN_W, nf=1)
-    pfet.update(w=round(size.MIN_W * ratio, 4), nf=1)
+    nfet.update(w=kit.MIN_W, nf=1)
+    pfet.update(w=round(kit.MIN_W * ratio, 4), nf=1)
     return scaled
 
 
@@ -515,7 +517,7 @@ def _key(sizing):
             if not path.is_file():
                 raise characterise.TableError(f"{path}: no such table; run the characterise stage")
             stamps.append([path.name, characterise.stored_stamp(path)])
-    code = hashlib.sha256(b"".join(Path(module.__file__).read_bytes() for module in (sys.modules[__name__], predict)))
+    code = hashlib.sha256(b"".join(Path(module.__file__).read_bytes() for module in (sys.modules[__name__], device)))
     text = json.dumps({"stages": base["stages"], "bias": base["bias"],
                        "devices": {role: base["devices"][role] for role in INVERTERS + FEEDFORWARD},
                        "corners": [[corner.name, corner.process, corner.vdd, corner.temp] for corner in corners.CORNERS],
@@ -527,12 +529,8 @@ def _key(sizing):
 CACHED_RINGS = 4
 
 
-def edges_of(sizing, cache=EDGES):
-    """{corner: {level: window}} with the edges alone, from the cache when nothing they depend on has changed.
-
-    The cache keeps the last few rings, because the tests size the first cut beside the default design.
-    """
-    key = _key(sizing)
+def _cached(cache, key, compute):
+    """A result from the cache file while its key holds, else computed and kept beside the last few."""
     try:
         stored = json.loads(cache.read_text())
         entries = stored["entries"] if isinstance(stored, dict) and isinstance(stored.get("entries"), dict) else {}
@@ -540,12 +538,29 @@ def edges_of(sizing, cache=EDGES):
         entries = {}
     if key in entries:
         return entries[key]
-    found = windows(sizing)
+    found = compute()
     entries = {name: value for name, value in list(entries.items())[-(CACHED_RINGS - 1):]}
     entries[key] = found
+    # written aside and put in place whole, because other processes may read the cache meanwhile
     cache.parent.mkdir(parents=True, exist_ok=True)
-    cache.write_text(json.dumps({"entries": entries}, indent=1) + "\n")
+    partial = cache.with_suffix(f".{os.getpid()}.partial")
+    partial.write_text(json.dumps({"entries": entries}, indent=1) + "\n")
+    partial.replace(cache)
     return found
+
+
+def edges_of(sizing, cache=EDGES):
+    """{corner: {level: window}} with the edges alone, from the cache when nothing they depend on has changed.
+
+    The cache keeps the last few rings, because the tests size the first cut beside the default design.
+    """
+    return _cached(cache, _key(sizing), lambda: windows(sizing))
+
+
+def states_at(sizing, width_um, cache=STATES):
+    """{corner: {level: window}} with the static states and the start-up condition at one feedforward width,
+    cached as the edges are."""
+    return _cached(cache, f"{_key(sizing)} {width_um:.6g}", lambda: windows(sizing, width_um, with_edges=False))
 
 
 # placement
@@ -557,7 +572,6 @@ def place(sizing, margin):
     widest width searched, the width is the least that keeps the margin to the lower edge, because a wider gate
     only loads the phase nodes. Neither falls below the kit's least width.
     """
-    from ringsizer import size
     found = edges_of(sizing)
     entries = [entry for levels_ in found.values() for entry in levels_.values()]
     if any(entry["lower_um"] is None for entry in entries):
@@ -570,7 +584,7 @@ def place(sizing, margin):
         width = math.sqrt(low * high) if low > 0 else high
     else:
         width = low
-    return math.ceil(max(width, size.MIN_W) * 100 - 1e-6) / 100, found
+    return math.ceil(max(width, kit.MIN_W) * 100 - 1e-6) / 100, found
 
 
 # report
@@ -626,7 +640,7 @@ def run(sizing):
     width = sizing["devices"]["feedforward_n"]["w"]
     margin = sizing.get("feedforward", {}).get("margin", 0.0)
     found = edges_of(sizing)
-    at_width = windows(sizing, width, with_edges=False)
+    at_width = states_at(sizing, width)
     for corner_name, entries in at_width.items():
         for level, entry in entries.items():
             entry.update({key: found[corner_name][level][key] for key in ("lower_um", "upper_um", "widest_um")})

@@ -5,8 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ringsizer.transfer import (PHASE, SUPPLY, TIME, VOSC, frequency_mhz, mean_between, print_figures, read_columns,
-                                rising_crossings, run_folder)
+from ringsizer import kit
+from ringsizer.transfer import PHASE, SUPPLY, TIME, VOSC, print_figures, run_folder
+from ringsizer.waves import frequency_mhz, mean_between, rising_crossings
 
 DATA = "mismatch.txt"
 COLUMNS = (TIME, PHASE, VOSC, SUPPLY)
@@ -88,7 +89,7 @@ def counting(time, phase, vosc, start, end):
 
 
 def measure(folder):
-    columns = read_columns(Path(folder) / DATA, COLUMNS, error=MismatchError)
+    columns = kit.read_columns(Path(folder) / DATA, COLUMNS, MismatchError)
     time, phase, vosc, supply = (columns[name] for name in COLUMNS)
 
     # the threshold is taken again over the window, because VOSC moves while the kick settles

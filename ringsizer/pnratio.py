@@ -1,12 +1,14 @@
 import argparse
+import functools
 import math
 import shutil
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ringsizer import BUILD, ROOT, characterise, corners, predict, ringsim, size
-from ringsizer.transfer import read_columns, rising_crossings
+from ringsizer import BUILD, ROOT, characterise, corners, kit, model, size
+from ringsizer.waves import falling_crossings, rising_crossings
 
 FOLDER = BUILD / "relations" / "pn_ratio"
 DECK = "chain.sp"
@@ -86,8 +88,8 @@ def supply(sizing, corner):
     """The delay model's V_OSC at the mid-scale ring current."""
     current = sizing["bias"]["i_mid_ua"] * 1e-6
     try:
-        return float(predict.ring(sizing, corner, current)["vosc_v"])
-    except (predict.PredictError, characterise.TableError) as error:
+        return float(model.ring(sizing, corner, current)["vosc_v"])
+    except (model.ModelError, characterise.TableError) as error:
         raise PnRatioError(f"pn_ratio {corner.name}: no model V_OSC at {current * 1e6:g} uA "
                            f"({one_line(error)})") from None
 
@@ -132,25 +134,19 @@ def deck(sizing, corner, vosc, width, library):
 
 
 def prepare(sizing, corner, vosc, width, folder):
-    library, spinit = characterise.kit()
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    library = kit.run_folder(folder)
     (folder / DATA).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(spinit.read_text().rstrip("\n") + "\nset num_threads=1\n")
     (folder / DECK).write_text(deck(sizing, corner, vosc, width, library))
     return folder
 
 
 def simulate(folder):
     """One ngspice run in its own folder. Returns its CPU seconds."""
-    return ringsim.batch(folder, DECK, LOG, PnRatioError)
+    return kit.batch(folder, DECK, LOG, PnRatioError)
 
 
 # delay measurement
-
-def falling_crossings(time, wave, threshold):
-    return rising_crossings(time, -wave, -threshold)
-
 
 def delays(time, source, load, level, where="the run"):
     """Rise and fall delays (s) of the stage from node source to node load, at the given level.
@@ -176,7 +172,7 @@ def delays(time, source, load, level, where="the run"):
 def measure_folder(folder, vosc):
     path = Path(folder) / DATA
     source, load = f"v(a{MEASURED - 1})", f"v(a{MEASURED})"
-    columns = read_columns(path, ["time", source, load], PnRatioError)
+    columns = kit.read_columns(path, ["time", source, load], PnRatioError)
     return delays(columns["time"], columns[source], columns[load], vosc / 2, path)
 
 
@@ -198,6 +194,14 @@ def bisect(difference, low=BRACKET[0], high=BRACKET[1], steps=BISECTIONS, where=
     return math.sqrt(low * high)
 
 
+def chain_run(sizing, corner, vosc, width, folder):
+    """One chain run at a pfet width in its own folder: the width, both delays and the CPU seconds."""
+    prepare(sizing, corner, vosc, width, folder)
+    cpu_s = simulate(folder)
+    rise, fall = measure_folder(folder, vosc)
+    return {"w_p_um": width, "rise_s": rise, "fall_s": fall, "cpu_s": cpu_s, "folder": folder}
+
+
 def simulated_width(sizing, corner, vosc, folder):
     """The pfet width (um) for equal rise and fall delay, and every run of its bisection."""
     corner_folder = Path(folder) / corner.name
@@ -206,12 +210,8 @@ def simulated_width(sizing, corner, vosc, folder):
 
     # rise minus fall delay, which falls as the pfet widens
     def difference(width):
-        run_folder = corner_folder / f"run_{len(runs):02d}"
-        prepare(sizing, corner, vosc, width, run_folder)
-        cpu_s = simulate(run_folder)
-        rise, fall = measure_folder(run_folder, vosc)
-        runs.append({"w_p_um": width, "rise_s": rise, "fall_s": fall, "cpu_s": cpu_s, "folder": run_folder})
-        return rise - fall
+        runs.append(chain_run(sizing, corner, vosc, width, corner_folder / f"run_{len(runs):02d}"))
+        return runs[-1]["rise_s"] - runs[-1]["fall_s"]
 
     width = bisect(difference, where=f"{corner_folder} (rise minus fall delay in s against pfet width in um)")
     return width, runs
@@ -286,9 +286,9 @@ def report_text(sizing, rows, version, folder):
 def run(sizing, folder=FOLDER, parallel=PARALLEL):
     """The tool's ratio against ngspice's at every corner, as a report section, a verdict and its rows."""
     try:
-        characterise.kit()
-        version = characterise.ngspice_version().split()[0]
-    except characterise.CharacteriseError as error:
+        kit.models()
+        version = kit.ngspice_version().split()[0]
+    except kit.KitError as error:
         raise PnRatioError(f"pn_ratio: {one_line(error)}") from None
     folder = Path(folder).resolve()
     chosen = [corners.named(name) for name in CORNERS]
@@ -308,6 +308,144 @@ def run(sizing, folder=FOLDER, parallel=PARALLEL):
     return {"text": report_text(sizing, rows, version, folder), "met": all(entry["met"] for entry in rows),
             "rows": rows, "runs": sum(entry["runs"] for entry in rows),
             "cpu_s": sum(entry["cpu_s"] for entry in rows)}
+
+
+# short form
+
+def band(tool, w_n):
+    """Narrowest and widest pfet (um) for equal delay at which the tool's ratio lies within TOLERANCE of
+    ngspice's."""
+    return w_n * tool / (1 + TOLERANCE), w_n * tool / (1 - TOLERANCE)
+
+
+def delay_difference(record, where):
+    """Rise minus fall delay (s) of a chain run's record."""
+    try:
+        value = float(record["rise_s"]) - float(record["fall_s"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise PnRatioError(f"{where}: no rise and fall delay in the run's record ({error!r})") from None
+    if not math.isfinite(value):
+        raise PnRatioError(f"{where}: rise minus fall delay is {value}, not a number")
+    return value
+
+
+def short_row(corner, vosc, tool, narrow, wide):
+    """One corner from the chain runs at the narrow and wide ends of the band.
+
+    A difference of exactly zero puts ngspice's width on the end of the band, which the tolerance includes.
+    """
+    differences = (delay_difference(narrow, f"pn_ratio {corner} narrow end"),
+                   delay_difference(wide, f"pn_ratio {corner} wide end"))
+    reasons = []
+    if differences[0] < 0:
+        reasons.append(f"rise minus fall delay is {differences[0] * 1e12:.3g} ps at the narrow end of "
+                       f"{narrow['w_p_um']:.3g} um, so the tool's ratio lies more than {100 * TOLERANCE:g} % "
+                       "above ngspice's")
+    if differences[1] > 0:
+        reasons.append(f"rise minus fall delay is {differences[1] * 1e12:+.3g} ps at the wide end of "
+                       f"{wide['w_p_um']:.3g} um, so the tool's ratio lies more than {100 * TOLERANCE:g} % "
+                       "below ngspice's")
+    return {"corner": corner, "vosc_v": vosc, "tool": tool["ratio"], "r_n_ohm_um": tool["r_n"],
+            "r_p_ohm_um": tool["r_p"], "band_um": (narrow["w_p_um"], wide["w_p_um"]),
+            "difference_s": differences, "tool_against_reference": deviation(tool["ratio"], REFERENCE_RATIO),
+            "met": not reasons, "reason": "; ".join(reasons), "runs": 2,
+            "cpu_s": narrow["cpu_s"] + wide["cpu_s"]}
+
+
+def short_text(sizing, rows, version, folder):
+    nfet = sizing["devices"]["inverter_n"]
+    runs = sum(entry["runs"] for entry in rows)
+    cpu_s = sum(entry["cpu_s"] for entry in rows)
+    missed = [entry["corner"] for entry in rows if not entry["met"]]
+    lines = [
+        "## P/N ratio",
+        "",
+        f"The PMOS-to-NMOS width ratio of the ring's inverters in design {sizing['design']} is found two ways at "
+        f"each corner, with the inverters' supply at the delay model's V_OSC for the mid-scale ring current "
+        f"of {sizing['bias']['i_mid_ua']:g} uA. The tool's ratio is the ratio of the pfet's to the nfet's "
+        "on-resistance per unit width at V_GS = V_OSC and the body at the source, each device at its own width "
+        "and length, taken from the device tables as V_DS / I_D at the first V_DS step. ngspice's ratio is the "
+        f"pfet width, over the nfet's {nfet['w']:g} um, at which a chain of {CHAIN} identical inverters, each "
+        f"loaded by the next and driven by a ramp, has equal rise and fall delays at stage {MEASURED}, measured "
+        "at half the supply. The relation is met when the tool's ratio lies within "
+        f"{100 * TOLERANCE:g} % of ngspice's at every corner, that is when ngspice's pfet width lies between "
+        f"{nfet['w']:g} um times the tool's ratio divided by {1 + TOLERANCE:g} and divided by "
+        f"{1 - TOLERANCE:g}. In this short form the chain is run at those two pfet widths, with the drawn drain "
+        "and source areas of the simulation netlist, and ngspice's ratio is not bisected for. Rise minus fall "
+        "delay falls as the pfet widens, so the relation is met at a corner when that difference is positive or "
+        "zero at the narrow end and negative or zero at the wide end. The ratio of "
+        f"{REFERENCE_RATIO:g} from the reference, Time-Based Analog Signal Processing (chapter 3), is shown "
+        "beside the tool's and is not a limit.",
+        "",
+        "| corner | V_OSC (V) | tool | reference | tool against reference | narrow end (um) | "
+        "rise minus fall (ps) | wide end (um) | rise minus fall (ps) | verdict |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for entry in rows:
+        (narrow, wide), (at_narrow, at_wide) = entry["band_um"], entry["difference_s"]
+        lines.append(f"| {entry['corner']} | {entry['vosc_v']:.4f} | {entry['tool']:.3f} | {REFERENCE_RATIO:g} | "
+                     f"{percent(entry['tool_against_reference'])} | {narrow:.3f} | {at_narrow * 1e12:+.1f} | "
+                     f"{wide:.3f} | {at_wide * 1e12:+.1f} | {'met' if entry['met'] else 'missed'} |")
+    lines.append("")
+    if missed:
+        lines.append(f"The relation is missed at {listed(missed)}.")
+    else:
+        lines.append("The relation is met at every corner.")
+    place = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+    lines += ["", "ngspice's ratio itself is found by bisection in the full form (`make relations`).",
+              "", f"The {runs} ngspice runs ({version}) took {cpu_s:.0f} s of CPU time, one thread each, "
+              f"each run in its own folder under {place}.", ""]
+    return "\n".join(lines)
+
+
+def short(sizing, folder=FOLDER.parent / "short" / "pn_ratio"):
+    """The chain runs at both ends of the band at every corner, as (length, run) pairs for a shared pool, and a
+    function that turns their records, in the same order, into text, met and rows.
+
+    Each corner's V_OSC and tool ratio are worked out by the first of its runs to start, so that the delay model
+    works beside the runs of other corners.
+    """
+    try:
+        kit.models()
+        version = kit.ngspice_version().split()[0]
+    except kit.KitError as error:
+        raise PnRatioError(f"pn_ratio: {one_line(error)}") from None
+    folder = Path(folder).resolve()
+    chosen = [corners.named(name) for name in CORNERS]
+    w_n = sizing["devices"]["inverter_n"]["w"]
+    length = CHAIN * STOP / MAX_STEP
+    settings, guards = {}, {corner.name: threading.Lock() for corner in chosen}
+
+    def setting(corner):
+        with guards[corner.name]:
+            if corner.name not in settings:
+                vosc = supply(sizing, corner)
+                settings[corner.name] = (vosc, tool_ratio(sizing, corner, vosc))
+            return settings[corner.name]
+
+    def end_run(corner, end):
+        vosc, tool = setting(corner)
+        narrow, wide = band(tool["ratio"], w_n)
+        if narrow < kit.MIN_W:
+            raise PnRatioError(f"pn_ratio {corner.name}: the narrow end of the band, {narrow:.3g} um, lies below "
+                               f"the kit minimum of {kit.MIN_W} um")
+        return chain_run(sizing, corner, vosc, narrow if end == "narrow" else wide, folder / corner.name / end)
+
+    runs = []
+    for corner in chosen:
+        shutil.rmtree(folder / corner.name, ignore_errors=True)
+        runs += [(length, functools.partial(end_run, corner, end)) for end in ("narrow", "wide")]
+
+    def finish(records):
+        if len(records) != 2 * len(chosen):
+            raise PnRatioError(f"pn_ratio: {len(records)} records for the {2 * len(chosen)} runs of the short form")
+        rows = [short_row(corner.name, *setting(corner), *records[2 * index:2 * index + 2])
+                for index, corner in enumerate(chosen)]
+        return {"text": short_text(sizing, rows, version, folder), "met": all(entry["met"] for entry in rows),
+                "rows": rows, "runs": sum(entry["runs"] for entry in rows),
+                "cpu_s": sum(entry["cpu_s"] for entry in rows)}
+
+    return runs, finish
 
 
 def main(argv=None):

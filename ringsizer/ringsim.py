@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ringsizer import BUILD, ROOT, characterise, emit, size, startup
-from ringsizer.transfer import MIN_CROSSINGS, frequency_mhz, mean_between, read_columns, rising_crossings
+from ringsizer import BUILD, ROOT, emit, kit, size, startup
+from ringsizer.waves import MIN_CROSSINGS, frequency_mhz, mean_between, rising_crossings
 
 DATA = "ring.txt"
 DECK = "ring.sp"
@@ -98,7 +98,7 @@ def sections(library):
 
 def ngspice_version():
     """The short version name, such as ngspice-45, for the reports."""
-    return characterise.ngspice_version().split()[0]
+    return kit.ngspice_version().split()[0]
 
 
 # deck
@@ -175,15 +175,14 @@ rusage time
 
 
 def prepare(run, folder):
-    library, spinit = characterise.kit()
+    library, _spinit = kit.models()
     if run.process not in sections(library):
         raise RingsimError(f"{library} has no section {run.process!r}")
     if not Path(run.netlist).is_file():
         raise RingsimError(f"{run.netlist}: no such netlist; emit the cells first")
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    kit.run_folder(folder)
     (folder / DATA).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(spinit.read_text().rstrip("\n") + "\nset num_threads=1\n")
     (folder / DECK).write_text(deck(run, library))
     return folder
 
@@ -191,7 +190,7 @@ def prepare(run, folder):
 # measurement
 
 def read(path, stages):
-    return read_columns(path, ["time", VOSC] + cycle(stages), RingsimError)
+    return kit.read_columns(path, ["time", VOSC] + cycle(stages), RingsimError)
 
 
 def edges(columns, start, stages):
@@ -301,28 +300,9 @@ def judge_folder(run, folder):
 
 # runs
 
-def batch(folder, deck=DECK, log=LOG, error=RingsimError):
-    """ngspice in batch mode on one deck in its own folder, on one thread. Returns its CPU seconds; a failure
-    raises error."""
-    folder = Path(folder)
-    with open(folder / log, "w") as written:
-        try:
-            process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdin=subprocess.DEVNULL,
-                                       stdout=written, stderr=subprocess.STDOUT,
-                                       env=os.environ | {"OMP_NUM_THREADS": "1"})
-        except FileNotFoundError:
-            raise error("ngspice is not on PATH") from None
-        _pid, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    if code != 0:
-        tail = (folder / log).read_text(errors="replace")[-2000:]
-        raise error(f"{folder / deck}: ngspice exited with {code}\n{tail}")
-    return usage.ru_utime + usage.ru_stime
-
-
 def simulate(run, folder):
     """One ngspice run in its own folder. Returns its CPU seconds."""
-    return batch(folder)
+    return kit.batch(folder, DECK, LOG, RingsimError)
 
 
 def run_all(jobs, parallel=JOBS, judge=False):
@@ -441,14 +421,14 @@ def main(argv=None):
     if args.design != CASE_DESIGN:
         command += f" --design {args.design}"
     try:
-        characterise.kit()
+        kit.models()
         version = ngspice_version()
         sizing = size.size(args.design)
         cells = BUILD / "ringsim" / "cells"
-        emit.run(sizing, cells=cells)
+        emit.views(sizing, cells)
         jobs = case_jobs(sizing, cells, BUILD / "ringsim" / "runs")
         figures = run_all(jobs)
-    except (RingsimError, characterise.CharacteriseError, emit.EmitError, size.DesignError) as error:
+    except (RingsimError, kit.KitError, emit.EmitError, size.DesignError) as error:
         print(f"ringsim: {error}", file=sys.stderr)
         return 1
 

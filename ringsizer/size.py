@@ -1,39 +1,20 @@
 import hashlib
+import inspect
 import json
 import math
 import os
-import tomllib
-from concurrent.futures import ProcessPoolExecutor
+import sys
 from pathlib import Path
 
 import numpy as np
 
-from ringsizer import BUILD, ROOT
+from ringsizer import BUILD, ROOT, characterise, corners, designfile, device, kit, latchup, model
+from ringsizer.designfile import DesignError
+from ringsizer.kit import MIN_W, NFET, PFET
 
-MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
-NFET, PFET = MODELS
 ROLES = ("inverter_n", "inverter_p", "feedforward_n", "feedforward_p", "bias_p")
 FEEDFORWARD = ("feedforward_n", "feedforward_p")
 OUT = BUILD / "size"
-JOBS = os.cpu_count()
-
-# kit limits of the 1.8 V core devices
-MIN_W = 0.42
-MIN_L = 0.15
-
-# targets of a derived design: kind and the range a value may take
-TARGETS = {
-    "f_zero_mhz": (float, 1.0, 1000.0),
-    "span_mhz": (float, 0.1, 1000.0),
-    "span_margin": (float, 0.0, 5.0),
-    "linearity_pct": (float, 0.01, 50.0),
-    "linearity_margin": (float, 0.0, 5.0),
-    "i_mid_ua": (float, 0.1, 1000.0),
-    "mismatch_pct": (float, 0.01, 50.0),
-    "mismatch_margin": (float, 0.0, 5.0),
-    "pitch_um": (float, 1.0, 1000.0),
-    "columns": (int, 1, 1 << 20),
-}
 
 # ring devices are sized on the device tables' own widths, so that no sizing reshapes the tables
 RING_N = (0.42, 0.84)
@@ -43,10 +24,6 @@ BIAS_WIDTHS = (0.84, 1.68, 4.0)
 BIAS_LENGTHS = (0.5, 1.0, 2.0)
 # an even count, so that drains stand at both ends and their strap crosses the strip's centre
 BIAS_FINGERS = (2, 4, 6, 8, 10, 12)
-
-# wiring of one phase node, the placed first-cut strip's figures (3.48, 4.68 and 2.96 fF) rounded up; the predict
-# stage reports a placed strip that carries more
-WIRE_ALLOWANCE_F = {"nominal": 3.5e-15, "high": 4.7e-15, "low": 3.0e-15}
 
 # the transfer bench's step, and the crossings that it must count at the slowest zero input, with a margin
 BENCH_STEP_S = 0.25e-6
@@ -66,63 +43,14 @@ BIAS_GUARD_EXTRA = 0.6
 # 11.04 um ring of 0.84/1.68 um inverters, and 10.84 um put its guard ring on the rails
 BIAS_ROOM_UM = 10.0
 
-# the curves of f and I over VOSC that every candidate is judged on
-VOSC_GRID = np.round(np.arange(0.40, 1.6001, 0.01), 4)
 LINEARITY_POINTS = 9
-# device sets whose curves stay cached beside the ones just asked for
-CACHED_CURVES = 20
 # threshold step of the mismatch sensitivities (V)
 VT_STEP = 0.005
 
 
-class DesignError(ValueError):
-    pass
-
-
-def load(path):
-    path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            design = tomllib.load(handle)
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no such design file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: {error}") from None
-    return design
-
-
-def _device(path, role, entry, width=None):
-    model = entry.get("model")
-    if model not in MODELS:
-        raise DesignError(f"{path}: device {role} has model {model!r}, expected one of {', '.join(MODELS)}")
-    try:
-        w = float(entry["w"] if width is None else width)
-        l = float(entry["l"])
-        nf = int(entry.get("nf", 1))
-    except (KeyError, TypeError, ValueError) as error:
-        raise DesignError(f"{path}: device {role} needs numeric w and l ({error})") from None
-    if nf < 1 or w / nf < MIN_W - 1e-9 or l < MIN_L - 1e-9:
-        raise DesignError(f"{path}: device {role} is below the kit minimum (w/nf {w / max(nf, 1):.3f} um, l {l:.3f} um)")
-    return {"model": model, "w": round(w, 4), "l": round(l, 4), "nf": nf}
-
-
-def _stages(path, design):
-    stages = design.get("stages")
-    if not isinstance(stages, int) or isinstance(stages, bool) or stages < 3:
-        raise DesignError(f"{path}: stages must be a whole number of 3 or more, not {stages!r}")
-    return stages
-
-
-def _vdd(path, design):
-    vdd = design.get("supply", {}).get("vdd", 1.8)
-    if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not 1.0 <= vdd <= 2.0:
-        raise DesignError(f"{path}: supply vdd must be a number from 1.0 to 2.0 V, not {vdd!r}")
-    return float(vdd)
-
-
 def size(path):
     """The sizing of a design file: derived from its [targets], or as given in its [device] tables."""
-    design = load(path)
+    design = designfile.load(path)
     if "targets" in design:
         if "device" in design or "bias" in design:
             raise DesignError(f"{path}: a design with [targets] has its devices and bias derived, so it gives no "
@@ -138,7 +66,7 @@ def given(path, design):
     missing = [role for role in ROLES if role not in devices]
     if missing:
         raise DesignError(f"{path}: no [targets] and no device entry for {', '.join(missing)}")
-    stages = _stages(path, design)
+    stages = designfile.stages(path, design)
 
     bias = design.get("bias", {})
     try:
@@ -152,12 +80,12 @@ def given(path, design):
     sizing = {
         "design": design.get("name", Path(path).stem),
         "stages": stages,
-        "vdd": _vdd(path, design),
+        "vdd": designfile.vdd(path, design),
         "bias": {"i_zero_ua": i_zero, "i_full_scale_ua": i_full, "i_mid_ua": i_zero + i_full / 2},
     }
     feedforward = design.get("feedforward")
     if feedforward is None:
-        sizing["devices"] = {role: _device(path, role, devices[role]) for role in ROLES}
+        sizing["devices"] = {role: designfile.device(path, role, devices[role]) for role in ROLES}
         return sizing
 
     # the gate's width is placed inside the latch-free window
@@ -165,7 +93,7 @@ def given(path, design):
     if given_widths:
         raise DesignError(f"{path}: {', '.join(given_widths)} gives a width and [feedforward] asks for one to be "
                           "placed; give one or the other")
-    margin = _margin(path, feedforward)
+    margin = designfile.margin(path, feedforward)
     try:
         ratio = float(feedforward["p_to_n"])
     except (KeyError, TypeError, ValueError) as error:
@@ -173,23 +101,12 @@ def given(path, design):
     if not ratio > 0:
         raise DesignError(f"{path}: [feedforward] p_to_n must be positive")
     widths = {"feedforward_n": MIN_W, "feedforward_p": round(MIN_W * ratio, 4)}
-    sizing["devices"] = {role: _device(path, role, devices[role], widths.get(role)) for role in ROLES}
+    sizing["devices"] = {role: designfile.device(path, role, devices[role], widths.get(role)) for role in ROLES}
     return place(sizing, margin, ratio)
-
-
-def _margin(path, feedforward):
-    try:
-        margin = float(feedforward["margin"])
-    except (KeyError, TypeError, ValueError) as error:
-        raise DesignError(f"{path}: [feedforward] needs a numeric margin ({error})") from None
-    if not margin >= 0:
-        raise DesignError(f"{path}: [feedforward] margin must be zero or more")
-    return margin
 
 
 def place(sizing, margin, ratio):
     """The sizing with the feedforward gate placed by the latch-up stage's window, at every corner."""
-    from ringsizer import characterise, latchup
     characterise.run(sizing)
     width, _windows = latchup.place(sizing, margin)
     sizing["devices"]["feedforward_n"].update(w=width, nf=1)
@@ -199,32 +116,6 @@ def place(sizing, margin, ratio):
 
 
 # a design that states targets
-
-def targets(path, design):
-    """The [targets] table checked key by key, with the feedforward margin."""
-    table = design["targets"]
-    if not isinstance(table, dict):
-        raise DesignError(f"{path}: targets must be a table")
-    unknown = sorted(set(table) - set(TARGETS))
-    if unknown:
-        raise DesignError(f"{path}: targets has no key {unknown[0]!r}; the keys are {', '.join(TARGETS)}")
-    found = {}
-    for key, (kind, low, high) in TARGETS.items():
-        if key not in table:
-            raise DesignError(f"{path}: targets.{key} is missing")
-        value = table[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int)):
-            raise DesignError(f"{path}: targets.{key} must be a {'whole number' if kind is int else 'number'}, "
-                              f"not {value!r}")
-        if not low <= value <= high:
-            raise DesignError(f"{path}: targets.{key} = {value!r} lies outside {low:g} to {high:g}")
-        found[key] = kind(value)
-    feedforward = design.get("feedforward")
-    if not isinstance(feedforward, dict):
-        raise DesignError(f"{path}: no [feedforward] table with the latch-up margin")
-    found["feedforward_margin"] = _margin(path, feedforward)
-    return found
-
 
 def candidates():
     """Ring device sets of the search, the feedforward gate at the kit's least width with the inverter's P/N."""
@@ -241,68 +132,6 @@ def candidates():
                 "feedforward_p": {"model": PFET, "w": round(MIN_W * ratio, 4), "l": RING_L, "nf": 1},
             })
     return found
-
-
-# curves of the delay model
-
-def ring_model(sizing, corner, variant=None):
-    """The delay model of a sizing before it is drawn: generated diffusions and the wiring allowance."""
-    from ringsizer import predict
-    wiring = variant or predict.WIRE_VARIANTS.get(corner.rc, "nominal")
-    return predict.Ring(sizing, corner, WIRE_ALLOWANCE_F[wiring], shapes=predict.generated(sizing))
-
-
-def _curve_job(arguments):
-    """Curves of every device set at one corner, so that a worker loads one corner's tables."""
-    from ringsizer import corners
-    sets, stages, corner_name = arguments
-    corner = corners.named(corner_name)
-    found = []
-    for devices in sets:
-        model = ring_model({"stages": stages, "devices": devices}, corner)
-        currents = [model.current(vosc) for vosc in VOSC_GRID]
-        frequencies = [model.frequency(vosc) for vosc in VOSC_GRID]
-        found.append({"vosc": VOSC_GRID.tolist(), "current": currents, "frequency": frequencies})
-    return corner_name, found
-
-
-def _source_stamp():
-    text = "".join((ROOT / "ringsizer" / name).read_text() for name in ("size.py", "predict.py", "characterise.py"))
-    return hashlib.sha256(text.encode()).hexdigest()
-
-
-def _curves_key(devices, stages):
-    from ringsizer import characterise, corners
-    stamps = []
-    for process, temp in corners.device_corners():
-        for model in MODELS:
-            stamps.append(characterise.stored_stamp(characterise.path(model, process, temp)))
-    text = json.dumps({"devices": devices, "stages": stages, "stamps": stamps, "source": _source_stamp(),
-                       "corners": [list(vars(corner).values()) for corner in corners.CORNERS]}, sort_keys=True)
-    return hashlib.sha256(text.encode()).hexdigest()
-
-
-def curves(sets, stages, cache=None):
-    """[{corner: curve}] for each device set, from the cache where nothing they depend on has changed."""
-    from ringsizer import corners
-    cache = Path(cache or OUT / "curves.json")
-    try:
-        stored = json.loads(cache.read_text())
-    except (FileNotFoundError, json.JSONDecodeError):
-        stored = {}
-    keys = [_curves_key(devices, stages) for devices in sets]
-    missing = {key: devices for devices, key in zip(sets, keys) if key not in stored}
-    if missing:
-        tasks = [(list(missing.values()), stages, corner.name) for corner in corners.CORNERS]
-        with ProcessPoolExecutor(max_workers=max(1, min(JOBS, len(tasks)))) as pool:
-            for corner_name, found in pool.map(_curve_job, tasks):
-                for key, curve in zip(missing, found):
-                    stored.setdefault(key, {})[corner_name] = curve
-        kept = [key for key in stored if key not in keys][-CACHED_CURVES:] + keys
-        stored = {key: stored[key] for key in dict.fromkeys(kept)}
-        cache.parent.mkdir(parents=True, exist_ok=True)
-        cache.write_text(json.dumps(stored) + "\n")
-    return [stored[key] for key in keys]
 
 
 class Curve:
@@ -436,7 +265,6 @@ def bias_source(path, chosen, goals, vdd_of):
     supply 100 mV low and full-scale input bounds VDSAT, the current change over a 100 mV supply step bounds gds,
     and the threshold mismatch over the gate area bounds the current's sigma.
     """
-    from ringsizer import vtmismatch
     zero = chosen["i_zero_ua"] * 1e-6
     full = chosen["i_full_scale_ua"] * 1e-6
     share = SUPPLY_STEP_PCT * SUPPLY_STEP_SHARE / 100
@@ -454,7 +282,7 @@ def bias_source(path, chosen, goals, vdd_of):
                 if figures is None:
                     continue
                 tt = figures["tt"]
-                sigma_vt = vtmismatch.sigma_vt(PFET, device["w"], length)
+                sigma_vt = kit.sigma_vt(PFET, device["w"], length)
                 bias_sigma = tt["gm_id"] * sigma_vt * tt["kcco_mid"] * zero / tt["f_mid"]
                 total = math.hypot(ring_sigma, bias_sigma)
                 fits = all(entry["vsd_v"] - entry["vdsat_v"] >= HEADROOM_V and entry["step_ua"] * 1e-6 <= share * full
@@ -493,7 +321,6 @@ def _gate_for(table, finger, length, current, vsd):
 
 def bias_figures(device, chosen, vdd_of):
     """{corner: figures} of one bias pfet at the zero-input current, or None where it cannot carry it."""
-    from ringsizer import characterise, corners
     finger, length, count = device["w"] / device["nf"], device["l"], device["nf"]
     zero = chosen["i_zero_ua"] * 1e-6
     found = {}
@@ -532,25 +359,23 @@ def ring_mismatch(sizing, chosen):
     A shift of every device of one role moves f by S; the 2M devices of the role shift independently, so the
     role adds S sigma_VT / sqrt(2M).
     """
-    from ringsizer import corners, vtmismatch
     tt = corners.named("tt")
     current = chosen["i_mid_ua"] * 1e-6
-    base = ring_model(sizing, tt).point(current)["f_hz"]
+    base = model.unplaced(sizing, tt).point(current)["f_hz"]
     count = 2 * sizing["stages"]
     parts = {}
     for role in ("inverter_n", "inverter_p", "feedforward_n", "feedforward_p"):
-        model = ring_model(sizing, tt)
-        model.devices[role].shift = VT_STEP
-        slope = (model.point(current)["f_hz"] - base) / VT_STEP / base
+        shifted = model.unplaced(sizing, tt)
+        shifted.devices[role].shift = VT_STEP
+        slope = (shifted.point(current)["f_hz"] - base) / VT_STEP / base
         device = sizing["devices"][role]
-        sigma = vtmismatch.sigma_vt(device["model"], device["w"], device["l"])
+        sigma = kit.sigma_vt(device["model"], device["w"], device["l"])
         parts[role] = 100 * abs(slope) * sigma / math.sqrt(count)
     return {"ring_pct": math.sqrt(sum(value ** 2 for value in parts.values())), "roles_pct": parts}
 
 
 def _slopes(chosen):
     """Each corner's df/dI at mid-scale (Hz/A), from the curve."""
-    from ringsizer import corners
     for corner in corners.CORNERS:
         row = chosen["corners"][corner.name]
         curve = Curve(chosen["curves"][corner.name], corner.name)
@@ -562,31 +387,61 @@ def _slopes(chosen):
 # the derivation
 
 _DERIVED = {}
+CACHED_SIZINGS = 8
 
 
-def derive(path, design):
-    """The sizing of a target design, kept for the process while the design and the tables are unchanged."""
-    from ringsizer import characterise
-    key = str(path) + json.dumps(design, sort_keys=True, default=str)
+def _resting(module, found):
+    """The package's modules that a module rests on, itself included, by the names it holds."""
+    found[module.__name__] = module
+    for value in vars(module).values():
+        owner = value if inspect.ismodule(value) else sys.modules.get(getattr(value, "__module__", None) or "")
+        if owner is not None and owner.__name__.split(".")[0] == "ringsizer" and owner.__name__ not in found:
+            _resting(owner, found)
+    return found
+
+
+def _code_stamp():
+    modules = _resting(sys.modules[__name__], {})
+    text = b"".join(Path(modules[name].__file__).read_bytes() for name in sorted(modules))
+    return hashlib.sha256(text).hexdigest()
+
+
+def derive(path, design, cache=None):
+    """The sizing of a target design, from the cache while the design, the tables and the code it rests on are
+    unchanged."""
     base = {"design": "", "stages": 2, "vdd": 1.8, "devices": candidates()[0]}
     characterise.run(base)
-    key += _curves_key(candidates()[0], 0)
+    key = hashlib.sha256(json.dumps({"name": Path(path).stem, "design": design, "code": _code_stamp(),
+                                     "tables": model.curves_key(candidates()[0], 0)},
+                                    sort_keys=True, default=str).encode()).hexdigest()
     if key not in _DERIVED:
-        _DERIVED[key] = _derive(path, design)
+        cache = Path(cache or OUT / "derived.json")
+        try:
+            stored = json.loads(cache.read_text())
+        except (FileNotFoundError, json.JSONDecodeError):
+            stored = {}
+        if not isinstance(stored, dict) or not isinstance(stored.get(key), dict):
+            stored = stored if isinstance(stored, dict) else {}
+            stored[key] = _derive(path, design)
+            kept = [name for name in stored if name != key][-(CACHED_SIZINGS - 1):] + [key]
+            cache.parent.mkdir(parents=True, exist_ok=True)
+            partial = cache.with_suffix(f".{os.getpid()}.partial")
+            partial.write_text(json.dumps({name: stored[name] for name in kept}) + "\n")
+            partial.replace(cache)
+        _DERIVED[key] = stored[key]
     return json.loads(json.dumps(_DERIVED[key]))
 
 
 def _derive(path, design):
-    from ringsizer import latchup
-    stages = _stages(path, design)
+    stages = designfile.stages(path, design)
     if stages % 2:
         raise DesignError(f"{path}: stages = {stages}, but the folded strip needs an even stage count")
-    vdd = _vdd(path, design)
-    goals = targets(path, design)
+    vdd = designfile.vdd(path, design)
+    goals = designfile.targets(path, design)
     name = design.get("name", Path(path).stem)
 
     sets = candidates()
-    judged = [judge(devices, found, goals) for devices, found in zip(sets, curves(sets, stages))]
+    judged = [judge(devices, found, goals) for devices, found in zip(sets, model.curves(sets, stages))]
     chosen = choose(judged)
     if chosen is None:
         raise unreachable(path, judged)
@@ -602,13 +457,13 @@ def _derive(path, design):
     if width != ring["feedforward_n"]["w"]:
         ring = {**ring, "feedforward_n": {**ring["feedforward_n"], "w": width},
                 "feedforward_p": {**ring["feedforward_p"], "w": round(width * ratio, 2)}}
-        rejudged = judge(ring, curves([ring], stages)[0], goals)
+        rejudged = judge(ring, model.curves([ring], stages)[0], goals)
         if rejudged["reason"] is not None:
             key, why = rejudged["reason"]
             raise DesignError(f"{path}: targets.{key} cannot be met with the feedforward gate at {width:g} um, "
                               f"where the latch-up margin places it; {why}")
         chosen = rejudged
-    chosen["curves"] = curves([ring], stages)[0]
+    chosen["curves"] = model.curves([ring], stages)[0]
     _slopes(chosen)
     sizing["devices"].update({role: dict(device) for role, device in ring.items()})
 
@@ -689,9 +544,12 @@ def run(sizing):
 
 
 def write(sizing, out=None):
+    """The sizing as JSON, left untouched where it holds the same, so that make sees no newer sizing."""
     out = Path(out) if out else OUT / f"{sizing['design']}.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(sizing, indent=2, sort_keys=True) + "\n")
+    text = json.dumps(sizing, indent=2, sort_keys=True) + "\n"
+    if not (out.is_file() and out.read_text() == text):
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
     return out
 
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ringsizer.transfer import frequency_mhz, rising_crossings
+from ringsizer.waves import frequency_mhz, rising_crossings
 
 DATA = "startup.txt"
 STAGES = 24

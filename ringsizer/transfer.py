@@ -6,7 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from ringsizer import characterise, corners, predict, size
+from ringsizer import BUILD, corners, kit
+from ringsizer.waves import MIN_CROSSINGS, frequency_mhz, mean_between, rising_crossings
+
+# what the predict stage writes for the benches: its table of rows, and f, KCCO and VOSC against the ring current
+PREDICTION = BUILD / "predict" / "column.json"
+BENCH_MODEL = BUILD / "predict" / "bench.json"
 
 DATA = "transfer.txt"
 TIME, PHASE, VOSC, SUPPLY, INPUT = "time", "v(p0)", "v(iin)", "i(vddc)", "i(vsense)"
@@ -14,7 +19,6 @@ COLUMNS = (TIME, PHASE, VOSC, SUPPLY, INPUT)
 
 # counting opens at this rising crossing after every step change, which drops the cycle cut by the step
 OPENING_CROSSING = 1
-MIN_CROSSINGS = 3
 MIN_STEPS = 9
 
 # a share of the full-scale input
@@ -26,8 +30,6 @@ MIN_PLATEAU = 0.01
 
 # finite and above every linearity limit, printed where the span is zero or negative
 NO_SPAN_LIN_ERR_PCT = 100.0
-# the wiring variant of the netlist that signoff simulates
-BENCH_WIRING = "nominal"
 # finite and above every prediction limit, printed where the measured figure is zero or negative
 NO_FIGURE_ERR_PCT = 100.0
 
@@ -40,72 +42,9 @@ class StepError(TransferError):
     pass
 
 
-def read_columns(path, required, error=TransferError):
-    """Every column of a table that ngspice's wrdata wrote, checked whole; a fault raises error naming the file."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise error(f"{path}: no such file; the deck did not write its data") from None
-    except (OSError, UnicodeDecodeError) as problem:
-        raise error(f"{path}: unreadable ({problem})") from None
-    if not text.strip():
-        raise error(f"{path}: empty")
-    if not text.endswith("\n"):
-        raise error(f"{path}: truncated, the last line is incomplete")
-
-    lines = text.splitlines()
-    names = [name.lower() for name in lines[0].split()]
-    missing = [name for name in required if name not in names]
-    if missing:
-        raise error(f"{path}: no column {', '.join(missing[:4])} (header has {' '.join(names[:8]) or 'nothing'})")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise error(f"{path}: line {number} has {len(fields)} fields, the header {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise error(f"{path}: line {number} is garbled: {line.strip()[:80]!r}") from None
-    if len(rows) < 2:
-        raise error(f"{path}: {len(rows)} data rows")
-
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise error(f"{path}: holds values that are not finite")
-    columns = {name: table[:, index] for index, name in enumerate(names)}
-    if not np.all(np.diff(columns[TIME]) > 0):
-        raise error(f"{path}: time does not rise from row to row")
-    return columns
-
-
 def read(path):
-    columns = read_columns(path, COLUMNS)
+    columns = kit.read_columns(path, COLUMNS, TransferError)
     return {name: columns[name] for name in COLUMNS}
-
-
-def rising_crossings(time, wave, threshold):
-    below = wave[:-1] < threshold
-    at_or_above = wave[1:] >= threshold
-    index = np.nonzero(below & at_or_above)[0]
-    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def frequency_mhz(crossings):
-    if len(crossings) < MIN_CROSSINGS:
-        return 0.0
-    return (len(crossings) - 1) / (crossings[-1] - crossings[0]) / 1e6
-
-
-def mean_between(time, wave, start, end):
-    inside = (time > start) & (time < end)
-    times = np.concatenate(([start], time[inside], [end]))
-    values = np.concatenate(([np.interp(start, time, wave)], wave[inside], [np.interp(end, time, wave)]))
-    area = np.sum((values[1:] + values[:-1]) / 2 * np.diff(times))
-    return area / (end - start)
 
 
 def plateaus(time, current):
@@ -289,17 +228,36 @@ def bench_corner(environment):
     return known
 
 
-def bench_model(corner):
-    """The delay model of the last sizing at a corner, as (f in Hz, KCCO in Hz/A) at a ring current (A).
+def bench_model(corner, path=BENCH_MODEL):
+    """The predict stage's curve at the bench's process and temperature, as (f in Hz, KCCO in Hz/A) at a ring
+    current (A), interpolated between its points."""
+    path = Path(path)
+    try:
+        entries = json.loads(path.read_text())["corners"]
+        entry = next((entry for entry in entries
+                      if (entry["process"], float(entry["temp"])) == (corner.process, float(corner.temp))), None)
+        if entry is None:
+            raise TransferError(f"{path}: no curve at {corner.process} and {corner.temp:g} C, the corner "
+                                f"{corner.name}; run 'ringsizer predict' again")
+        current, frequency, kcco = (np.asarray(entry[key], dtype=float) for key in ("current_a", "f_hz", "kcco_hz_per_a"))
+    except FileNotFoundError:
+        raise TransferError(f"{path}: no bench table; run 'ringsizer predict' first") from None
+    except (OSError, UnicodeDecodeError) as problem:
+        raise TransferError(f"{path}: unreadable ({problem})") from None
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as problem:
+        raise TransferError(f"{path}: garbled bench table ({type(problem).__name__}: {problem})") from None
+    if not (current.ndim == 1 and current.size >= 2 and current.shape == frequency.shape == kcco.shape):
+        raise TransferError(f"{path}: the curve at {corner.name} has columns of unequal or too few points")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(frequency)) and np.all(np.isfinite(kcco))):
+        raise TransferError(f"{path}: the curve at {corner.name} holds values that are not finite")
+    if not np.all(np.diff(current) > 0):
+        raise TransferError(f"{path}: the ring current of the curve at {corner.name} does not rise")
 
-    signoff extracts the wiring once, with the kit's nominal coefficients, and simulates that netlist at every
-    corner, so the model takes the nominal wiring too and describes the circuit that was simulated.
-    """
-    ring = predict.model(size.read(), corner, variant=BENCH_WIRING)
-
-    def at(current):
-        point = ring.point(current)
-        return point["f_hz"], point["kcco_hz_per_a"]
+    def at(ring_current):
+        if not current[0] <= ring_current <= current[-1]:
+            raise TransferError(f"{path}: {ring_current * 1e6:.4g} uA lies outside the curve at {corner.name} "
+                                f"({current[0] * 1e6:.4g} to {current[-1] * 1e6:.4g} uA)")
+        return float(np.interp(ring_current, current, frequency)), float(np.interp(ring_current, current, kcco))
     return at
 
 
@@ -353,9 +311,8 @@ rusage time
 """
 
 
-def deck(sizing, step_s=None):
+def deck(sizing, step_s):
     """The transfer bench for a sizing: its currents, its bias source and the step that the size stage set."""
-    step_s = step_s or size.BENCH_STEP_S
     bias = sizing["bias"]
     device = sizing["devices"]["bias_p"]
     stages = sizing["stages"]
@@ -392,14 +349,14 @@ def main(argv=None):
     try:
         figures = measure(folder)
         try:
-            check_step(figures["step_ns"] * 1e-9, lowest_prediction(predict.TABLE))
+            check_step(figures["step_ns"] * 1e-9, lowest_prediction(PREDICTION))
         except StepError as error:
             # a design too slow for the step at some corner fails the span, as a stopped step does
             print(f"transfer: {error}; the span is read as 0", file=sys.stderr)
             figures |= {"span_read_mhz": figures["span_mhz"], "span_mhz": 0.0, "lin_err_pct": NO_SPAN_LIN_ERR_PCT,
                         "short_step": 1}
         figures |= prediction(figures, bench_model(bench_corner(os.environ)))
-    except (TransferError, size.DesignError, predict.PredictError, characterise.TableError) as error:
+    except TransferError as error:
         print(f"transfer: {error}", file=sys.stderr)
         return 1
     return print_figures(figures)

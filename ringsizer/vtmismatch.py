@@ -9,11 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from ringsizer import ROOT, characterise, ringsim
+from ringsizer import ROOT, kit
 
 COMMAND = "python -m ringsizer.vtmismatch"
 CASE = ROOT / "tests" / "cases" / "vt_mismatch.json"
-MODELS = characterise.MODELS
 SECTION = "tt_mm"
 TEMP = 27
 # Set the seed by .option in the deck. The kit draws its mismatch while ngspice reads the netlist, so a
@@ -29,41 +28,12 @@ LOG = "ngspice.log"
 DATA = "vgs.txt"
 PER_LINE = 20
 
-# A = sigma(VT) * sqrt(W * L) / geometry(W, L) of one device against the mean, in mV um. Pelgrom's pair figure,
-# the spread of the difference of two devices, is sqrt(2) larger. Each is the mean of the two areas in the
-# generated case.
-COEFFICIENT_MV_UM = {
-    "sky130_fd_pr__nfet_01v8": 3.5,
-    "sky130_fd_pr__pfet_01v8": 6.3,
-}
-
-
 class VtMismatchError(RuntimeError):
     pass
 
 
-def geometry(model, w, l):
-    """The factor by which the kit's model widens the threshold spread of a small device beyond 1/sqrt(WL).
-
-    The kit's nfet_01v8 multiplies its random threshold term by this product of W and L (um), which is 2.6 at
-    0.84 x 0.15 um and 1.35 at 1 x 1 um. Its pfet_01v8 has no such term.
-    """
-    if model != "sky130_fd_pr__nfet_01v8":
-        return 1.0
-    return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
-
-
-def sigma_vt(model, w, l):
-    """The threshold spread (V) of one device of width w and length l (um) against the mean."""
-    if model not in COEFFICIENT_MV_UM:
-        raise VtMismatchError(f"no mismatch coefficient for {model!r}; there are {', '.join(COEFFICIENT_MV_UM)}")
-    if not (w > 0 and l > 0):
-        raise VtMismatchError(f"{model}: w = {w:g} um and l = {l:g} um must both be positive")
-    return COEFFICIENT_MV_UM[model] * 1e-3 * geometry(model, w, l) / math.sqrt(w * l)
-
-
 def coefficient(sigma_mv, w, l, model=None):
-    return sigma_mv * math.sqrt(w * l) / geometry(model, w, l)
+    return sigma_mv * math.sqrt(w * l) / kit.geometry(model, w, l)
 
 
 def current(w, l):
@@ -81,7 +51,7 @@ def deck(model, w, l, devices, seed, library):
     # threshold spread at this current density. Keep L long: at 0.15 um the drain follows the gate, and DIBL
     # shrinks the pfet's VGS spread to about 0.82 of its delvto spread (within 2 % at 1 um).
     drive = current(w, l)
-    lines = [f"* vt mismatch {characterise.short(model)} w={w:g} l={l:g}, {devices} devices",
+    lines = [f"* vt mismatch {kit.short(model)} w={w:g} l={l:g}, {devices} devices",
              f".lib {library} {SECTION}",
              f".option seed={seed}",
              f".temp {TEMP}"]
@@ -98,12 +68,7 @@ def deck(model, w, l, devices, seed, library):
     return "\n".join(lines) + "\n"
 
 
-# ngspice
-
-def batch(folder):
-    """ngspice in batch mode, one thread, in its folder. Returns its CPU seconds."""
-    return ringsim.batch(folder, DECK, LOG, VtMismatchError)
-
+# the print file
 
 LINE = re.compile(r"v\(d(\d+)\) = (\S+)")
 
@@ -142,12 +107,11 @@ def read_vgs(path, devices, sign=1):
 
 def measure(model, w, l, devices=DEVICES, seed=SEED):
     """sigma(VGS) of one Monte Carlo run, with the figures behind it."""
-    library, spinit = characterise.kit()
     with tempfile.TemporaryDirectory(prefix="vtmismatch_") as name:
         folder = Path(name)
-        (folder / ".spiceinit").write_text(spinit.read_text().rstrip("\n") + "\nset num_threads=1\n")
+        library = kit.run_folder(folder)
         (folder / DECK).write_text(deck(model, w, l, devices, seed, library))
-        cpu_s = batch(folder)
+        cpu_s = kit.batch(folder, DECK, LOG, VtMismatchError)
         vgs = read_vgs(folder / DATA, devices, polarity(model))
     sigma_mv = float(np.std(vgs, ddof=1)) * 1e3
     return {"w_um": w, "l_um": l, "current_na": current(w, l) * 1e9, "vgs_mean_v": float(vgs.mean()),
@@ -158,9 +122,9 @@ def measure(model, w, l, devices=DEVICES, seed=SEED):
 
 def generate(devices=DEVICES, seed=SEED):
     """The case file's contents and the CPU seconds of its ngspice runs."""
-    version = characterise.ngspice_version().split()[0]
-    library, _ = characterise.kit()
-    runs = [(model, side) for model in MODELS for side in SIDES]
+    version = kit.ngspice_version().split()[0]
+    library, _ = kit.models()
+    runs = [(model, side) for model in kit.MODELS for side in SIDES]
 
     # Every run takes the same seed, so device k draws the same deviate at each area. The ratio of the areas
     # then shows the kit's scaling alone, while the sampling error (about 5 % at 200 devices) is common to both.
@@ -168,7 +132,7 @@ def generate(devices=DEVICES, seed=SEED):
         results = list(pool.map(lambda run: measure(run[0], run[1], run[1], devices, seed), runs))
     cpu_s = sum(result["cpu_s"] for result in results)
 
-    models = {model: [] for model in MODELS}
+    models = {model: [] for model in kit.MODELS}
     for (model, _side), result in zip(runs, results):
         models[model].append({"w_um": result["w_um"], "l_um": result["l_um"],
                               "current_na": round(result["current_na"], 3),
@@ -190,15 +154,15 @@ def main(argv=None):
     parser.parse_args(argv)
     try:
         case, cpu_s = generate()
-    except (VtMismatchError, characterise.CharacteriseError) as error:
+    except (VtMismatchError, kit.KitError) as error:
         print(f"vtmismatch: {error}", file=sys.stderr)
         return 2
     CASE.write_text(json.dumps(case, indent=2) + "\n")
     for model, rows in case["models"].items():
         figures = ", ".join(f"{row['sigma_mv']:.3f} mV at {row['w_um']:g} x {row['l_um']:g} um "
                             f"({row['coefficient_mv_um']:.2f} mV um)" for row in rows)
-        print(f"vtmismatch: {characterise.short(model)} {figures}")
-    runs = len(MODELS) * len(SIDES)
+        print(f"vtmismatch: {kit.short(model)} {figures}")
+    runs = len(kit.MODELS) * len(SIDES)
     print(f"vtmismatch: {CASE.relative_to(ROOT)}, {runs} ngspice runs in {cpu_s:.1f} s of CPU time, one thread each")
     return 0
 

@@ -1,12 +1,13 @@
 import json
 import math
-import os
 import re
 from collections import defaultdict
 from pathlib import Path
 
 import klayout.db as db
 import numpy as np
+
+from ringsizer import kit
 
 # Magic's planes for sky130, bottom up; gates, the rest of poly and diff share the active plane
 PLANES = {"nwell": 1, "poly": 2, "gate": 2, "diff": 2, "li1": 3, "met1": 4, "met2": 5, "met3": 6}
@@ -438,14 +439,6 @@ def report(layout, cell, layers, label, halo=HALO):
 
 # the kit's coefficients
 
-def tech_file():
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise WirecapError("PDK_ROOT is not set, so the kit's Magic technology file cannot be found")
-    pdk = os.environ.get("PDK") or "sky130A"
-    return Path(kit) / pdk / "libs.tech" / "magic" / f"{pdk}.tech"
-
-
 def _extract_lines(path):
     if not path.exists():
         raise WirecapError(f"{path}: no Magic technology file")
@@ -468,7 +461,7 @@ def coefficients(variant=NOMINAL, path=None):
 
     variant is nominal, high (hrhc), low (lrlc) or any variant that the style declares, without its parentheses.
     """
-    path = Path(path) if path else tech_file()
+    path = Path(path) if path else kit.tech_file()
     lines = _extract_lines(path)
     declared, active, style_seen = None, None, False
     table = {"halo_um": None, "plane": {}, "areacap": {}, "perimeter": {}, "sidewall": {}, "overlap": defaultdict(dict),

@@ -6,9 +6,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from ringsizer import characterise
+from ringsizer import characterise, kit
 
-NFET, PFET = characterise.MODELS
+NFET, PFET = kit.MODELS
 # a reduced grid through the same code path as the stage, so the tables take seconds
 VOLTS = characterise.axis(2.0, 0.1).tolist()
 GRID = {"w": [0.42, 1.0], "l": [0.15, 0.5], "vsb": [0.0, 0.5], "vgs": VOLTS, "vds": VOLTS, "vr": VOLTS}
@@ -32,7 +32,7 @@ def tables(tmp_path_factory):
 
 def direct_op(folder, model, process, temp, point):
     """A second simulation: one device at the table point and one drawn drain, in an op deck of their own."""
-    library, spinit = characterise.kit()
+    library, spinit = kit.models()
     sign = -1 if model == PFET else 1
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spinit.read_text() + "\nset num_threads=1\n")

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from ringsizer import BUILD, ROOT, emit, size
+from ringsizer import BUILD, ROOT, emit, kit, size
 
 DESIGN = ROOT / "designs" / "column.toml"
 
@@ -74,16 +74,20 @@ def phases(stages):
 
 
 def emitted(sizing, cells):
-    written = emit.run(sizing, cells)
+    written = emit.views(sizing, cells)
     netlist = cells / "cco_column.spice"
     assert netlist in written
     return netlist.read_text()
 
 
+# the default design, emitted beside the stage's own views so that they are never rewritten here
+COLUMN = BUILD / "test" / "emit_column"
+
+
 @pytest.fixture(scope="module")
 def column():
     sizing = size.size(DESIGN)
-    return sizing, emitted(sizing, emit.CELLS)
+    return sizing, emitted(sizing, COLUMN)
 
 
 @pytest.fixture(scope="module")
@@ -149,7 +153,7 @@ def test_sizing_is_the_only_source(variant):
 def test_netlist_names_no_checkout(column):
     _sizing, text = column
     lines = text.splitlines()
-    assert lines[0] == "** sch_path: build/cells/cco_column.sch"
+    assert lines[0] == f"** sch_path: {COLUMN.relative_to(ROOT)}/cco_column.sch"
     assert str(ROOT) not in text
     keywords = {line.split()[0].lower() for line in lines if line.startswith(".")}
     assert keywords == {".subckt", ".ends"}
@@ -158,9 +162,9 @@ def test_netlist_names_no_checkout(column):
 def test_views_written(column):
     for name in ("delay_cell", "ring", "cco_column"):
         for suffix in (".sch", ".sym"):
-            assert (emit.CELLS / f"{name}{suffix}").is_file()
-    assert "libs.tech/xschem/xschemrc" in (emit.CELLS / "xschemrc").read_text()
-    ring = (emit.CELLS / "ring.sch").read_text()
+            assert (COLUMN / f"{name}{suffix}").is_file()
+    assert "libs.tech/xschem/xschemrc" in (COLUMN / "xschemrc").read_text()
+    ring = (COLUMN / "ring.sch").read_text()
     assert ring.count("{delay_cell.sym}") == column[0]["stages"]
 
 
@@ -168,14 +172,14 @@ def test_missing_xschem_fails(monkeypatch):
     sizing = size.size(DESIGN)
     monkeypatch.setenv("PATH", str(BUILD / "test" / "empty_path"))
     with pytest.raises(emit.EmitError, match="xschem is not on PATH"):
-        emit.run(sizing, BUILD / "test" / "emit_no_xschem")
+        emit.views(sizing, BUILD / "test" / "emit_no_xschem")
 
 
 def test_unknown_kit_fails(monkeypatch):
     sizing = size.size(DESIGN)
     monkeypatch.setenv("PDK", "nokit")
-    with pytest.raises(emit.EmitError, match="nokit"):
-        emit.run(sizing, BUILD / "test" / "emit_nokit")
+    with pytest.raises(kit.KitError, match="nokit"):
+        emit.views(sizing, BUILD / "test" / "emit_nokit")
 
 
 # simulation netlist
@@ -194,7 +198,7 @@ def value(expression, parameters):
 @pytest.mark.parametrize("which", ["column", "variant"])
 def test_simulation_netlist(which, request):
     sizing, _text = request.getfixturevalue(which)
-    cells = emit.CELLS if which == "column" else BUILD / "test" / "emit_variant"
+    cells = COLUMN if which == "column" else BUILD / "test" / "emit_variant"
     text = (cells / emit.SIMULATION / "cco_column.spice").read_text()
     assert text.splitlines()[0] == f"** sch_path: {cells.relative_to(ROOT)}/cco_column.sch"
     assert str(ROOT) not in text
@@ -202,7 +206,7 @@ def test_simulation_netlist(which, request):
 
 
 def test_ring_devices_carry_drawn_areas(column):
-    text = (emit.CELLS / emit.SIMULATION / "cco_column.spice").read_text()
+    text = (COLUMN / emit.SIMULATION / "cco_column.spice").read_text()
     ring = devices(parse(squeezed(text))["delay_cell"][1])
     assert len(ring) == len(DELAY_CELL)
     for _model, *_nodes, parameters in ring:
@@ -211,3 +215,13 @@ def test_ring_devices_carry_drawn_areas(column):
             assert value(parameters[name], parameters) == pytest.approx(0.29 * width, abs=1e-4)
         for name in ("pd", "ps"):
             assert value(parameters[name], parameters) == pytest.approx(2 * (width + 0.29), abs=1e-4)
+
+
+def test_a_variant_leaves_the_bench_decks(tmp_path):
+    before = {path.name: path.read_text() for path in emit.BENCHES.glob("*.sp")}
+    assert before, f"{emit.BENCHES} holds no bench decks; run 'ringsizer emit' first"
+    sizing = copy.deepcopy(size.size(DESIGN))
+    sizing["stages"] = 12
+    written = emit.views(sizing, tmp_path / "cells")
+    assert all(path.is_relative_to(tmp_path) for path in written)
+    assert {path.name: path.read_text() for path in emit.BENCHES.glob("*.sp")} == before

@@ -6,7 +6,7 @@ import shutil
 import numpy as np
 import pytest
 
-from ringsizer import BUILD, ROOT, corners, emit, ffratio, ringsim, size
+from ringsizer import BUILD, ROOT, corners, emit, ffratio, kit, ringsim, size
 
 DESIGN = ROOT / "tests" / "cases" / "ff_column.toml"
 # made-up edges in the latch-up stage's format
@@ -222,7 +222,7 @@ def test_variant_in_both_orders_of_the_gate(sizing, gate_n, gate_p, width, expec
     sizing["devices"]["feedforward_p"]["w"] = gate_p
     shaped, _scale = ffratio.variant(sizing, width)
     assert {role: shaped["devices"][role]["w"] for role in ffratio.RING} == expected
-    assert min(shaped["devices"][role]["w"] for role in ffratio.GATE) >= size.MIN_W
+    assert min(shaped["devices"][role]["w"] for role in ffratio.GATE) >= kit.MIN_W
 
 
 @pytest.mark.parametrize("width", [0, -0.5, math.nan])
@@ -292,7 +292,7 @@ def test_unknown_start_fails(tmp_path):
 def test_forced_start_holds_in_ngspice(sizing):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     cells = BUILD / "test" / "ffratio" / "cells"
-    emit.run(sizing, cells=cells)
+    emit.views(sizing, cells)
     jobs = []
     for start in ("forced_differential", "forced_common"):
         run = ringsim.Run(ringsim.netlist(cells, "sim"), STAGES, "tt", 27, 1.8, 24e-6, 1e-9, start, 0.93)
@@ -311,17 +311,19 @@ def test_forced_start_holds_in_ngspice(sizing):
 # searches and the relation on a stand-in bench
 
 def stand_in(monkeypatch, lower=0.07, upper=None, undecided=()):
-    """Verdicts of a made-up window, the same at every corner, each run taking 2 s."""
+    """Verdicts of a made-up window, the same at every corner unless an edge is given by corner, each run
+    taking 2 s."""
     def verdict(self, width_um, corner, current_ua, start, section):
+        low = lower.get(corner.name) if isinstance(lower, dict) else lower
         if any(abs(width_um - width) < 1e-9 for width in undecided):
             found = "undecided"
-        elif lower is not None and width_um < lower:
+        elif low is not None and width_um < low:
             found = "latched_common" if start in ("forced_common", "kick") else "oscillating"
         elif upper is not None and width_um > upper:
             found = "latched_differential" if start in ("forced_differential", "kick") else "oscillating"
         else:
             found = "oscillating"
-        record = {"verdict": found, "width_um": width_um, "scale": max(1.0, size.MIN_W / width_um),
+        record = {"verdict": found, "width_um": width_um, "scale": max(1.0, kit.MIN_W / width_um),
                   "corner": corner.name, "current_ua": current_ua, "start": start, "section": section,
                   "folder": str(self.folder / section), "f_mhz": 0.0, "f_nodes_mhz": 0.0, "crossings": 0,
                   "edges": 1, "spread": 0.0, "cpu_s": 2.0}
@@ -429,6 +431,171 @@ def test_design_that_latches_is_not_placed(monkeypatch, sizing, tmp_path):
 def test_place_against_the_window(value, where):
     assert ffratio.place(value, 0.5, 10.0).startswith(where)
     assert ffratio.place(value, None, None).startswith("inside")
+
+
+# short form on a stand-in bench
+
+NARROW, WIDE = 1 / (1 + ffratio.TOLERANCE), 1 / (1 - ffratio.TOLERANCE)
+NUDGE = 1e-3
+
+
+def predicted(lower=0.07, upper=None):
+    return {name: {"current_ua": 24.0, "lower_um": lower, "upper_um": upper} for name in corners.CI}
+
+
+def short_form(sizing, edges, folder):
+    runs, finish = ffratio.short(sizing, edges, folder)
+    return finish([work() for _length, work in runs])
+
+
+def rows_of(result):
+    return {(row["corner"], row["edge"]): row for row in result["rows"]}
+
+
+def within(predicted_um, simulated_um):
+    """The full form's rule on the distance between the predicted and the simulated edge."""
+    return abs(predicted_um - simulated_um) <= ffratio.TOLERANCE * simulated_um
+
+
+def test_short_form_runs(monkeypatch, sizing, tmp_path):
+    stand_in(monkeypatch, lower=0.07, upper=None)
+    runs, _finish = ffratio.short(sizing, predicted(0.07, None), tmp_path)
+    length = STAGES * ringsim.verdict_stop(STAGES, 24e-6) / ringsim.TIME_STEP
+    assert [entry[0] for entry in runs] == pytest.approx([length] * 4 * len(corners.CI))
+    records = [work() for _length, work in runs]
+    assert [(record["corner"], record["section"], record["start"], record["width_um"]) for record in records[:4]] == [
+        ("tt", "lower", "equal", pytest.approx(0.07 * WIDE)),
+        ("tt", "lower", "forced_common", pytest.approx(0.07 * WIDE)),
+        ("tt", "lower", "forced_common", pytest.approx(0.07 * NARROW)),
+        ("tt", "upper", "forced_differential", pytest.approx(3 * 0.84))]
+
+
+# a simulated edge at share times the predicted edge
+@pytest.mark.parametrize("edge, share, reason", [
+    ("lower", WIDE * (1 - NUDGE), ""),
+    ("lower", WIDE * (1 + NUDGE), "inner end from forced_common, latched_common"),
+    ("lower", NARROW * (1 + NUDGE), ""),
+    ("lower", NARROW * (1 - NUDGE), "outer end from forced_common, oscillating"),
+    ("upper", NARROW * (1 + NUDGE), ""),
+    ("upper", NARROW * (1 - NUDGE), "inner end from forced_differential, latched_differential"),
+    ("upper", WIDE * (1 - NUDGE), ""),
+    ("upper", WIDE * (1 + NUDGE), "outer end from forced_differential, oscillating"),
+])
+def test_short_form_at_the_ends_of_the_band(monkeypatch, sizing, tmp_path, edge, share, reason):
+    edge_um = {"lower": 0.07, "upper": 1.5}[edge]
+    window = {"lower": 0.07, "upper": None} | {edge: share * edge_um}
+    stand_in(monkeypatch, **window)
+    result = short_form(sizing, predicted(0.07, 1.5 if edge == "upper" else None), tmp_path)
+    rows = rows_of(result)
+    assert within(edge_um, share * edge_um) is (not reason)
+    assert result["met"] is (not reason)
+    for name in corners.CI:
+        assert rows[(name, edge)]["reason"] == reason
+        assert rows[(name, edge)]["met"] is (not reason)
+        assert rows[(name, "upper" if edge == "lower" else "lower")]["met"]
+
+
+@pytest.mark.parametrize("edge, share, met", [("upper", 1 + NUDGE, True), ("upper", 1 - NUDGE, False),
+                                              ("lower", 1 - NUDGE, True), ("lower", 1 + NUDGE, False)])
+def test_short_form_without_a_predicted_edge(monkeypatch, sizing, tmp_path, edge, share, met):
+    far = ffratio.BRACKETS[edge][-1] * 0.84
+    stand_in(monkeypatch, **({"lower": None, "upper": None} | {edge: share * far}))
+    result = short_form(sizing, predicted(None, None), tmp_path)
+    row = rows_of(result)[("ss_hot", edge)]
+    [record] = row["runs"]
+    assert (record["end"], record["start"]) == ("far", ffratio.EDGE_STARTS[edge])
+    assert record["width_um"] == pytest.approx(far)
+    assert row["met"] is met and result["met"] is met
+    if not met:
+        assert row["reason"] == f"far end from {record['start']}, latched_{record['start'].removeprefix('forced_')}"
+
+
+def test_short_form_agrees_with_the_last_full_report(monkeypatch, sizing, tmp_path):
+    """The lower edges of reports/relations.md, predicted and simulated, at the zero-input current."""
+    predicted_um = {"tt": 0.0484, "ss_hot": 0.0699, "ff_cold": 0.0133}
+    simulated_um = {"tt": 0.0491, "ss_hot": 0.0895, "ff_cold": 0.0102}
+    stand_in(monkeypatch, lower=simulated_um, upper=None)
+    edges = {name: {"current_ua": 24.0, "lower_um": value, "upper_um": None} for name, value in predicted_um.items()}
+    rows = rows_of(short_form(sizing, edges, tmp_path))
+    assert {name: rows[(name, "lower")]["met"] for name in corners.CI} == {
+        name: within(predicted_um[name], simulated_um[name]) for name in corners.CI} == {
+        "tt": True, "ss_hot": False, "ff_cold": False}
+    assert rows[("ss_hot", "lower")]["reason"] == "inner end from forced_common, latched_common"
+    assert rows[("ff_cold", "lower")]["reason"] == "outer end from forced_common, oscillating"
+    assert rows[("ss_hot", "lower")]["band_um"] == pytest.approx((0.0699 / 1.2, 0.0699 / 0.8))
+
+
+@pytest.mark.parametrize("name", ["tt", "ff_cold"])
+def test_short_form_missed_at_one_corner(monkeypatch, sizing, tmp_path, name):
+    stand_in(monkeypatch, lower={"tt": 0.07, "ss_hot": 0.07, "ff_cold": 0.07} | {name: 0.1}, upper=None)
+    result = short_form(sizing, predicted(0.07, None), tmp_path)
+    assert not result["met"]
+    assert [(row["corner"], row["edge"]) for row in result["rows"] if not row["met"]] == [(name, "lower")]
+
+
+@pytest.mark.parametrize("width, reason", [
+    (0.07 * WIDE, "inner end from equal, undecided; inner end from forced_common, undecided"),
+    (0.07 * NARROW, "outer end from forced_common, undecided"),
+    (3 * 0.84, "far end from forced_differential, undecided"),
+])
+def test_undecided_run_misses_the_short_form(monkeypatch, sizing, tmp_path, width, reason):
+    stand_in(monkeypatch, lower=0.07, upper=None, undecided=(width,))
+    result = short_form(sizing, predicted(0.07, None), tmp_path)
+    assert not result["met"]
+    assert {row["reason"] for row in result["rows"] if not row["met"]} == {reason}
+    assert sum(not row["met"] for row in result["rows"]) == 3
+
+
+def test_short_form_text(monkeypatch, sizing, tmp_path):
+    stand_in(monkeypatch, lower=0.07, upper=None)
+    result = short_form(sizing, predicted(0.07, None), tmp_path)
+    json.dumps(result["rows"])
+    text = result["text"]
+    assert text.startswith("## Feedforward window\n")
+    assert "In this short form each edge is decided by runs at the two ends of that band" in text
+    assert text.count(f"| lower | 0.07 | {0.07 * NARROW:.3g} to {0.07 * WIDE:.3g} | met |") == 3
+    assert f"| tt | lower | outer | {0.07 * NARROW:.3g}* | forced_common | latched_common | latched_common |" in text
+    assert "| ff_cold | upper | far | 2.52 | forced_differential | oscillating | oscillating |" in text
+    assert "The 12 ngspice runs took 24 s of CPU time" in text
+
+
+def test_record_without_a_verdict_fails(monkeypatch, sizing, tmp_path):
+    monkeypatch.setattr(ffratio.Bench, "verdict", lambda self, width, corner, current, start, section:
+                        {"start": start, "cpu_s": 2.0})
+    with pytest.raises(ffratio.FfratioError, match="tt lower edge: the run at the inner end gave no verdict"):
+        short_form(sizing, predicted(0.07, None), tmp_path)
+
+
+def test_records_short_of_the_runs_fail(monkeypatch, sizing, tmp_path):
+    stand_in(monkeypatch)
+    runs, finish = ffratio.short(sizing, predicted(0.07, None), tmp_path)
+    with pytest.raises(ffratio.FfratioError, match="11 records for the 12 runs"):
+        finish([work() for _length, work in runs[:-1]])
+
+
+@pytest.mark.parametrize("damage, message", [("missing", "ring.txt: no such file"),
+                                             ("garbled", "ring.txt: line 31 is garbled")])
+def test_missing_or_garbled_run_fails_the_short_form(monkeypatch, sizing, tmp_path, damage, message):
+    netlist = tmp_path / "cco_column.spice"
+    netlist.write_text("* stand-in\n")
+    monkeypatch.setattr(ffratio.Bench, "netlist", lambda self, shaped: netlist)
+    monkeypatch.setattr(ffratio, "start_voltage", lambda sizing, corner, current_ua: VOSC)
+
+    def simulate(run, folder):
+        if damage == "garbled":
+            columns = static(np.linspace(0, run.stop_s, 200), common())
+            names = list(columns)
+            np.savetxt(folder / ringsim.DATA, np.column_stack([columns[name] for name in names]), fmt="%.10e",
+                       header=" ".join(names), comments="")
+            lines = (folder / ringsim.DATA).read_text().splitlines()
+            lines[30] = lines[30].replace("e", "x", 1)
+            (folder / ringsim.DATA).write_text("\n".join(lines) + "\n")
+        return 2.0
+
+    monkeypatch.setattr(ringsim, "simulate", simulate)
+    runs, _finish = ffratio.short(sizing, predicted(0.07, None), tmp_path)
+    with pytest.raises(ringsim.RingsimError, match=message):
+        runs[0][1]()
 
 
 # fault width

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ringsizer import characterise, corners, latchup, size
+from ringsizer import characterise, corners, kit, latchup, size
 
 TT = corners.named("tt")
 CURRENT = 24e-6
@@ -161,7 +161,7 @@ def test_place_takes_the_centre_of_a_bounded_window(windows):
 def test_place_never_goes_below_the_kit(windows):
     windows({"tt": {"zero": window(0.05, None)}})
     width, _ = latchup.place({}, margin=1.0)
-    assert width == size.MIN_W
+    assert width == kit.MIN_W
 
 
 def test_verdict_names_a_stable_state_a_stopped_start_and_a_short_margin():

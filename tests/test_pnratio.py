@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from ringsizer import ROOT, characterise, corners, emit, pnratio, size
+from ringsizer import ROOT, characterise, corners, kit, pnratio, size
 
 DESIGN = ROOT / "designs" / "column.toml"
 TOLERANCE = pnratio.TOLERANCE
@@ -159,7 +159,7 @@ def test_tolerance(error, met):
 def test_deck(sizing, tmp_path):
     corner = corners.named("ss_hot")
     pnratio.prepare(sizing, corner, 0.97, 3.5, tmp_path)
-    library, _spinit = characterise.kit()
+    library, _spinit = kit.models()
     lines = (tmp_path / pnratio.DECK).read_text().splitlines()
     assert lines[0].startswith("chain of 6 inverters, pfet 3.5 um against nfet 0.84 um, at ss_hot")
     assert f".lib {library} ss" in lines and ".temp 85" in lines and "VOSC vosc 0 0.97" in lines
@@ -173,7 +173,7 @@ def test_deck(sizing, tmp_path):
 
 @pytest.mark.parametrize("model", ["pfet_01v8", "nfet_01v8"])
 def test_diffusions_are_the_kit_symbols(model):
-    _root, _pdk, rcfile = emit.kit()
+    rcfile = kit.xschemrc()
     template = (rcfile.parent / "sky130_fd_pr" / f"{model}.sym").read_text().replace('\\\\"', "")
     for setting in re.findall(r"(\w+)='([^']*)'", pnratio.DIFFUSIONS):
         assert f"{setting[0]}='{setting[1]}'" in template
@@ -187,7 +187,7 @@ def test_unknown_kit_fails(sizing, monkeypatch, tmp_path):
 
 # runs with a stand-in simulator
 
-def stand_in_simulator(roots, damage=None):
+def stand_in_simulator(roots, damage=None, points=1500):
     """Writes the measured stage's waves, with rise minus fall delay falling through zero at roots[corner]."""
     def simulate(folder):
         text = (folder / pnratio.DECK).read_text()
@@ -197,7 +197,10 @@ def stand_in_simulator(roots, damage=None):
             return 0.25
         root = roots[corner]
         write(folder / pnratio.DATA, chain_waves(200e-12 * np.sqrt(root / width), 200e-12 * np.sqrt(width / root),
-                                                 float(vosc), points=1500))
+                                                 float(vosc), points=points))
+        if damage == "stuck":
+            columns = kit.read_columns(folder / pnratio.DATA, ["time", SOURCE, LOAD])
+            write(folder / pnratio.DATA, columns | {LOAD: np.full_like(columns["time"], 0.1)})
         if damage == "garbled":
             lines = (folder / pnratio.DATA).read_text().splitlines()
             lines[7] = lines[7].replace("e", "x", 1)
@@ -206,14 +209,22 @@ def stand_in_simulator(roots, damage=None):
     return simulate
 
 
-def start(monkeypatch, tmp_path, sizing, deviations, damage=None):
-    """A run whose ngspice ratio lies below the tool's by the given deviation at each CI corner."""
-    supplies = {"tt": 0.98, "ss_hot": 0.97, "ff_cold": 1.0}
-    monkeypatch.setattr(pnratio, "supply", lambda sizing, corner: supplies[corner.name])
+SUPPLIES = {"tt": 0.98, "ss_hot": 0.97, "ff_cold": 1.0}
+
+
+def stand_in(monkeypatch, sizing, deviations, damage=None, points=1500):
+    """A stand-in simulator whose ngspice ratio lies below the tool's by the given deviation at each CI corner;
+    returns the pfet width of equal delay at each corner."""
+    monkeypatch.setattr(pnratio, "supply", lambda sizing, corner: SUPPLIES[corner.name])
     w_n = sizing["devices"]["inverter_n"]["w"]
-    roots = {name: w_n * pnratio.tool_ratio(sizing, corners.named(name), supplies[name])["ratio"] / (1 + error)
+    roots = {name: w_n * pnratio.tool_ratio(sizing, corners.named(name), SUPPLIES[name])["ratio"] / (1 + error)
              for name, error in zip(corners.CI, deviations)}
-    monkeypatch.setattr(pnratio, "simulate", stand_in_simulator(roots, damage))
+    monkeypatch.setattr(pnratio, "simulate", stand_in_simulator(roots, damage, points))
+    return roots
+
+
+def start(monkeypatch, tmp_path, sizing, deviations, damage=None):
+    stand_in(monkeypatch, sizing, deviations, damage)
     return pnratio.run(sizing, tmp_path / "pn_ratio", parallel=3)
 
 
@@ -252,3 +263,110 @@ def test_root_outside_the_bracket_names_the_corner(monkeypatch, tmp_path, sizing
 def test_missing_or_garbled_run_fails(monkeypatch, tmp_path, sizing, damage, message):
     with pytest.raises(pnratio.PnRatioError, match=f"pn_ratio/tt/run_00/{message}"):
         start(monkeypatch, tmp_path, sizing, (0.0, 0.0, 0.0), damage)
+
+
+# short form with a stand-in simulator
+
+NUDGE = 1e-3
+
+
+def short_form(monkeypatch, tmp_path, sizing, deviations, damage=None):
+    # finer steps than the bisection's stand-in, because a nudge of 0.1 % moves the delays by about 0.2 ps
+    stand_in(monkeypatch, sizing, deviations, damage, points=8000)
+    runs, finish = pnratio.short(sizing, tmp_path / "pn_ratio")
+    return finish([work() for _length, work in runs])
+
+
+def test_short_form_runs_at_the_ends_of_the_band(monkeypatch, tmp_path, sizing):
+    stand_in(monkeypatch, sizing, (0.0, 0.0, 0.0))
+    runs, _finish = pnratio.short(sizing, tmp_path / "pn_ratio")
+    assert [length for length, _work in runs] == [pnratio.CHAIN * pnratio.STOP / pnratio.MAX_STEP] * 6
+    records = [work() for _length, work in runs]
+    w_n = sizing["devices"]["inverter_n"]["w"]
+    for index, name in enumerate(corners.CI):
+        tool = pnratio.tool_ratio(sizing, corners.named(name), SUPPLIES[name])["ratio"]
+        narrow, wide = records[2 * index:2 * index + 2]
+        assert (narrow["w_p_um"], wide["w_p_um"]) == pytest.approx((w_n * tool / (1 + TOLERANCE),
+                                                                    w_n * tool / (1 - TOLERANCE)))
+        deck = (tmp_path / "pn_ratio" / name / "narrow" / pnratio.DECK).read_text()
+        assert f" W={narrow['w_p_um']:.6g} " in deck and f"at {name} and {SUPPLIES[name]:.6g} V" in deck
+
+
+@pytest.mark.parametrize("index", [0, 2])
+@pytest.mark.parametrize("error, reason", [
+    (TOLERANCE - NUDGE, ""),
+    (TOLERANCE + NUDGE, "at the narrow end of .* um, so the tool's ratio lies more than 20 % above ngspice's"),
+    (-TOLERANCE + NUDGE, ""),
+    (-TOLERANCE - NUDGE, "at the wide end of .* um, so the tool's ratio lies more than 20 % below ngspice's"),
+])
+def test_short_form_just_inside_and_outside_the_band(monkeypatch, tmp_path, sizing, index, error, reason):
+    deviations = [0.0, 0.0, 0.0]
+    deviations[index] = error
+    result = short_form(monkeypatch, tmp_path, sizing, deviations)
+    rows = result["rows"]
+    assert result["met"] is (not reason)
+    assert [row["met"] for row in rows] == [not reason if position == index else True for position in range(3)]
+    assert (abs(error) <= TOLERANCE) is rows[index]["met"]
+    if reason:
+        assert re.fullmatch(f"rise minus fall delay is [+-]?[0-9.]+ ps {reason}", rows[index]["reason"])
+
+
+@pytest.mark.parametrize("narrow_ps, wide_ps, met", [(1.0, -1.0, True), (0.0, -1.0, True), (1.0, 0.0, True),
+                                                     (-1.0, -2.0, False), (2.0, 1.0, False)])
+def test_short_row_from_the_delay_differences(narrow_ps, wide_ps, met):
+    tool = {"ratio": 4.0, "r_n": 3000.0, "r_p": 12000.0}
+
+    def record(width, difference_ps):
+        return {"w_p_um": width, "rise_s": 200e-12 + difference_ps * 1e-12, "fall_s": 200e-12, "cpu_s": 1.0}
+
+    entry = pnratio.short_row("tt", 0.98, tool, record(2.8, narrow_ps), record(4.2, wide_ps))
+    assert entry["met"] is met
+    assert entry["difference_s"] == pytest.approx((narrow_ps * 1e-12, wide_ps * 1e-12), abs=1e-18)
+    assert entry["runs"] == 2 and entry["cpu_s"] == 2.0
+
+
+def test_short_form_text(monkeypatch, tmp_path, sizing):
+    result = short_form(monkeypatch, tmp_path, sizing, (0.1, -0.1, 0.0))
+    assert result["met"]
+    text = result["text"]
+    assert text.startswith("## P/N ratio\n")
+    assert "In this short form the chain is run at those two pfet widths" in text
+    assert re.search(r"^\| tt \| 0\.9800 \| \d+\.\d{3} \| 2 \| [+-]\d+\.\d % \| \d+\.\d{3} \| \+\d+\.\d \| "
+                     r"\d+\.\d{3} \| -\d+\.\d \| met \|$", text, re.M)
+    assert "The relation is met at every corner." in text
+    assert "The 6 ngspice runs (ngspice-" in text and "took 2 s of CPU time" in text
+
+
+@pytest.mark.parametrize("damage, message", [("missing", "chain.txt: no such file"),
+                                             ("garbled", "chain.txt: line 8 is garbled"),
+                                             ("stuck", "chain.txt: the output crosses 0.49 V 0 times rising")])
+def test_missing_garbled_or_stuck_run_fails_the_short_form(monkeypatch, tmp_path, sizing, damage, message):
+    with pytest.raises(pnratio.PnRatioError, match=f"pn_ratio/tt/narrow/{message}"):
+        short_form(monkeypatch, tmp_path, sizing, (0.0, 0.0, 0.0), damage)
+
+
+@pytest.mark.parametrize("record", [{"w_p_um": 3.0, "fall_s": 2e-10, "cpu_s": 1.0},
+                                    {"w_p_um": 3.0, "rise_s": "2e-10?", "fall_s": 2e-10, "cpu_s": 1.0},
+                                    {"w_p_um": 3.0, "rise_s": float("nan"), "fall_s": 2e-10, "cpu_s": 1.0}])
+def test_garbled_record_fails_the_short_form(monkeypatch, tmp_path, sizing, record):
+    stand_in(monkeypatch, sizing, (0.0, 0.0, 0.0))
+    runs, finish = pnratio.short(sizing, tmp_path / "pn_ratio")
+    records = [work() for _length, work in runs]
+    records[3] = record
+    with pytest.raises(pnratio.PnRatioError, match="pn_ratio ss_hot wide end: "):
+        finish(records)
+
+
+def test_records_short_of_the_runs_fail(monkeypatch, tmp_path, sizing):
+    stand_in(monkeypatch, sizing, (0.0, 0.0, 0.0))
+    runs, finish = pnratio.short(sizing, tmp_path / "pn_ratio")
+    with pytest.raises(pnratio.PnRatioError, match="5 records for the 6 runs"):
+        finish([work() for _length, work in runs[:5]])
+
+
+def test_band_below_the_kit_minimum_fails(monkeypatch, tmp_path, sizing):
+    stand_in(monkeypatch, sizing, (0.0, 0.0, 0.0))
+    monkeypatch.setattr(pnratio, "tool_ratio", lambda sizing, corner, vosc: {"ratio": 0.5, "r_n": 1.0, "r_p": 0.5})
+    runs, _finish = pnratio.short(sizing, tmp_path / "pn_ratio")
+    with pytest.raises(pnratio.PnRatioError, match="pn_ratio tt: the narrow end of the band, 0.35 um, lies below"):
+        runs[0][1]()

@@ -4,7 +4,7 @@ import shutil
 import numpy as np
 import pytest
 
-from ringsizer import BUILD, ROOT, characterise, emit, ringsim, size, startup
+from ringsizer import BUILD, ROOT, emit, kit, ringsim, size, startup, waves
 
 CASE = ROOT / "tests" / "cases" / "ring_ideal_current.toml"
 DESIGN = ROOT / "designs" / "column.toml"
@@ -48,21 +48,21 @@ def test_edges_agree_with_startup(edges):
 def test_window_of_three_crossings_is_measured():
     frequency = 60e6
     columns = ring_waves(24, frequency, periods=12)
-    crossings = ringsim.rising_crossings(columns["time"], columns["v(p0)"], 0.475)
-    stop = (crossings[ringsim.SETTLE_CROSSINGS + ringsim.MIN_CROSSINGS - 1]
-            + crossings[ringsim.SETTLE_CROSSINGS + ringsim.MIN_CROSSINGS]) / 2
+    crossings = waves.rising_crossings(columns["time"], columns["v(p0)"], 0.475)
+    stop = (crossings[ringsim.SETTLE_CROSSINGS + waves.MIN_CROSSINGS - 1]
+            + crossings[ringsim.SETTLE_CROSSINGS + waves.MIN_CROSSINGS]) / 2
     short = {name: wave[columns["time"] <= stop] for name, wave in columns.items()}
     figures = ringsim.measure(short, 24)
-    assert figures["crossings"] == ringsim.MIN_CROSSINGS
+    assert figures["crossings"] == waves.MIN_CROSSINGS
     assert figures["f_mhz"] == pytest.approx(60, rel=1e-3)
 
 
 def test_window_of_two_crossings_fails():
     frequency = 60e6
     columns = ring_waves(24, frequency, periods=12)
-    crossings = ringsim.rising_crossings(columns["time"], columns["v(p0)"], 0.475)
-    stop = (crossings[ringsim.SETTLE_CROSSINGS + ringsim.MIN_CROSSINGS - 2]
-            + crossings[ringsim.SETTLE_CROSSINGS + ringsim.MIN_CROSSINGS - 1]) / 2
+    crossings = waves.rising_crossings(columns["time"], columns["v(p0)"], 0.475)
+    stop = (crossings[ringsim.SETTLE_CROSSINGS + waves.MIN_CROSSINGS - 2]
+            + crossings[ringsim.SETTLE_CROSSINGS + waves.MIN_CROSSINGS - 1]) / 2
     short = {name: wave[columns["time"] <= stop] for name, wave in columns.items()}
     with pytest.raises(ringsim.RingsimError, match="fewer than 3"):
         ringsim.measure(short, 24)
@@ -117,13 +117,13 @@ def test_missing_phase_column_fails(tmp_path):
 
 def test_missing_pdk_root_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(characterise.CharacteriseError, match="PDK_ROOT is not set"):
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
         ringsim.prepare(ringsim.Run(tmp_path / "ring.spice", 24, "tt", 27, 1.8, 30e-6, 1e-7), tmp_path)
 
 
 def test_unknown_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK", "nokit")
-    with pytest.raises(characterise.CharacteriseError, match="nokit"):
+    with pytest.raises(kit.KitError, match="nokit"):
         ringsim.prepare(ringsim.Run(tmp_path / "ring.spice", 24, "tt", 27, 1.8, 30e-6, 1e-7), tmp_path)
 
 
@@ -132,7 +132,7 @@ def test_deck(tmp_path):
     netlist.write_text("* stand-in\n")
     run = ringsim.Run(netlist, 12, "ss", -40, 1.8, 30e-6, 200e-9)
     ringsim.prepare(run, tmp_path / "run")
-    library, spinit = characterise.kit()
+    library, spinit = kit.models()
     text = (tmp_path / "run" / ringsim.DECK).read_text()
     lines = text.splitlines()
     assert lines[0].startswith("column ring of 12 stages on 30 uA")
@@ -203,10 +203,10 @@ def test_ngspice_reproduces_a_case_point():
     sizing["stages"] = ring["stages"]
     sizing["devices"].update({role: dict(device) for role, device in ring["devices"].items()})
     cells = BUILD / "test" / "ringsim" / "cells"
-    emit.run(sizing, cells=cells)
+    emit.views(sizing, cells)
 
     # the shortest run that still holds a window of three crossings
-    stop = (ringsim.SETTLE_CROSSINGS + ringsim.MIN_CROSSINGS + 1.5) / (committed * 1e6)
+    stop = (ringsim.SETTLE_CROSSINGS + waves.MIN_CROSSINGS + 1.5) / (committed * 1e6)
     run = ringsim.Run(ringsim.netlist(cells, "sim"), ring["stages"], "tt", 27, 1.8, 30e-6, stop)
     [figures] = ringsim.run_all([(run, BUILD / "test" / "ringsim" / "tt_30ua_sim")])
     assert figures["f_mhz"] == pytest.approx(committed, rel=0.005)

@@ -4,7 +4,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from ringsizer import ROOT, characterise, size, vtmismatch
+from ringsizer import ROOT, characterise, designfile, kit, latchup, size
 
 DESIGN = ROOT / "designs" / "column.toml"
 FIRST_CUT = ROOT / "tests" / "cases" / "first_cut.toml"
@@ -58,7 +58,7 @@ def test_default_design_meets_its_targets(sizing):
 def test_derived_devices_lie_on_the_table_grid(sizing):
     for role, device in sizing["devices"].items():
         finger = device["w"] / device["nf"]
-        assert finger >= size.MIN_W and device["l"] >= size.MIN_L, role
+        assert finger >= kit.MIN_W and device["l"] >= kit.MIN_L, role
         if not role.startswith("feedforward"):
             assert round(finger, 4) in characterise.WIDTHS, role
             assert device["l"] in characterise.LENGTHS, role
@@ -76,7 +76,7 @@ def test_garbled_design_fails(design):
         size.size(design("stages = 24", "stages = = 24"))
 
 
-@pytest.mark.parametrize("key", list(size.TARGETS))
+@pytest.mark.parametrize("key", list(designfile.TARGETS))
 def test_missing_target_is_named(design, key):
     text = DESIGN.read_text()
     line = next(line for line in text.splitlines() if line.startswith(f"{key} ="))
@@ -204,7 +204,7 @@ def test_bias_source_against_a_hand_calculation(sizing):
 
     # its share of the mismatch: gm/ID times sigma VT times the mid-scale slope over the frequency
     gm_id = table.lookup("gm_id", w=finger, l=length, vgs=vsg, vds=vsd)
-    sigma_vt = vtmismatch.COEFFICIENT_MV_UM[device["model"]] * 1e-3 / math.sqrt(device["w"] * length)
+    sigma_vt = kit.COEFFICIENT_MV_UM[device["model"]] * 1e-3 / math.sqrt(device["w"] * length)
     share = gm_id * sigma_vt * row["kcco_mid_hz_per_a"] * sizing["bias"]["i_zero_ua"] * 1e-6 / (row["f_mid_mhz"] * 1e6)
     assert sizing["predicted"]["mismatch"]["bias_pct"] == pytest.approx(100 * share, rel=0.02)
 
@@ -216,12 +216,15 @@ def test_bias_width_rule_against_the_first_cut():
 
 # a design that gives its devices
 
-def test_first_cut_keeps_its_devices():
+def test_first_cut_keeps_its_devices(monkeypatch):
+    # a stand-in window, whose lower edge of 0.3 um with the first cut's margin of 1.0 places the gate at 0.6 um
+    window = {"current_ua": 24.0, "lower_um": 0.3, "upper_um": None, "widest_um": 6.72}
+    monkeypatch.setattr(latchup, "edges_of", lambda sizing: {"tt": {"zero": window}})
     sizing = size.size(FIRST_CUT)
     assert sizing["devices"]["inverter_p"]["w"] == 1.68
     assert sizing["bias"]["i_mid_ua"] == pytest.approx(24 + 18 / 2)
     gate = sizing["devices"]["feedforward_n"]
-    assert gate["w"] == sizing["feedforward"]["placed_um"] >= size.MIN_W
+    assert gate["w"] == sizing["feedforward"]["placed_um"] == 0.6
     assert sizing["devices"]["feedforward_p"]["w"] == pytest.approx(2 * gate["w"])
 
 

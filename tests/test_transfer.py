@@ -6,7 +6,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from ringsizer import ROOT, corners, predict, size, transfer
+from ringsizer import ROOT, corners, predict, size, transfer, waves
 
 DECK = ROOT / "benches" / "transfer.sp"
 DESIGN = ROOT / "designs" / "column.toml"
@@ -50,7 +50,7 @@ def bench(monkeypatch, tmp_path):
     for name, value in TT_ENVIRONMENT.items():
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(transfer, "bench_model", lambda corner: staircase_model())
-    monkeypatch.setattr(predict, "TABLE", predict_table(tmp_path / "predict" / "column.json"))
+    monkeypatch.setattr(transfer, "PREDICTION", predict_table(tmp_path / "predict" / "column.json"))
 
 
 # waveforms
@@ -122,26 +122,26 @@ def stop(path, indices, step=0.1e-6, settle=0.2e-6):
 def test_frequency_of_known_waveform(make):
     frequency = 73.3e6
     time, wave = make(frequency, 200e-9)
-    crossings = transfer.rising_crossings(time, wave, 0.45)
+    crossings = waves.rising_crossings(time, wave, 0.45)
     assert len(crossings) == 15
-    assert transfer.frequency_mhz(crossings) == pytest.approx(73.3, rel=1e-3)
+    assert waves.frequency_mhz(crossings) == pytest.approx(73.3, rel=1e-3)
 
 
 def test_two_crossings_read_zero():
     time, wave = sine(73.3e6, 1.5 / 73.3e6 + 1e-9)
-    crossings = transfer.rising_crossings(time, wave, 0.45)
+    crossings = waves.rising_crossings(time, wave, 0.45)
     assert len(crossings) == 2
-    assert transfer.frequency_mhz(crossings) == 0.0
+    assert waves.frequency_mhz(crossings) == 0.0
 
 
 def test_three_crossings_read_frequency():
     time, wave = sine(73.3e6, 2.5 / 73.3e6 + 1e-9)
-    crossings = transfer.rising_crossings(time, wave, 0.45)
+    crossings = waves.rising_crossings(time, wave, 0.45)
     assert len(crossings) == 3
-    assert transfer.frequency_mhz(crossings) == pytest.approx(73.3, rel=1e-3)
+    assert waves.frequency_mhz(crossings) == pytest.approx(73.3, rel=1e-3)
 
 
-@pytest.mark.parametrize("count, reads", [(transfer.MIN_CROSSINGS - 1, False), (transfer.MIN_CROSSINGS, True)])
+@pytest.mark.parametrize("count, reads", [(waves.MIN_CROSSINGS - 1, False), (waves.MIN_CROSSINGS, True)])
 def test_step_window_crossing_limit(count, reads):
     period = 1 / 73.3e6
     inside = count + transfer.OPENING_CROSSING - 1
@@ -339,7 +339,7 @@ def test_step_crossing_rule(crossings, good):
 @pytest.mark.parametrize("step, good", [(100.5e-9, False), (101.5e-9, True)])
 def test_main_step_crossing_rule(tmp_path, capsys, bench, step, good):
     staircase(tmp_path, step=step)
-    predict_table(predict.TABLE, {("ss_cold", 1.52, "zero"): 30.0})
+    predict_table(transfer.PREDICTION, {("ss_cold", 1.52, "zero"): 30.0})
     code = transfer.main([str(tmp_path)])
     out = capsys.readouterr()
     if good:
@@ -407,13 +407,13 @@ def test_prediction_table_without_a_corner_fails(tmp_path):
 def test_main_without_prediction_table_fails(tmp_path, capsys, bench, how):
     staircase(tmp_path)
     if how == "missing":
-        predict.TABLE.unlink()
+        transfer.PREDICTION.unlink()
     else:
-        predict.TABLE.write_text("{ rows")
+        transfer.PREDICTION.write_text("{ rows")
     assert transfer.main([str(tmp_path)]) == 1
     out = capsys.readouterr()
     assert out.out == ""
-    assert out.err.startswith(f"transfer: {predict.TABLE}: ")
+    assert out.err.startswith(f"transfer: {transfer.PREDICTION}: ")
 
 
 # broken output
@@ -508,6 +508,66 @@ def test_no_measured_figure_gives_failing_error(measured):
     assert transfer.NO_FIGURE_ERR_PCT > 15
 
 
+# the predict stage's curves, as the bench reads them
+
+def bench_table(path, entries=None):
+    """A bench table of the predict stage, by default tt alone: 30 MHz at 10 uA and 50 MHz at 20 uA."""
+    entries = entries or [{"corner": "tt", "process": "tt", "temp": 27.0, "vosc_v": [0.7, 0.9, 1.1],
+                           "current_a": [10e-6, 20e-6, 40e-6], "f_hz": [30e6, 50e6, 80e6],
+                           "kcco_hz_per_a": [2e12, 1e12, 2e12]}]
+    path.write_text(predict.bench_json({"design": "column"}, entries))
+    return path
+
+
+def test_bench_model_interpolates_between_its_points(tmp_path):
+    at = transfer.bench_model(corners.named("tt"), bench_table(tmp_path / "bench.json"))
+    assert at(15e-6) == (pytest.approx(40e6), pytest.approx(1.5e12))
+    assert at(40e-6) == (pytest.approx(80e6), pytest.approx(2e12))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_bench_model_takes_the_bench_corner_in_either_order(tmp_path, reverse):
+    entries = [{"corner": name, "process": process, "temp": temp, "vosc_v": [0.7, 0.9],
+                "current_a": [10e-6, 20e-6], "f_hz": [f_mhz * 1e6, 2 * f_mhz * 1e6], "kcco_hz_per_a": [1e12, 1e12]}
+               for name, process, temp, f_mhz in (("tt", "tt", 27.0, 30.0), ("ss_hot", "ss", 85.0, 20.0))]
+    path = bench_table(tmp_path / "bench.json", entries[::-1] if reverse else entries)
+    assert transfer.bench_model(corners.named("ss_hot"), path)(10e-6)[0] == pytest.approx(20e6)
+    assert transfer.bench_model(corners.named("tt"), path)(10e-6)[0] == pytest.approx(30e6)
+    # the crossing of the low wiring shares ss_hot's process and temperature, and the bench's wiring
+    assert transfer.bench_model(corners.named("ss_low_rc"), path)(10e-6)[0] == pytest.approx(20e6)
+
+
+@pytest.mark.parametrize("current, good", [(40e-6, True), (40.01e-6, False), (10e-6, True), (9.99e-6, False)])
+def test_bench_model_outside_its_curve_fails(tmp_path, current, good):
+    at = transfer.bench_model(corners.named("tt"), bench_table(tmp_path / "bench.json"))
+    if good:
+        assert at(current)[0] > 0
+    else:
+        with pytest.raises(transfer.TransferError, match="outside the curve at tt"):
+            at(current)
+
+
+@pytest.mark.parametrize("change, words", [
+    (None, "no bench table"),
+    ("{ corners", "garbled bench table"),
+    ('{"corners": [{"corner": "tt"}]}', "garbled bench table"),
+    ('{"corners": []}', "no curve at tt and 27 C"),
+    ({"current_a": [10e-6, 20e-6]}, "unequal or too few points"),
+    ({"current_a": [10e-6, 30e-6, 20e-6]}, "does not rise"),
+    ({"f_hz": [30e6, float("nan"), 80e6]}, "not finite"),
+], ids=["missing", "garbled", "no columns", "no corner", "short column", "current falls", "not finite"])
+def test_bad_bench_table_fails(tmp_path, change, words):
+    path = tmp_path / "bench.json"
+    if isinstance(change, str):
+        path.write_text(change)
+    elif isinstance(change, dict):
+        entry = json.loads(bench_table(path).read_text())["corners"][0] | change
+        path.write_text(json.dumps({"corners": [entry]}))
+    with pytest.raises(transfer.TransferError, match=words) as raised:
+        transfer.bench_model(corners.named("tt"), path)
+    assert str(raised.value).startswith(f"{path}: ")
+
+
 def test_stopped_ring_fails_the_predictions(tmp_path):
     staircase(tmp_path)
     data = tmp_path / transfer.DATA
@@ -542,7 +602,7 @@ def test_latched_ring_prints_failing_figures(tmp_path, capsys, bench, monkeypatc
 
     def latched(corner):
         def at(current):
-            raise predict.PredictError(f"{current * 1e6:.4g} uA lies outside the ring's range")
+            raise transfer.TransferError(f"{current * 1e6:.4g} uA lies outside the curve")
         return at
     monkeypatch.setattr(transfer, "bench_model", latched)
 
@@ -579,7 +639,7 @@ def test_bad_bench_corner_fails(name, value, words):
 
 def test_main_without_a_corner_fails(tmp_path, monkeypatch, capsys):
     staircase(tmp_path)
-    monkeypatch.setattr(predict, "TABLE", predict_table(tmp_path / "predict" / "column.json"))
+    monkeypatch.setattr(transfer, "PREDICTION", predict_table(tmp_path / "predict" / "column.json"))
     for name in TT_ENVIRONMENT:
         monkeypatch.delenv(name, raising=False)
     assert transfer.main([str(tmp_path)]) == 1

@@ -3,9 +3,9 @@ import math
 
 import pytest
 
-from ringsizer import vtmismatch
+from ringsizer import kit, vtmismatch
 
-NFET, PFET = vtmismatch.MODELS
+NFET, PFET = kit.MODELS
 CASE = json.loads(vtmismatch.CASE.read_text())
 # a third area between the case's two, with its own seed so that the draws are not the case's
 LIVE_SIDE, LIVE_DEVICES, LIVE_SEED = 2.0, 60, vtmismatch.SEED + 1
@@ -21,20 +21,20 @@ def printed(path, values):
 def test_case_is_generated():
     assert CASE["generated_by"] == vtmismatch.COMMAND
     assert CASE["devices"] >= 150 and CASE["seed"] == vtmismatch.SEED
-    assert set(CASE["models"]) == set(vtmismatch.MODELS)
+    assert set(CASE["models"]) == set(kit.MODELS)
 
 
-@pytest.mark.parametrize("model", vtmismatch.MODELS)
+@pytest.mark.parametrize("model", kit.MODELS)
 def test_constant_is_the_mean_of_the_case(model):
     rows = CASE["models"][model]
     assert len(rows) == 2
     mean = sum(row["coefficient_mv_um"] for row in rows) / len(rows)
-    assert vtmismatch.COEFFICIENT_MV_UM[model] == round(mean, 1)
+    assert kit.COEFFICIENT_MV_UM[model] == round(mean, 1)
     for row in rows:
-        assert row["coefficient_mv_um"] == pytest.approx(vtmismatch.COEFFICIENT_MV_UM[model], rel=0.15), row
+        assert row["coefficient_mv_um"] == pytest.approx(kit.COEFFICIENT_MV_UM[model], rel=0.15), row
 
 
-@pytest.mark.parametrize("model", vtmismatch.MODELS)
+@pytest.mark.parametrize("model", kit.MODELS)
 def test_areas_follow_pelgrom(model):
     small, large = sorted(CASE["models"][model], key=lambda row: row["w_um"] * row["l_um"])
     assert small["coefficient_mv_um"] == pytest.approx(large["coefficient_mv_um"], rel=0.15)
@@ -43,23 +43,23 @@ def test_areas_follow_pelgrom(model):
 # sigma_vt
 
 def test_sigma_vt_by_hand(monkeypatch):
-    monkeypatch.setitem(vtmismatch.COEFFICIENT_MV_UM, PFET, 5.0)
-    assert vtmismatch.sigma_vt(PFET, 2.0, 2.0) == pytest.approx(2.5e-3, rel=1e-3)
-    assert vtmismatch.sigma_vt(PFET, 0.5, 8.0) == pytest.approx(2.5e-3, rel=1e-3)
+    monkeypatch.setitem(kit.COEFFICIENT_MV_UM, PFET, 5.0)
+    assert kit.sigma_vt(PFET, 2.0, 2.0) == pytest.approx(2.5e-3, rel=1e-3)
+    assert kit.sigma_vt(PFET, 0.5, 8.0) == pytest.approx(2.5e-3, rel=1e-3)
 
 
 def test_nfet_geometry_by_hand(monkeypatch):
     # at 1 x 1 um the kit's factor is 1.056 * 1.210 * 1.055
-    assert vtmismatch.geometry(NFET, 1.0, 1.0) == pytest.approx(1.3483, rel=1e-3)
-    assert vtmismatch.geometry(PFET, 0.42, 0.15) == 1.0
-    monkeypatch.setitem(vtmismatch.COEFFICIENT_MV_UM, NFET, 5.0)
-    assert vtmismatch.sigma_vt(NFET, 1.0, 1.0) == pytest.approx(5.0e-3 * 1.3483, rel=1e-3)
+    assert kit.geometry(NFET, 1.0, 1.0) == pytest.approx(1.3483, rel=1e-3)
+    assert kit.geometry(PFET, 0.42, 0.15) == 1.0
+    monkeypatch.setitem(kit.COEFFICIENT_MV_UM, NFET, 5.0)
+    assert kit.sigma_vt(NFET, 1.0, 1.0) == pytest.approx(5.0e-3 * 1.3483, rel=1e-3)
 
 
 @pytest.mark.parametrize("model, w, l", [("nokit", 1.0, 1.0), (NFET, 0.0, 1.0), (NFET, 1.0, -1.0)])
 def test_sigma_vt_refuses(model, w, l):
-    with pytest.raises(vtmismatch.VtMismatchError):
-        vtmismatch.sigma_vt(model, w, l)
+    with pytest.raises(kit.KitError):
+        kit.sigma_vt(model, w, l)
 
 
 # the parser
@@ -123,9 +123,9 @@ def test_deck_has_one_device_and_source_each():
     assert "x3 d3 d3 0 0 sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1" in text
 
 
-@pytest.mark.parametrize("model", vtmismatch.MODELS)
+@pytest.mark.parametrize("model", kit.MODELS)
 def test_live_run_lands_near_the_constant(model):
     result = vtmismatch.measure(model, LIVE_SIDE, LIVE_SIDE, devices=LIVE_DEVICES, seed=LIVE_SEED)
     assert math.isfinite(result["sigma_mv"]) and result["sigma_mv"] > 0
-    assert result["sigma_mv"] == pytest.approx(vtmismatch.sigma_vt(model, LIVE_SIDE, LIVE_SIDE) * 1e3, rel=0.35)
-    assert result["coefficient_mv_um"] == pytest.approx(vtmismatch.COEFFICIENT_MV_UM[model], rel=0.35)
+    assert result["sigma_mv"] == pytest.approx(kit.sigma_vt(model, LIVE_SIDE, LIVE_SIDE) * 1e3, rel=0.35)
+    assert result["coefficient_mv_um"] == pytest.approx(kit.COEFFICIENT_MV_UM[model], rel=0.35)

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from ringsizer import ROOT, draw, place, size, wirecap
+from ringsizer import ROOT, draw, kit, place, size, wirecap
 
 PHASES = [f"{polarity}{k}" for polarity in "PN" for k in range(24)]
 ATTO = 1e-18
@@ -44,7 +44,7 @@ def farads(value):
 
 @pytest.fixture(scope="module")
 def kit_file():
-    return wirecap.tech_file()
+    return kit.tech_file()
 
 
 def test_kit_coefficients():
@@ -68,7 +68,7 @@ def test_unknown_variant_is_refused():
 
 def test_missing_kit_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(wirecap.WirecapError, match="PDK_ROOT is not set"):
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
         wirecap.coefficients()
 
 

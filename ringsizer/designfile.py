@@ -1,0 +1,99 @@
+import tomllib
+from pathlib import Path
+
+from ringsizer import kit
+
+# targets of a derived design: kind and the range a value may take
+TARGETS = {
+    "f_zero_mhz": (float, 1.0, 1000.0),
+    "span_mhz": (float, 0.1, 1000.0),
+    "span_margin": (float, 0.0, 5.0),
+    "linearity_pct": (float, 0.01, 50.0),
+    "linearity_margin": (float, 0.0, 5.0),
+    "i_mid_ua": (float, 0.1, 1000.0),
+    "mismatch_pct": (float, 0.01, 50.0),
+    "mismatch_margin": (float, 0.0, 5.0),
+    "pitch_um": (float, 1.0, 1000.0),
+    "columns": (int, 1, 1 << 20),
+}
+
+
+class DesignError(ValueError):
+    pass
+
+
+def load(path):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            design = tomllib.load(handle)
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such design file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: {error}") from None
+    return design
+
+
+def device(path, role, entry, width=None):
+    model = entry.get("model")
+    if model not in kit.MODELS:
+        raise DesignError(f"{path}: device {role} has model {model!r}, expected one of {', '.join(kit.MODELS)}")
+    try:
+        w = float(entry["w"] if width is None else width)
+        l = float(entry["l"])
+        nf = int(entry.get("nf", 1))
+    except (KeyError, TypeError, ValueError) as error:
+        raise DesignError(f"{path}: device {role} needs numeric w and l ({error})") from None
+    if nf < 1 or w / nf < kit.MIN_W - 1e-9 or l < kit.MIN_L - 1e-9:
+        raise DesignError(f"{path}: device {role} is below the kit minimum (w/nf {w / max(nf, 1):.3f} um, l {l:.3f} um)")
+    return {"model": model, "w": round(w, 4), "l": round(l, 4), "nf": nf}
+
+
+def stages(path, design):
+    count = design.get("stages")
+    if not isinstance(count, int) or isinstance(count, bool) or count < 3:
+        raise DesignError(f"{path}: stages must be a whole number of 3 or more, not {count!r}")
+    return count
+
+
+def vdd(path, design):
+    value = design.get("supply", {}).get("vdd", 1.8)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 1.0 <= value <= 2.0:
+        raise DesignError(f"{path}: supply vdd must be a number from 1.0 to 2.0 V, not {value!r}")
+    return float(value)
+
+
+def margin(path, feedforward):
+    try:
+        value = float(feedforward["margin"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise DesignError(f"{path}: [feedforward] needs a numeric margin ({error})") from None
+    if not value >= 0:
+        raise DesignError(f"{path}: [feedforward] margin must be zero or more")
+    return value
+
+
+def targets(path, design):
+    """The [targets] table checked key by key, with the feedforward margin."""
+    table = design["targets"]
+    if not isinstance(table, dict):
+        raise DesignError(f"{path}: targets must be a table")
+    unknown = sorted(set(table) - set(TARGETS))
+    if unknown:
+        raise DesignError(f"{path}: targets has no key {unknown[0]!r}; the keys are {', '.join(TARGETS)}")
+    found = {}
+    for key, (kind, low, high) in TARGETS.items():
+        if key not in table:
+            raise DesignError(f"{path}: targets.{key} is missing")
+        value = table[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int)):
+            raise DesignError(f"{path}: targets.{key} must be a {'whole number' if kind is int else 'number'}, "
+                              f"not {value!r}")
+        if not low <= value <= high:
+            raise DesignError(f"{path}: targets.{key} = {value!r} lies outside {low:g} to {high:g}")
+        found[key] = kind(value)
+    feedforward = design.get("feedforward")
+    if not isinstance(feedforward, dict):
+        raise DesignError(f"{path}: no [feedforward] table with the latch-up margin")
+    found["feedforward_margin"] = margin(path, feedforward)
+    return found

@@ -8,13 +8,14 @@ Two commands do all the set-up on a fresh machine with the SKY130 PDK under `$PD
 
 | command | what it does |
 |---|---|
-| `make` | makes the Python environment in `.venv`, then runs every stage of `ringsizer all` on the default design (`designs/column.toml`) |
-| `make test` | `make`, then the unit tests, the relations stage, `signoff run` on every configuration in `signoff/`, and then prints `signoff/pending` |
+| `make` | makes the Python environment in `.venv`, then runs every stage on the default design (`designs/column.toml`); a stage runs again only when its inputs, its own module or a floor below it changed, so a second `make` on an unchanged tree does nothing |
+| `make test` | `make`, reusing what it built, then the unit tests, the relations in short form, `signoff run` on every configuration in `signoff/`, and then prints `signoff/pending`, with the CPU time of each part |
+| `make relations` | the relations in full, with the bisections that give each simulated figure, outside CI; it copies the report to `reports/relations.md`, which names the commit it was made at |
 | `make crossings` | `signoff run` of the transfer bench at the crossing corners (`signoff/crossings.toml`), which is not part of `make test` |
 | `.venv/bin/python -m ringsizer.vtmismatch` | the Monte Carlo of single nfet_01v8 and pfet_01v8 devices at two gate areas that gives the threshold-mismatch coefficients of the size stage (`tests/cases/vt_mismatch.json`) |
 | `.venv/bin/python -m ringsizer.ffratio crossings NETLIST` | the extracted ring (such as `build/signoff/core/netlists/cco_column.spice`) at the four sf and fs crossings, started from forced latched patterns and from equal nodes, at the zero-input and full-scale currents (`build/reports/ffratio_crossings.md`), outside CI |
 
-The stages can also be run one at a time, as `.venv/bin/ringsizer STAGE [DESIGN]`. Everything they write goes under `build/`.
+The stages can also be run one at a time, as `.venv/bin/ringsizer STAGE [DESIGN]`. Everything they write goes under `build/`. Each stage sizes the design first, and the size stage keeps its result in `build/size/derived.json` while the design file, the device tables and the code it rests on are unchanged.
 
 | stage | what it writes |
 |---|---|
@@ -24,8 +25,8 @@ The stages can also be run one at a time, as `.venv/bin/ringsizer STAGE [DESIGN]
 | `emit` | xschem schematics, symbols and the LVS netlist (`build/cells`), the simulation netlist with the drawn drain and source areas (`build/cells/sim`), and the transfer and mismatch bench decks with the sizing's currents and bias (`build/benches`) |
 | `draw` | one Magic layout for each distinct device shape (`build/devices`) |
 | `place` | the column strip and its wiring geometry by net and layer (`build/gds`) |
-| `predict` | f, KCCO, VOSC, node capacitance, crowbar and leakage current at zero, mid and full scale for every corner, at its supply and at 100 mV less (`build/predict`) |
-| `relations` | the reference relations against ngspice (`build/reports/relations.md`): KCCO by stage count, the PMOS-to-NMOS width ratio, and the feedforward window's edges; not part of `all`, because it simulates for several minutes |
+| `predict` | f, KCCO, VOSC, node capacitance, crowbar and leakage current at zero, mid and full scale for every corner, at its supply and at 100 mV less (`build/predict/column.txt` and `column.json`), and for the transfer bench f, KCCO and VOSC against the ring current at every corner with the nominal wiring that signoff extracts (`build/predict/bench.json`) |
+| `relations` | the reference relations against ngspice (`build/reports`): KCCO by stage count, the PMOS-to-NMOS width ratio, and the feedforward window's edges. Its short form runs only the ends of each tolerance band, which decide the verdict, and `--full` adds the bisections. It is not part of `all`. |
 
 A design file states targets, and the size stage derives every device from them. A missing, garbled or unreachable target stops the size stage with one line that names its key.
 
@@ -71,12 +72,23 @@ The limits in `signoff/core.limits.toml` and `signoff/pixel.limits.toml` are cop
 
 | folder | holds |
 |---|---|
-| `ringsizer/` | the tool, one module a stage, with the wiring capacitance (`wirecap`), the ring runs (`ringsim`), the relations' ngspice sides (`pnratio`, `ffratio`), the threshold-mismatch coefficients (`vtmismatch`), and the decks and post scripts of the transfer and mismatch benches (`transfer`, `mismatch`) |
+| `ringsizer/` | the tool, one module a stage |
 | `designs/` | design files, which state targets |
 | `cells/` | schematics and netlists written by the tool |
 | `benches/` | ngspice decks, written by the emit stage |
 | `signoff/` | the configurations, the copies of the locked limits, and the pending list |
 | `tests/` | unit tests, with inputs in `tests/cases` and patches in `tests/faults` |
 | `doc/` | the column strip's design notes and the review table of the plan's findings |
-| `reports/` | the relations report, generated |
+| `reports/` | the relations report, generated by `make relations` |
 | `build/` | everything generated, never committed |
+
+The modules stand in floors, and none imports one above it or closes a circle with another. `tests/test_floors.py` reads the imports of every module and holds them to this table. A bench's post script reads what the predict stage wrote under `build/`, and never the model or the device tables.
+
+| floor | modules |
+|---|---|
+| ground | `kit` (the kit's location, model names, least sizes and threshold mismatch, the ngspice runner and the wrdata reader), `corners`, `designfile` (the design file and its errors), `waves` (crossings and means of simulated waveforms) |
+| devices and benches | `characterise` (device tables), `wirecap` (wiring capacitance), `draw` (device layouts), and the benches' decks and post scripts: `transfer`, `mismatch`, `startup` |
+| model | `device` (one transistor from its table, with its drawn diffusions), `model` (ring delay and current), `latchup` (static states and the feedforward window) |
+| size | `size`, `predict` |
+| views | `emit` (schematics, netlists, bench decks), `place` (the strip) |
+| studies and command line | `ringsim` (ring runs), `pnratio` and `ffratio` (the relations' ngspice sides), `relations`, `vtmismatch` (threshold-mismatch coefficients), `cli` |
