@@ -100,11 +100,13 @@ crossings: all
 	$(TIME) "signoff run crossings: %U s user, %S s system, %e s elapsed" \
 	  signoff run signoff/crossings.toml --only spec
 
-# After the build, the unit tests, the relations and signoff run side by side, each part's output printed whole
-# when it ends, with its CPU time.
+# The parts run one after another, because ngspice runs that share the cores with another part's take several
+# times their CPU time.
 test: $(RINGSIZER)
-	$(TIME) "build: %U s user, %S s system, %e s elapsed" $(MAKE) --no-print-directory -j 3 --output-sync=target all
-	$(MAKE) --no-print-directory -j 3 --output-sync=target unit relations-short signoff
+	$(TIME) "build: %U s user, %S s system, %e s elapsed" $(MAKE) --no-print-directory all
+	$(MAKE) --no-print-directory unit
+	$(MAKE) --no-print-directory relations-short
+	$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build

@@ -465,7 +465,13 @@ The size stage's magnitudes are listed (it takes the slope's size alone). The ca
 Reference relations
 -------------------
 
-``ringsizer relations`` runs three relations against ngspice and writes one report, ``reports/relations.md``, a copy of what the stage wrote in ``build/reports`` for the derived design (zero-input 16.13 uA, mid-scale 26.17 uA) at commit 55af775. A missed relation passes the stage only while its row stands in the pending list.
+``ringsizer relations`` runs three relations against ngspice. In CI it runs in short form, where each relation takes its verdict from the fewest runs that decide it:
+
+- stages: the rings of 12, 24 and 48 stages at the zero-input and the full-scale ring current, six runs. Each run lasts for its crossings at 0.75 of the model's frequency, instead of the floor frequency, which would run the 48-stage ring at the zero-input current more than twice as long.
+- pn_ratio: the chain at the two ends of the 20 % band around the tool's ratio at each corner, where the rise delay minus the fall delay must change sign.
+- ff_ratio: at each corner, the runs at the two ends of the 20 % band around each predicted edge, from equal nodes and from the forced pattern at the inner end and from the forced pattern at the outer end, which must oscillate and stay latched. Where no edge is predicted, one run from the forced pattern at the far end of the bracket must oscillate.
+
+``make relations`` runs the relations in full, with the bisections that give each simulated figure, outside CI, and copies its report to ``reports/relations.md``, which names the commit it was made at. The short form agrees with the full form's verdicts below. A missed relation passes the stage only while its row stands in the pending list, and a met relation fails it while its row still stands there.
 
 .. list-table::
    :header-rows: 1

@@ -358,18 +358,23 @@ def rules():
             "the nodes form the differential or the common-mode pattern.")
 
 
-def relation_text(sizing, rows, runs, cpu_s):
+def opening(sizing):
+    """The first sentence of the relation's report section, the same in both forms."""
     zero = sizing["bias"]["i_zero_ua"]
     gate = sizing["devices"]["feedforward_p"]["w"] / sizing["devices"]["feedforward_n"]["w"]
+    return (f"The ring of design {sizing['design']} is emitted with the feedforward nfet at each width below and "
+            f"its pfet at the gate's own ratio of {gate:.3g}, and simulated at the CI corners on an ideal "
+            f"{zero:g} uA, the zero-input ring current, into IIN with the bias source off.")
+
+
+def relation_text(sizing, rows, runs, cpu_s):
     lines = [
         "## Feedforward window",
         "",
-        f"The ring of design {sizing['design']} is emitted with the feedforward nfet at each width below and "
-        f"its pfet at the gate's own ratio of {gate:.3g}, and simulated at the CI corners on an ideal "
-        f"{zero:g} uA, the zero-input ring current, into IIN with the bias source off. Each predicted edge has "
-        f"a run {100 * STEP:g} % of its width inside the window and one as far outside, each started from "
-        "equal nodes (the operating point, no .ic) and from the latched pattern of that edge forced on stages "
-        "0 and 1 (common-mode for the lower edge, differential for the upper). The simulated edge is placed by "
+        opening(sizing) + f" Each predicted edge has a run {100 * STEP:g} % of its width inside the window and "
+        "one as far outside, each started from equal nodes (the operating point, no .ic) and from the latched "
+        "pattern of that edge forced on stages 0 and 1 (common-mode for the lower edge, differential for the "
+        "upper). The simulated edge is placed by "
         f"{BISECTIONS} bisection steps on the logarithm of the width with the forced start, at the geometric "
         "middle of the last bracket. The brackets run from the design's width down to "
         f"{reach('lower')} for the lower edge and up to {reach('upper')} for the upper edge. An edge meets the "
@@ -493,14 +498,10 @@ def short_row(name, edge, predicted_um, decided):
 
 
 def short_text(sizing, rows, runs, cpu_s):
-    zero = sizing["bias"]["i_zero_ua"]
-    gate = sizing["devices"]["feedforward_p"]["w"] / sizing["devices"]["feedforward_n"]["w"]
     lines = [
         "## Feedforward window",
         "",
-        f"The ring of design {sizing['design']} is emitted with the feedforward nfet at each width below and "
-        f"its pfet at the gate's own ratio of {gate:.3g}, and simulated at the CI corners on an ideal "
-        f"{zero:g} uA, the zero-input ring current, into IIN with the bias source off. A predicted edge meets "
+        opening(sizing) + " A predicted edge meets "
         f"the relation when the simulated edge lies within {100 * TOLERANCE:g} % of its own width of it, that "
         f"is between the predicted width divided by {1 + TOLERANCE:g} and divided by {1 - TOLERANCE:g}. In this "
         "short form each edge is decided by runs at the two ends of that band, and no simulated edge is placed. "

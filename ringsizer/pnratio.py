@@ -242,22 +242,28 @@ def percent(value):
     return f"{round(100 * value, 1) + 0:+.1f} %"
 
 
-def report_text(sizing, rows, version, folder):
+def introduction(sizing):
+    """The opening sentences of the relation's report section, the same in both forms."""
     nfet = sizing["devices"]["inverter_n"]
+    return (f"The PMOS-to-NMOS width ratio of the ring's inverters in design {sizing['design']} is found two ways "
+            f"at each corner, with the inverters' supply at the delay model's V_OSC for the mid-scale ring current "
+            f"of {sizing['bias']['i_mid_ua']:g} uA. The tool's ratio is the ratio of the pfet's to the nfet's "
+            "on-resistance per unit width at V_GS = V_OSC and the body at the source, each device at its own width "
+            "and length, taken from the device tables as V_DS / I_D at the first V_DS step. ngspice's ratio is the "
+            f"pfet width, over the nfet's {nfet['w']:g} um, at which a chain of {CHAIN} identical inverters, each "
+            f"loaded by the next and driven by a ramp, has equal rise and fall delays at stage {MEASURED}, "
+            "measured at half the supply.")
+
+
+def report_text(sizing, rows, version, folder):
     runs = sum(entry["runs"] for entry in rows)
     cpu_s = sum(entry["cpu_s"] for entry in rows)
     missed = [entry["corner"] for entry in rows if not entry["met"]]
     lines = [
         "## P/N ratio",
         "",
-        f"The PMOS-to-NMOS width ratio of the ring's inverters in design {sizing['design']} is found two ways at "
-        f"each corner, with the inverters' supply at the delay model's V_OSC for the mid-scale ring current "
-        f"of {sizing['bias']['i_mid_ua']:g} uA. The tool's ratio is the ratio of the pfet's to the nfet's "
-        "on-resistance per unit width at V_GS = V_OSC and the body at the source, each device at its own width "
-        "and length, taken from the device tables as V_DS / I_D at the first V_DS step. ngspice's ratio is the "
-        f"pfet width, over the nfet's {nfet['w']:g} um, at which a chain of {CHAIN} identical inverters, each "
-        f"loaded by the next and driven by a ramp, has equal rise and fall delays at stage {MEASURED}, measured "
-        f"at half the supply. The width is found by {BISECTIONS} bisections between {BRACKET[0]:g} and "
+        introduction(sizing) + " "
+        f"The width is found by {BISECTIONS} bisections between {BRACKET[0]:g} and "
         f"{BRACKET[1]:g} um, with the drawn drain and source areas of the simulation netlist. The relation is met "
         f"when the tool's ratio lies within {100 * TOLERANCE:g} % of ngspice's at every corner. The ratio of "
         f"{REFERENCE_RATIO:g} from the reference, Time-Based Analog Signal Processing (chapter 3), is shown "
@@ -360,14 +366,7 @@ def short_text(sizing, rows, version, folder):
     lines = [
         "## P/N ratio",
         "",
-        f"The PMOS-to-NMOS width ratio of the ring's inverters in design {sizing['design']} is found two ways at "
-        f"each corner, with the inverters' supply at the delay model's V_OSC for the mid-scale ring current "
-        f"of {sizing['bias']['i_mid_ua']:g} uA. The tool's ratio is the ratio of the pfet's to the nfet's "
-        "on-resistance per unit width at V_GS = V_OSC and the body at the source, each device at its own width "
-        "and length, taken from the device tables as V_DS / I_D at the first V_DS step. ngspice's ratio is the "
-        f"pfet width, over the nfet's {nfet['w']:g} um, at which a chain of {CHAIN} identical inverters, each "
-        f"loaded by the next and driven by a ramp, has equal rise and fall delays at stage {MEASURED}, measured "
-        "at half the supply. The relation is met when the tool's ratio lies within "
+        introduction(sizing) + " The relation is met when the tool's ratio lies within "
         f"{100 * TOLERANCE:g} % of ngspice's at every corner, that is when ngspice's pfet width lies between "
         f"{nfet['w']:g} um times the tool's ratio divided by {1 + TOLERANCE:g} and divided by "
         f"{1 - TOLERANCE:g}. In this short form the chain is run at those two pfet widths, with the drawn drain "

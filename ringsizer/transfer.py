@@ -176,18 +176,23 @@ def prediction(figures, model):
     return errors
 
 
-def lowest_prediction(path):
-    """(f in Hz, corner, VDD) of the lowest zero-input frequency in the predict stage's JSON table."""
+def predicted(path, what, pick):
+    """pick() of what the predict stage wrote in a JSON file, with any fault of the file one TransferError naming it."""
     path = Path(path)
     try:
-        rows = json.loads(path.read_text())["rows"]
-        zero = [(float(row["f_hz"]), str(row["corner"]), float(row["vdd"])) for row in rows if row["level"] == "zero"]
+        return pick(json.loads(path.read_text()))
     except FileNotFoundError:
-        raise TransferError(f"{path}: no prediction table; run 'ringsizer predict' first") from None
+        raise TransferError(f"{path}: no {what}; run 'ringsizer predict' first") from None
     except (OSError, UnicodeDecodeError) as problem:
         raise TransferError(f"{path}: unreadable ({problem})") from None
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as problem:
-        raise TransferError(f"{path}: garbled prediction table ({type(problem).__name__}: {problem})") from None
+        raise TransferError(f"{path}: garbled {what} ({type(problem).__name__}: {problem})") from None
+
+
+def lowest_prediction(path):
+    """(f in Hz, corner, VDD) of the lowest zero-input frequency in the predict stage's JSON table."""
+    zero = predicted(path, "prediction table", lambda table: [
+        (float(row["f_hz"]), str(row["corner"]), float(row["vdd"])) for row in table["rows"] if row["level"] == "zero"])
     if not all(math.isfinite(frequency) for frequency, _, _ in zero):
         raise TransferError(f"{path}: a zero-input frequency is not finite")
 
@@ -232,20 +237,16 @@ def bench_model(corner, path=BENCH_MODEL):
     """The predict stage's curve at the bench's process and temperature, as (f in Hz, KCCO in Hz/A) at a ring
     current (A), interpolated between its points."""
     path = Path(path)
-    try:
-        entries = json.loads(path.read_text())["corners"]
-        entry = next((entry for entry in entries
+
+    def curve(table):
+        entry = next((entry for entry in table["corners"]
                       if (entry["process"], float(entry["temp"])) == (corner.process, float(corner.temp))), None)
         if entry is None:
             raise TransferError(f"{path}: no curve at {corner.process} and {corner.temp:g} C, the corner "
                                 f"{corner.name}; run 'ringsizer predict' again")
-        current, frequency, kcco = (np.asarray(entry[key], dtype=float) for key in ("current_a", "f_hz", "kcco_hz_per_a"))
-    except FileNotFoundError:
-        raise TransferError(f"{path}: no bench table; run 'ringsizer predict' first") from None
-    except (OSError, UnicodeDecodeError) as problem:
-        raise TransferError(f"{path}: unreadable ({problem})") from None
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as problem:
-        raise TransferError(f"{path}: garbled bench table ({type(problem).__name__}: {problem})") from None
+        return [np.asarray(entry[key], dtype=float) for key in ("current_a", "f_hz", "kcco_hz_per_a")]
+
+    current, frequency, kcco = predicted(path, "bench table", curve)
     if not (current.ndim == 1 and current.size >= 2 and current.shape == frequency.shape == kcco.shape):
         raise TransferError(f"{path}: the curve at {corner.name} has columns of unequal or too few points")
     if not (np.all(np.isfinite(current)) and np.all(np.isfinite(frequency)) and np.all(np.isfinite(kcco))):

@@ -9,7 +9,7 @@ Two commands do all the set-up on a fresh machine with the SKY130 PDK under `$PD
 | command | what it does |
 |---|---|
 | `make` | makes the Python environment in `.venv`, then runs every stage on the default design (`designs/column.toml`); a stage runs again only when its inputs, its own module or a floor below it changed, so a second `make` on an unchanged tree does nothing |
-| `make test` | `make`, reusing what it built, then the unit tests, the relations in short form, `signoff run` on every configuration in `signoff/`, and then prints `signoff/pending`, with the CPU time of each part |
+| `make test` | `make`, reusing what it built, then the unit tests (a process for each test file, as many at once as there are cores), the relations in short form and `signoff run` on every configuration in `signoff/`, and then prints `signoff/pending`, with the CPU time of each part |
 | `make relations` | the relations in full, with the bisections that give each simulated figure, outside CI; it copies the report to `reports/relations.md`, which names the commit it was made at |
 | `make crossings` | `signoff run` of the transfer bench at the crossing corners (`signoff/crossings.toml`), which is not part of `make test` |
 | `.venv/bin/python -m ringsizer.vtmismatch` | the Monte Carlo of single nfet_01v8 and pfet_01v8 devices at two gate areas that gives the threshold-mismatch coefficients of the size stage (`tests/cases/vt_mismatch.json`) |
