@@ -347,7 +347,7 @@ At ss_hot the span is 19 % above the sizing table's, because signoff simulates t
 
 The transfer bench holds nine steps of 0.25 us after 0.25 us of settling, and the emit stage writes it with the sizing's currents and bias source (``benches/transfer.sp``). The post script reads the span as 0 when a step holds fewer than three crossings at the lowest zero-input frequency that the tool predicts over its corner list (13.95 MHz at sf_cold, which gives three in the 249 ns counting window), and a step without a frequency also sets the span to 0, so that the span row fails instead of reading a ring too slow for the bench as a larger span.
 
-The strip is 11.04 um wide and 57.44 um tall (limit 20 um wide). The signoff run of the measured figures took 4141 s of CPU time and 941 s elapsed for the transfer bench at the three corners, the mismatch bench's 30 samples and both faults, each of which rebuilds from the size stage and runs the transfer bench again at each corner. It shared the machine with a run of the relations stage. In the ``make test`` of ``.ci/run`` on a fresh clone of commit 3c150aa, with the same figures, it took 3967 s of CPU time and 745 s elapsed, after the relations stage's 4650 s and 1255 s, and the whole of ``.ci/run`` took 2646 s.
+The strip is 11.04 um wide and 57.44 um tall (limit 20 um wide). The signoff run of the measured figures took 4141 s of CPU time and 941 s elapsed for the transfer bench at the three corners, the mismatch bench's 30 samples and both faults, each of which rebuilds from the size stage and runs the transfer bench again at each corner. It shared the machine with a run of the relations stage. In the ``make test`` of ``.ci/run`` on a fresh clone of commit 3c150aa, with the same figures, it took 3967 s of CPU time and 745 s elapsed, after the relations stage's 4650 s and 1255 s, and the whole of ``.ci/run`` took 2646 s. At commit 7ef0c38, whose ``make test`` ran the unit tests, the relations in short form and signoff side by side on the 8 cores, the same figures came out, but ``signoff run signoff/core.toml`` took 8762 s of CPU time and 2123 s elapsed and the relations 4144 s and 1158 s, and the transfer runs of the spec check took 1335 s each where the runs of its fault checks, sharing the cores with fewer runs, took about half of that. ``make test`` therefore runs its parts one after another.
 
 The model reads the slope of frequency against current 2.3 % and 7.3 % low at tt and ss_hot and 1.1 % high at ff_cold, and the frequency is within 5 % at tt and ss_hot and 8.6 % high at ff_cold (the first cut gave 2 % to 9 % low slopes). The rings on ideal currents and the stages relation show KCCO low in the same direction (8 % at tt on the netlist with the drawn areas). The first-cut ring on ideal currents shows one cause. At tt the charge that the simulated ring draws per node and cycle beyond the node's own (I / 2 M f less the model's node charge at the simulated V_OSC) is 1.42 fC at 20 uA and 1.47 fC at 30 uA, while the model's crowbar term rises from 1.28 fC to 1.48 fC. The crowbar term grows with V_OSC faster than the simulated ring's, which flattens the model's frequency against current.
 
@@ -471,7 +471,7 @@ Reference relations
 - pn_ratio: the chain at the two ends of the 20 % band around the tool's ratio at each corner, where the rise delay minus the fall delay must change sign.
 - ff_ratio: at each corner, the runs at the two ends of the 20 % band around each predicted edge, from equal nodes and from the forced pattern at the inner end and from the forced pattern at the outer end, which must oscillate and stay latched. Where no edge is predicted, one run from the forced pattern at the far end of the bracket must oscillate.
 
-``make relations`` runs the relations in full, with the bisections that give each simulated figure, outside CI, and copies its report to ``reports/relations.md``, which names the commit it was made at. The short form agrees with the full form's verdicts below. A missed relation passes the stage only while its row stands in the pending list, and a met relation fails it while its row still stands there.
+``make relations`` runs the relations in full, with the bisections that give each simulated figure, outside CI, and copies its report to ``reports/relations.md``, which names the commit it was made at. The figures below come from its run at commit 6b2dc73, which took 9721 s of CPU time and 2509 s elapsed and gave the figures of the run at commit 55af775 again. The short form in the ``.ci/run`` of commit 7ef0c38 gave the same verdicts. A missed relation passes the stage only while its row stands in the pending list, and a met relation fails it while its row still stands there.
 
 .. list-table::
    :header-rows: 1
