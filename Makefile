@@ -101,9 +101,9 @@ crossings: all
 	  signoff run signoff/crossings.toml --only spec
 
 # The parts run one after another, because ngspice runs that share the cores with another part's take several
-# times their CPU time.
+# times their CPU time. Inside the build, the latch-up, emit and draw stages run side by side.
 test: $(RINGSIZER)
-	$(TIME) "build: %U s user, %S s system, %e s elapsed" $(MAKE) --no-print-directory all
+	$(TIME) "build: %U s user, %S s system, %e s elapsed" $(MAKE) --no-print-directory -j 3 --output-sync=target all
 	$(MAKE) --no-print-directory unit
 	$(MAKE) --no-print-directory relations-short
 	$(MAKE) --no-print-directory signoff

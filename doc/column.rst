@@ -347,6 +347,44 @@ At ss_hot the span is 19 % above the sizing table's, because signoff simulates t
 
 The transfer bench holds nine steps of 0.25 us after 0.25 us of settling, and the emit stage writes it with the sizing's currents and bias source (``benches/transfer.sp``). The post script reads the span as 0 when a step holds fewer than three crossings at the lowest zero-input frequency that the tool predicts over its corner list (13.95 MHz at sf_cold, which gives three in the 249 ns counting window), and a step without a frequency also sets the span to 0, so that the span row fails instead of reading a ring too slow for the bench as a larger span.
 
+The transfer and mismatch benches hold ngspice's time step to 100 ps. Up to commit 497c9d2 they held it to 20 ps. Each bench was run once at both steps on the netlist that ``signoff run signoff/core.toml`` extracted in the ``.ci/run`` of that commit, in ngspice with signoff's start-up file, and every figure moved by less than a tenth of its row's limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 20 / 100 ps
+     - ss_hot, 20 / 100 ps
+     - ff_cold, 20 / 100 ps
+     - a tenth of the limit
+   * - span (MHz)
+     - 28.455 / 28.380
+     - 28.684 / 28.560
+     - 28.163 / 28.018
+     - 2
+   * - deviation from the best-fit line (% of span)
+     - 1.148 / 1.210
+     - 1.428 / 1.446
+     - 0.721 / 0.801
+     - 0.2
+   * - column current at mid-scale (uA)
+     - 26.047 / 26.047
+     - 25.961 / 25.961
+     - 26.104 / 26.104
+     - 4
+   * - frequency prediction error (%)
+     - 3.248 / 3.347
+     - 1.512 / 1.406
+     - 8.611 / 8.744
+     - 1.5
+   * - KCCO prediction error (%)
+     - 2.294 / 2.032
+     - 7.257 / 6.860
+     - 1.121 / 1.642
+     - 1.5
+
+The 30 mismatch samples gave a sigma over mean of 0.013755 at 20 ps and 0.013744 at 100 ps (a tenth of the limit is 0.002), and no sample's frequency moved by more than 0.11 %. The three transfer runs took 452 to 467 s of CPU time each at 20 ps and 93 to 116 s at 100 ps, run three at a time, and the 30 mismatch samples took 352 s at 100 ps, eight at a time. The 20 ps samples were not run again beside them, and took 49 to 54 s each in the ``.ci/run``, where they shared the cores with the transfer runs. A 200 ps run at tt with 0.14 us steps and without signoff's start-up file moved the deviation by 0.17 points and the KCCO error by 1.3 points from a 20 ps run in the same set-up, too close to a tenth of those limits, so 200 ps was not taken. At 100 ps, steps of 0.14 us and 0.25 us gave the same figures to four digits. The table of measured figures above holds the 20 ps figures of commit 55af775, and signoff now measures those of the 100 ps columns.
+
 The strip is 11.04 um wide and 57.44 um tall (limit 20 um wide). The signoff run of the measured figures took 4141 s of CPU time and 941 s elapsed for the transfer bench at the three corners, the mismatch bench's 30 samples and both faults, each of which rebuilds from the size stage and runs the transfer bench again at each corner. It shared the machine with a run of the relations stage. In the ``make test`` of ``.ci/run`` on a fresh clone of commit 3c150aa, with the same figures, it took 3967 s of CPU time and 745 s elapsed, after the relations stage's 4650 s and 1255 s, and the whole of ``.ci/run`` took 2646 s. At commit 7ef0c38, whose ``make test`` ran the unit tests, the relations in short form and signoff side by side on the 8 cores, the same figures came out, but ``signoff run signoff/core.toml`` took 8762 s of CPU time and 2123 s elapsed and the relations 4144 s and 1158 s, and the transfer runs of the spec check took 1335 s each where the runs of its fault checks, sharing the cores with fewer runs, took about half of that. ``make test`` therefore runs its parts one after another.
 
 The model reads the slope of frequency against current 2.3 % and 7.3 % low at tt and ss_hot and 1.1 % high at ff_cold, and the frequency is within 5 % at tt and ss_hot and 8.6 % high at ff_cold (the first cut gave 2 % to 9 % low slopes). The rings on ideal currents and the stages relation show KCCO low in the same direction (8 % at tt on the netlist with the drawn areas). The first-cut ring on ideal currents shows one cause. At tt the charge that the simulated ring draws per node and cycle beyond the node's own (I / 2 M f less the model's node charge at the simulated V_OSC) is 1.42 fC at 20 uA and 1.47 fC at 30 uA, while the model's crowbar term rises from 1.28 fC to 1.48 fC. The crowbar term grows with V_OSC faster than the simulated ring's, which flattens the model's frequency against current.

@@ -17,7 +17,8 @@ SETTLING_CROSSINGS = 3
 
 GENERATOR = "ringsizer emit"
 STOP_NS = 200.0
-STEP_PS = 20.0
+# the solver's largest step; the 30 samples at tt gave sigma/mean 0.013744 at 100 ps and 0.013755 at 20 ps
+STEP_PS = 100.0
 
 
 class MismatchError(Exception):

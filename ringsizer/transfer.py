@@ -28,6 +28,10 @@ STEP_TOLERANCE = 0.01
 # a share of the run's length
 MIN_PLATEAU = 0.01
 
+# The solver's largest step (ps). On the extracted strip at the CI corners, 100 ps kept every row within a tenth of
+# its limit of the 20 ps runs and took a quarter of their CPU time.
+MAX_STEP_PS = 100
+
 # finite and above every linearity limit, printed where the span is zero or negative
 NO_SPAN_LIN_ERR_PCT = 100.0
 # finite and above every prediction limit, printed where the measured figure is zero or negative
@@ -297,7 +301,7 @@ xdut VDDC VSS VBP IIN
 .ic v(P0)={{vdd/2}} v(N0)=0
 
 .save v(P0) v(IIN) i(VDDC) i(VSENSE)
-.tran 20p {{settle+9*step}} 0 20p
+.tran {max_step_ps:g}p {{settle+9*step}} 0 {max_step_ps:g}p
 
 .control
 set wr_singlescale
@@ -321,7 +325,7 @@ def deck(sizing, step_s):
                           for n in range(1, 9))
     return DECK.format(design=sizing["design"], i_zero_ua=bias["i_zero_ua"], i_full_scale_ua=bias["i_full_scale_ua"],
                        step_us=round(step_s * 1e6, 6), bias_w=device["w"], bias_l=device["l"], bias_nf=device["nf"],
-                       staircase=staircase,
+                       staircase=staircase, max_step_ps=MAX_STEP_PS,
                        p_phases=" ".join(f"P{n}" for n in range(stages)),
                        n_phases=" ".join(f"N{n}" for n in range(stages)))
 

@@ -167,7 +167,7 @@ def test_deck_holds_bias_and_input():
     assert re.search(r"^ISIG VDDC SENSE \{i_input_ua\*1e-6\}$", text, re.M)
     assert re.search(r"^VSENSE SENSE IIN 0$", text, re.M)
     assert re.search(r"^VDDC VDDC 0 \{vdd\}$", text, re.M)
-    assert re.search(r"^\.tran 20p 200n ", text, re.M)
+    assert re.search(r"^\.tran 100p 200n 0 100p$", text, re.M)
     assert re.search(r"^wrdata mismatch\.txt v\(p0\) v\(iin\) i\(vddc\)$", text, re.M)
     assert "/opt" not in text and ".lib" not in text
     assert ".include ../cells/cco_column.spice" in text
