@@ -19,7 +19,8 @@ DECK = "ring.sp"
 LOG = "ring.log"
 VOSC = startup.VOSC
 PHASE = "v(p0)"
-TIME_STEP = 20e-12
+# the solver's largest step; the relations' short form gave the same verdicts and KCCO ratios at 100 ps as at 20 ps
+TIME_STEP = 100e-12
 JOBS = os.cpu_count() or 1
 
 # settling is counted in rising crossings of P0, and the window holds every crossing after it

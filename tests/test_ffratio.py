@@ -271,7 +271,7 @@ def test_deck_from_equal_nodes(tmp_path):
 def test_deck_of_a_forced_start(tmp_path, start, forced):
     lines = deck_lines(tmp_path, start, 0.8)
     levels = ic_words(lines)
-    assert [line for line in lines if line.startswith(".tran")] == [".tran 2e-11 2e-07 0 2e-11 uic"]
+    assert [line for line in lines if line.startswith(".tran")] == [".tran 1e-10 2e-07 0 1e-10 uic"]
     assert len(levels) == 3 + 2 * 12
     assert levels["v(VDDC)"] == "1.8" and levels["v(VSS)"] == "0" and levels["v(IIN)"] == "0.8"
     assert {name: levels[name] for name in forced} == forced
