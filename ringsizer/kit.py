@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -39,7 +40,12 @@ def root():
     top = os.environ.get("PDK_ROOT")
     if not top:
         raise KitError("PDK_ROOT is not set, so the sky130 kit cannot be found")
-    return Path(top) / os.environ.get("PDK", "sky130A")
+    if not Path(top).is_dir():
+        raise KitError(f"PDK_ROOT is {top}, which is not a folder")
+    folder = Path(top) / os.environ.get("PDK", "sky130A")
+    if not folder.is_dir():
+        raise KitError(f"{folder}: no kit {folder.name} under PDK_ROOT")
+    return folder
 
 
 def _needed(path, what):
@@ -66,6 +72,44 @@ def magicrc():
 def tech_file():
     folder = root()
     return folder / "libs.tech" / "magic" / f"{folder.name}.tech"
+
+
+def check():
+    """Every file of the kit that a stage reads, so that a stage stops on an incomplete kit before it writes."""
+    models()
+    xschemrc()
+    magicrc()
+    _needed(tech_file(), "Magic technology file")
+
+
+# the kit's library in a deck
+
+LIBRARY_LINE = re.compile(r"^\.lib\s+\S+\s+(\w+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
+INCLUDE_LINE = re.compile(r"^(\.include\s+)(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
+
+
+def runnable(deck):
+    """The text of a deck with its .lib lines pointed at the kit's device library and its relative includes made
+    absolute, to run in a folder of its own.
+
+    A committed deck names the library under $PDK_ROOT so that it reads the same on every machine, and signoff
+    puts its own corner's models in place of that line.
+    """
+    deck = Path(deck)
+    try:
+        text = deck.read_text()
+    except (OSError, UnicodeDecodeError) as problem:
+        raise KitError(f"{deck}: unreadable deck ({problem})") from None
+    if not LIBRARY_LINE.search(text):
+        raise KitError(f"{deck}: no .lib line that names the kit's device library")
+    library, _spinit = models()
+    text = LIBRARY_LINE.sub(lambda found: f".lib {library} {found[1]}", text)
+
+    def absolute(found):
+        name = found[2].strip("'\"")
+        path = Path(name) if Path(name).is_absolute() else (deck.parent / name).resolve()
+        return f"{found[1]}{path}"
+    return INCLUDE_LINE.sub(absolute, text)
 
 
 # threshold mismatch
@@ -126,8 +170,10 @@ def batch(folder, deck, log, error=KitError):
         _pid, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
     if code != 0:
-        tail = (folder / log).read_text(errors="replace")[-2000:]
-        raise error(f"{folder / deck}: ngspice exited with {code}\n{tail}")
+        lines = (folder / log).read_text(errors="replace").splitlines()
+        cause = next((line.strip() for line in lines if "error" in line.lower()), "")
+        raise error(f"{folder / deck}: ngspice exited with {code}" + (f" ({cause})" if cause else "")
+                    + f"; see {folder / log}")
     return usage.ru_utime + usage.ru_stime
 
 

@@ -1,5 +1,4 @@
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -8,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ringsizer import characterise, corners, device, draw, model, predict, size, transfer
+from ringsizer import characterise, corners, device, draw, kit, model, predict, size, transfer
 
 CASES = Path(__file__).parent / "cases"
 DESIGN = Path(__file__).parent.parent / "designs" / "column.toml"
@@ -50,14 +49,9 @@ def test_kcco_equation_is_the_slope_of_frequency(typical):
 def test_node_charge_against_ngspice(typical, tmp_path):
     """The charge between the ring's static states, from the tables, against an ngspice run of the node's devices."""
     vosc = 0.93
-    kit = os.environ.get("PDK_ROOT")
-    assert kit, "PDK_ROOT is not set"
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    combined = Path(kit) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
-    deck = (CASES / "node_charge.sp").read_text()
-    deck = deck.replace("{library}", str(combined / "sky130.lib.spice")).replace("{vosc}", str(vosc))
-    (tmp_path / "node_charge.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text((combined / "spinit").read_text() + "set num_threads=1\n")
+    kit.run_folder(tmp_path)
+    (tmp_path / "node_charge.sp").write_text(kit.runnable(CASES / "node_charge.sp").replace("{vosc}", str(vosc)))
     run = subprocess.run(["ngspice", "-b", "node_charge.sp"], cwd=tmp_path, capture_output=True, text=True)
     found = re.search(r"^node_charge = (\S+)", run.stdout, re.M)
     assert run.returncode == 0 and found, run.stdout[-2000:] + run.stderr[-2000:]

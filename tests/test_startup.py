@@ -5,10 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ringsizer import startup
+from ringsizer import kit, startup
 
 CASES = Path(__file__).parent / "cases"
-SPINIT = Path("/opt/pdk/sky130A/libs.tech/combined/spinit")
 
 
 def ring_waves(modes, periods=6, points=4000, frequency=50e6, vosc=0.9):
@@ -71,9 +70,9 @@ def test_ring_starts_from_equal_nodes_with_one_edge(tmp_path):
     runs = {}
     for deck in sorted(CASES.glob("startup_*.sp")):
         folder = tmp_path / deck.stem
-        folder.mkdir()
-        (folder / ".spiceinit").write_text(SPINIT.read_text() + "set num_threads=1\n")
-        runs[deck.stem] = (folder, subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
+        kit.run_folder(folder)
+        (folder / deck.name).write_text(kit.runnable(deck))
+        runs[deck.stem] = (folder, subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
                                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT))
     assert len(runs) == 2
 

@@ -74,7 +74,7 @@ def test_missing_kit_root_fails(monkeypatch):
 
 def test_wrong_kit_name_fails(monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
-    with pytest.raises(wirecap.WirecapError, match=r"nokit\.tech: no Magic technology file"):
+    with pytest.raises(kit.KitError, match="no kit nokit under PDK_ROOT"):
         wirecap.coefficients()
 
 

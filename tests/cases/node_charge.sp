@@ -1,6 +1,6 @@
 charge of one phase node between the ring's static states, every neighbour switching with it
 
-.lib {library} tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param v={vosc}
 

@@ -1,6 +1,6 @@
 column ring from equal nodes, 10 uA at ss and -40 C, no initial condition
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include ../../cells/cco_column.spice
 .temp -40
 

@@ -1,6 +1,6 @@
 column ring from equal nodes, 5 uA at tt and 27 C, no initial condition
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/cco_column.spice
 .temp 27
 
