@@ -2,7 +2,7 @@ import json
 import re
 import subprocess
 
-from ringsizer import BUILD, kit
+from ringsizer import BUILD, aside, kit
 
 OUT = BUILD / "devices"
 
@@ -41,7 +41,7 @@ def shapes(sizing):
     return cells, roles
 
 
-def script(cells, folder):
+def script(cells):
     lines = []
     for name, (model, parameters) in cells.items():
         given = " ".join(f"{key} {value}" for key, value in parameters.items())
@@ -51,7 +51,7 @@ def script(cells, folder):
             f"set parameters [dict merge [sky130::{model}_defaults] {{{given}}}]",
             f"sky130::{model}_draw $parameters",
             "select top cell",
-            f"gds write {folder / name}.gds",
+            f"gds write {name}.gds",
             f'puts "DRAWN {name}"',
         ]
     body = "\n".join(["drc off", *lines])
@@ -60,31 +60,31 @@ def script(cells, folder):
 
 
 def magic(tcl, log):
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(tcl)],
-                         cwd=tcl.parent, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    try:
+        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), tcl.name],
+                             cwd=tcl.parent, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise DrawError("Magic is not on PATH") from None
     log.write_text(run.stdout + run.stderr)
     return run.stdout + run.stderr
 
 
 def run(sizing):
-    OUT.mkdir(parents=True, exist_ok=True)
     cells, roles = shapes(sizing)
-    for stale in OUT.glob("*.gds"):
-        stale.unlink()
+    with aside.folder(OUT) as folder:
+        tcl = folder / "draw.tcl"
+        tcl.write_text(script(cells))
+        text = magic(tcl, folder / "draw.log")
 
-    tcl = OUT / "draw.tcl"
-    tcl.write_text(script(cells, OUT))
-    text = magic(tcl, OUT / "draw.log")
+        if problem := re.search(r"^Error: .*$", text, re.M):
+            raise DrawError(f"Magic stopped: {problem[0][7:]}; see {folder / 'draw.log'}")
+        drawn = set(re.findall(r"^DRAWN (\S+)$", text, re.M))
+        missing = [name for name in cells if name not in drawn or not (folder / f"{name}.gds").exists()]
+        if missing:
+            raise DrawError(f"Magic drew no {', '.join(missing)}; see {folder / 'draw.log'}")
 
-    if problem := re.search(r"^Error: .*$", text, re.M):
-        raise DrawError(f"Magic stopped: {problem[0][7:]}; see {OUT / 'draw.log'}")
-    drawn = set(re.findall(r"^DRAWN (\S+)$", text, re.M))
-    missing = [name for name in cells if name not in drawn or not (OUT / f"{name}.gds").exists()]
-    if missing:
-        raise DrawError(f"Magic drew no {', '.join(missing)}; see {OUT / 'draw.log'}")
-
-    index = OUT / "devices.json"
-    index.write_text(json.dumps({"roles": roles, "cells": {name: {"model": model, "parameters": parameters}
-                                                           for name, (model, parameters) in cells.items()}},
-                                indent=2, sort_keys=True) + "\n")
-    return [*(OUT / f"{name}.gds" for name in cells), index]
+        (folder / "devices.json").write_text(json.dumps(
+            {"roles": roles, "cells": {name: {"model": model, "parameters": parameters}
+                                       for name, (model, parameters) in cells.items()}},
+            indent=2, sort_keys=True) + "\n")
+    return [*(OUT / f"{name}.gds" for name in cells), OUT / "devices.json"]

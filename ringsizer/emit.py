@@ -5,7 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from ringsizer import BUILD, ROOT, kit, mismatch, size, transfer
+from ringsizer import BUILD, ROOT, aside, kit, mismatch, size, transfer
 
 BENCHES = BUILD / "benches"
 CELLS = BUILD / "cells"
@@ -260,7 +260,7 @@ def settings(pdk):
     )
 
 
-def netlist(cells, top=TOP, simulation=False):
+def netlist(cells, top=TOP, simulation=False, home=None):
     xschem = shutil.which("xschem")
     if xschem is None:
         raise EmitError("xschem is not on PATH")
@@ -298,28 +298,34 @@ def netlist(cells, top=TOP, simulation=False):
     log = (result.stdout + result.stderr).strip()
     if log_path.is_file():
         log = "\n".join(part for part in (log, log_path.read_text().strip()) if part)
+    log_path.write_text(log + "\n")
     if result.returncode != 0:
-        raise EmitError(f"xschem exited with {result.returncode} on {top}.sch:\n{log}")
+        raise EmitError(f"xschem exited with {result.returncode} on {top}.sch; see {log_path}")
     if not out.is_file():
-        raise EmitError(f"xschem exited cleanly but wrote no {out}:\n{log}")
+        raise EmitError(f"xschem exited cleanly but wrote no {out}; see {log_path}")
     text = out.read_text()
     if not re.search(rf"^\.subckt {top} ", text, re.MULTILINE):
-        raise EmitError(f"{out} holds no .subckt {top}:\n{log}")
+        raise EmitError(f"{out} holds no .subckt {top}; see {log_path}")
 
-    out.write_text(relative(text))
+    out.write_text(relative(text, cells, home))
     return out
 
 
-def relative(text):
-    """The netlist with paths relative to the project root, the same in every checkout."""
+def relative(text, cells=None, home=None):
+    """The netlist with paths relative to the project root, the same in every checkout, and those of a cells
+    folder written aside named by the folder that it is put in."""
+    if cells is not None and home is not None:
+        for written in sorted({str(cells), os.path.realpath(cells)}, key=len, reverse=True):
+            text = text.replace(written + "/", str(home) + "/")
     for root in sorted({str(ROOT), os.path.realpath(ROOT)}, key=len, reverse=True):
         text = text.replace(root + "/", "")
     return text
 
 
-def views(sizing, cells=CELLS):
+def views(sizing, cells=CELLS, home=None):
     """Schematics, symbols and both netlists of a sizing in a cells folder, without the bench decks, so that the
-    variants of a study leave the stage's own decks as they are."""
+    variants of a study leave the stage's own decks as they are. home names the folder that the views are put in
+    where cells is written aside."""
     stages = sizing["stages"]
     devices = sizing["devices"]
     rcfile = kit.xschemrc()
@@ -342,13 +348,16 @@ def views(sizing, cells=CELLS):
         path.write_text(content)
         written.append(path)
 
-    written.append(netlist(cells))
-    written.append(netlist(cells, simulation=True))
+    written.append(netlist(cells, home=home))
+    written.append(netlist(cells, simulation=True, home=home))
     return written
 
 
 def run(sizing):
-    return views(sizing) + benches(sizing)
+    with aside.folder(CELLS) as cells, aside.folder(BENCHES) as decks:
+        written = [(CELLS, cells, path) for path in views(sizing, cells, home=CELLS)]
+        written += [(BENCHES, decks, path) for path in benches(sizing, decks)]
+    return [final / path.relative_to(folder) for final, folder, path in written]
 
 
 def benches(sizing, folder=BENCHES):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ringsizer import BUILD, characterise, corners, device, kit
+from ringsizer import BUILD, aside, characterise, corners, device, kit
 
 REPORT = BUILD / "latchup" / "column.json"
 SUMMARY = BUILD / "latchup" / "column.txt"
@@ -645,10 +645,10 @@ def run(sizing):
         for level, entry in entries.items():
             entry.update({key: found[corner_name][level][key] for key in ("lower_um", "upper_um", "widest_um")})
     free, least, reasons = verdict(width, at_width, margin)
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text(json.dumps({"design": sizing["design"], "width_um": width, "margin": margin, "free": free,
-                                  "least": least, "reasons": reasons, "corners": at_width}, indent=1) + "\n")
+    aside.write_text(REPORT, json.dumps({"design": sizing["design"], "width_um": width, "margin": margin,
+                                         "free": free, "least": least, "reasons": reasons, "corners": at_width},
+                                        indent=1) + "\n")
     text = summary(sizing, width, at_width, margin)
-    SUMMARY.write_text(text)
+    aside.write_text(SUMMARY, text)
     sys.stdout.write(text)
     return [REPORT, SUMMARY]

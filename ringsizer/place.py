@@ -3,7 +3,7 @@ from collections import defaultdict
 
 import klayout.db as db
 
-from ringsizer import BUILD, draw, wirecap
+from ringsizer import BUILD, aside, draw, wirecap
 
 OUT = BUILD / "gds"
 TOP = "cco_column"
@@ -60,6 +60,10 @@ BOTTOM = 2.0
 BOTTOM_STRAP = (0.2, 0.71)
 
 
+class PlaceError(ValueError):
+    pass
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
@@ -70,7 +74,7 @@ class DeviceCell:
     def __init__(self, layout, name):
         self.cell = layout.cell(name)
         if self.cell is None:
-            raise ValueError(f"the device layouts hold no cell {name}")
+            raise PlaceError(f"the device layouts hold no cell {name}; run 'ringsizer draw' again")
 
         def region(key):
             return db.Region(self.cell.begin_shapes_rec(layout.layer(*LAYERS[key]))).merged()
@@ -181,12 +185,13 @@ class Floorplan:
         self.cells = cells
         self.stages = sizing["stages"]
         if self.stages % 2:
-            raise ValueError(f"the folded strip needs an even stage count, not {self.stages}")
+            raise PlaceError(f"the folded strip needs an even stage count, not {self.stages}")
         self.per_column = self.stages // 2
         ring = ("inverter_n", "inverter_p", "feedforward_n", "feedforward_p")
         offsets = {round(cells[role].bar_offset(), 3) for role in ring}
         if len(offsets) != 1:
-            raise ValueError("the ring devices must share one channel length, so that their source and drain bars line up")
+            raise PlaceError("the ring devices must share one channel length, so that their source and drain bars "
+                             "line up")
         self.bar = offsets.pop()
         self.bar_overhang = round(cells["inverter_n"].li_bars[-1].top - cells["inverter_n"].diff.top, 3)
         self.reach = {role: cells[role].reach() for role in ring}
@@ -437,14 +442,21 @@ class Floorplan:
 
 
 def build(sizing):
-    index = json.loads((draw.OUT / "devices.json").read_text())
+    path = draw.OUT / "devices.json"
+    try:
+        index = json.loads(path.read_text())
+        names, roles = list(index["cells"]), dict(index["roles"])
+    except FileNotFoundError:
+        raise PlaceError(f"{path}: no device index; run 'ringsizer draw' first") from None
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise PlaceError(f"{path}: garbled device index ({error}); run 'ringsizer draw' again") from None
     strip = Strip()
-    for name in index["cells"]:
+    for name in names:
         path = draw.OUT / f"{name}.gds"
         if not path.exists():
-            raise FileNotFoundError(f"{path}: no device layout; run 'ringsizer draw' first")
+            raise PlaceError(f"{path}: no device layout; run 'ringsizer draw' first")
         strip.layout.read(str(path))
-    cells = {role: DeviceCell(strip.layout, name) for role, name in index["roles"].items()}
+    cells = {role: DeviceCell(strip.layout, name) for role, name in roles.items()}
     plan = Floorplan(sizing, cells)
     plan.draw(strip)
     return strip, plan
@@ -467,12 +479,11 @@ def wire_report(strip):
 
 def run(sizing):
     strip, _plan = build(sizing)
-    OUT.mkdir(parents=True, exist_ok=True)
-    path = OUT / f"{TOP}.gds"
-    strip.layout.write(str(path))
     box = strip.top.dbbox()
-    wires = OUT / f"{TOP}.wires.json"
-    # one line, because the fringe tables of every net run to about a megabyte
-    wires.write_text(json.dumps({"cell": TOP, "width_um": round(box.width(), 3), "height_um": round(box.height(), 3),
-                                 **wire_report(strip)}) + "\n")
-    return [path, wires]
+    with aside.folder(OUT) as folder:
+        strip.layout.write(str(folder / f"{TOP}.gds"))
+        # one line, because the fringe tables of every net run to about a megabyte
+        (folder / f"{TOP}.wires.json").write_text(json.dumps(
+            {"cell": TOP, "width_um": round(box.width(), 3), "height_um": round(box.height(), 3),
+             **wire_report(strip)}) + "\n")
+    return [OUT / f"{TOP}.gds", OUT / f"{TOP}.wires.json"]

@@ -6,7 +6,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
-from ringsizer import characterise, corners, model, transfer
+from ringsizer import aside, characterise, corners, model, transfer
 
 REPORT = transfer.PREDICTION.with_suffix(".txt")
 TABLE = transfer.PREDICTION
@@ -173,9 +173,9 @@ def placed_problems(sizing, path=model.WIRES):
 def run(sizing):
     rows, curves = table(sizing)
     text = format_table(rows) + "".join(f"beyond the sizing: {problem}\n" for problem in placed_problems(sizing))
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text(text)
-    TABLE.write_text(table_json(rows))
-    BENCH.write_text(bench_json(sizing, curves))
+    with aside.folder(REPORT.parent) as folder:
+        (folder / REPORT.name).write_text(text)
+        (folder / TABLE.name).write_text(table_json(rows))
+        (folder / BENCH.name).write_text(bench_json(sizing, curves))
     sys.stdout.write(text)
     return [REPORT, TABLE, BENCH]

@@ -1,5 +1,6 @@
 import copy
 import json
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -41,18 +42,28 @@ def test_identical_shapes_share_one_generator_call(sizing):
 
 def test_generator_takes_the_kit_defaults(sizing):
     cells, _roles = draw.shapes(sizing)
-    text = draw.script(cells, ROOT / "build" / "devices")
+    text = draw.script(cells)
     for name, (model, _parameters) in cells.items():
         assert f"dict merge [sky130::{model}_defaults]" in text
         assert f"sky130::{model}_draw $parameters" in text
-        assert f"{name}.gds" in text
+        # written in Magic's own folder, so the script names no folder that is put in place later
+        assert f"gds write {name}.gds" in text
 
 
 def test_generator_error_fails_the_stage(sizing, tmp_path, monkeypatch):
-    monkeypatch.setattr(draw, "OUT", tmp_path)
+    last_good = tmp_path / "devices"
+    last_good.mkdir()
+    (last_good / "devices.json").write_text("{}\n")
+    monkeypatch.setattr(draw, "OUT", last_good)
     monkeypatch.setattr(draw, "shapes", lambda sizing: ({"broken": ("sky130_fd_pr__nfet_nomodel", {"w": 1})}, {}))
-    with pytest.raises(draw.DrawError, match="Magic stopped"):
+    with pytest.raises(draw.DrawError, match="Magic stopped") as failure:
         draw.run(sizing)
+
+    # the last good layouts stay, and the log that the error names is kept aside
+    assert [path.name for path in last_good.iterdir()] == ["devices.json"]
+    assert (last_good / "devices.json").read_text() == "{}\n"
+    log = Path(str(failure.value).rsplit("see ", 1)[1])
+    assert log.is_file() and log.parent != last_good
 
 
 def test_every_device_is_drawn(strip, sizing):
