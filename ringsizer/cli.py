@@ -1,8 +1,9 @@
 import argparse
+import contextlib
 import sys
 
-from ringsizer import (characterise, designfile, device, draw, emit, kit, latchup, model, place, predict, relations,
-                       ringsim, size, wirecap)
+from ringsizer import (aside, characterise, corners, designfile, device, draw, emit, ffratio, kit, latchup, mismatch,
+                       model, place, pnratio, predict, relations, ringsim, size, startup, transfer, wirecap)
 
 DEFAULT_DESIGN = "designs/column.toml"
 
@@ -22,9 +23,11 @@ EXTRA = [
 ]
 
 # a stage's own errors, printed as one line; anything else is a fault of the tool and keeps its traceback
-ERRORS = (designfile.DesignError, kit.KitError, characterise.TableError, characterise.CharacteriseError,
-          latchup.LatchupError, device.DeviceError, model.ModelError, predict.PredictError, emit.EmitError, draw.DrawError,
-          relations.RelationError, ringsim.RingsimError, wirecap.WirecapError)
+ERRORS = (designfile.DesignError, kit.KitError, corners.CornerError, characterise.TableError,
+          characterise.CharacteriseError, latchup.LatchupError, device.DeviceError, model.ModelError,
+          predict.PredictError, emit.EmitError, draw.DrawError, place.PlaceError, mismatch.MismatchError,
+          transfer.TransferError, startup.StartupError, relations.RelationError, ringsim.RingsimError,
+          pnratio.PnRatioError, ffratio.FfratioError, wirecap.WirecapError)
 
 
 def main(argv=None):
@@ -42,18 +45,28 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
+        # every stage stops on a bad kit or design before it writes
+        kit.check()
         sizing = size.size(args.design)
-        size.write(sizing)
-        if args.command in ("size", "all"):
-            size.run(sizing)
-        names = [name for name, _module, _about in STAGES] if args.command == "all" else [args.command]
-        for name, module, _about in STAGES + EXTRA:
-            if name in names and name != "size":
-                paths = module.run(sizing, full=args.full) if name == "relations" else module.run(sizing)
-                for path in paths:
-                    print(f"{name}: {path}")
+
+        # all puts back every view it replaced when a stage fails
+        with aside.together() if args.command == "all" else contextlib.nullcontext():
+            size.write(sizing)
+            if args.command in ("size", "all"):
+                size.run(sizing)
+            names = [name for name, _module, _about in STAGES] if args.command == "all" else [args.command]
+            for name, module, _about in STAGES + EXTRA:
+                if name in names and name != "size":
+                    paths = module.run(sizing, full=args.full) if name == "relations" else module.run(sizing)
+                    for path in paths:
+                        print(f"{name}: {path}")
     except ERRORS as error:
         print(f"ringsizer: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        # a file that cannot be read or written, such as a full disk or a folder without write permission
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"ringsizer: {where}{error.strerror or error}", file=sys.stderr)
         return 2
     return 0
 

@@ -1,3 +1,4 @@
+import re
 import tomllib
 from pathlib import Path
 
@@ -29,12 +30,36 @@ def load(path):
             design = tomllib.load(handle)
     except FileNotFoundError:
         raise DesignError(f"{path}: no such design file") from None
+    except IsADirectoryError:
+        raise DesignError(f"{path}: a folder, not a design file") from None
+    except OSError as error:
+        raise DesignError(f"{path}: unreadable ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise DesignError(f"{path}: not a text file") from None
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: {error}") from None
     return design
 
 
+def table(path, design, key):
+    """A table of the design file, empty where it is absent."""
+    found = design.get(key, {})
+    if not isinstance(found, dict):
+        raise DesignError(f"{path}: {key} must be a table, not {found!r}")
+    return found
+
+
+def name(path, design):
+    """The design's name, which names its files under build/."""
+    value = design.get("name", Path(path).stem)
+    if not isinstance(value, str) or not re.fullmatch(r"[A-Za-z0-9_][A-Za-z0-9_-]*", value):
+        raise DesignError(f"{path}: name must be letters, digits, _ and -, because it names files, not {value!r}")
+    return value
+
+
 def device(path, role, entry, width=None):
+    if not isinstance(entry, dict):
+        raise DesignError(f"{path}: device.{role} must be a table, not {entry!r}")
     model = entry.get("model")
     if model not in kit.MODELS:
         raise DesignError(f"{path}: device {role} has model {model!r}, expected one of {', '.join(kit.MODELS)}")
@@ -51,13 +76,15 @@ def device(path, role, entry, width=None):
 
 def stages(path, design):
     count = design.get("stages")
-    if not isinstance(count, int) or isinstance(count, bool) or count < 3:
-        raise DesignError(f"{path}: stages must be a whole number of 3 or more, not {count!r}")
+    if not isinstance(count, int) or isinstance(count, bool) or count < 4:
+        raise DesignError(f"{path}: stages must be a whole number of 4 or more, not {count!r}")
+    if count % 2:
+        raise DesignError(f"{path}: stages = {count}, but the folded strip needs an even stage count")
     return count
 
 
 def vdd(path, design):
-    value = design.get("supply", {}).get("vdd", 1.8)
+    value = table(path, design, "supply").get("vdd", 1.8)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not 1.0 <= value <= 2.0:
         raise DesignError(f"{path}: supply vdd must be a number from 1.0 to 2.0 V, not {value!r}")
     return float(value)

@@ -8,11 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
-from ringsizer import BUILD, ROOT, characterise, corners, designfile, device, kit, latchup, model
+from ringsizer import BUILD, ROOT, aside, characterise, corners, designfile, device, kit, latchup, model
 from ringsizer.designfile import DesignError
 from ringsizer.kit import MIN_W, NFET, PFET
 
 ROLES = ("inverter_n", "inverter_p", "feedforward_n", "feedforward_p", "bias_p")
+RING = ROLES[:4]
 FEEDFORWARD = ("feedforward_n", "feedforward_p")
 OUT = BUILD / "size"
 
@@ -51,24 +52,54 @@ VT_STEP = 0.005
 def size(path):
     """The sizing of a design file: derived from its [targets], or as given in its [device] tables."""
     design = designfile.load(path)
+    designfile.name(path, design)
+    designfile.stages(path, design)
     if "targets" in design:
         if "device" in design or "bias" in design:
             raise DesignError(f"{path}: a design with [targets] has its devices and bias derived, so it gives no "
                               "[device] or [bias] table")
-        return derive(path, design)
+        return check_views(path, derive(path, design))
     return given(path, design)
+
+
+def check_views(path, sizing):
+    """What the views need of a sizing, so that a design they cannot draw stops here, before any view is written."""
+    for role, entry in sizing["devices"].items():
+        expected = PFET if role.endswith("_p") else NFET
+        if entry["model"] != expected:
+            raise DesignError(f"{path}: device.{role} must be a {kit.short(expected)}, not {kit.short(entry['model'])}")
+
+    # the strip's rows hold one finger of each ring device, their bars lined up at one channel length
+    length = sizing["devices"]["inverter_n"]["l"]
+    for role in RING:
+        entry = sizing["devices"][role]
+        if entry["nf"] != 1:
+            raise DesignError(f"{path}: device.{role} has nf = {entry['nf']}, but the strip draws each ring device "
+                              "as one finger")
+        if entry["l"] != length:
+            raise DesignError(f"{path}: device.{role} has l = {entry['l']:g} um, but the strip needs every ring "
+                              f"device at the length of inverter_n ({length:g} um)")
+
+    bias = sizing["devices"]["bias_p"]
+    if bias["nf"] % 2:
+        raise DesignError(f"{path}: device.bias_p has nf = {bias['nf']}, but the strip needs an even finger count, "
+                          "so that drains stand at both ends")
+    if bias_width(bias) > BIAS_ROOM_UM:
+        raise DesignError(f"{path}: device.bias_p is {bias_width(bias):.2f} um wide as drawn, wider than the "
+                          f"{BIAS_ROOM_UM:g} um that the strip's rails leave for it")
+    return sizing
 
 
 # a design that gives its devices
 
 def given(path, design):
-    devices = design.get("device", {})
+    devices = designfile.table(path, design, "device")
     missing = [role for role in ROLES if role not in devices]
     if missing:
         raise DesignError(f"{path}: no [targets] and no device entry for {', '.join(missing)}")
     stages = designfile.stages(path, design)
 
-    bias = design.get("bias", {})
+    bias = designfile.table(path, design, "bias")
     try:
         i_zero = float(bias["i_zero_ua"])
         i_full = float(bias["i_full_scale_ua"])
@@ -78,7 +109,7 @@ def given(path, design):
         raise DesignError(f"{path}: bias currents must be positive")
 
     sizing = {
-        "design": design.get("name", Path(path).stem),
+        "design": designfile.name(path, design),
         "stages": stages,
         "vdd": designfile.vdd(path, design),
         "bias": {"i_zero_ua": i_zero, "i_full_scale_ua": i_full, "i_mid_ua": i_zero + i_full / 2},
@@ -86,10 +117,11 @@ def given(path, design):
     feedforward = design.get("feedforward")
     if feedforward is None:
         sizing["devices"] = {role: designfile.device(path, role, devices[role]) for role in ROLES}
-        return sizing
+        return check_views(path, sizing)
+    feedforward = designfile.table(path, design, "feedforward")
 
     # the gate's width is placed inside the latch-free window
-    given_widths = [role for role in FEEDFORWARD if "w" in devices[role]]
+    given_widths = [role for role in FEEDFORWARD if isinstance(devices[role], dict) and "w" in devices[role]]
     if given_widths:
         raise DesignError(f"{path}: {', '.join(given_widths)} gives a width and [feedforward] asks for one to be "
                           "placed; give one or the other")
@@ -102,7 +134,7 @@ def given(path, design):
         raise DesignError(f"{path}: [feedforward] p_to_n must be positive")
     widths = {"feedforward_n": MIN_W, "feedforward_p": round(MIN_W * ratio, 4)}
     sizing["devices"] = {role: designfile.device(path, role, devices[role], widths.get(role)) for role in ROLES}
-    return place(sizing, margin, ratio)
+    return place(check_views(path, sizing), margin, ratio)
 
 
 def place(sizing, margin, ratio):
@@ -434,11 +466,9 @@ def derive(path, design, cache=None):
 
 def _derive(path, design):
     stages = designfile.stages(path, design)
-    if stages % 2:
-        raise DesignError(f"{path}: stages = {stages}, but the folded strip needs an even stage count")
     vdd = designfile.vdd(path, design)
     goals = designfile.targets(path, design)
-    name = design.get("name", Path(path).stem)
+    name = designfile.name(path, design)
 
     sets = candidates()
     judged = [judge(devices, found, goals) for devices, found in zip(sets, model.curves(sets, stages))]
@@ -536,9 +566,7 @@ def table(sizing):
 
 def run(sizing):
     text = table(sizing)
-    path = OUT / f"{sizing['design']}.txt"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    path = aside.write_text(OUT / f"{sizing['design']}.txt", text)
     print(text, end="")
     return [path]
 
@@ -548,8 +576,7 @@ def write(sizing, out=None):
     out = Path(out) if out else OUT / f"{sizing['design']}.json"
     text = json.dumps(sizing, indent=2, sort_keys=True) + "\n"
     if not (out.is_file() and out.read_text() == text):
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(text)
+        aside.write_text(out, text)
     return out
 
 

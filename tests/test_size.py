@@ -290,3 +290,45 @@ def test_loop_current_within_the_row_at_every_corner(sizing):
     for name, curve in found.items():
         zero = size.Curve(curve, name).at_frequency(sizing["targets"]["f_zero_mhz"] * 1e6)
         assert (zero * 1e6 + sizing["bias"]["i_full_scale_ua"] / 2) <= 40.0, name
+
+
+# what the strip needs of a design that gives its devices, checked before any view is written
+
+@pytest.mark.parametrize("old, new, match", [
+    ("stages = 24", "stages = 22", None),
+    ("stages = 24", "stages = 23", "stages = 23, but the folded strip needs an even stage count"),
+    ("stages = 24", "stages = 2", "stages must be a whole number of 4 or more"),
+    ('[device.inverter_n]\nmodel = "sky130_fd_pr__nfet_01v8"', '[device.inverter_n]\nmodel = "sky130_fd_pr__pfet_01v8"',
+     "device.inverter_n must be a nfet_01v8, not pfet_01v8"),
+    ("w = 1.68\nl = 0.15\n", "w = 1.68\nl = 0.15\nnf = 1\n", None),
+    ("w = 1.68\nl = 0.15\n", "w = 1.68\nl = 0.15\nnf = 2\n", "device.inverter_p has nf = 2"),
+    ("w = 0.42\nl = 0.15\n", "w = 0.42\nl = 0.25\n", "device.feedforward_n has l = 0.25 um"),
+    ("w = 16.0\nl = 1.0\nnf = 4", "w = 8.0\nl = 1.0\nnf = 2", None),
+    ("w = 16.0\nl = 1.0\nnf = 4", "w = 12.0\nl = 1.0\nnf = 3", "even finger count"),
+    ("w = 16.0\nl = 1.0\nnf = 4", "w = 24.0\nl = 1.0\nnf = 6", None),
+    ("w = 16.0\nl = 1.0\nnf = 4", "w = 24.0\nl = 1.02\nnf = 6", "10.08 um wide as drawn"),
+    ('name = "column"', 'name = "column-b"', None),
+    ('name = "column"', 'name = "../column"', "name must be letters, digits"),
+    ("[supply]\nvdd = 1.8", "supply = 1.8", "supply must be a table"),
+    ('[device.bias_p]\nmodel = "sky130_fd_pr__pfet_01v8"\nw = 16.0\nl = 1.0\nnf = 4', "[device]\nbias_p = 4",
+     "device.bias_p must be a table"),
+])
+def test_given_devices_that_the_strip_cannot_hold_fail(design, old, new, match):
+    path = given(design(source=FIRST_CUT))
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    if match is None:
+        assert size.size(path)["stages"] in (22, 24)
+    else:
+        with pytest.raises(size.DesignError, match=match):
+            size.size(path)
+
+
+def test_unreadable_design_fails(tmp_path):
+    with pytest.raises(size.DesignError, match="a folder, not a design file"):
+        size.size(tmp_path)
+    path = tmp_path / "column.toml"
+    path.write_bytes(b"stages = \xff24\n")
+    with pytest.raises(size.DesignError, match="not a text file"):
+        size.size(path)

@@ -4,7 +4,7 @@ ringsizer sizes a column ring-oscillator quantizer on SKY130 at 1.8 V, predicts 
 
 ## Setting up and running
 
-Two commands do all the set-up on a fresh machine with the SKY130 PDK under `$PDK_ROOT`.
+Two commands do all the set-up on a fresh machine with the SKY130 PDK under `$PDK_ROOT`. The kit is the folder `$PDK_ROOT/$PDK`, where `PDK` is sky130A when it is unset.
 
 | command | what it does |
 |---|---|
@@ -28,10 +28,17 @@ The stages can also be run one at a time, as `.venv/bin/ringsizer STAGE [DESIGN]
 | `predict` | f, KCCO, VOSC, node capacitance, crowbar and leakage current at zero, mid and full scale for every corner, at its supply and at 100 mV less (`build/predict/column.txt` and `column.json`), and for the transfer bench f, KCCO and VOSC against the ring current at every corner with the nominal wiring that signoff extracts (`build/predict/bench.json`) |
 | `relations` | the reference relations against ngspice (`build/reports`): KCCO by stage count, the PMOS-to-NMOS width ratio, and the feedforward window's edges. Its short form runs only the ends of each tolerance band, which decide the verdict, and `--full` adds the bisections. It is not part of `all`. |
 
+Every stage checks the kit and sizes the design before it writes anything. A bad input stops the stage with one line, `ringsizer: ...`, that names the file and the key or the cause, and with exit status 2. Bad inputs include a missing or garbled design file, a key out of its range, an odd stage count, an unset `PDK_ROOT`, a kit that is not under it, a missing tool and the missing output of an earlier stage. A traceback is printed only for a fault in the tool itself.
+
+A stage writes its views into a folder beside their own (such as `build/cells.PID.partial`) and puts that folder in place of the old one only when it has finished, so a stage that fails leaves its views as they were. The folder of a failed stage is kept for the logs that its error names, and the next run of the stage removes it. The size and latch-up stages share their folders with caches, so they replace each of their files whole instead. `ringsizer all` keeps every view that it replaced until the last stage has finished, and puts them all back when a stage fails, so a failed `all` leaves the last good build whole.
+
+Under `make` each stage is a run of its own. A bad input stops the size stage, which runs first, so no view is written. A later stage that fails for another cause (a tool that crashes, for instance) leaves its own views and those of the stages after it as they were, while the stages before it have put their new views in place, and the next `make` carries on from the stage that failed. Use `ringsizer all` where the views must change together or not at all.
+
 A design file states targets, and the size stage derives every device from them. A missing, garbled or unreachable target stops the size stage with one line that names its key.
 
 | key | meaning |
 |---|---|
+| `name` | the design's name, which names its files under `build/size` (letters, digits, `_` and `-`), by default the file's name without its extension |
 | `stages` | delay stages of the ring, even, because the strip is folded |
 | `supply.vdd` | nominal supply (V) |
 | `targets.f_zero_mhz` | zero-input frequency at tt, the replica loop's reference |
@@ -43,7 +50,7 @@ A design file states targets, and the size stage derives every device from them.
 | `targets.columns` | greatest column count of the array |
 | `feedforward.margin` | least distance from the feedforward width to each edge of the latch-free window, as a share of the width |
 
-A design file may instead give every device and the bias currents in `[device]` and `[bias]` tables, as the test cases do, and the size stage then keeps them.
+A design file may instead give every device and the bias currents in `[device]` and `[bias]` tables, as the test cases do, and the size stage then keeps them. It checks that the strip can hold them: an nfet_01v8 in each role that ends in `_n` and a pfet_01v8 in each that ends in `_p`, every ring device drawn as one finger at the length of `inverter_n`, and a bias pfet of an even finger count that is at most 10 um wide as drawn.
 
 `make cells` copies the emitted schematics and netlists into `cells/` and the bench decks into `benches/`, where they are committed, and the rebuilt check holds the committed copies equal to the ones just built. `make reports` copies the relations report into `reports/`.
 
@@ -54,6 +61,10 @@ The relations stage fails on a missed relation unless its row (`ringsizer:relati
 The project is judged by `signoff`, a sign-off command that this project needs on the machine and does not contain. `signoff run signoff/core.toml` runs DRC, LVS and extraction of the drawn cells, then every bench on the extracted netlists at the corners tt, ss_hot and ff_cold, and plants the faults of `tests/faults` in a copy of the project. Only a last line of SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that all stand in `signoff/pending`, the list of rows not yet met, each with its reason.
 
 The limits in `signoff/core.limits.toml` and `signoff/pixel.limits.toml` are copies of the locked specification and are never edited here.
+
+## Decks and the kit
+
+The committed decks (`benches/transfer.sp`, and the cases in `tests/cases`) name the device library as `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, which ngspice 45 expands, so that a deck reads the same on every machine and the rebuilt check holds. `signoff` puts its corner's models in place of that line. The project's own runs take the library of the kit that `PDK_ROOT` and `PDK` name: the decks that the stages and the relations write name it directly, and the tests point a committed deck's line at it before they run the deck. An unset `PDK_ROOT` stops every one of them with one error.
 
 ## Tools
 
@@ -86,7 +97,7 @@ The modules stand in floors, and none imports one above it or closes a circle wi
 
 | floor | modules |
 |---|---|
-| ground | `kit` (the kit's location, model names, least sizes and threshold mismatch, the ngspice runner and the wrdata reader), `corners`, `designfile` (the design file and its errors), `waves` (crossings and means of simulated waveforms) |
+| ground | `kit` (the kit's location, model names, least sizes and threshold mismatch, the ngspice runner and the wrdata reader), `corners`, `designfile` (the design file and its errors), `waves` (crossings and means of simulated waveforms), `aside` (views written aside and put in place) |
 | devices and benches | `characterise` (device tables), `wirecap` (wiring capacitance), `draw` (device layouts), and the benches' decks and post scripts: `transfer`, `mismatch`, `startup` |
 | model | `device` (one transistor from its table, with its drawn diffusions), `model` (ring delay and current), `latchup` (static states and the feedforward window) |
 | size | `size`, `predict` |
