@@ -4,7 +4,7 @@ import shutil
 from contextlib import contextmanager
 from pathlib import Path
 
-# while a run is held: each path put in place, with the path that keeps what it replaced, or None
+# each path that a held run has put in place, with the copy of what it replaced or None
 _held = None
 
 

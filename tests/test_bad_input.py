@@ -164,17 +164,38 @@ def test_failed_emit_stage_leaves_its_views(tmp_path):
 
 def test_failed_draw_stage_leaves_its_views_and_names_its_log(tmp_path):
     project = copy(tmp_path)
-    # Magic that stops on the first command, as with a kit whose generator fails
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    (tools / "magic").write_text("#!/bin/sh\necho 'Error: planted fault of the generator'\nexit 1\n")
-    (tools / "magic").chmod(0o755)
     before = snapshot(project / "build")
-    line = one_line(run(project, "draw", path=tools), "Magic stopped: planted fault of the generator; see ")
+    line = one_line(run(project, "draw", path=stand_in_magic(tmp_path)),
+                    "Magic stopped: planted fault of the generator; see ")
     kept, changed = aside_folders(before, snapshot(project / "build"), "devices")
     assert changed == []
     log = Path(line.rsplit("see ", 1)[1])
     assert log.is_file() and str(log.relative_to(project / "build")) in kept
+
+
+def stand_in_magic(tmp_path):
+    """A Magic that stops on the first command, as with a kit whose generator fails."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "magic").write_text("#!/bin/sh\necho 'Error: planted fault of the generator'\nexit 1\n")
+    (tools / "magic").chmod(0o755)
+    return tools
+
+
+@pytest.mark.xfail(strict=True, reason="under make each stage is a run of its own, so a later stage that fails for "
+                                       "a cause that the size stage cannot see leaves the new views of the stages "
+                                       "before it beside its own last good ones")
+def test_stages_run_one_at_a_time_leave_no_mix(tmp_path):
+    project = copy(tmp_path)
+    before = snapshot(project / "build")
+    design = "tests/cases/ff_column.toml"
+    finished = run(project, "emit", design)
+    assert finished.returncode == 0, finished.stderr[-2000:]
+    one_line(run(project, "draw", design, path=stand_in_magic(tmp_path)), "Magic stopped")
+    after = snapshot(project / "build")
+    cells_new = after["cells/cco_column.spice"] != before["cells/cco_column.spice"]
+    devices_new = after["devices/devices.json"] != before["devices/devices.json"]
+    assert cells_new == devices_new
 
 
 def test_build_that_cannot_be_written_fails(tmp_path):
