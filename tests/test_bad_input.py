@@ -266,3 +266,13 @@ def test_runnable_deck_without_pdk_root_fails(monkeypatch):
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(kit.KitError, match="unreadable deck"):
         kit.runnable(tmp_path / "absent.sp")
+
+
+def test_failed_ngspice_run_is_one_line(tmp_path):
+    kit.run_folder(tmp_path)
+    (tmp_path / "broken.sp").write_text("a deck that names a missing library\n.lib absent.lib tt\n.op\n.end\n")
+    with pytest.raises(kit.KitError) as failure:
+        kit.batch(tmp_path, "broken.sp", "broken.log")
+    message = str(failure.value)
+    assert "\n" not in message and "ngspice exited with 1" in message and "absent.lib" in message
+    assert message.endswith(f"see {tmp_path / 'broken.log'}")

@@ -175,6 +175,20 @@ def test_missing_xschem_fails(monkeypatch):
         emit.views(sizing, BUILD / "test" / "emit_no_xschem")
 
 
+def test_failed_xschem_is_one_line_naming_its_log(monkeypatch, tmp_path):
+    sizing = size.size(DESIGN)
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "xschem").write_text("#!/bin/sh\necho 'planted fault of the netlister' >&2\nexit 3\n")
+    (tools / "xschem").chmod(0o755)
+    monkeypatch.setenv("PATH", str(tools))
+    with pytest.raises(emit.EmitError) as failure:
+        emit.views(sizing, tmp_path / "cells")
+    log = tmp_path / "cells" / "cco_column.log"
+    assert str(failure.value) == f"xschem exited with 3 on cco_column.sch; see {log}"
+    assert "planted fault of the netlister" in log.read_text()
+
+
 def test_unknown_kit_fails(monkeypatch):
     sizing = size.size(DESIGN)
     monkeypatch.setenv("PDK", "nokit")

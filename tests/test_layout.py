@@ -102,3 +102,17 @@ def test_odd_stage_count_is_refused(sizing):
     odd["stages"] = 23
     with pytest.raises(ValueError, match="even stage count"):
         place.Floorplan(odd, {})
+
+
+@pytest.mark.parametrize("index, words", [
+    (None, "no device index; run 'ringsizer draw' first"),
+    ("{ not json", "garbled device index"),
+    ('{"roles": {}}', "garbled device index"),
+    ('{"roles": {}, "cells": {"absent": {}}}', "absent.gds: no device layout"),
+])
+def test_missing_or_garbled_device_layouts_fail(sizing, tmp_path, monkeypatch, index, words):
+    monkeypatch.setattr(draw, "OUT", tmp_path)
+    if index is not None:
+        (tmp_path / "devices.json").write_text(index)
+    with pytest.raises(place.PlaceError, match=words):
+        place.build(sizing)
