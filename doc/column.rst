@@ -509,7 +509,7 @@ Reference relations
 - pn_ratio: the chain at the two ends of the 20 % band around the tool's ratio at each corner, where the rise delay minus the fall delay must change sign.
 - ff_ratio: at each corner, the runs at the two ends of the 20 % band around each predicted edge, from equal nodes and from the forced pattern at the inner end and from the forced pattern at the outer end, which must oscillate and stay latched. Where no edge is predicted, one run from the forced pattern at the far end of the bracket must oscillate.
 
-``make relations`` runs the relations in full, with the bisections that give each simulated figure, outside CI, and copies its report to ``reports/relations.md``, which names the commit it was made at. The figures below come from its run at commit 6b2dc73, which took 9721 s of CPU time and 2509 s elapsed and gave the figures of the run at commit 55af775 again. The short form in the ``.ci/run`` of commit 7ef0c38 gave the same verdicts. A missed relation passes the stage only while its row stands in the pending list, and a met relation fails it while its row still stands there.
+``make relations`` runs the relations in full, with the bisections that give each simulated figure, outside CI, and copies its report to ``reports/relations.md``, which names the commit it was made at. The figures below come from its run at commit 25d6b15, which took 3077 s of CPU time and 986 s elapsed. Its ring runs step by 100 ps. At 20 ps, at commit 6b2dc73, the same run took 9721 s and 2509 s, and it gave the same verdicts, the same bisected window edges and KCCO ratios within 0.01 %, while the simulated ring frequencies were 0.1 % to 0.5 % higher. The short form with the ring runs at 100 ps took 829 s of CPU time and 124 s elapsed, against 3193 s and 468 s at 20 ps in the ``.ci/run`` of commit 497c9d2, and gave the same verdicts. A missed relation passes the stage only while its row stands in the pending list, and a met relation fails it while its row still stands there.
 
 .. list-table::
    :header-rows: 1

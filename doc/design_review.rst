@@ -138,7 +138,7 @@ Every case of the "Design review of the column quantizer plan" (DR1 to DR34) has
    * - DR32 the bench budget does not hold the core on the loop
      - medium
      - the transfer step is set from FREF, long enough for three counted crossings with 10 % to spare, and the size stage weighs FREF against the step's cost. The bench table is rebuilt from measured costs, simulator tolerances are relaxed only where one run at the default tolerances agrees within a tenth of each row's limit, and each review holds CI to the budget of DR28.
-     - the CPU times that ``.ci/run`` prints for the unit tests, the relations and each signoff run, ``tests/test_size.py``, which holds every corner of the tool's list to three counted crossings in the size stage's step, and ``tests/test_transfer.py`` on the post script's rule for a run's step against the lowest prediction, just short of and past three crossings. The transfer step is still the fixed 0.25 us step, which holds three counted crossings at the lowest zero-input frequency that the tool predicts over its corner list, because the loop that guarantees FREF at every corner is not built. The step set from FREF and the bench table rebuilt from measured costs on cco_core wait for the replica loop. The transfer and mismatch benches hold ngspice's time step to 100 ps instead of 20 ps, after one run of each at both steps at the CI corners kept every row within a tenth of its limit, and their runs take about a quarter of the CPU time ("Column strip cco_column", Measured figures). No other tolerance is relaxed.
+     - the CPU times that ``.ci/run`` prints for the unit tests, the relations and each signoff run, ``tests/test_size.py``, which holds every corner of the tool's list to three counted crossings in the size stage's step, and ``tests/test_transfer.py`` on the post script's rule for a run's step against the lowest prediction, just short of and past three crossings. The transfer step is still the fixed 0.25 us step, which holds three counted crossings at the lowest zero-input frequency that the tool predicts over its corner list, because the loop that guarantees FREF at every corner is not built. The step set from FREF and the bench table rebuilt from measured costs on cco_core wait for the replica loop. The transfer and mismatch benches hold ngspice's time step to 100 ps instead of 20 ps, after one run of each at both steps at the CI corners kept every row within a tenth of its limit, and their runs take about a quarter of the CPU time ("Column strip cco_column", Measured figures). The ring runs of the relations also step by 100 ps, after the short form at both steps gave the same verdicts and KCCO ratios within 0.01 % ("Column strip cco_column", Reference relations). No other tolerance is relaxed.
    * - DR33 the supply step's return is measured against a window still recovering
      - high
      - the low supply is held for 0.4 us, and the return is compared with the settled window from 0.2 to 0.4 us after the step down
