@@ -387,6 +387,32 @@ The 30 mismatch samples gave a sigma over mean of 0.013755 at 20 ps and 0.013744
 
 The strip is 11.04 um wide and 57.44 um tall (limit 20 um wide). The signoff run of the measured figures took 4141 s of CPU time and 941 s elapsed for the transfer bench at the three corners, the mismatch bench's 30 samples and both faults, each of which rebuilds from the size stage and runs the transfer bench again at each corner. It shared the machine with a run of the relations stage. In the ``make test`` of ``.ci/run`` on a fresh clone of commit 3c150aa, with the same figures, it took 3967 s of CPU time and 745 s elapsed, after the relations stage's 4650 s and 1255 s, and the whole of ``.ci/run`` took 2646 s. At commit 7ef0c38, whose ``make test`` ran the unit tests, the relations in short form and signoff side by side on the 8 cores, the same figures came out, but ``signoff run signoff/core.toml`` took 8762 s of CPU time and 2123 s elapsed and the relations 4144 s and 1158 s, and the transfer runs of the spec check took 1335 s each where the runs of its fault checks, sharing the cores with fewer runs, took about half of that. ``make test`` therefore runs its parts one after another.
 
+With the 100 ps step, ``.ci/run`` on a fresh clone of commit 1762058 with an empty HOME took 1048 s, against 2421 s at commit 497c9d2 with the 20 ps step. Both ran on the same 8-core machine, and its parts took the times below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of ``make test``
+     - 497c9d2, CPU / elapsed (s)
+     - 1762058, CPU / elapsed (s)
+   * - build (``make``), with the latch-up, emit and draw stages side by side at 1762058
+     - 2724 / 478
+     - 2628 / 427
+   * - unit tests
+     - 812 / 142
+     - 768 / 118
+   * - relations in short form
+     - 3193 / 468
+     - 850 / 127
+   * - ``signoff run signoff/core.toml``
+     - 6997 / 1296
+     - 2046 / 347
+   * - ``signoff run signoff/pixel.toml``
+     - 2 / 2
+     - 2 / 1
+
+In the run of 1762058 the spec check took 128 s and the fault checks 218 s.
+
 The model reads the slope of frequency against current 2.3 % and 7.3 % low at tt and ss_hot and 1.1 % high at ff_cold, and the frequency is within 5 % at tt and ss_hot and 8.6 % high at ff_cold (the first cut gave 2 % to 9 % low slopes). The rings on ideal currents and the stages relation show KCCO low in the same direction (8 % at tt on the netlist with the drawn areas). The first-cut ring on ideal currents shows one cause. At tt the charge that the simulated ring draws per node and cycle beyond the node's own (I / 2 M f less the model's node charge at the simulated V_OSC) is 1.42 fC at 20 uA and 1.47 fC at 30 uA, while the model's crowbar term rises from 1.28 fC to 1.48 fC. The crowbar term grows with V_OSC faster than the simulated ring's, which flattens the model's frequency against current.
 
 Note that the extracted ring runs at about half the frequency of the LVS netlist, which carries no junction capacitance. At tt and 20 uA the LVS netlist ran at 70.5 MHz, the netlist with the drawn areas at 52.6 MHz, and the extracted one at 34.1 MHz (the last in ``signoff run signoff/core.toml`` on commit 8046c69, with a first cut of 20 uA of bias and 12 uA of full scale, which gave a span of only 16.8 to 17.1 MHz, so both were raised).

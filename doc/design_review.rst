@@ -122,7 +122,7 @@ Every case of the "Design review of the column quantizer plan" (DR1 to DR34) has
    * - DR28 CI outgrows its hour as the blocks arrive
      - medium
      - in CI each relation runs in short form, and the runs at the two ends of its tolerance band decide the verdict. The bisections run outside CI in ``make relations``, whose report (``reports/relations.md``) names its commit. ``make test`` reuses what ``make`` built. The modules of ringsizer stand in floors, so that each block adds its own modules without an import that runs up a floor. CI is held to 30 minutes on 8 cores.
-     - ``.ci/run``, which prints the CPU time of the build, the unit tests, the relations and each signoff run for each review to read, and ``tests/test_floors.py``, which reads every module's imports and fails on one that runs up a floor or closes a circle. The times of a run are read at each review, and the figures of the runs at commits 3c150aa and 7ef0c38 stand in "Column strip cco_column" (Measured figures).
+     - ``.ci/run``, which prints the CPU time of the build, the unit tests, the relations and each signoff run for each review to read, and ``tests/test_floors.py``, which reads every module's imports and fails on one that runs up a floor or closes a circle. The times of a run are read at each review, and the figures of the runs at commits 3c150aa, 7ef0c38, 497c9d2 and 1762058 stand in "Column strip cco_column" (Measured figures). At 1762058 the whole of ``.ci/run`` took 1048 s on 8 cores.
    * - DR29 the over-sized feedforward fault cannot be a latch
      - medium
      - the patch draws the feedforward gate at twice the inverter width, four times the placed width, after every other size is derived, and the span row catches the slowed ring. No differential latch is claimed.
