@@ -2,8 +2,8 @@ import argparse
 import contextlib
 import sys
 
-from ringsizer import (aside, characterise, corners, designfile, device, draw, emit, ffratio, kit, latchup, mismatch,
-                       model, place, pnratio, predict, relations, ringsim, size, startup, transfer, wirecap)
+from ringsizer import (aside, characterise, corners, designfile, device, draw, emit, ffratio, kit, latchup, loop,
+                       mismatch, model, place, pnratio, predict, relations, ringsim, size, startup, transfer, wirecap)
 
 DEFAULT_DESIGN = "designs/column.toml"
 
@@ -17,17 +17,18 @@ STAGES = [
     ("place", place, "strip layouts under build/gds"),
     ("predict", predict, "frequency, KCCO, VOSC and current at every corner"),
 ]
-# stages that simulate, run on their own
+# stages run on their own: the relations simulate, and the loop is sized only for a design derived from targets
 EXTRA = [
+    ("loop", loop, "the replica loop's pump, filter and buffer from its linear model, in build/loop"),
     ("relations", relations, "the reference relations against ngspice, in build/reports"),
 ]
 
 # a stage's own errors, printed as one line; anything else is a fault of the tool and keeps its traceback
 ERRORS = (designfile.DesignError, kit.KitError, corners.CornerError, characterise.TableError,
           characterise.CharacteriseError, latchup.LatchupError, device.DeviceError, model.ModelError,
-          predict.PredictError, emit.EmitError, draw.DrawError, place.PlaceError, mismatch.MismatchError,
-          transfer.TransferError, startup.StartupError, relations.RelationError, ringsim.RingsimError,
-          pnratio.PnRatioError, ffratio.FfratioError, wirecap.WirecapError)
+          predict.PredictError, loop.LoopError, emit.EmitError, draw.DrawError, place.PlaceError,
+          mismatch.MismatchError, transfer.TransferError, startup.StartupError, relations.RelationError,
+          ringsim.RingsimError, pnratio.PnRatioError, ffratio.FfratioError, wirecap.WirecapError)
 
 
 def main(argv=None):

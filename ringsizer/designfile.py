@@ -19,6 +19,16 @@ TARGETS = {
 }
 
 
+# keys of the replica loop's [loop] table: kind, least, greatest and the value taken where the file gives none
+LOOP = {
+    "reference_ratio": (float, 4.0, 100.0, 8.0),
+    "phase_margin_deg": (float, 20.0, 85.0, 50.0),
+    "filter_cap_pf": (float, 0.1, 200.0, 10.0),
+    "lock_time_us": (float, 0.1, 100.0, 5.0),
+    "lock_margin": (float, 0.0, 10.0, 1.0),
+}
+
+
 class DesignError(ValueError):
     pass
 
@@ -124,3 +134,18 @@ def targets(path, design):
         raise DesignError(f"{path}: no [feedforward] table with the latch-up margin")
     found["feedforward_margin"] = margin(path, feedforward)
     return found
+
+
+def loop(path, design):
+    """The replica loop's targets from the [loop] table, each within its range."""
+    found = table(path, design, "loop")
+    unknown = sorted(set(found) - set(LOOP))
+    if unknown:
+        raise DesignError(f"{path}: loop has no key {unknown[0]}; the keys are {', '.join(LOOP)}")
+    values = {}
+    for key, (kind, least, greatest, default) in LOOP.items():
+        value = found.get(key, default)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not least <= value <= greatest:
+            raise DesignError(f"{path}: loop.{key} must be a number from {least:g} to {greatest:g}, not {value!r}")
+        values[key] = kind(value)
+    return values

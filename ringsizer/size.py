@@ -58,8 +58,10 @@ def size(path):
         if "device" in design or "bias" in design:
             raise DesignError(f"{path}: a design with [targets] has its devices and bias derived, so it gives no "
                               "[device] or [bias] table")
-        return check_views(path, derive(path, design))
-    return given(path, design)
+        sizing = check_views(path, derive(path, design))
+    else:
+        sizing = given(path, design)
+    return sizing | {"loop": designfile.loop(path, design)}
 
 
 def check_views(path, sizing):
