@@ -53,16 +53,19 @@ def zero_rows(path=PREDICTION):
     return rows
 
 
-def line_capacitance(path=GRID):
-    """Capacitance (F) that one column puts on VBP, from the grid stage."""
+def column_capacitance(path=GRID):
+    """{corner: capacitance (F)} that one column puts on VBP, whatever net it returns to, from the grid stage."""
     table = read_json(path, "grid table")
-    try:
-        value = float(table["vbp"]["column_f"])
-    except (KeyError, TypeError, ValueError) as error:
-        raise LoopError(f"{path}: no VBP capacitance per column ({error})") from None
-    if not value > 0:
-        raise LoopError(f"{path}: the VBP capacitance per column is {value!r}, not positive")
-    return value
+    found = {}
+    for corner in corners.CORNERS:
+        try:
+            value = float(table["corners"][corner.name]["vbp_column_f"]["total"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise LoopError(f"{path}: no VBP capacitance per column at {corner.name} ({error})") from None
+        if not value > 0:
+            raise LoopError(f"{path}: the VBP capacitance per column at {corner.name} is {value!r}, not positive")
+        found[corner.name] = value
+    return found
 
 
 def vco_gain(sizing, corner, row):
@@ -152,12 +155,13 @@ def meets(row, goals):
 
 # sizing
 
-def size_loop(goals, gains, levels, line_f, fref_hz, vdd):
+def size_loop(goals, gains, levels, lines, fref_hz, vdd):
     """Pump current, filter and buffer gm that meet every target at every corner with the least buffer gm, and
     among those the least lock time.
 
-    gains and levels hold each corner's VCO gain (Hz/V) and locked VBP (V). The crossover at the corner of
-    greatest gain is put at FREF / reference_ratio, and the zero and the buffer's pole are searched as ratios of it.
+    gains, levels and lines hold each corner's VCO gain (Hz/V), locked VBP (V) and VBP line (F). The crossover at
+    the corner of greatest gain is put at FREF / reference_ratio, and the zero and the buffer's pole on the
+    greatest line are searched as ratios of it.
     """
     capacitance = goals["filter_cap_pf"] * 1e-12
     fastest = max(gains, key=gains.get)
@@ -166,11 +170,12 @@ def size_loop(goals, gains, levels, line_f, fref_hz, vdd):
     for zero_ratio in ZERO_RATIOS:
         resistance = zero_ratio / (target * capacitance)
         for buffer_ratio in BUFFER_RATIOS:
-            buffer_siemens = buffer_ratio * target * line_f
+            buffer_siemens = buffer_ratio * target * max(lines.values())
 
             # the loop gain is proportional to the pump, so one evaluation puts the fastest crossover on target
-            pump = 1 / abs(loop_gain(target, 1.0, resistance, capacitance, buffer_siemens / line_f, gains[fastest]))
-            rows = {name: figures(goals, pump, resistance, capacitance, buffer_siemens, line_f, gain, fref_hz,
+            pump = 1 / abs(loop_gain(target, 1.0, resistance, capacitance, buffer_siemens / lines[fastest],
+                                     gains[fastest]))
+            rows = {name: figures(goals, pump, resistance, capacitance, buffer_siemens, lines[name], gain, fref_hz,
                                   vdd[name], levels[name])
                     for name, gain in gains.items()}
             worst = max(rows.values(), key=lambda row: row["lock_us"])["lock_us"]
@@ -186,13 +191,12 @@ def size_loop(goals, gains, levels, line_f, fref_hz, vdd):
     return best, nearest
 
 
-def reach(design, goals, gains, levels, per_column_f, columns, fref_hz, vdd):
+def reach(design, goals, gains, levels, per_column, columns, fref_hz, vdd):
     """The greatest column count whose line the sized loop still locks within the targets at every corner."""
 
     def holds(count):
-        line = count * per_column_f
         rows = [figures(goals, design["pump_a"], design["resistance_ohm"], design["capacitance_f"],
-                        design["buffer_siemens"], line, gain, fref_hz, vdd[name], levels[name])
+                        design["buffer_siemens"], count * per_column[name], gain, fref_hz, vdd[name], levels[name])
                 for name, gain in gains.items()]
         return not any(meets(row, goals) for row in rows)
 
@@ -215,7 +219,7 @@ def loop(sizing, prediction=PREDICTION, grid=GRID):
         raise LoopError(f"design {sizing['design']} gives its devices, so the tool has no VBP of its own at each "
                         "corner to size the loop from")
     rows = zero_rows(prediction)
-    per_column_f = line_capacitance(grid)
+    per_column = column_capacitance(grid)
     goals = sizing["loop"]
     columns = sizing["targets"]["columns"]
     fref_hz = sizing["targets"]["f_zero_mhz"] * 1e6
@@ -224,34 +228,34 @@ def loop(sizing, prediction=PREDICTION, grid=GRID):
         gains[corner.name] = vco_gain(sizing, corner, rows[corner.name])
         levels[corner.name] = sizing["vbp"][corner.name]["vbp_v"]
         supplies[corner.name] = corner.vdd
-    best, nearest = size_loop(goals, gains, levels, columns * per_column_f, fref_hz, supplies)
+    lines = {name: columns * value for name, value in per_column.items()}
+    best, nearest = size_loop(goals, gains, levels, lines, fref_hz, supplies)
     if best is None:
         misses = sorted({key for keys in nearest["missed"].values() for key in keys})
         raise LoopError(f"no pump, filter and buffer meet loop.{misses[0]} at every corner with "
                         f"{goals['filter_cap_pf']:g} pF; at best the slowest lock is "
                         f"{nearest['worst_lock_us']:.2f} us")
-    best["columns"] = columns
-    best["column_capacitance_f"] = per_column_f
-    best["line_f"] = columns * per_column_f
-    best["most_columns"] = reach(best, goals, gains, levels, per_column_f, columns, fref_hz, supplies)
-    best["fref_hz"] = fref_hz
+    for name, row in best["corners"].items():
+        row["line_f"] = lines[name]
+    best |= {"columns": columns, "line_f": max(lines.values()), "fref_hz": fref_hz,
+             "most_columns": reach(best, goals, gains, levels, per_column, columns, fref_hz, supplies)}
     return best
 
 
 # report
 
 def format_table(result, goals):
-    lines = [f"FREF {result['fref_hz'] / 1e6:.3f} MHz, {result['columns']} columns of "
-             f"{result['column_capacitance_f'] * 1e15:.1f} fF on VBP ({result['line_f'] * 1e12:.1f} pF)",
+    lines = [f"FREF {result['fref_hz'] / 1e6:.3f} MHz, {result['columns']} columns on VBP, up to "
+             f"{result['line_f'] * 1e12:.1f} pF",
              f"pump {result['pump_a'] * 1e6:.3f} uA, filter {result['resistance_ohm'] / 1e3:.2f} kohm in series "
              f"with {result['capacitance_f'] * 1e12:.2f} pF to VDD, buffer gm {result['buffer_siemens'] * 1e3:.3f} mS",
              f"zero at 1/{result['zero_ratio']:g} and buffer pole at {result['buffer_ratio']:g} times the fastest "
              f"corner's crossover",
              "",
-             f"{'corner':<12}{'KV MHz/V':>10}{'fc MHz':>8}{'FREF/fc':>9}{'PM deg':>8}{'pole MHz':>10}"
+             f"{'corner':<12}{'line pF':>8}{'KV MHz/V':>10}{'fc MHz':>8}{'FREF/fc':>9}{'PM deg':>8}{'pole MHz':>10}"
              f"{'slew us':>9}{'settle us':>10}{'lock us':>9}"]
     for name, row in result["corners"].items():
-        lines.append(f"{name:<12}{row['gain_hz_per_v'] / 1e6:>10.1f}{row['crossover_hz'] / 1e6:>8.3f}"
+        lines.append(f"{name:<12}{row['line_f'] * 1e12:>8.2f}{row['gain_hz_per_v'] / 1e6:>10.1f}{row['crossover_hz'] / 1e6:>8.3f}"
                      f"{row['reference_ratio']:>9.2f}{row['phase_margin_deg']:>8.1f}{row['buffer_pole_hz'] / 1e6:>10.3f}"
                      f"{row['slew_us']:>9.3f}{row['settle_us']:>10.3f}{row['lock_us']:>9.3f}")
     allowed = goals["lock_time_us"] / (1 + goals["lock_margin"])

@@ -25,8 +25,12 @@ def sizing():
 @pytest.fixture(scope="module")
 def grid(tmp_path_factory):
     path = tmp_path_factory.mktemp("grid") / "column.json"
-    path.write_text(json.dumps({"vbp": {"column_f": PER_COLUMN_F}}))
+    path.write_text(json.dumps(grid_table()))
     return path
+
+
+def grid_table(per_column=PER_COLUMN_F):
+    return {"corners": {corner.name: {"vbp_column_f": {"total": per_column}} for corner in corners.CORNERS}}
 
 
 @pytest.fixture(scope="module")
@@ -144,21 +148,24 @@ def test_sizing_takes_the_same_loop_whatever_the_corner_order():
     gains = {"slow": 100e6, "fast": 180e6}
     levels = {"slow": 0.3, "fast": 0.6}
     supplies = {"slow": 1.62, "fast": 1.98}
-    forward, _ = loop.size_loop(GOALS, gains, levels, 100e-12, 30e6, supplies)
-    backward, _ = loop.size_loop(GOALS, dict(reversed(gains.items())), dict(reversed(levels.items())), 100e-12, 30e6,
-                                 dict(reversed(supplies.items())))
+    lines = {"slow": 90e-12, "fast": 100e-12}
+    forward, _ = loop.size_loop(GOALS, gains, levels, lines, 30e6, supplies)
+    backward, _ = loop.size_loop(GOALS, dict(reversed(gains.items())), dict(reversed(levels.items())),
+                                 dict(reversed(lines.items())), 30e6, dict(reversed(supplies.items())))
     assert forward is not None and backward is not None
     for key in ("pump_a", "resistance_ohm", "buffer_siemens", "worst_lock_us"):
         assert forward[key] == pytest.approx(backward[key])
 
-    # the fastest corner carries the crossover at FREF over the reference ratio, and the slowest the longest lock
+    # the fastest corner carries the crossover at FREF over the reference ratio, the greatest line sets the
+    # buffer, and the slowest lock is the one reported
     assert forward["corners"]["fast"]["reference_ratio"] == pytest.approx(8.0, rel=1e-3)
+    assert forward["buffer_siemens"] == pytest.approx(forward["buffer_ratio"] * 2 * math.pi * 30e6 / 8 * 100e-12)
     assert forward["worst_lock_us"] == max(row["lock_us"] for row in forward["corners"].values())
 
 
 def test_sizing_that_cannot_meet_its_lock_time_names_the_nearest():
-    best, nearest = loop.size_loop(GOALS | {"lock_time_us": 0.2}, {"tt": 140e6}, {"tt": 0.44}, 100e-12, 30e6,
-                                   {"tt": 1.8})
+    best, nearest = loop.size_loop(GOALS | {"lock_time_us": 0.2}, {"tt": 140e6}, {"tt": 0.44}, {"tt": 100e-12},
+                                   30e6, {"tt": 1.8})
     assert best is None and nearest["missed"]["tt"] == ["lock_time_us"]
 
 
@@ -169,6 +176,7 @@ def test_loop_meets_every_target_at_every_corner(result, sizing):
     for name, row in result["corners"].items():
         assert loop.meets(row, sizing["loop"]) == [], name
     assert result["line_f"] == pytest.approx(sizing["targets"]["columns"] * PER_COLUMN_F)
+    assert all(row["line_f"] == result["line_f"] for row in result["corners"].values())
     assert result["most_columns"] >= sizing["targets"]["columns"]
 
 
@@ -213,20 +221,26 @@ def test_prediction_without_a_corner_fails(tmp_path):
         loop.zero_rows(tmp_path / "column.json")
 
 
+def garbled(table, corner, value):
+    table["corners"][corner]["vbp_column_f"]["total"] = value
+    return json.dumps(table)
+
+
 @pytest.mark.parametrize("text, message", [
-    ('{"vbp": {}}', "no VBP capacitance per column"),
-    ('{"vbp": {"column_f": -1e-15}}', "not positive"),
+    (json.dumps({"corners": {}}), "no VBP capacitance per column at tt"),
+    (garbled(grid_table(), "ff_cold", -1e-15), "at ff_cold is -1e-15, not positive"),
+    (garbled(grid_table(), "sf_cold", "many"), "no VBP capacitance per column at sf_cold"),
     ("not json", "garbled grid table"),
 ])
 def test_garbled_grid_fails(tmp_path, text, message):
     (tmp_path / "column.json").write_text(text)
     with pytest.raises(loop.LoopError, match=message):
-        loop.line_capacitance(tmp_path / "column.json")
+        loop.column_capacitance(tmp_path / "column.json")
 
 
 def test_missing_grid_fails(tmp_path):
     with pytest.raises(loop.LoopError, match="no grid table"):
-        loop.line_capacitance(tmp_path / "column.json")
+        loop.column_capacitance(tmp_path / "column.json")
 
 
 def test_report_names_every_corner(result, sizing):
