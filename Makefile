@@ -20,10 +20,11 @@ CELLS := build/cells/cco_column.spice
 DEVICE_INDEX := build/devices/devices.json
 STRIP := build/gds/cco_column.gds
 PREDICTION := build/predict/bench.json
+GRID := build/grid/column.json
 
 .PHONY: all cells unit relations relations-short signoff crossings test clean
 
-all: $(SIZING) $(LATCHUP) $(CELLS) $(STRIP) $(PREDICTION)
+all: $(SIZING) $(LATCHUP) $(CELLS) $(STRIP) $(PREDICTION) $(GRID)
 
 $(RINGSIZER): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -54,6 +55,9 @@ $(STRIP): $(DEVICE_INDEX) $(GROUND) $(DEVICES) ringsizer/place.py
 
 $(PREDICTION): $(SIZING) $(STRIP) $(BELOW_SIZE) ringsizer/predict.py
 	$(RINGSIZER) predict $(DESIGN)
+
+$(GRID): $(SIZING) $(STRIP) $(PREDICTION) $(BELOW_SIZE) ringsizer/predict.py ringsizer/grid.py
+	$(RINGSIZER) grid $(DESIGN)
 
 # committed copies of the emitted views and bench decks, held equal by the rebuilt check
 cells: all

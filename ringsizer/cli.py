@@ -2,8 +2,8 @@ import argparse
 import contextlib
 import sys
 
-from ringsizer import (aside, characterise, corners, designfile, device, draw, emit, ffratio, kit, latchup, mismatch,
-                       model, place, pnratio, predict, relations, ringsim, size, startup, transfer, wirecap)
+from ringsizer import (aside, characterise, corners, designfile, device, draw, emit, ffratio, grid, kit, latchup,
+                       mismatch, model, place, pnratio, predict, relations, ringsim, size, startup, transfer, wirecap)
 
 DEFAULT_DESIGN = "designs/column.toml"
 
@@ -16,6 +16,7 @@ STAGES = [
     ("draw", draw, "Magic device layouts under build/devices"),
     ("place", place, "strip layouts under build/gds"),
     ("predict", predict, "frequency, KCCO, VOSC and current at every corner"),
+    ("grid", grid, "VBP capacitance shares, the VDDC bus's drop and the spread it causes, in build/grid"),
 ]
 # stages that simulate, run on their own
 EXTRA = [
@@ -27,7 +28,7 @@ ERRORS = (designfile.DesignError, kit.KitError, corners.CornerError, characteris
           characterise.CharacteriseError, latchup.LatchupError, device.DeviceError, model.ModelError,
           predict.PredictError, emit.EmitError, draw.DrawError, place.PlaceError, mismatch.MismatchError,
           transfer.TransferError, startup.StartupError, relations.RelationError, ringsim.RingsimError,
-          pnratio.PnRatioError, ffratio.FfratioError, wirecap.WirecapError)
+          pnratio.PnRatioError, ffratio.FfratioError, wirecap.WirecapError, grid.GridError)
 
 
 def main(argv=None):

@@ -124,3 +124,52 @@ def targets(path, design):
         raise DesignError(f"{path}: no [feedforward] table with the latch-up margin")
     found["feedforward_margin"] = margin(path, feedforward)
     return found
+
+
+# the array's VDDC bus: metal layer, drawn width, the column boundaries where it meets the pad ring's VDDC, and the
+# zero-input frequency spread allowed, as a share of the mid-scale frequency
+GRID_LAYERS = ("met1", "met2", "met3", "met4", "met5")
+GRID = {
+    "width_um": (0.1, 1000.0),
+    "spread_pct": (0.01, 50.0),
+}
+
+
+def grid(path, design, columns):
+    """The [grid] table checked key by key, with the feeds as sorted column boundaries from 0 to columns."""
+    if "grid" not in design:
+        raise DesignError(f"{path}: no [grid] table with the array's VDDC bus")
+    table = design["grid"]
+    if not isinstance(table, dict):
+        raise DesignError(f"{path}: grid must be a table")
+    keys = ("layer", *GRID, "feeds")
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise DesignError(f"{path}: grid has no key {unknown[0]!r}; the keys are {', '.join(keys)}")
+    for key in keys:
+        if key not in table:
+            raise DesignError(f"{path}: grid.{key} is missing")
+
+    layer = table["layer"]
+    if layer not in GRID_LAYERS:
+        raise DesignError(f"{path}: grid.layer must be one of {', '.join(GRID_LAYERS)}, not {layer!r}")
+    found = {"layer": layer}
+    for key, (low, high) in GRID.items():
+        value = table[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise DesignError(f"{path}: grid.{key} must be a number, not {value!r}")
+        if not low <= value <= high:
+            raise DesignError(f"{path}: grid.{key} = {value!r} lies outside {low:g} to {high:g}")
+        found[key] = float(value)
+
+    feeds = table["feeds"]
+    if (not isinstance(feeds, list) or not feeds
+            or any(isinstance(value, bool) or not isinstance(value, int) for value in feeds)):
+        raise DesignError(f"{path}: grid.feeds must be a list of whole column boundaries, not {feeds!r}")
+    outside = [value for value in feeds if not 0 <= value <= columns]
+    if outside:
+        raise DesignError(f"{path}: grid.feeds holds {outside[0]}, outside the array's boundaries 0 to {columns}")
+    if len(set(feeds)) != len(feeds):
+        raise DesignError(f"{path}: grid.feeds names a boundary twice")
+    found["feeds"] = sorted(feeds)
+    return found

@@ -58,7 +58,9 @@ def size(path):
         if "device" in design or "bias" in design:
             raise DesignError(f"{path}: a design with [targets] has its devices and bias derived, so it gives no "
                               "[device] or [bias] table")
-        return check_views(path, derive(path, design))
+        # the grid is checked before the derivation, which it takes no part in
+        array = designfile.grid(path, design, designfile.targets(path, design)["columns"])
+        return check_views(path, derive(path, design)) | {"grid": array}
     return given(path, design)
 
 
@@ -443,7 +445,8 @@ def derive(path, design, cache=None):
     unchanged."""
     base = {"design": "", "stages": 2, "vdd": 1.8, "devices": candidates()[0]}
     characterise.run(base)
-    key = hashlib.sha256(json.dumps({"name": Path(path).stem, "design": design, "code": _code_stamp(),
+    sized = {table: value for table, value in design.items() if table != "grid"}
+    key = hashlib.sha256(json.dumps({"name": Path(path).stem, "design": sized, "code": _code_stamp(),
                                      "tables": model.curves_key(candidates()[0], 0)},
                                     sort_keys=True, default=str).encode()).hexdigest()
     if key not in _DERIVED:

@@ -538,6 +538,38 @@ def coefficients(variant=NOMINAL, path=None):
     return table
 
 
+def sheet_resistance(layer, variant=NOMINAL, path=None):
+    """The sheet resistance (ohm per square) of a metal layer (met1 to met5) in the first extraction style.
+
+    Magic states it in milliohms per square, on a resist line for the layer's types.
+    """
+    path = Path(path) if path else kit.tech_file()
+    types = f"(all{layer.replace('met', 'm')})"
+    wanted = VARIANTS.get(variant, f"({variant})")
+    declared, active, found = None, None, None
+    for number, words in _extract_lines(path):
+        if words[0] == "style":
+            if declared is not None:
+                break
+            listed = re.search(r"variants\s+(\S+)", " ".join(words))
+            declared = listed[1].split(",") if listed else ["()"]
+            if wanted not in declared:
+                raise ValueError(f"the extraction style in {path} has no variant {variant}")
+            active = set(declared)
+        elif words[0] == "variants":
+            listed = [name.strip() for name in "".join(words[1:]).split(",")]
+            active = set(declared) if "*" in listed else set(listed)
+        elif (words[0] == "resist" and len(words) >= 3 and words[1].split("/")[0] == types and active is not None
+              and wanted in active and found is None):
+            try:
+                found = float(words[2]) / 1000
+            except ValueError:
+                raise WirecapError(f"{path}:{number}: '{words[2]}' is not a number") from None
+    if found is None:
+        raise WirecapError(f"{path}: the extract section gives no resist line for {layer} in the {variant} variant")
+    return found
+
+
 # capacitance
 
 def _spread(mult, near, far):

@@ -15,7 +15,7 @@ COMMANDS = [name for name, _module, _about in STAGES] + ["all"]
 
 # the folders of the last good build that a copy takes, and the caches and sizing among them that stay as they
 # are, because every stage writes the sizing again before it runs where it differs
-BUILT = ("size", "latchup", "cells", "benches", "devices", "gds", "predict")
+BUILT = ("size", "latchup", "cells", "benches", "devices", "gds", "predict", "grid")
 UNMARKED = ("size/derived.json", "size/curves.json", "size/made", "size/column.json", "latchup/edges.json",
             "latchup/states.json")
 # appended to each view of the copy, so that a view written again shows even where the run would write the same

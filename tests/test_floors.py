@@ -11,7 +11,7 @@ FLOORS = {
     "ground": ("__init__", "kit", "corners", "designfile", "waves", "aside"),
     "devices and benches": ("characterise", "wirecap", "draw", "transfer", "mismatch", "startup"),
     "model": ("device", "model", "latchup"),
-    "size": ("size", "predict"),
+    "size": ("size", "predict", "grid"),
     "views": ("emit", "place"),
     "studies": ("ringsim", "pnratio", "ffratio", "relations", "vtmismatch", "cli"),
 }
