@@ -27,10 +27,8 @@ class GridError(ValueError):
 # the bus
 
 def temperature_factor(layer, temp, path=None):
-    """R(temp) / R(tref) of a metal layer, from the tc1, tc2 and tref of the kit's resistor card for it.
-
-    ngspice 45 gives that card the same resistance at 27 C and 85 C, so the factor is applied here.
-    """
+    """R(temp) / R(tref) of a metal layer, from the tc1, tc2 and tref of the kit's resistor card for it, because
+    Magic's sheet resistance holds no temperature."""
     path = Path(path) if path else kit.root().joinpath(*RESISTORS)
     card = f"sky130_fd_pr__res_generic_{layer.replace('met', 'm')}"
     try:

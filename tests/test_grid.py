@@ -282,7 +282,7 @@ def test_temperature_factor_by_hand():
 
 def test_bus_resistance_against_the_kits_resistor_in_ngspice(tmp_path):
     printed = ngspice(tmp_path, CASES / "met5_resistor.sp", {}, ("resistance",))
-    probe = corners.Corner("probe", "tt", 1.8, 30)
+    probe = corners.Corner("probe", "tt", 1.8, 85)
     resistance = grid.ohm_per_um({"layer": "met5", "width_um": 10.0}, probe) * 1000
     assert resistance == pytest.approx(printed["resistance"], rel=0.1)
 

@@ -1,7 +1,7 @@
-the kit's met5 resistor, 10 um wide and 1000 um long, at its card's reference temperature
+the kit's met5 resistor, 10 um wide and 1000 um long, at 85 C
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 30
+.temp 85
 
 V1 A 0 1
 R1 A 0 sky130_fd_pr__res_generic_m5 w=10 l=1000
