@@ -526,6 +526,198 @@ The row's limit is 2 %, so it is met with 31 % to spare, but the prediction is 2
 
 The size stage's magnitudes are listed (it takes the slope's size alone). The case stands as ``ringsizer:miss:mismatch_prediction``, a strict xfail in ``tests/test_mismatch.py`` that compares the prediction with the committed samples (``tests/fixtures/mismatch_tt.csv``) within 30 %. The design file asks for a mismatch margin of 200 %, so that the under-predicted ring still leaves the row met. The 30 samples took 1263 s of CPU time, 42 s a sample, in a run that shared the machine's 8 cores with other work, and 754 s, 25 s a sample, in the ``make test`` of ``.ci/run`` on a fresh clone of commit 3c150aa, against a budget of about 30 s.
 
+Array and VDDC grid
+-------------------
+
+The array places its columns side by side at the column pitch along one VDDC bus, 1024 columns at 20 um and so 20.48 mm in the default design. The design file states the bus in its ``[grid]`` table: a 10 um wide met5 bus, fed from the pad ring's VDDC at both ends of the array, which may cause a zero-input frequency spread of at most 2 % of the mid-scale frequency. Every column draws its whole ring current from the bus, the zero-input current (16.13 uA) for a dark image and the full-scale ring current (36.21 uA) for a full-scale image. The ``grid`` stage computes the bus's largest drop for both images and the spread that it causes at every corner of the tool's list, and splits each column's VBP capacitance into its shares to VDDC, VOSC and VSS. It takes the ring's currents, frequencies and KCCO from the predict stage's table, writes ``build/grid/column.txt`` and ``column.json`` in about 10 s, and reports without stopping the build. The figures below come from ``ringsizer grid`` at commit e3df5ff, run by ``make`` from a build folder that held only the device tables.
+
+VBP line
+~~~~~~~~
+
+Each column loads VBP with the gate of its bias source and with the strip's VBP wiring. The gate's share is taken from the device tables at the zero-input current with the corner's supply less the zero-input VOSC across the device. Its channel capacitances to the source and the n-well and its source overlap return to VDDC, and its channel capacitance to the drain and its drain overlap to VOSC. The wiring's share comes from the place stage's wiring geometry with the coefficients of the corner's wiring corner, as the predict stage takes it. The substrate returns to VSS, and so do the couplings to the phase nodes, which the ring drives between VOSC and VSS. The loop's benches are to load VBP with the line of the greatest column count, 1024 times one column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - column to VDDC (fF)
+     - column to VOSC (fF)
+     - column to VSS (fF)
+     - line to VDDC (pF)
+     - line to VOSC (pF)
+     - line to VSS (pF)
+   * - tt
+     - 90.79
+     - 1.41
+     - 0.48
+     - 92.97
+     - 1.448
+     - 0.492
+   * - ss_hot
+     - 90.01
+     - 1.78
+     - 0.50
+     - 92.17
+     - 1.818
+     - 0.511
+   * - ff_cold
+     - 92.08
+     - 1.23
+     - 0.45
+     - 94.29
+     - 1.264
+     - 0.464
+
+Of about 93 fF on each column, 1.7 to 2.3 fF do not return to VDDC over the tool's corner list. At tt the gate gives 0.65 fF of it and the wiring 1.25 fF, of which 0.77 fF couples to VOSC, 0.34 fF to the substrate and VSS, and 0.14 fF to the phase node N11.
+
+Drop and spread
+~~~~~~~~~~~~~~~
+
+The bus's sheet resistance is the one that the kit's Magic technology file gives for the layer in the variant of the corner's wiring corner (met5: 29, 36 and 21 mohm per square, nominal, high and low). Magic's figure holds no temperature, so it is scaled to the corner's temperature by the tc1 and tc2 of the kit's resistor card for the layer, about the card's reference of 30 C. 
+Between two feeds, which hold the bus at the pad ring's voltage, a column that draws I at s lowers the bus at x by r I (min(x, s) - a)(b - max(x, s)) / (b - a), with r the bus's resistance per length and a and b the feeds. Beyond the outermost feed the bus is an open end. For equal columns fed at both ends the largest drop is the array's current times the bus's resistance over 8, at the centre.
+
+A column at the centre sees VDDC low by the drop while VBP stays, so the source-gate and source-drain voltages of its bias source both fall by the drop and its current by (gm + gds) times the drop. Its frequency moves by KCCO at the image's level times that current, 0.087 to 0.175 MHz per mV over the corners and images. The spread is this shift as a share of the corner's mid-scale frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bus (ohm/mm)
+     - dark drop (mV)
+     - dark spread (%)
+     - full-scale drop (mV)
+     - full-scale spread (%)
+   * - tt
+     - 2.870
+     - 121.3
+     - 38.2
+     - 272.4
+     - 68.2
+   * - ss_hot
+     - 4.285
+     - 181.2
+     - 50.4
+     - 406.7
+     - 89.8
+   * - ff_cold
+     - 1.578
+     - 66.7
+     - 25.6
+     - 149.8
+     - 46.8
+   * - ss_cold
+     - 2.179
+     - 92.1
+     - 33.9
+     - 206.8
+     - 65.2
+   * - ff_hot
+     - 3.452
+     - 145.9
+     - 42.8
+     - 327.6
+     - 77.7
+   * - ff_high_rc
+     - 2.705
+     - 114.4
+     - 44.0
+     - 256.7
+     - 80.8
+   * - ss_low_rc
+     - 2.499
+     - 105.7
+     - 29.3
+     - 237.2
+     - 52.0
+   * - sf_hot
+     - 3.452
+     - 145.9
+     - 42.0
+     - 327.6
+     - 74.8
+   * - fs_hot
+     - 3.452
+     - 145.9
+     - 46.1
+     - 327.6
+     - 87.4
+   * - sf_cold
+     - 2.179
+     - 92.1
+     - 42.5
+     - 206.8
+     - 93.1
+   * - fs_cold
+     - 2.179
+     - 92.1
+     - 34.1
+     - 206.8
+     - 61.7
+
+The one grid misses the 2 % at every corner, and most at sf_cold with a full-scale image (93.1 %). Its met5 bus would have to be about 465 um wide. The spread is the slopes times the drop, so figures far above the limit only say how far the grid lies from it.
+
+Groups of columns
+~~~~~~~~~~~~~~~~~
+
+Where the one grid cannot hold the spread, the stage reports the largest group of columns that divides the column count and holds it at every corner for both images, in two arrangements:
+
+- each group fed at its own points, with the bus fed at every group boundary: 128 columns, whose largest drop gives 1.45 % at sf_cold with a full-scale image, while 256 columns would give 5.8 %;
+- VBP regenerated for each group against its local VDDC, sensed at the group's centre, on the design's own bus: 4 columns, which give 1.09 %, while 8 would give 2.52 %.
+
+For regenerated groups the range over the array of each column's VDDC against its group's centre is taken, about twice the largest difference, because columns on either side of a centre differ in sign. The steepest group is the one beside a feed.
+
+Choice
+~~~~~~
+
+The default design regenerates VBP for each group of 4 columns against its local VDDC, as the architecture asks where one grid cannot hold the spread (Column ring-oscillator quantizer on SKY130, Design). The regenerator and its distributed current are not designed, and the group-to-group mismatch is not yet part of the mismatch figure. The transfer case with VDDC offset by the computed drop and the benches that carry the split VBP line are not built.
+
+Checks
+~~~~~~
+
+``tests/test_grid.py`` holds each kind of figure to a second calculation at one point. The gate's shares and the bias source's slope are compared with an ngspice AC run of the bias pfet at the stage's operating point at tt (``tests/cases/vbp_split.sp``), the wiring's shares with Magic's extraction of ``build/gds/cco_column.gds`` with coupling capacitances, and the bus's resistance with the kit's met5 resistor in ngspice (``tests/cases/met5_resistor.sp``). The drops are compared with the closed forms for a bus fed at both ends (the array's current times the bus's resistance over 8) and at one end (over 2), and with a two-column ladder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - grid stage
+     - second calculation
+     - held within
+   * - gate to VDDC at tt (fF)
+     - 88.81
+     - 88.61, ngspice
+     - 3 %
+   * - gate to VOSC at tt (fF)
+     - 0.647
+     - 0.647, ngspice
+     - 10 %
+   * - gm + gds of the bias source at tt (uS)
+     - 90.65
+     - 90.38, ngspice
+     - 3 %
+   * - wiring to VDDC, nominal (fF)
+     - 1.975
+     - 1.975, Magic
+     - 10 %
+   * - wiring to VOSC, nominal (fF)
+     - 0.768
+     - 0.768, Magic
+     - 10 %
+   * - wiring to VSS and the phase nodes, nominal (fF)
+     - 0.481
+     - 0.465, Magic
+     - 10 %
+   * - met5, 10 by 1000 um at tt and 85 C (ohm)
+     - 3.452
+     - 3.331, ngspice
+     - 10 %
+   * - dark drop at tt (mV)
+     - 121.33
+     - 121.33, by hand
+     - 1 ppm
+
+The kit's ngspice library gives met5 27.5 mohm per square at tt and a width bias of 0.09 um, which put its resistor 4.3 % below Magic's figure. ngspice 45 ignores the card's reference temperature, with a warning, and refers the coefficients to its own nominal 27 C, which raises its figure by 0.9 %.
+
 Reference relations
 -------------------
 

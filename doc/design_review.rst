@@ -89,12 +89,12 @@ Every case of the "Design review of the column quantizer plan" (DR1 to DR34) has
      - the emit stage writes ``build/cells/sim/cco_column.spice`` with the drawn areas, and ``tests/test_predict.py`` holds the model to ngspice on both netlists
    * - DR20 VBP is set against the replica's supply across the array
      - high
-     - the design file states the VDDC grid, and the tool computes the drop and the spread it causes
-     - none yet, the replica loop and the array model are not built
+     - the design file states the VDDC grid, and the tool computes the drop and the spread it causes. The one grid of the default design misses the 2 % at every corner, so VBP is regenerated for each group of 4 columns against the local VDDC.
+     - ``ringsizer grid`` gives the bus's largest drop for dark and full-scale images and the spread at every corner, with the largest groups that hold it. ``tests/test_grid.py`` holds the drop to a hand calculation, the bus's resistance to the kit's met5 resistor in ngspice and the source's slope to an ngspice AC run, with cases just inside and just past the limit. The transfer case with VDDC offset by the computed drop is not built, nor are the replica loop and the VBP regenerator.
    * - DR21 the loop's benches would not carry the VBP line
      - high
      - the split line of the greatest column count on VBP in the transfer, supply-step and lock benches
-     - none yet, the replica loop is not built
+     - ``ringsizer grid`` gives each column's VBP capacitance and the line of 1024 columns split into their shares to VDDC, VOSC and VSS at every corner (1.9 fF of 92.7 fF per column not returned to VDDC at tt). ``tests/test_grid.py`` holds the gate's shares to an ngspice AC run and the wiring's to Magic's extraction of the strip. The benches that carry the split line are not built, nor is the replica loop.
    * - DR22 a frequency-locked loop on the VBP line cannot lock in time
      - high
      - phase-frequency detector, charge pump and series R-C filter behind a buffer that drives the line

@@ -26,6 +26,7 @@ The stages can also be run one at a time, as `.venv/bin/ringsizer STAGE [DESIGN]
 | `draw` | one Magic layout for each distinct device shape (`build/devices`) |
 | `place` | the column strip and its wiring geometry by net and layer (`build/gds`) |
 | `predict` | f, KCCO, VOSC, node capacitance, crowbar and leakage current at zero, mid and full scale for every corner, at its supply and at 100 mV less (`build/predict/column.txt` and `column.json`), and for the transfer bench f, KCCO and VOSC against the ring current at every corner with the nominal wiring that signoff extracts (`build/predict/bench.json`) |
+| `grid` | each column's VBP capacitance split into its shares to VDDC, VOSC and VSS, alone and as the line of the greatest column count, the VDDC bus's largest drop for a dark and a full-scale image and the zero-input frequency spread that it causes, at every corner, and the largest group of columns that holds the spread, fed at its own points or with VBP regenerated against its local VDDC (`build/grid/column.txt` and `column.json`); it reports and never stops the build |
 | `relations` | the reference relations against ngspice (`build/reports`): KCCO by stage count, the PMOS-to-NMOS width ratio, and the feedforward window's edges. Its short form runs only the ends of each tolerance band, which decide the verdict, and `--full` adds the bisections. It is not part of `all`. |
 
 Every stage checks the kit and sizes the design before it writes anything. A bad input stops the stage with one line, `ringsizer: ...`, that names the file and the key or the cause, and with exit status 2. Bad inputs include a missing or garbled design file, a key out of its range, an odd stage count, an unset `PDK_ROOT`, a kit that is not under it, a missing tool and the missing output of an earlier stage. A traceback is printed only for a fault in the tool itself.
@@ -34,7 +35,7 @@ A stage writes its views into a folder beside their own (such as `build/cells.PI
 
 Under `make` each stage is a run of its own. A bad input stops the size stage, which runs first, so no view is written. A later stage that fails for another cause (a tool that crashes, for instance) leaves its own views and those of the stages after it as they were, while the stages before it have put their new views in place, and the next `make` carries on from the stage that failed. Use `ringsizer all` where the views must change together or not at all.
 
-A design file states targets, and the size stage derives every device from them. A missing, garbled or unreachable target stops the size stage with one line that names its key.
+A design file states targets, and the size stage derives every device from them. A missing, garbled or unreachable target stops the size stage with one line that names its key. The `[grid]` table states the array's VDDC bus, which the size stage checks in the same way and passes on to the grid stage without deriving anything from it.
 
 | key | meaning |
 |---|---|
@@ -48,6 +49,10 @@ A design file states targets, and the size stage derives every device from them.
 | `targets.mismatch_pct`, `mismatch_margin` | column-to-column sigma of the mid-scale frequency at tt, and its margin |
 | `targets.pitch_um` | column pitch, which bounds the strip's width |
 | `targets.columns` | greatest column count of the array |
+| `grid.layer` | metal layer of the array's VDDC bus, `met1` to `met5` |
+| `grid.width_um` | drawn width of the bus (um) |
+| `grid.feeds` | column boundaries at which the pad ring's VDDC feeds the bus, from 0 to `targets.columns`, the bus's two ends |
+| `grid.spread_pct` | largest zero-input frequency spread that the bus's drop may cause, as a share of the mid-scale frequency |
 | `feedforward.margin` | least distance from the feedforward width to each edge of the latch-free window, as a share of the width |
 
 A design file may instead give every device and the bias currents in `[device]` and `[bias]` tables, as the test cases do, and the size stage then keeps them. It checks that the strip can hold them: an nfet_01v8 in each role that ends in `_n` and a pfet_01v8 in each that ends in `_p`, every ring device drawn as one finger at the length of `inverter_n`, and a bias pfet of an even finger count that is at most 10 um wide as drawn.
@@ -72,7 +77,7 @@ The committed decks (`benches/transfer.sp`, and the cases in `tests/cases`) name
 |---|---|
 | ngspice 45 | device tables, benches (run by `signoff`), the start-up test and the relations |
 | xschem | schematics and their netlists |
-| Magic 8.3 | device layouts from the PDK's generators, and its technology file's wiring capacitances |
+| Magic 8.3 | device layouts from the PDK's generators, and its technology file's wiring capacitances and sheet resistances |
 | KLayout (Python module `klayout`) | placement, wiring and the wiring geometry |
 | Netgen | LVS, run by `signoff` |
 | OpenVAF | the Verilog-A hand-over model, which is not written yet |
@@ -100,6 +105,6 @@ The modules stand in floors, and none imports one above it or closes a circle wi
 | ground | `kit` (the kit's location, model names, least sizes and threshold mismatch, the ngspice runner and the wrdata reader), `corners`, `designfile` (the design file and its errors), `waves` (crossings and means of simulated waveforms), `aside` (views written aside and put in place) |
 | devices and benches | `characterise` (device tables), `wirecap` (wiring capacitance), `draw` (device layouts), and the benches' decks and post scripts: `transfer`, `mismatch`, `startup` |
 | model | `device` (one transistor from its table, with its drawn diffusions), `model` (ring delay and current), `latchup` (static states and the feedforward window) |
-| size | `size`, `predict` |
+| size | `size`, `predict`, `grid` (the array's VDDC bus and VBP line) |
 | views | `emit` (schematics, netlists, bench decks), `place` (the strip) |
 | studies and command line | `ringsim` (ring runs), `pnratio` and `ffratio` (the relations' ngspice sides), `relations`, `vtmismatch` (threshold-mismatch coefficients), `cli` |
