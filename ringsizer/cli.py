@@ -2,8 +2,9 @@ import argparse
 import contextlib
 import sys
 
-from ringsizer import (aside, characterise, corners, designfile, device, draw, emit, ffratio, kit, latchup, loop,
-                       mismatch, model, place, pnratio, predict, relations, ringsim, size, startup, transfer, wirecap)
+from ringsizer import (aside, characterise, corners, designfile, device, draw, emit, ffratio, grid, kit, latchup,
+                       loop, mismatch, model, place, pnratio, predict, relations, ringsim, size, startup, transfer,
+                       wirecap)
 
 DEFAULT_DESIGN = "designs/column.toml"
 
@@ -16,6 +17,7 @@ STAGES = [
     ("draw", draw, "Magic device layouts under build/devices"),
     ("place", place, "strip layouts under build/gds"),
     ("predict", predict, "frequency, KCCO, VOSC and current at every corner"),
+    ("grid", grid, "VBP capacitance shares, the VDDC bus's drop and the spread it causes, in build/grid"),
 ]
 # stages run on their own: the relations simulate, and the loop is sized only for a design derived from targets
 EXTRA = [
@@ -28,7 +30,7 @@ ERRORS = (designfile.DesignError, kit.KitError, corners.CornerError, characteris
           characterise.CharacteriseError, latchup.LatchupError, device.DeviceError, model.ModelError,
           predict.PredictError, loop.LoopError, emit.EmitError, draw.DrawError, place.PlaceError,
           mismatch.MismatchError, transfer.TransferError, startup.StartupError, relations.RelationError,
-          ringsim.RingsimError, pnratio.PnRatioError, ffratio.FfratioError, wirecap.WirecapError)
+          ringsim.RingsimError, pnratio.PnRatioError, ffratio.FfratioError, wirecap.WirecapError, grid.GridError)
 
 
 def main(argv=None):

@@ -58,10 +58,11 @@ def size(path):
         if "device" in design or "bias" in design:
             raise DesignError(f"{path}: a design with [targets] has its devices and bias derived, so it gives no "
                               "[device] or [bias] table")
-        sizing = check_views(path, derive(path, design))
-    else:
-        sizing = given(path, design)
-    return sizing | {"loop": designfile.loop(path, design)}
+        # the grid and the loop are checked before the derivation, which they take no part in
+        array = designfile.grid(path, design, designfile.targets(path, design)["columns"])
+        goals = designfile.loop(path, design)
+        return check_views(path, derive(path, design)) | {"grid": array, "loop": goals}
+    return given(path, design) | {"loop": designfile.loop(path, design)}
 
 
 def check_views(path, sizing):
@@ -445,7 +446,8 @@ def derive(path, design, cache=None):
     unchanged."""
     base = {"design": "", "stages": 2, "vdd": 1.8, "devices": candidates()[0]}
     characterise.run(base)
-    key = hashlib.sha256(json.dumps({"name": Path(path).stem, "design": design, "code": _code_stamp(),
+    sized = {table: value for table, value in design.items() if table not in ("grid", "loop")}
+    key = hashlib.sha256(json.dumps({"name": Path(path).stem, "design": sized, "code": _code_stamp(),
                                      "tables": model.curves_key(candidates()[0], 0)},
                                     sort_keys=True, default=str).encode()).hexdigest()
     if key not in _DERIVED:
