@@ -529,7 +529,7 @@ The size stage's magnitudes are listed (it takes the slope's size alone). The ca
 Array and VDDC grid
 -------------------
 
-The array places its columns side by side at the column pitch along one VDDC bus, 1024 columns at 20 um and so 20.48 mm in the default design. The design file states the bus in its ``[grid]`` table: a 10 um wide met5 bus, fed from the pad ring's VDDC at both ends of the array, which may cause a zero-input frequency spread of at most 2 % of the mid-scale frequency. Every column draws its whole ring current from the bus, the zero-input current (16.13 uA) for a dark image and the full-scale ring current (36.21 uA) for a full-scale image. The ``grid`` stage computes the bus's largest drop for both images and the spread that it causes at every corner of the tool's list, and splits each column's VBP capacitance into its shares to VDDC, VOSC and VSS. It takes the ring's currents, frequencies and KCCO from the predict stage's table, writes ``build/grid/column.txt`` and ``column.json`` in about 10 s, and reports without stopping the build. The figures below come from ``ringsizer grid`` at commit e3df5ff, run by ``make`` from a build folder that held only the device tables.
+The array places its columns side by side at the column pitch along one VDDC bus, 1024 columns at 20 um and so 20.48 mm in the default design. The design file states the bus in its ``[grid]`` table: a 10 um wide met5 bus, fed from the chip's VDDC at every 128th column boundary (nine feeds, the array's two ends among them), which may cause a zero-input frequency spread of at most 2 % of the mid-scale frequency. Every column draws its whole ring current from the bus, the zero-input current (16.13 uA) for a dark image and the full-scale ring current (36.21 uA) for a full-scale image. The ``grid`` stage computes the bus's largest drop for both images and the spread that it causes at every corner of the tool's list, and splits each column's VBP capacitance into its shares to VDDC, VOSC and VSS. It takes the ring's currents, frequencies and KCCO from the predict stage's table, writes ``build/grid/column.txt`` and ``column.json`` in about 10 s, and reports without stopping the build. The figures of the bus fed at its two ends alone come from ``ringsizer grid`` at commit e3df5ff, run by ``make`` from a build folder that held only the device tables, and those of the design's nine feeds from ``make`` at commit 55fab5b.
 
 VBP line
 ~~~~~~~~
@@ -654,12 +654,79 @@ A column at the centre sees VDDC low by the drop while VBP stays, so the source-
      - 206.8
      - 61.7
 
-The one grid misses the 2 % at every corner, and most at sf_cold with a full-scale image (93.1 %). Its met5 bus would have to be about 465 um wide. The spread is the slopes times the drop, so figures far above the limit only say how far the grid lies from it.
+The table above is the bus fed at its two ends alone. That grid misses the 2 % at every corner, and most at sf_cold with a full-scale image (93.1 %). Its met5 bus would have to be about 465 um wide. The spread is the slopes times the drop, so figures far above the limit only say how far the grid lies from it.
+
+Fed at every 128th column boundary, as the design file states, each stretch of 128 columns between two feeds drops by its own current times its own resistance over 8, 1/64 of the drop of the bus fed at its ends, and the grid holds the spread at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - dark drop (mV)
+     - dark spread (%)
+     - full-scale drop (mV)
+     - full-scale spread (%)
+   * - tt
+     - 1.90
+     - 0.597
+     - 4.26
+     - 1.066
+   * - ss_hot
+     - 2.83
+     - 0.787
+     - 6.35
+     - 1.403
+   * - ff_cold
+     - 1.04
+     - 0.400
+     - 2.34
+     - 0.731
+   * - ss_cold
+     - 1.44
+     - 0.530
+     - 3.23
+     - 1.019
+   * - ff_hot
+     - 2.28
+     - 0.668
+     - 5.12
+     - 1.215
+   * - ff_high_rc
+     - 1.79
+     - 0.688
+     - 4.01
+     - 1.262
+   * - ss_low_rc
+     - 1.65
+     - 0.458
+     - 3.71
+     - 0.813
+   * - sf_hot
+     - 2.28
+     - 0.656
+     - 5.12
+     - 1.169
+   * - fs_hot
+     - 2.28
+     - 0.720
+     - 5.12
+     - 1.366
+   * - sf_cold
+     - 1.44
+     - 0.665
+     - 3.23
+     - 1.454
+   * - fs_cold
+     - 1.44
+     - 0.533
+     - 3.23
+     - 0.964
+
 
 Groups of columns
 ~~~~~~~~~~~~~~~~~
 
-Where the one grid cannot hold the spread, the stage reports the largest group of columns that divides the column count and holds it at every corner for both images, in two arrangements:
+The stage reports the largest group of columns that divides the column count and holds the spread at every corner for both images, in two arrangements, here for the bus fed at its two ends:
 
 - each group fed at its own points, with the bus fed at every group boundary: 128 columns, whose largest drop gives 1.45 % at sf_cold with a full-scale image, while 256 columns would give 5.8 %;
 - VBP regenerated for each group against its local VDDC, sensed at the group's centre, on the design's own bus: 4 columns, which give 1.09 %, while 8 would give 2.52 %.
@@ -669,7 +736,7 @@ For regenerated groups the range over the array of each column's VDDC against it
 Choice
 ~~~~~~
 
-The default design regenerates VBP for each group of 4 columns against its local VDDC, as the architecture asks where one grid cannot hold the spread (Column ring-oscillator quantizer on SKY130, Design). The regenerator and its distributed current are not designed, and the group-to-group mismatch is not yet part of the mismatch figure. The transfer case with VDDC offset by the computed drop and the benches that carry the split VBP line are not built.
+The default design feeds the bus every 128 columns, so one grid holds the spread, at most 1.45 % at sf_cold with a full-scale image, and VBP stays one line shared by all 1024 columns, which the replica loop drives. Eight feeds inside the array take eight straps from the chip's supply grid, where VBP regenerated against the local VDDC would take 256 regenerators of 4 columns, a distributed current to them, and their group-to-group mismatch in the mismatch figure. The feeds are taken as ideal, and the straps' own resistance is not modelled. The transfer case with VDDC offset by the computed drop and the benches that carry the split VBP line are not built.
 
 Checks
 ~~~~~~

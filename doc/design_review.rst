@@ -70,7 +70,7 @@ Every case of the "Design review of the column quantizer plan" (DR1 to DR34) has
    * - DR15 VBP carries the array's load
      - high
      - the design file states the greatest column count, and the lock, transfer and supply-step benches load VBP with that many columns' capacitance, with the pump and filter sized for it
-     - none yet, the replica loop is not built. The design file states 1024 columns. The case stands as ``ringsizer:miss:vbp_array_load``.
+     - ``ringsizer loop`` sizes the pump, the series R-C filter and the buffer for each corner's line of 1024 columns, which ``ringsizer grid`` gives, and reports the largest column count at which the linear model still meets its targets (1080). ``tests/test_loop.py`` holds the model to hand calculations and a step-by-step integration. The loop's circuits and the benches that carry the line are not built, and the case stands as ``ringsizer:miss:vbp_array_load``.
    * - DR16 every bench hides start-up with .ic
      - medium
      - none needed for the column ring, which started by itself in the one-edge mode from equal nodes, and a cold lock bench with no .ic
@@ -89,8 +89,8 @@ Every case of the "Design review of the column quantizer plan" (DR1 to DR34) has
      - the emit stage writes ``build/cells/sim/cco_column.spice`` with the drawn areas, and ``tests/test_predict.py`` holds the model to ngspice on both netlists
    * - DR20 VBP is set against the replica's supply across the array
      - high
-     - the design file states the VDDC grid, and the tool computes the drop and the spread it causes. The one grid of the default design misses the 2 % at every corner, so VBP is regenerated for each group of 4 columns against the local VDDC.
-     - ``ringsizer grid`` gives the bus's largest drop for dark and full-scale images and the spread at every corner, with the largest groups that hold it. ``tests/test_grid.py`` holds the drop to a hand calculation, the bus's resistance to the kit's met5 resistor in ngspice and the source's slope to an ngspice AC run, with cases just inside and just past the limit. The transfer case with VDDC offset by the computed drop is not built, nor are the replica loop and the VBP regenerator.
+     - the design file states the VDDC grid, and the tool computes the drop and the spread it causes. Fed at its two ends alone, the one grid misses the 2 % at every corner, so the default design feeds the 10 um met5 bus every 128 columns, where it holds the spread (at most 1.45 %), and VBP stays one line.
+     - ``ringsizer grid`` gives the bus's largest drop for dark and full-scale images and the spread at every corner, with the largest groups that hold it. ``tests/test_grid.py`` holds the drop to a hand calculation, the bus's resistance to the kit's met5 resistor in ngspice and the source's slope to an ngspice AC run, with cases just inside and just past the limit. The transfer case with VDDC offset by the computed drop is not built, nor are the replica loop's circuits.
    * - DR21 the loop's benches would not carry the VBP line
      - high
      - the split line of the greatest column count on VBP in the transfer, supply-step and lock benches
@@ -98,7 +98,7 @@ Every case of the "Design review of the column quantizer plan" (DR1 to DR34) has
    * - DR22 a frequency-locked loop on the VBP line cannot lock in time
      - high
      - phase-frequency detector, charge pump and series R-C filter behind a buffer that drives the line
-     - none yet, the replica loop is not built
+     - the linear model of ``ringsizer loop`` carries the buffer's pole on the line, and its sizing meets a phase margin of 50 degrees and a modelled lock of 2.5 us at every corner ("Replica bias loop", Loop model). The lock bench that the model is to be compared with is not built.
    * - DR23 the upper window edge would catch the common-mode latch
      - high
      - static states are classified by pattern, the lower edge is the largest width with a stable common-mode state and the upper edge the smallest width with a stable differential state

@@ -8,7 +8,7 @@ Two commands do all the set-up on a fresh machine with the SKY130 PDK under `$PD
 
 | command | what it does |
 |---|---|
-| `make` | makes the Python environment in `.venv`, then runs every stage on the default design (`designs/column.toml`); a stage runs again only when its inputs, its own module or a floor below it changed, so a second `make` on an unchanged tree does nothing |
+| `make` | makes the Python environment in `.venv`, then runs every stage on the default design (`designs/column.toml`), the loop stage among them; a stage runs again only when its inputs, its own module or a floor below it changed, so a second `make` on an unchanged tree does nothing |
 | `make test` | `make`, reusing what it built, then the unit tests (a process for each test file, as many at once as there are cores), the relations in short form and `signoff run` on every configuration in `signoff/`, and then prints `signoff/pending`, with the CPU time of each part |
 | `make relations` | the relations in full, with the bisections that give each simulated figure, outside CI; it copies the report to `reports/relations.md`, which names the commit it was made at |
 | `make crossings` | `signoff run` of the transfer bench at the crossing corners (`signoff/crossings.toml`), which is not part of `make test` |
@@ -27,6 +27,7 @@ The stages can also be run one at a time, as `.venv/bin/ringsizer STAGE [DESIGN]
 | `place` | the column strip and its wiring geometry by net and layer (`build/gds`) |
 | `predict` | f, KCCO, VOSC, node capacitance, crowbar and leakage current at zero, mid and full scale for every corner, at its supply and at 100 mV less (`build/predict/column.txt` and `column.json`), and for the transfer bench f, KCCO and VOSC against the ring current at every corner with the nominal wiring that signoff extracts (`build/predict/bench.json`) |
 | `grid` | each column's VBP capacitance split into its shares to VDDC, VOSC and VSS, alone and as the line of the greatest column count, the VDDC bus's largest drop for a dark and a full-scale image and the zero-input frequency spread that it causes, at every corner, and the largest group of columns that holds the spread, fed at its own points or with VBP regenerated against its local VDDC (`build/grid/column.txt` and `column.json`); it reports and never stops the build |
+| `loop` | the replica loop's pump current, series R-C filter and buffer transconductance, sized from the loop's linear model so that phase margin, reference ratio and modelled lock time hold at every corner on that corner's VBP line, and the largest column count at which they still hold (`build/loop/column.txt` and `column.json`). It is not part of `all`, because a design that gives its devices has no VBP of its own to size the loop from. |
 | `relations` | the reference relations against ngspice (`build/reports`): KCCO by stage count, the PMOS-to-NMOS width ratio, and the feedforward window's edges. Its short form runs only the ends of each tolerance band, which decide the verdict, and `--full` adds the bisections. It is not part of `all`. |
 
 Every stage checks the kit and sizes the design before it writes anything. A bad input stops the stage with one line, `ringsizer: ...`, that names the file and the key or the cause, and with exit status 2. Bad inputs include a missing or garbled design file, a key out of its range, an odd stage count, an unset `PDK_ROOT`, a kit that is not under it, a missing tool and the missing output of an earlier stage. A traceback is printed only for a fault in the tool itself.
@@ -53,6 +54,10 @@ A design file states targets, and the size stage derives every device from them.
 | `grid.width_um` | drawn width of the bus (um) |
 | `grid.feeds` | column boundaries at which the pad ring's VDDC feeds the bus, from 0 to `targets.columns`, the bus's two ends |
 | `grid.spread_pct` | largest zero-input frequency spread that the bus's drop may cause, as a share of the mid-scale frequency |
+| `loop.reference_ratio` | least FREF over the loop's crossover, at the corner of greatest VCO gain (default 8) |
+| `loop.phase_margin_deg` | least phase margin at every corner (default 50) |
+| `loop.filter_cap_pf` | the loop filter's capacitor (default 10 pF) |
+| `loop.lock_time_us`, `loop.lock_margin` | lock time, and the share by which the linear model must beat it (defaults 5 us and 1) |
 | `feedforward.margin` | least distance from the feedforward width to each edge of the latch-free window, as a share of the width |
 
 A design file may instead give every device and the bias currents in `[device]` and `[bias]` tables, as the test cases do, and the size stage then keeps them. It checks that the strip can hold them: an nfet_01v8 in each role that ends in `_n` and a pfet_01v8 in each that ends in `_p`, every ring device drawn as one finger at the length of `inverter_n`, and a bias pfet of an even finger count that is at most 10 um wide as drawn.
@@ -94,7 +99,7 @@ The committed decks (`benches/transfer.sp`, and the cases in `tests/cases`) name
 | `benches/` | ngspice decks, written by the emit stage |
 | `signoff/` | the configurations, the copies of the locked limits, and the pending list |
 | `tests/` | unit tests, with inputs in `tests/cases` and patches in `tests/faults` |
-| `doc/` | the column strip's design notes and the review table of the plan's findings |
+| `doc/` | the design notes of the column strip and of the replica loop, and the review table of the plan's findings |
 | `reports/` | the relations report, generated by `make relations` |
 | `build/` | everything generated, never committed |
 
@@ -105,6 +110,6 @@ The modules stand in floors, and none imports one above it or closes a circle wi
 | ground | `kit` (the kit's location, model names, least sizes and threshold mismatch, the ngspice runner and the wrdata reader), `corners`, `designfile` (the design file and its errors), `waves` (crossings and means of simulated waveforms), `aside` (views written aside and put in place) |
 | devices and benches | `characterise` (device tables), `wirecap` (wiring capacitance), `draw` (device layouts), and the benches' decks and post scripts: `transfer`, `mismatch`, `startup` |
 | model | `device` (one transistor from its table, with its drawn diffusions), `model` (ring delay and current), `latchup` (static states and the feedforward window) |
-| size | `size`, `predict`, `grid` (the array's VDDC bus and VBP line) |
+| size | `size`, `predict`, `grid` (the array's VDDC bus and VBP line), `loop` (the replica loop's linear model) |
 | views | `emit` (schematics, netlists, bench decks), `place` (the strip) |
 | studies and command line | `ringsim` (ring runs), `pnratio` and `ffratio` (the relations' ngspice sides), `relations`, `vtmismatch` (threshold-mismatch coefficients), `cli` |
