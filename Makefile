@@ -69,12 +69,13 @@ cells: all
 	cp build/benches/*.sp benches/
 
 # The unit tests, one pytest a test file and as many side by side as the machine has cores. Each file's closing
-# line is printed, then the sum.
+# line is printed, then the sum. Each pytest has a temporary folder of its own, because pytest removes the older
+# ones that it finds in a shared folder, those of the sessions still running among them.
 unit: all
 	@rm -rf build/unit && mkdir -p build/unit
 	@$(TIME) "unit tests: %U s user, %S s system, %e s elapsed" \
 	  sh -c 'printf "%s\n" $(TESTS) | xargs -P $(JOBS) -I {} sh -c \
-	    "$(BIN)/python -m pytest -q -p no:cacheprovider tests/{}.py > build/unit/{}.log 2>&1 || { cat build/unit/{}.log; exit 1; }"'; \
+	    "$(BIN)/python -m pytest -q -p no:cacheprovider --basetemp=build/unit/{}.tmp tests/{}.py > build/unit/{}.log 2>&1 || { cat build/unit/{}.log; exit 1; }"'; \
 	  status=$$?; \
 	  closing=$$(tail -q -n 1 build/unit/*.log); echo "$$closing"; \
 	  echo "$$closing" | awk '{ for (i = 1; i < NF; i++) { \
