@@ -12,7 +12,7 @@ FLOORS = {
     "devices and benches": ("characterise", "wirecap", "draw", "transfer", "mismatch", "startup"),
     "model": ("device", "model", "latchup"),
     "size": ("size", "predict", "loop"),
-    "views": ("emit", "place"),
+    "views": ("emit", "place", "loopcells"),
     "studies": ("ringsim", "pnratio", "ffratio", "relations", "vtmismatch", "cli"),
 }
 
