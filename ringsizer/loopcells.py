@@ -32,6 +32,8 @@ CTRL_POINTS = (0.15, 0.4, 0.8)
 
 # level shifter: the input nfet sinks this many times the current of one series pfet held on at the lowest VOSC
 SHIFTER_RATIO = 2.0
+# the series pfets are long, so that the input nfets stay small on the replica ring's phases
+SERIES_L = 0.3
 # the widest finger that the device tables hold
 FINGER_MAX = 4.0
 
@@ -63,7 +65,7 @@ CLOCK_EDGE_S = 100e-12
 # the inputs of the shifter rise and fall in this share of a period, about as fast as a ring phase at 24 stages
 INPUT_EDGE_SHARE = 0.05
 SHIFTER_PERIODS = 4
-DETECTOR_PERIODS = 4
+DETECTOR_PERIODS = 5
 MEASURED_PERIODS = 2
 PUMP_PULSE_S = 0.5e-9
 
@@ -87,15 +89,15 @@ def per_um(table, *, l, vgs, vds, vsb=0.0):
 
 
 def shifter_sizes(check=CHECK_CORNERS):
-    """Level shifter devices: the latch and series pfets are least size, the input nfet from the tables."""
+    """Level shifter devices: the latch pfets are least size, the input nfet from the tables."""
     latch = device(PFET, MIN_W, MIN_L)
-    series = device(PFET, MIN_W, MIN_L)
+    series = device(PFET, MIN_W, SERIES_L)
     low = VOSC_RANGE[0]
     width = MIN_W
     for corner in map(corners.named, check):
         nfet = characterise.load(NFET, corner.process, corner.temp)
         pfet = characterise.load(PFET, corner.process, corner.temp)
-        pull_up = series["w"] * per_um(pfet, l=series["l"], vgs=corner.vdd - low, vds=corner.vdd / 2)
+        pull_up = float(pfet.lookup("id", w=series["w"], l=series["l"], vgs=corner.vdd - low, vds=corner.vdd / 2))
         pull_down = per_um(nfet, l=MIN_L, vgs=low, vds=corner.vdd / 2)
         width = max(width, SHIFTER_RATIO * pull_up / pull_down)
     return {
@@ -345,13 +347,12 @@ def shifter_figures(columns, vosc, vdd, start):
             "fall_delay_ns": 1e9 * float(np.mean(fall_delay))}
 
 
-def pulse_widths(time, wave, threshold, starts):
-    """Width (s) of the pulse that begins after each start and before the next; 0 where none does."""
+def pulse_widths(time, wave, threshold, bounds):
+    """Width (s) of the pulse that begins between each pair of neighbouring bounds; 0 where none does."""
     rises = rising_crossings(time, wave, threshold)
     falls = falling_crossings(time, wave, threshold)
-    bounds = list(starts[1:]) + [time[-1]]
     widths = []
-    for start, end in zip(starts, bounds):
+    for start, end in zip(bounds[:-1], bounds[1:]):
         inside = rises[(rises >= start) & (rises < end)]
         if not len(inside):
             widths.append(0.0)
@@ -369,13 +370,13 @@ def detector_figures(columns, vdd, start, lead_s):
     time = data["time"]
     ref = rising_crossings(time, data["v(ref)"], vdd / 2)
     feedback = rising_crossings(time, data["v(fb)"], vdd / 2)
-    if len(ref) < 2 or len(feedback) < 2:
-        raise LoopCellsError("the detector's window holds fewer than two clock edges")
+    if len(ref) < 3 or len(feedback) < 3:
+        raise LoopCellsError("the detector's window holds fewer than three edges of each clock")
     first = np.minimum(ref[:min(len(ref), len(feedback))], feedback[:min(len(ref), len(feedback))])
     # open each period a little before its first edge, so that a pulse that starts on that edge is counted
-    starts = first[:-1] - 0.5e-9
-    up = pulse_widths(time, data["v(up)"], vdd / 2, starts)
-    down = pulse_widths(time, data["v(dn)"], vdd / 2, starts)
+    bounds = first - 0.5e-9
+    up = pulse_widths(time, data["v(up)"], vdd / 2, bounds)
+    down = pulse_widths(time, data["v(dn)"], vdd / 2, bounds)
     up_ns, down_ns = 1e9 * float(np.mean(up)), 1e9 * float(np.mean(down))
     least = 1e9 * min(min(up), min(down))
     difference = up_ns - down_ns
@@ -583,7 +584,7 @@ def measure(job):
                 for index, (vosc, frequency) in enumerate(job.cases)]
     if job.cell == "pfd":
         columns = read(path, [name for index in range(len(job.cases)) for name in numbered(DETECTOR_VECTORS, index)])
-        start = (DETECTOR_PERIODS - MEASURED_PERIODS - 0.5) / FREF_MHZ * 1e-6
+        start = (DETECTOR_PERIODS - MEASURED_PERIODS - 0.9) / FREF_MHZ * 1e-6
         return [detector_figures(case_columns(columns, DETECTOR_VECTORS, index), corner.vdd, start, lead)
                 for index, lead in enumerate(job.cases)]
     return [pump_figures(read(path, ["i(vctrl)"]), pump_schedule())]
@@ -603,7 +604,7 @@ def run_jobs(found, parallel=JOBS):
 
 def shifter_ok(figures):
     low, high = DUTY_LIMITS_PCT
-    return figures["toggles"] and low <= figures["duty_pct"] <= high
+    return bool(figures["toggles"] and low <= figures["duty_pct"] <= high)
 
 
 def pump_charge_fc(current_ua):
@@ -613,9 +614,9 @@ def pump_charge_fc(current_ua):
 
 def pump_ok(figures, current_ua):
     bound = pump_charge_fc(current_ua)
-    return (abs(figures["worst_mismatch_pct"]) <= MISMATCH_LIMIT_PCT
-            and all(row["up_ua"] > 0 and row["dn_ua"] > 0 for row in figures["rows"])
-            and abs(figures["charge_fc"]) <= bound and figures["swing_fc"] <= bound)
+    return bool(abs(figures["worst_mismatch_pct"]) <= MISMATCH_LIMIT_PCT
+                and all(row["up_ua"] > 0 and row["dn_ua"] > 0 for row in figures["rows"])
+                and abs(figures["charge_fc"]) <= bound and figures["swing_fc"] <= bound)
 
 
 def verdict(cell, case, figures):

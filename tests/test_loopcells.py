@@ -1,0 +1,400 @@
+import re
+import shutil
+
+import numpy as np
+import pytest
+
+from ringsizer import BUILD, ROOT, characterise, corners, emit, kit, loopcells
+from ringsizer.loopcells import LoopCellsError
+
+CASES = ROOT / "tests" / "cases"
+VIEWS = BUILD / "test" / "loopcells"
+RUNS = BUILD / "test" / "loopcells_runs"
+VDD = 1.8
+
+
+# synthetic waveforms
+
+def trapezoid(time, rises, falls, low, high, edge):
+    """A wave that ramps from low to high over edge at each rise, and back at each fall."""
+    points = [(time[0], low)]
+    for rise, fall in zip(rises, falls):
+        points += [(rise, low), (rise + edge, high), (fall, high), (fall + edge, low)]
+    points.append((time[-1], low))
+    times, values = zip(*points)
+    return np.interp(time, times, values)
+
+
+def shifter_wave(high_ns=51.0, delay_ns=1.0, swing=VDD, vosc=0.77, stuck=False):
+    """INP of 100 ns periods at VOSC, and OUT rising delay_ns after INP and staying high high_ns."""
+    time = np.linspace(0, 500e-9, 50001)
+    starts = np.arange(5) * 100e-9 + 10e-9
+    inp = trapezoid(time, starts, starts + 49e-9, 0, vosc, 2e-9)
+    if stuck:
+        out = np.full_like(time, VDD)
+    else:
+        rises = starts + 1e-9 + delay_ns * 1e-9 - 0.1e-9
+        out = trapezoid(time, rises, rises + high_ns * 1e-9, 0, swing, 0.2e-9)
+    return {"time": time, "v(inp)": inp, "v(out)": out}
+
+
+def detector_wave(lead_ns=2.0, least_ns=1.0, skip=None):
+    """REF and FB of 33 ns periods, REF leading by lead_ns, with the pulses that an ideal detector gives."""
+    time = np.linspace(0, 200e-9, 40001)
+    period = 1e-6 / loopcells.FREF_MHZ
+    ref = np.arange(5) * period + 10e-9
+    feedback = ref + lead_ns * 1e-9
+    first, last = np.minimum(ref, feedback), np.maximum(ref, feedback)
+    up_start, dn_start = ref, feedback
+    up_end = dn_end = last + least_ns * 1e-9
+    waves = {"time": time,
+             "v(ref)": trapezoid(time, ref, ref + period / 2, 0, VDD, 0.1e-9),
+             "v(fb)": trapezoid(time, feedback, feedback + period / 2, 0, VDD, 0.1e-9)}
+    up = trapezoid(time, up_start, up_end, 0, VDD, 0.05e-9)
+    down = trapezoid(time, dn_start, dn_end, 0, VDD, 0.05e-9)
+    if skip is not None:
+        down = np.where((time > first[skip] - 1e-9) & (time < first[skip] + 10e-9), 0.0, down)
+    return waves | {"v(up)": up, "v(dn)": down}
+
+
+def pump_wave(currents, charge_fc=0.0, sense=1.0):
+    """i(vctrl) of the pump bench: -up in each UP window, +down in each DN window, and a zero-error cycle that
+    leaves charge_fc on CTRL through a 1 ns pulse."""
+    schedule = loopcells.pump_schedule()
+    time = np.linspace(0, schedule["stop"], 200001)
+    into = np.zeros_like(time)
+    for (_level, (up_window, down_window)), (up, down) in zip(schedule["levels"], currents):
+        into[(time >= up_window[0] - 10e-9) & (time <= up_window[1])] = -sense * up * 1e-6
+        into[(time >= down_window[0] - 10e-9) & (time <= down_window[1])] = sense * down * 1e-6
+    for start in schedule["pulses"]:
+        into[(time >= start) & (time < start + 1e-9)] += charge_fc * 1e-15 / 1e-9
+    return {"time": time, "i(vctrl)": into}
+
+
+# level shifter reader
+
+def test_shifter_figures_against_hand():
+    figures = loopcells.shifter_figures(shifter_wave(high_ns=51.0, delay_ns=1.0), 0.77, VDD, 150e-9)
+    assert figures["toggles"]
+    assert figures["duty_pct"] == pytest.approx(51.0, abs=0.05)
+    assert figures["rise_delay_ns"] == pytest.approx(1.0, abs=0.02)
+    # the output falls 2 ns after INP falls, because it stays high 51 ns against INP's 49 ns plus edges
+    assert figures["fall_delay_ns"] == pytest.approx(3.0, abs=0.02)
+
+
+@pytest.mark.parametrize("high_ns, passes", [(54.9, True), (55.1, False), (45.1, True), (44.9, False)])
+def test_shifter_duty_limits(high_ns, passes):
+    figures = loopcells.shifter_figures(shifter_wave(high_ns=high_ns), 0.77, VDD, 150e-9)
+    assert loopcells.shifter_ok(figures) is passes
+
+
+@pytest.mark.parametrize("swing_share, toggles", [(0.91, True), (0.89, False)])
+def test_shifter_needs_full_swing(swing_share, toggles):
+    figures = loopcells.shifter_figures(shifter_wave(swing=swing_share * VDD), 0.77, VDD, 150e-9)
+    assert figures["toggles"] is toggles
+    assert loopcells.shifter_ok(figures) is toggles
+
+
+def test_stuck_shifter_does_not_toggle():
+    figures = loopcells.shifter_figures(shifter_wave(stuck=True), 0.77, VDD, 150e-9)
+    assert not figures["toggles"]
+    assert not loopcells.shifter_ok(figures)
+
+
+def test_window_past_the_run_fails():
+    with pytest.raises(LoopCellsError, match="the run ends before"):
+        loopcells.shifter_figures(shifter_wave(), 0.77, VDD, 600e-9)
+
+
+# detector reader
+
+@pytest.mark.parametrize("lead_ns", [2.0, -2.0, 0.0])
+def test_detector_figures_against_hand(lead_ns):
+    figures = loopcells.detector_figures(detector_wave(lead_ns=lead_ns), VDD, 40e-9, lead_ns * 1e-9)
+    assert figures["up_ns"] == pytest.approx(1.0 + max(lead_ns, 0.0), abs=0.02)
+    assert figures["dn_ns"] == pytest.approx(1.0 + max(-lead_ns, 0.0), abs=0.02)
+    assert figures["difference_ns"] == pytest.approx(lead_ns, abs=0.02)
+    assert figures["ok"]
+
+
+def test_detector_with_swapped_sense_fails():
+    # pulses of a detector that answers a REF lead with a wider DN
+    waves = detector_wave(lead_ns=-2.0)
+    waves["v(ref)"], waves["v(fb)"] = waves["v(fb)"], waves["v(ref)"]
+    figures = loopcells.detector_figures(waves, VDD, 40e-9, 2e-9)
+    assert figures["difference_ns"] == pytest.approx(-2.0, abs=0.02)
+    assert not figures["ok"]
+
+
+@pytest.mark.parametrize("least_ns, passes", [(0.27, True), (0.23, False)])
+def test_detector_least_pulse(least_ns, passes):
+    figures = loopcells.detector_figures(detector_wave(lead_ns=0.0, least_ns=least_ns), VDD, 40e-9, 0.0)
+    assert figures["least_ns"] == pytest.approx(least_ns, abs=0.01)
+    assert figures["ok"] is passes
+
+
+@pytest.mark.parametrize("lead_ns, passes", [(2.24, True), (2.26, False), (1.76, True), (1.74, False)])
+def test_detector_difference_tolerance(lead_ns, passes):
+    figures = loopcells.detector_figures(detector_wave(lead_ns=lead_ns), VDD, 40e-9, 2e-9)
+    assert figures["ok"] is passes
+
+
+def test_detector_dead_zone_fails():
+    figures = loopcells.detector_figures(detector_wave(lead_ns=0.0, skip=3), VDD, 40e-9, 0.0)
+    assert figures["least_ns"] == 0.0
+    assert not figures["ok"]
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 0.6), (0.6, 1.0)])
+def test_pulse_widths_are_each_period_own(first, second):
+    time = np.linspace(0, 100e-9, 10001)
+    wave = trapezoid(time, [10e-9, 60e-9], [10e-9 + first * 1e-9, 60e-9 + second * 1e-9], 0, VDD, 0.01e-9)
+    widths = loopcells.pulse_widths(time, wave, VDD / 2, [5e-9, 55e-9, 95e-9])
+    assert widths == pytest.approx([first * 1e-9, second * 1e-9], abs=2e-11)
+
+
+def test_unfinished_pulse_fails():
+    time = np.linspace(0, 100e-9, 10001)
+    wave = trapezoid(time, [90e-9], [120e-9], 0, VDD, 0.1e-9)
+    with pytest.raises(LoopCellsError, match="does not end in the run"):
+        loopcells.pulse_widths(time, wave, VDD / 2, [85e-9, 99e-9])
+
+
+# pump reader
+
+def test_pump_figures_against_hand():
+    currents = [(7.5, 7.8), (7.8, 7.8), (8.1, 7.8)]
+    figures = loopcells.pump_figures(pump_wave(currents, charge_fc=3.0), loopcells.pump_schedule())
+    assert [row["up_ua"] for row in figures["rows"]] == pytest.approx([7.5, 7.8, 8.1], abs=1e-3)
+    assert [row["dn_ua"] for row in figures["rows"]] == pytest.approx([7.8, 7.8, 7.8], abs=1e-3)
+    assert figures["rows"][0]["mismatch_pct"] == pytest.approx(100 * -0.3 / 7.65, abs=0.02)
+    assert figures["charge_fc"] == pytest.approx(3.0, abs=0.05)
+    assert figures["swing_fc"] == pytest.approx(3.0, abs=0.05)
+    assert loopcells.pump_ok(figures, 7.8)
+
+
+@pytest.mark.parametrize("currents, worst", [
+    ([(7.3, 7.8), (7.8, 7.8), (8.1, 7.8)], 100 * -0.5 / 7.55),
+    ([(8.3, 7.8), (7.8, 7.8), (7.5, 7.8)], 100 * 0.5 / 8.05),
+])
+def test_pump_worst_mismatch_either_order(currents, worst):
+    figures = loopcells.pump_figures(pump_wave(currents), loopcells.pump_schedule())
+    assert figures["worst_mismatch_pct"] == pytest.approx(worst, abs=0.02)
+
+
+@pytest.mark.parametrize("up, passes", [(8.6, True), (8.7, False), (7.1, True), (7.0, False)])
+def test_pump_mismatch_limit(up, passes):
+    # 8.6 and 7.1 uA against 7.8 uA are 9.8 % and -9.4 %, 8.7 and 7.0 uA are 10.9 % and -10.8 %
+    figures = loopcells.pump_figures(pump_wave([(up, 7.8), (7.8, 7.8), (7.8, 7.8)]), loopcells.pump_schedule())
+    assert loopcells.pump_ok(figures, 7.8) is passes
+
+
+@pytest.mark.parametrize("charge_fc, passes", [(255.0, True), (262.0, False), (-255.0, True), (-262.0, False)])
+def test_pump_charge_limit(charge_fc, passes):
+    # 7.8 uA over one 30 MHz cycle is 260 fC
+    assert loopcells.pump_charge_fc(7.8) == pytest.approx(260.0)
+    figures = loopcells.pump_figures(pump_wave([(7.8, 7.8)] * 3, charge_fc=charge_fc), loopcells.pump_schedule())
+    assert loopcells.pump_ok(figures, 7.8) is passes
+
+
+def test_pump_with_swapped_sense_fails():
+    figures = loopcells.pump_figures(pump_wave([(7.8, 7.8)] * 3, sense=-1.0), loopcells.pump_schedule())
+    assert figures["rows"][1]["up_ua"] == pytest.approx(-7.8, abs=1e-3)
+    assert not loopcells.pump_ok(figures, 7.8)
+
+
+def test_pump_run_too_short_fails():
+    waves = pump_wave([(7.8, 7.8)] * 3)
+    short = waves["time"] < 300e-9
+    with pytest.raises(LoopCellsError, match="does not hold the window"):
+        loopcells.pump_figures({name: values[short] for name, values in waves.items()}, loopcells.pump_schedule())
+
+
+# data files
+
+def test_garbled_data_fails():
+    with pytest.raises(LoopCellsError, match="line 3 is garbled"):
+        loopcells.read(CASES / "loopcells_garbled.txt", ["v(inp0)", "v(out0)"])
+
+
+def test_missing_column_fails():
+    with pytest.raises(LoopCellsError, match=r"no column v\(up0\)"):
+        loopcells.read(CASES / "loopcells_no_up.txt", ["v(ref0)", "v(fb0)", "v(up0)"])
+
+
+def test_missing_data_fails(tmp_path):
+    with pytest.raises(LoopCellsError, match="no such file"):
+        loopcells.read(tmp_path / "data.txt", ["v(inp0)"])
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(LoopCellsError, match="no such netlist"):
+        loopcells.jobs(tmp_path / "cells", tmp_path / "runs", ("tt",))
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(corners.CornerError, match="no corner 'nocorner'"):
+        loopcells.jobs(tmp_path / "cells", tmp_path / "runs", ("nocorner",))
+
+
+# sizing
+
+def test_shifter_input_overpowers_series_pfet_at_every_corner():
+    sizes = loopcells.shifter_sizes()
+    nfet, pfet = sizes["input_n"], sizes["series_p"]
+    low = loopcells.VOSC_RANGE[0]
+    ratios = []
+    for corner in map(corners.named, loopcells.CHECK_CORNERS):
+        n_table = characterise.load(kit.NFET, corner.process, corner.temp)
+        p_table = characterise.load(kit.PFET, corner.process, corner.temp)
+        pull_down = nfet["nf"] * n_table.lookup("id", w=nfet["w"] / nfet["nf"], l=nfet["l"], vgs=low,
+                                                 vds=corner.vdd / 2)
+        pull_up = p_table.lookup("id", w=pfet["w"], l=pfet["l"], vgs=corner.vdd - low, vds=corner.vdd / 2)
+        ratios.append(pull_down / pull_up)
+    assert min(ratios) >= loopcells.SHIFTER_RATIO * 0.97
+    assert min(ratios) <= loopcells.SHIFTER_RATIO * 1.1
+
+
+def test_pump_devices_follow_the_current():
+    small, large = loopcells.pump_sizes(7.8), loopcells.pump_sizes(15.6)
+    for role in ("reference_n", "sink_n", "reference_p", "source_p"):
+        assert large[role]["w"] == pytest.approx(2 * small[role]["w"], rel=0.03)
+        assert large[role]["l"] == small[role]["l"]
+    assert large["switch_p"]["w"] == pytest.approx(2 * small["switch_p"]["w"], rel=0.03)
+
+
+def test_pump_current_must_be_positive():
+    with pytest.raises(LoopCellsError, match="must be positive"):
+        loopcells.pump_sizes(0.0)
+
+
+def test_device_fingers():
+    assert loopcells.device(kit.NFET, 9.6, 0.15) == {"model": kit.NFET, "w": 9.6, "l": 0.15, "nf": 3}
+    assert loopcells.device(kit.NFET, 4.0, 0.15)["nf"] == 1
+    assert loopcells.device(kit.PFET, 0.1, 0.15)["w"] == kit.MIN_W
+
+
+# netlists
+
+def parse(text):
+    """Kit devices of the one subcircuit of a netlist, as (name, model, drain, gate, source, body, parameters)."""
+    text = re.sub(r"'[^']*'", lambda found: found.group(0).replace(" ", ""), text)
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    ports, found = None, []
+    for line in lines:
+        tokens = line.split()
+        if tokens[0].lower() == ".subckt":
+            ports = tokens[2:]
+        elif tokens[0].lower() != ".ends":
+            nodes = [token for token in tokens[1:] if "=" not in token]
+            parameters = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
+            found.append((tokens[0], nodes[4], *nodes[:4], parameters))
+    return ports, found
+
+
+@pytest.fixture(scope="module")
+def emitted():
+    sizes = loopcells.sizes()
+    shutil.rmtree(VIEWS, ignore_errors=True)
+    loopcells.views(sizes, VIEWS)
+    return sizes
+
+
+@pytest.mark.parametrize("cell", loopcells.CELL_NAMES)
+@pytest.mark.parametrize("kind", ["lvs", "sim"])
+def test_netlist_matches_sizing(emitted, cell, kind):
+    path = VIEWS / f"{cell}.spice" if kind == "lvs" else VIEWS / emit.SIMULATION / f"{cell}.spice"
+    ports, found = parse(path.read_text())
+    assert ports == [name for name, _direction in loopcells.CELL_PINS[cell]]
+
+    wanted = sorted((f"X{name}", emitted[cell][role]["model"], drain, gate, source, body, emitted[cell][role]["w"],
+                     emitted[cell][role]["l"], emitted[cell][role]["nf"])
+                    for name, role, gate, drain, source, body in loopcells.CELL_DEVICES[cell]())
+    got = sorted((name, model, drain, gate, source, body, float(parameters["W"]), float(parameters["L"]),
+                  int(parameters["nf"])) for name, model, drain, gate, source, body, parameters in found)
+    assert got == wanted
+    assert len({entry[0] for entry in got}) == len(got)
+    if kind == "sim":
+        for *_nodes, parameters in found:
+            assert {"ad", "as", "pd", "ps"} <= set(parameters)
+
+
+def test_device_counts(emitted):
+    counts = {cell: len(parse((VIEWS / f"{cell}.spice").read_text())[1]) for cell in loopcells.CELL_NAMES}
+    # six NAND gates a flip-flop, the reset NAND, the delay chain and four output inverters
+    assert counts == {"level_shifter": 10, "pfd": 2 * (3 * 4 + 3 * 6) + 4 + 2 * loopcells.DELAY_STAGES + 4 * 2,
+                      "charge_pump": 10}
+
+
+def test_pump_switches_have_the_right_sense(emitted):
+    _ports, found = parse((VIEWS / "charge_pump.spice").read_text())
+    by_name = {name: (model, drain, gate, source) for name, model, drain, gate, source, _body, _p in found}
+    # UP turns on an nfet under the sink from CTRL, DNB a pfet over the source into CTRL
+    assert by_name["XMNS"] == (kit.NFET, "NS", "UP", "VSS")
+    assert by_name["XMNK"][1:4:2] == ("CTRL", "NS")
+    assert by_name["XMPS"] == (kit.PFET, "PS", "DNB", "VDD")
+    assert by_name["XMPK"][1:4:2] == ("CTRL", "PS")
+
+
+def test_unknown_kit_fails(monkeypatch, emitted):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(kit.KitError, match="nokit"):
+        loopcells.views(emitted, BUILD / "test" / "loopcells_nokit")
+
+
+# ngspice at tt
+
+@pytest.fixture(scope="module")
+def simulated(emitted):
+    shutil.rmtree(RUNS, ignore_errors=True)
+    found = loopcells.jobs(VIEWS, RUNS, ("tt",))
+    results = loopcells.run_jobs(found)
+    return {job.cell: (job, figures) for job, (figures, _cpu) in zip(found, results)}
+
+
+def test_shifter_at_tt(simulated):
+    job, figures = simulated["level_shifter"]
+    assert [case for case in job.cases] == list(loopcells.SHIFTER_CASES)
+    for result in figures:
+        assert loopcells.shifter_ok(result)
+
+
+def test_shifter_delay_against_ngspice_measure(simulated):
+    # ngspice's own measure of the fifth rising edge of the copy at 1.14 V and 70 MHz, in a second run
+    job, figures = simulated["level_shifter"]
+    index = loopcells.SHIFTER_CASES.index((1.14, 70.0))
+    deck = (job.folder / "deck.sp").read_text()
+    measures = (f".meas tran rise TRIG v(inp{index}) VAL=0.57 RISE=5 TARG v(out{index}) VAL=0.9 RISE=5\n"
+                f".meas tran fall TRIG v(inp{index}) VAL=0.57 FALL=5 TARG v(out{index}) VAL=0.9 FALL=5\n")
+    folder = RUNS / "level_shifter_measure"
+    kit.run_folder(folder)
+    (folder / "deck.sp").write_text(deck.replace("\n.control", measures + "\n.control"))
+    kit.batch(folder, "deck.sp", "ngspice.log", LoopCellsError)
+    log = (folder / "ngspice.log").read_text()
+    measured = {name: float(re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)[1]) for name in ("rise", "fall")}
+    assert figures[index]["rise_delay_ns"] == pytest.approx(measured["rise"] * 1e9, abs=0.02)
+    assert figures[index]["fall_delay_ns"] == pytest.approx(measured["fall"] * 1e9, abs=0.02)
+
+
+def test_detector_at_tt(simulated):
+    _job, figures = simulated["pfd"]
+    zero, lead, lag = figures
+    assert zero["least_ns"] >= loopcells.MIN_PULSE_NS
+    assert lead["difference_ns"] == pytest.approx(2.0, abs=0.1)
+    assert lag["difference_ns"] == pytest.approx(-2.0, abs=0.1)
+    assert all(result["ok"] for result in figures)
+
+
+def test_pump_at_tt(simulated):
+    _job, [figures] = simulated["charge_pump"]
+    # the mirrors copy the 7.8 uA bias into both the sink and the source
+    middle = figures["rows"][1]
+    assert middle["ctrl_v"] == 0.4
+    assert middle["up_ua"] == pytest.approx(7.8, rel=0.1)
+    assert middle["dn_ua"] == pytest.approx(7.8, rel=0.1)
+    assert loopcells.pump_ok(figures, 7.8)
