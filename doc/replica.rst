@@ -676,4 +676,4 @@ At zero phase error the pump leaves about -3.4 fC to -4.0 fC on CTRL a cycle, wh
 
 The shifter's input nfets load the replica ring's phases with about 3.8 um of gate, which the column ring's phases do not carry, so the replica's loading must be matched where the cells are placed.
 
-The unit tests (``tests/test_loopcells.py``) hold the readers to synthetic waveforms, with a case just past each limit, check the schematic netlists against the sizing, and run each cell once at tt, where the shifter's delays are compared with ngspice's own measure of the same edges, the detector's UP less DN with the 2 ns lead, and the pump's currents at 0.4 V with the 7.8 uA bias.
+The unit tests (``tests/test_loopcells.py``) hold the readers to synthetic waveforms, with a case just past each limit, check the schematic netlists against the sizing, and run each cell once at tt. In those runs the shifter's delays and duty ratio are compared with ngspice's own measures of the same edges, the pump's zero-error charge with ngspice's integral of the CTRL current, the detector's UP less DN with the 2 ns lead, and the pump's currents at 0.4 V with the 7.8 uA bias.

@@ -349,36 +349,60 @@ def test_unknown_kit_fails(monkeypatch, emitted):
 
 # ngspice at tt
 
+SHIFTER_INDEX = loopcells.SHIFTER_CASES.index((1.14, 70.0))
+
+
+def ngspice_measures():
+    """ngspice's own measures of the fifth edges of the shifter copy at 1.14 V and 70 MHz, and its integral of
+    the CTRL source's current over the pump's last zero-error cycle, added to the check's decks."""
+    index = SHIFTER_INDEX
+    start, end = loopcells.pump_schedule()["cycles"][-1]
+    return {
+        "level_shifter": (f".meas tran rise TRIG v(inp{index}) VAL=0.57 RISE=5 TARG v(out{index}) VAL=0.9 RISE=5\n"
+                          f".meas tran fall TRIG v(inp{index}) VAL=0.57 FALL=5 TARG v(out{index}) VAL=0.9 FALL=5\n"
+                          f".meas tran high TRIG v(out{index}) VAL=0.9 RISE=5 TARG v(out{index}) VAL=0.9 FALL=5\n"
+                          f".meas tran period TRIG v(out{index}) VAL=0.9 RISE=5 TARG v(out{index}) VAL=0.9 RISE=6\n"),
+        "charge_pump": f".meas tran charge INTEG i(vctrl) FROM={start:.6g} TO={end:.6g}\n",
+    }
+
+
+def measured(job, names):
+    log = (job.folder / "ngspice.log").read_text()
+    found = {}
+    for name in names:
+        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
+        assert match, f"{job.folder / 'ngspice.log'} has no measure {name}"
+        found[name] = float(match[1])
+    return found
+
+
 @pytest.fixture(scope="module")
 def simulated(emitted):
     shutil.rmtree(RUNS, ignore_errors=True)
     found = loopcells.jobs(VIEWS, RUNS, ("tt",))
+    measures = ngspice_measures()
+    for job in found:
+        if job.cell in measures:
+            deck = job.folder / "deck.sp"
+            deck.write_text(deck.read_text().replace("\n.control", measures[job.cell] + "\n.control"))
     results = loopcells.run_jobs(found)
     return {job.cell: (job, figures) for job, (figures, _cpu) in zip(found, results)}
 
 
 def test_shifter_at_tt(simulated):
     job, figures = simulated["level_shifter"]
-    assert [case for case in job.cases] == list(loopcells.SHIFTER_CASES)
+    assert job.cases == loopcells.SHIFTER_CASES
     for result in figures:
         assert loopcells.shifter_ok(result)
 
 
-def test_shifter_delay_against_ngspice_measure(simulated):
-    # ngspice's own measure of the fifth rising edge of the copy at 1.14 V and 70 MHz, in a second run
+def test_shifter_against_ngspice_measure(simulated):
     job, figures = simulated["level_shifter"]
-    index = loopcells.SHIFTER_CASES.index((1.14, 70.0))
-    deck = (job.folder / "deck.sp").read_text()
-    measures = (f".meas tran rise TRIG v(inp{index}) VAL=0.57 RISE=5 TARG v(out{index}) VAL=0.9 RISE=5\n"
-                f".meas tran fall TRIG v(inp{index}) VAL=0.57 FALL=5 TARG v(out{index}) VAL=0.9 FALL=5\n")
-    folder = RUNS / "level_shifter_measure"
-    kit.run_folder(folder)
-    (folder / "deck.sp").write_text(deck.replace("\n.control", measures + "\n.control"))
-    kit.batch(folder, "deck.sp", "ngspice.log", LoopCellsError)
-    log = (folder / "ngspice.log").read_text()
-    measured = {name: float(re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)[1]) for name in ("rise", "fall")}
-    assert figures[index]["rise_delay_ns"] == pytest.approx(measured["rise"] * 1e9, abs=0.02)
-    assert figures[index]["fall_delay_ns"] == pytest.approx(measured["fall"] * 1e9, abs=0.02)
+    found = measured(job, ("rise", "fall", "high", "period"))
+    result = figures[SHIFTER_INDEX]
+    assert result["rise_delay_ns"] == pytest.approx(found["rise"] * 1e9, abs=0.02)
+    assert result["fall_delay_ns"] == pytest.approx(found["fall"] * 1e9, abs=0.02)
+    assert result["duty_pct"] == pytest.approx(100 * found["high"] / found["period"], abs=0.5)
 
 
 def test_detector_at_tt(simulated):
@@ -388,6 +412,16 @@ def test_detector_at_tt(simulated):
     assert lead["difference_ns"] == pytest.approx(2.0, abs=0.1)
     assert lag["difference_ns"] == pytest.approx(-2.0, abs=0.1)
     assert all(result["ok"] for result in figures)
+
+
+def test_pump_charge_against_ngspice_measure(simulated):
+    job, [figures] = simulated["charge_pump"]
+    [cycle] = loopcells.pump_schedule()["cycles"][-1:]
+    last = loopcells.pump_figures(loopcells.read(job.folder / "data.txt", ["i(vctrl)"]),
+                                  {**loopcells.pump_schedule(), "cycles": [cycle]})
+    assert last["charge_fc"] == pytest.approx(measured(job, ("charge",))["charge"] * 1e15, abs=0.3)
+    # the UP pulse alone would leave -3.9 fC (7.8 uA for 0.5 ns)
+    assert -2 * 3.9 < figures["charge_fc"] < 0
 
 
 def test_pump_at_tt(simulated):
