@@ -37,7 +37,7 @@ SERIES_L = 0.3
 # the widest finger that the device tables hold
 FINGER_MAX = 4.0
 
-# detector: the reset path's inverters are long so that a zero-error pulse still turns the pump's switches on
+# detector: the reset path's inverters are long, to hold both outputs high for a while at zero phase error
 DELAY_STAGES = 4
 DELAY_L = 0.5
 
@@ -62,7 +62,7 @@ SWING_SHARE = 0.9
 # bench loads and edges
 LOAD_F = 5e-15
 CLOCK_EDGE_S = 100e-12
-# the inputs of the shifter rise and fall in this share of a period, about as fast as a ring phase at 24 stages
+# the shifter's input edges, as a share of a period
 INPUT_EDGE_SHARE = 0.05
 SHIFTER_PERIODS = 4
 DETECTOR_PERIODS = 5
@@ -124,7 +124,8 @@ def detector_sizes():
 
 
 def pump_sizes(current_ua=PUMP_UA, corner="tt"):
-    """Pump devices from its current: mirrors at their gm/ID, switches for their drop, both at the given corner."""
+    """Pump devices from its current: the mirrors at their gm/ID at the given corner, the switches for their drop at
+    the weakest corner."""
     current = current_ua * 1e-6
     if not current > 0:
         raise LoopCellsError(f"the pump current must be positive, not {current_ua!r} uA")
@@ -143,7 +144,7 @@ def pump_sizes(current_ua=PUMP_UA, corner="tt"):
     reference_p = current / per_um(pfet, l=PUMP_P_L, vgs=vsg_p, vds=vsg_p)
     source_p = current / per_um(pfet, l=PUMP_P_L, vgs=vsg_p, vds=vsd)
 
-    # switches at the lowest supply of the check, ss at 85 C being the weakest
+    # switches at ss_hot, the lowest supply of the check
     weakest = corners.named("ss_hot")
     switch_n = current / per_um(characterise.load(NFET, weakest.process, weakest.temp), l=MIN_L,
                                 vgs=weakest.vdd, vds=SWITCH_DROP_V)
