@@ -14,6 +14,7 @@ Two commands do all the set-up on a fresh machine with the SKY130 PDK under `$PD
 | `make crossings` | `signoff run` of the transfer bench at the crossing corners (`signoff/crossings.toml`), which is not part of `make test` |
 | `.venv/bin/python -m ringsizer.vtmismatch` | the Monte Carlo of single nfet_01v8 and pfet_01v8 devices at two gate areas that gives the threshold-mismatch coefficients of the size stage (`tests/cases/vt_mismatch.json`) |
 | `.venv/bin/python -m ringsizer.ffratio crossings NETLIST` | the extracted ring (such as `build/signoff/core/netlists/cco_column.spice`) at the four sf and fs crossings, started from forced latched patterns and from equal nodes, at the zero-input and full-scale currents (`build/reports/ffratio_crossings.md`), outside CI |
+| `.venv/bin/python -m ringsizer.loopcells check` | the replica loop's level shifter, phase-frequency detector and charge pump, sized and emitted into `build/loopcells`, then run in ngspice at tt, ss_hot, ff_cold and the four sf and fs crossings (`build/loopcheck/report.rst`), outside CI |
 
 The stages can also be run one at a time, as `.venv/bin/ringsizer STAGE [DESIGN]`. Everything they write goes under `build/`. Each stage sizes the design first, and the size stage keeps its result in `build/size/derived.json` while the design file, the device tables and the code it rests on are unchanged.
 
@@ -101,5 +102,5 @@ The modules stand in floors, and none imports one above it or closes a circle wi
 | devices and benches | `characterise` (device tables), `wirecap` (wiring capacitance), `draw` (device layouts), and the benches' decks and post scripts: `transfer`, `mismatch`, `startup` |
 | model | `device` (one transistor from its table, with its drawn diffusions), `model` (ring delay and current), `latchup` (static states and the feedforward window) |
 | size | `size`, `predict` |
-| views | `emit` (schematics, netlists, bench decks), `place` (the strip) |
+| views | `emit` (schematics, netlists, bench decks), `place` (the strip), `loopcells` (the replica loop's level shifter, detector and pump, their sizing, views and check) |
 | studies and command line | `ringsim` (ring runs), `pnratio` and `ffratio` (the relations' ngspice sides), `relations`, `vtmismatch` (threshold-mismatch coefficients), `cli` |
