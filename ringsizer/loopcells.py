@@ -545,13 +545,13 @@ def pump_deck(corner, library, netlist, current_ua):
 CELL_NAMES = ("level_shifter", "pfd", "charge_pump")
 
 
-def jobs(cells, folder, check=CHECK_CORNERS, current_ua=PUMP_UA, which=CELL_NAMES):
+def jobs(cells, folder, check=CHECK_CORNERS, current_ua=PUMP_UA):
     """A deck for each cell and corner, each in a run folder of its own."""
     library, _spinit = kit.models()
     found = []
     for name in check:
         corner = corners.named(name)
-        for cell in which:
+        for cell in CELL_NAMES:
             netlist = Path(cells) / emit.SIMULATION / f"{cell}.spice"
             if not netlist.is_file():
                 raise LoopCellsError(f"{netlist}: no such netlist; run 'python -m ringsizer.loopcells emit' first")

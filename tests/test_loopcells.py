@@ -38,7 +38,7 @@ def shifter_wave(high_ns=51.0, delay_ns=1.0, swing=VDD, vosc=0.77, stuck=False):
     return {"time": time, "v(inp)": inp, "v(out)": out}
 
 
-def detector_wave(lead_ns=2.0, least_ns=1.0, skip=None):
+def detector_wave(lead_ns=2.0, least_ns=1.0, skip=None, longer=None):
     """REF and FB of 33 ns periods, REF leading by lead_ns, with the pulses that an ideal detector gives."""
     time = np.linspace(0, 200e-9, 40001)
     period = 1e-6 / loopcells.FREF_MHZ
@@ -50,24 +50,30 @@ def detector_wave(lead_ns=2.0, least_ns=1.0, skip=None):
     waves = {"time": time,
              "v(ref)": trapezoid(time, ref, ref + period / 2, 0, VDD, 0.1e-9),
              "v(fb)": trapezoid(time, feedback, feedback + period / 2, 0, VDD, 0.1e-9)}
-    up = trapezoid(time, up_start, up_end, 0, VDD, 0.05e-9)
-    down = trapezoid(time, dn_start, dn_end, 0, VDD, 0.05e-9)
+    # the output named in longer stays high 0.5 ns past the other
+    up = trapezoid(time, up_start, up_end + (0.5e-9 if longer == "up" else 0.0), 0, VDD, 0.05e-9)
+    down = trapezoid(time, dn_start, dn_end + (0.5e-9 if longer == "dn" else 0.0), 0, VDD, 0.05e-9)
     if skip is not None:
         down = np.where((time > first[skip] - 1e-9) & (time < first[skip] + 10e-9), 0.0, down)
     return waves | {"v(up)": up, "v(dn)": down}
 
 
 def pump_wave(currents, charge_fc=0.0, sense=1.0):
-    """i(vctrl) of the pump bench: -up in each UP window, +down in each DN window, and a zero-error cycle that
-    leaves charge_fc on CTRL through a 1 ns pulse."""
+    """i(vctrl) of the pump bench: -up in each UP window, +down in each DN window, and zero-error cycles that each
+    leave charge_fc (one value, or one for each pulse) on CTRL through a 1 ns pulse."""
+    return pump_current(currents, charge_fc, sense)
+
+
+def pump_current(currents, charge_fc, sense):
     schedule = loopcells.pump_schedule()
     time = np.linspace(0, schedule["stop"], 200001)
     into = np.zeros_like(time)
     for (_level, (up_window, down_window)), (up, down) in zip(schedule["levels"], currents):
         into[(time >= up_window[0] - 10e-9) & (time <= up_window[1])] = -sense * up * 1e-6
         into[(time >= down_window[0] - 10e-9) & (time <= down_window[1])] = sense * down * 1e-6
-    for start in schedule["pulses"]:
-        into[(time >= start) & (time < start + 1e-9)] += charge_fc * 1e-15 / 1e-9
+    charges = np.broadcast_to(charge_fc, len(schedule["pulses"]))
+    for start, charge in zip(schedule["pulses"], charges):
+        into[(time >= start) & (time < start + 1e-9)] += charge * 1e-15 / 1e-9
     return {"time": time, "i(vctrl)": into}
 
 
@@ -139,6 +145,13 @@ def test_detector_difference_tolerance(lead_ns, passes):
     assert figures["ok"] is passes
 
 
+@pytest.mark.parametrize("longer", ["up", "dn"])
+def test_detector_least_pulse_either_output(longer):
+    figures = loopcells.detector_figures(detector_wave(lead_ns=0.0, least_ns=0.5, longer=longer), VDD, 40e-9, 0.0)
+    assert figures["least_ns"] == pytest.approx(0.5, abs=0.01)
+    assert figures["difference_ns"] == pytest.approx(0.5 if longer == "up" else -0.5, abs=0.01)
+
+
 def test_detector_dead_zone_fails():
     figures = loopcells.detector_figures(detector_wave(lead_ns=0.0, skip=3), VDD, 40e-9, 0.0)
     assert figures["least_ns"] == 0.0
@@ -195,6 +208,14 @@ def test_pump_charge_limit(charge_fc, passes):
     assert loopcells.pump_charge_fc(7.8) == pytest.approx(260.0)
     figures = loopcells.pump_figures(pump_wave([(7.8, 7.8)] * 3, charge_fc=charge_fc), loopcells.pump_schedule())
     assert loopcells.pump_ok(figures, 7.8) is passes
+
+
+@pytest.mark.parametrize("charges", [(0.0, 40.0, -90.0), (0.0, -90.0, 40.0)])
+def test_pump_largest_cycle_charge_either_order(charges):
+    # the first pulse opens the bench's cycles and is not counted
+    figures = loopcells.pump_figures(pump_wave([(7.8, 7.8)] * 3, charge_fc=charges), loopcells.pump_schedule())
+    assert figures["charge_fc"] == pytest.approx(-90.0, abs=0.5)
+    assert figures["swing_fc"] == pytest.approx(90.0, abs=0.5)
 
 
 def test_pump_with_swapped_sense_fails():
