@@ -213,7 +213,7 @@ The detector's deck holds three copies, clocked at 30 MHz with 100 ps edges, wit
 
 The pump's deck holds CTRL with a source at 0.15 V, 0.4 V and 0.8 V in turn, and a 7.8 uA source feeds IBN. At each level UP is on alone for 60 ns and then DN alone, and the current is averaged over the last 20 ns of each. The mismatch is the difference of the up and down currents over their mean, and must stay within 10 %. At 0.4 V the bench then gives UP and DNB together 0.5 ns pulses once a 33.3 ns cycle, as the detector does at zero phase error, and the charge that reaches CTRL over a cycle, and the largest running charge inside it, must stay below the pump's charge in one cycle (260 fC at 7.8 uA).
 
-The tables below were made by ``.venv/bin/python -m ringsizer.loopcells check`` at commit 2826dfd. Every figure met its limit at every corner.
+The tables below were made by ``.venv/bin/python -m ringsizer.loopcells check`` at commit 8aa604b. Every figure met its limit at every corner.
 
 .. list-table:: Level shifter
    :header-rows: 1
@@ -670,7 +670,7 @@ The tables below were made by ``.venv/bin/python -m ringsizer.loopcells check`` 
      - pass
 
 
-The 21 runs took 360 s of ngspice CPU time, most of it in reading the kit's device library, and 132 s elapsed.
+The 21 runs took 401 s of ngspice CPU time, most of it in reading the kit's device library.
 
 At zero phase error the pump leaves -3.4 fC to -4.0 fC on CTRL a cycle, below 2 % of the bound. At tt, DN delivers 3.8 fC more than UP during the pulses. After them, the source node of the sink, which its switch had held at ground, recharges through the sink and draws 7.4 fC from CTRL over the rest of the cycle. A locked loop will therefore settle with a static phase error of about 0.5 ns (3.7 fC over 7.8 uA at tt) that cancels it. The sink's current falls by 4 % to 6 % from 0.4 V to 0.15 V of CTRL, which sets the largest mismatch (-6.1 % at fs_hot).
 
