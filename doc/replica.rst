@@ -672,7 +672,7 @@ The tables below were made by ``.venv/bin/python -m ringsizer.loopcells check`` 
 
 The 21 runs took 401 s of ngspice CPU time, most of it in reading the kit's device library.
 
-At zero phase error the pump leaves -3.4 fC to -4.0 fC on CTRL a cycle, below 2 % of the bound. At tt, DN delivers 3.8 fC more than UP during the pulses. After them, the source node of the sink, which its switch had held at ground, recharges through the sink and draws 7.4 fC from CTRL over the rest of the cycle. A locked loop will therefore settle with a static phase error of about 0.5 ns (3.7 fC over 7.8 uA at tt) that cancels it. The sink's current falls by 4 % to 6 % from 0.4 V to 0.15 V of CTRL, which sets the largest mismatch (-6.1 % at fs_hot).
+At zero phase error the pump leaves -3.4 fC to -4.0 fC on CTRL a cycle, below 2 % of the bound. At tt, DN delivers 3.8 fC more than UP during the pulses. After them, the source node of the sink, which its switch had held at ground, recharges through the sink and draws 7.4 fC from CTRL over the rest of the cycle. A locked loop will therefore settle with a static phase error of about 0.5 ns (3.7 fC over 7.8 uA at tt) that cancels it. The sink's current falls by 4 % to 7 % from 0.4 V to 0.15 V of CTRL, which sets the largest mismatch (-6.1 % at fs_hot).
 
 The shifter's input nfets load the replica ring's phases with about 3.8 um of gate, which the column ring's phases do not carry, so the replica's loading must be matched where the cells are placed.
 
