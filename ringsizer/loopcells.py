@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ringsizer import BUILD, ROOT, aside, characterise, corners, emit, kit
+from ringsizer import BUILD, ROOT, aside, characterise, corners, emit, kit, loop
 from ringsizer.kit import MIN_L, MIN_W, NFET, PFET
 from ringsizer.waves import falling_crossings, mean_between, rising_crossings
 
@@ -703,6 +703,20 @@ def check(current_ua=PUMP_UA, corners_run=CHECK_CORNERS, folder=RUNS):
     return text, passed
 
 
+def loop_pump_ua(path=loop.TABLE):
+    """The pump current (uA) that the loop stage sized."""
+    path = Path(path)
+    try:
+        value = json.loads(path.read_text())["pump_a"]
+    except FileNotFoundError:
+        raise LoopCellsError(f"{path}: no loop table; run 'ringsizer loop' first, or give --pump-ua") from None
+    except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError) as error:
+        raise LoopCellsError(f"{path}: garbled loop table ({error!r})") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise LoopCellsError(f"{path}: the pump current is {value!r}, not a positive number")
+    return value * 1e6
+
+
 def size_table(all_sizes):
     lines = []
     for cell, roles in all_sizes.items():
@@ -716,10 +730,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ringsizer.loopcells",
                                      description="level shifter, detector and pump of the replica loop")
     parser.add_argument("command", choices=("size", "emit", "check"))
-    parser.add_argument("--pump-ua", type=float, default=PUMP_UA)
+    parser.add_argument("--pump-ua", type=float, help="the pump current (uA); the loop stage's by default")
     args = parser.parse_args(argv)
     try:
         kit.check()
+        if args.pump_ua is None:
+            args.pump_ua = loop_pump_ua()
         if args.command == "size":
             print(size_table(sizes(args.pump_ua)))
         elif args.command == "emit":

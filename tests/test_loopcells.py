@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 
@@ -453,3 +454,24 @@ def test_pump_at_tt(simulated):
     assert middle["up_ua"] == pytest.approx(7.8, rel=0.1)
     assert middle["dn_ua"] == pytest.approx(7.8, rel=0.1)
     assert loopcells.pump_ok(figures, 7.8)
+
+
+# the loop stage's pump current
+
+def test_pump_current_from_the_loop_table(tmp_path):
+    (tmp_path / "column.json").write_text(json.dumps({"pump_a": 7.758e-6}))
+    assert loopcells.loop_pump_ua(tmp_path / "column.json") == pytest.approx(7.758)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no loop table; run 'ringsizer loop' first"),
+    ("{", "garbled loop table"),
+    ('{"pump": 7.8e-6}', "garbled loop table"),
+    ('{"pump_a": 0}', "the pump current is 0, not a positive number"),
+    ('{"pump_a": true}', "the pump current is True, not a positive number"),
+])
+def test_bad_loop_table_fails(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "column.json").write_text(text)
+    with pytest.raises(loopcells.LoopCellsError, match=message):
+        loopcells.loop_pump_ua(tmp_path / "column.json")
