@@ -213,7 +213,7 @@ The detector's deck holds three copies, clocked at 30 MHz with 100 ps edges, wit
 
 The pump's deck holds CTRL with a source at 0.15 V, 0.4 V and 0.8 V in turn, and a 7.8 uA source feeds IBN. At each level UP is on alone for 60 ns and then DN alone, and the current is averaged over the last 20 ns of each. The mismatch is the difference of the up and down currents over their mean, and must stay within 10 %. At 0.4 V the bench then gives UP and DNB together 0.5 ns pulses once a 33.3 ns cycle, as the detector does at zero phase error, and the charge that reaches CTRL over a cycle, and the largest running charge inside it, must stay below the pump's charge in one cycle (260 fC at 7.8 uA).
 
-The tables below were made by ``.venv/bin/python -m ringsizer.loopcells check`` at commit 8aa604b. Every figure met its limit at every corner.
+The tables below were made by ``.venv/bin/python -m ringsizer.loopcells check`` at commit 8aa604b, with the pump at 7.8 uA. Every figure met its limit at every corner. The check now takes the pump current that the loop stage sizes (see Loop model) unless ``--pump-ua`` gives one. At commit e78a3d9 it ran at the loop stage's 7.758 uA, met every figure at every corner again, and gave pump mismatches within 0.1 point of those below (the worst -6.1 % at fs_hot), in 392 s of CPU time and 149 s elapsed.
 
 .. list-table:: Level shifter
    :header-rows: 1
