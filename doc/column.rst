@@ -778,9 +778,9 @@ Checks
      - 3.452
      - 3.331, ngspice
      - 10 %
-   * - dark drop at tt (mV)
-     - 121.33
-     - 121.33, by hand
+   * - dark drop at tt, feeds every 128 columns (mV)
+     - 1.90
+     - 1.90, closed form
      - 1 ppm
 
 The kit's ngspice library gives met5 27.5 mohm per square at tt and a width bias of 0.09 um, which put its resistor 4.3 % below Magic's figure. ngspice 45 ignores the card's reference temperature, with a warning, and refers the coefficients to its own nominal 27 C, which raises its figure by 0.9 %.

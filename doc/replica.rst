@@ -753,6 +753,6 @@ The figures below come from ``make`` at commit 55fab5b, with FREF at 30 MHz and 
 
 The slowest lock is 2.139 us at sf_cold, against the 2.5 us that the margin leaves, and every corner of the list has a phase margin of 51.1 to 53.6 degrees. The loop meets its targets up to 1080 columns. At 1081 the line's capacitance brings the buffer's pole close enough to ff_cold's crossover to take its phase margin to 49.99 degrees.
 
-``tests/test_loop.py`` holds the crossover and the phase margin to the loop gain's magnitude and phase worked by hand, the crossover to I_cp R K_V between the zero and the pole, the settling time to a step-by-step integration of the same circuit equations, the slew to its closed form, and K_V to the bias source's current step in the tables. It has cases just past each target, a corner order reversed, and missing and garbled inputs.
+``tests/test_loop.py`` holds the crossover and the phase margin to the loop gain's magnitude and phase in closed form, the crossover to I_cp R K_V between the zero and the pole, the settling time to a step-by-step integration of the same circuit equations, the slew to its closed form, and K_V to the bias source's current step in the tables. It has cases just past each target, a corner order reversed, and missing and garbled inputs.
 
-The loop's circuits are not built, so no transient holds the model's lock time yet. A probe of a unity buffer, a PMOS pair on an NMOS mirror with a 600 uA tail in an ngspice deck outside the tool, reached a -3 dB bandwidth of 2.7 to 4.7 MHz on 95 pF at tt over inputs from 0.15 V to 0.65 V, below the 7.7 MHz pole that the model takes, so the buffer will need more current or the loop a lower crossover.
+The replica, the buffer, the filter's devices and the lock bench are not built, so no transient holds the model's lock time yet. A probe of a unity buffer, a PMOS pair on an NMOS mirror with a 600 uA tail in an ngspice deck outside the tool, reached a -3 dB bandwidth of 2.7 to 4.7 MHz on 95 pF at tt over inputs from 0.15 V to 0.65 V, below the 7.7 MHz pole that the model takes, so the buffer will need more current or the loop a lower crossover.
