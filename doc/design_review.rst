@@ -82,7 +82,7 @@ Every case of the "Design review of the column quantizer plan" (DR1 to DR34) has
    * - DR18 the skewed corners sf and fs are never simulated
      - high
      - sf and fs at 1.62 V and 85 C and at 1.98 V and -40 C join the crossings and the tool's corner list
-     - ``make crossings`` and the latch-up stage at the four skewed crossings. The lock bench at the skewed corners is not written.
+     - ``make crossings`` and the latch-up stage at the four skewed crossings, and ``python -m ringsizer.loopcells check``, which runs the loop's level shifter, detector and pump at the four skewed crossings beside the CI corners ("Replica bias loop", Design-time check). In the kit's device tables the weak nfet belongs to fs, which sizes the shifter's input pair at 1.98 V and -40 C. The lock bench at the skewed corners is not written.
    * - DR19 a schematic netlist has no junction capacitance
      - high
      - design-time simulations use a netlist with the drawn devices' areas and perimeters, and the delay model counts the junctions at the drawn geometry
