@@ -130,7 +130,7 @@ def slew_time(pump_a, resistance, capacitance, vdd, vbp):
     return max(capacitance * (vdd - vbp - pump_a * resistance) / pump_a, 0.0)
 
 
-def figures(design, pump_a, resistance, capacitance, buffer_siemens, line_f, gain_hz_v, fref_hz, vdd, vbp):
+def figures(pump_a, resistance, capacitance, buffer_siemens, line_f, gain_hz_v, fref_hz, vdd, vbp):
     buffer_rad = buffer_siemens / line_f
     omega, margin = crossover(pump_a, resistance, capacitance, buffer_rad, gain_hz_v)
     slew = slew_time(pump_a, resistance, capacitance, vdd, vbp)
@@ -175,7 +175,7 @@ def size_loop(goals, gains, levels, lines, fref_hz, vdd):
             # the loop gain is proportional to the pump, so one evaluation puts the fastest crossover on target
             pump = 1 / abs(loop_gain(target, 1.0, resistance, capacitance, buffer_siemens / lines[fastest],
                                      gains[fastest]))
-            rows = {name: figures(goals, pump, resistance, capacitance, buffer_siemens, lines[name], gain, fref_hz,
+            rows = {name: figures(pump, resistance, capacitance, buffer_siemens, lines[name], gain, fref_hz,
                                   vdd[name], levels[name])
                     for name, gain in gains.items()}
             worst = max(rows.values(), key=lambda row: row["lock_us"])["lock_us"]
@@ -195,7 +195,7 @@ def reach(design, goals, gains, levels, per_column, columns, fref_hz, vdd):
     """The greatest column count whose line the sized loop still locks within the targets at every corner."""
 
     def holds(count):
-        rows = [figures(goals, design["pump_a"], design["resistance_ohm"], design["capacitance_f"],
+        rows = [figures(design["pump_a"], design["resistance_ohm"], design["capacitance_f"],
                         design["buffer_siemens"], count * per_column[name], gain, fref_hz, vdd[name], levels[name])
                 for name, gain in gains.items()]
         return not any(meets(row, goals) for row in rows)

@@ -187,7 +187,7 @@ def test_reach_is_the_last_count_that_holds(result, sizing):
     supplies = {name: corners.named(name).vdd for name in gains}
 
     def misses(columns):
-        rows = [loop.figures(sizing["loop"], result["pump_a"], result["resistance_ohm"], result["capacitance_f"],
+        rows = [loop.figures(result["pump_a"], result["resistance_ohm"], result["capacitance_f"],
                              result["buffer_siemens"], columns * PER_COLUMN_F, gains[name], result["fref_hz"],
                              supplies[name], levels[name]) for name in gains]
         return any(loop.meets(row, sizing["loop"]) for row in rows)
