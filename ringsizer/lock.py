@@ -1,0 +1,165 @@
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ringsizer import BUILD, kit, transfer
+from ringsizer.transfer import print_figures, run_folder
+from ringsizer.waves import MIN_CROSSINGS, frequency_mhz, mean_between, rising_crossings
+
+# the loop stage's table, whose corners give the modelled lock time
+MODEL = BUILD / "loop" / "column.json"
+
+DATA = "lock.txt"
+TIME, FREF, FEEDBACK, SUPPLY, PHASE, VOSC, VBP, CURRENT = (
+    "time", "v(fref)", "v(xrep.fb)", "v(vddr)", "v(p0)", "v(iin)", "v(vbp)", "i(vddr)")
+COLUMNS = (TIME, FREF, FEEDBACK, SUPPLY, PHASE, VOSC, VBP, CURRENT)
+
+# a replica period is in lock within this share of the FREF period
+TOLERANCE = 0.01
+# least in-lock periods at the end of the run for the loop to count as locked
+MIN_LOCKED_PERIODS = 10
+# the replica supply must rise above this (V), or the bench never powered the loop
+SUPPLY_PRESENT_V = 0.5
+# a run that did not lock is shown over this last share of it
+UNLOCKED_SHARE = 0.25
+
+# finite and far above their limits (5 us, 0.5 %), printed where the loop did not lock
+UNLOCKED_LOCK_US = 1000.0
+UNLOCKED_ERR_PCT = 100.0
+
+# signoff's settings of the bench's corner, without which the model's row cannot be picked
+CORNER_SETTINGS = ("SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+
+
+class LockError(Exception):
+    pass
+
+
+def read(path):
+    columns = kit.read_columns(path, COLUMNS, LockError)
+    return {name: columns[name] for name in COLUMNS}
+
+
+def edges(columns, name, supply):
+    """Rising crossings of a clock at half of the sampled replica supply."""
+    return rising_crossings(columns[TIME], columns[name] - supply / 2, 0.0)
+
+
+def lock_start(crossings, period, end):
+    """Start (s) of the final unbroken run of in-lock replica periods, or None where the loop did not lock.
+
+    The open stretch from the last crossing to the end of the data counts as one more period, so a replica that
+    stops or slows past the tolerance near the end breaks the run.
+    """
+    if len(crossings) < 2:
+        return None
+    if end - crossings[-1] > (1 + TOLERANCE) * period:
+        return None
+    outside = np.nonzero(np.abs(np.diff(crossings) - period) > TOLERANCE * period)[0]
+    first = outside[-1] + 1 if outside.size else 0
+    if len(crossings) - 1 - first < MIN_LOCKED_PERIODS:
+        return None
+    return float(crossings[first])
+
+
+def window_figures(columns, fref, replica, start, end):
+    """Frequencies (MHz), replica current (uA) and mean VBP (V) between start and end."""
+    time = columns[TIME]
+    fref_mhz = frequency_mhz(fref[(fref >= start) & (fref <= end)])
+    if not fref_mhz > 0:
+        raise LockError(f"FREF has fewer than {MIN_CROSSINGS} rising crossings from {start * 1e6:.4g} to "
+                        f"{end * 1e6:.4g} us, so the loop cannot be measured there")
+    replica_mhz = frequency_mhz(replica[(replica >= start) & (replica <= end)])
+
+    phase = rising_crossings(time, columns[PHASE] - columns[VOSC] / 2, 0.0)
+    column_mhz = frequency_mhz(phase[(phase >= start) & (phase <= end)])
+
+    return {"fref_mhz": fref_mhz, "replica_mhz": replica_mhz, "column_mhz": column_mhz,
+            "column_err_pct": 100 * (column_mhz - fref_mhz) / fref_mhz,
+            "replica_ua": -mean_between(time, columns[CURRENT], start, end) * 1e6,
+            "vbp_v": mean_between(time, columns[VBP], start, end)}
+
+
+def measure(folder):
+    columns = read(Path(folder) / DATA)
+    time, supply = columns[TIME], columns[SUPPLY]
+    if not np.max(supply) > SUPPLY_PRESENT_V:
+        raise LockError(f"the replica supply v(vddr) never rises above {SUPPLY_PRESENT_V:g} V "
+                        f"(at most {np.max(supply):.4g} V), so the loop was never powered")
+
+    fref = edges(columns, FREF, supply)
+    if len(fref) < MIN_CROSSINGS:
+        raise LockError(f"FREF has {len(fref)} rising crossings, fewer than {MIN_CROSSINGS}")
+    period = (fref[-1] - fref[0]) / (len(fref) - 1)
+    replica = edges(columns, FEEDBACK, supply)
+
+    end = float(time[-1])
+    start = lock_start(replica, period, end)
+    if start is None:
+        shown = end - UNLOCKED_SHARE * (end - time[0])
+        return {"lock_time_us": UNLOCKED_LOCK_US, "freq_err_pct": UNLOCKED_ERR_PCT, "locked": 0,
+                **window_figures(columns, fref, replica, shown, end)}
+
+    figures = window_figures(columns, fref, replica, start, end)
+    error = 100 * abs(figures["replica_mhz"] - figures["fref_mhz"]) / figures["fref_mhz"]
+    return {"lock_time_us": start * 1e6, "freq_err_pct": error, "locked": 1, **figures}
+
+
+def model_lock_us(path, environment):
+    """The loop stage's modelled lock time (us) at the bench's corner, or None after saying why there is none."""
+    path = Path(path)
+    try:
+        table = json.loads(path.read_text())
+    except FileNotFoundError:
+        print(f"lock: {path}: no loop table, so no model figures", file=sys.stderr)
+        return None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as problem:
+        raise LockError(f"{path}: garbled loop table ({problem})") from None
+    rows = table.get("corners") if isinstance(table, dict) else None
+    if not isinstance(rows, dict):
+        raise LockError(f"{path}: garbled loop table (no corners table)")
+
+    unset = [name for name in CORNER_SETTINGS if name not in environment]
+    if unset:
+        print(f"lock: {', '.join(unset)} not set, so the bench's corner and its model figures are unknown",
+              file=sys.stderr)
+        return None
+    try:
+        corner = transfer.bench_corner(environment)
+    except transfer.TransferError as error:
+        raise LockError(str(error)) from None
+
+    if corner.name not in rows:
+        print(f"lock: {path}: no row at corner {corner.name}, so no model figures", file=sys.stderr)
+        return None
+
+    # true and false load as bool, which Python counts as an int, so they are refused by name
+    row = rows[corner.name]
+    value = row.get("lock_us") if isinstance(row, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
+        raise LockError(f"{path}: garbled loop table (lock_us at {corner.name} is {value!r}, "
+                        "not a positive finite number)")
+    return float(value)
+
+
+def main(argv=None):
+    folder = run_folder(argv, "lock")
+    if folder is None:
+        return 2
+    try:
+        figures = measure(folder)
+        model = model_lock_us(MODEL, os.environ)
+    except LockError as error:
+        print(f"lock: {error}", file=sys.stderr)
+        return 1
+    if model is not None:
+        figures |= {"model_lock_us": model, "model_ratio": figures["lock_time_us"] / model}
+    return print_figures(figures)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
