@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 
 # the floors of the package; a stage is made again when its own module, a floor below it or its inputs change
 GROUND := $(addprefix ringsizer/,__init__.py kit.py corners.py designfile.py waves.py aside.py)
-DEVICES := $(addprefix ringsizer/,characterise.py wirecap.py draw.py transfer.py mismatch.py startup.py lock.py)
+DEVICES := $(addprefix ringsizer/,characterise.py wirecap.py draw.py transfer.py mismatch.py startup.py lock.py passive.py)
 MODEL := $(addprefix ringsizer/,device.py model.py latchup.py)
 BELOW_SIZE := $(GROUND) $(DEVICES) $(MODEL)
 
@@ -22,10 +22,11 @@ STRIP := build/gds/cco_column.gds
 PREDICTION := build/predict/bench.json
 GRID := build/grid/column.json
 LOOP := build/loop/column.json
+REPLICA := build/replica/cco_replica.spice
 
 .PHONY: all cells unit relations relations-short signoff crossings test clean
 
-all: $(SIZING) $(LATCHUP) $(CELLS) $(STRIP) $(PREDICTION) $(GRID) $(LOOP)
+all: $(SIZING) $(LATCHUP) $(CELLS) $(STRIP) $(PREDICTION) $(GRID) $(LOOP) $(REPLICA)
 
 $(RINGSIZER): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -63,10 +64,17 @@ $(GRID): $(SIZING) $(STRIP) $(PREDICTION) $(BELOW_SIZE) ringsizer/predict.py rin
 $(LOOP): $(SIZING) $(PREDICTION) $(GRID) $(BELOW_SIZE) ringsizer/loop.py
 	$(RINGSIZER) loop $(DESIGN)
 
+$(REPLICA): $(SIZING) $(LOOP) $(GRID) $(BELOW_SIZE) ringsizer/size.py ringsizer/loop.py ringsizer/emit.py \
+            ringsizer/loopcells.py ringsizer/replica.py
+	$(RINGSIZER) replica $(DESIGN)
+
 # committed copies of the emitted views and bench decks, held equal by the rebuilt check
 cells: all
 	cp build/cells/*.sch build/cells/*.sym build/cells/*.spice build/cells/xschemrc cells/
 	cp build/benches/*.sp benches/
+	cp build/replica/cco_replica.sch build/replica/cco_replica.sym build/replica/cco_replica.spice cells/
+	mkdir -p cells/sim && cp build/replica/sim/cco_replica.spice cells/sim/
+	cp build/replica/lock.sp benches/
 
 # The unit tests, one pytest a test file and as many side by side as the machine has cores. Each file's closing
 # line is printed, then the sum. Each pytest has a temporary folder of its own, because pytest removes the older

@@ -3,8 +3,8 @@ import contextlib
 import sys
 
 from ringsizer import (aside, characterise, corners, designfile, device, draw, emit, ffratio, grid, kit, latchup,
-                       loop, mismatch, model, place, pnratio, predict, relations, ringsim, size, startup, transfer,
-                       wirecap)
+                       lock, loop, mismatch, model, passive, place, pnratio, predict, relations, replica, ringsim, size,
+                       startup, transfer, wirecap)
 
 DEFAULT_DESIGN = "designs/column.toml"
 
@@ -22,6 +22,7 @@ STAGES = [
 # stages run on their own: the relations simulate, and the loop is sized only for a design derived from targets
 EXTRA = [
     ("loop", loop, "the replica loop's pump, filter and buffer from its linear model, in build/loop"),
+    ("replica", replica, "the replica strip's schematic and the lock bench, in build/replica"),
     ("relations", relations, "the reference relations against ngspice, in build/reports"),
 ]
 
@@ -30,7 +31,8 @@ ERRORS = (designfile.DesignError, kit.KitError, corners.CornerError, characteris
           characterise.CharacteriseError, latchup.LatchupError, device.DeviceError, model.ModelError,
           predict.PredictError, loop.LoopError, emit.EmitError, draw.DrawError, place.PlaceError,
           mismatch.MismatchError, transfer.TransferError, startup.StartupError, relations.RelationError,
-          ringsim.RingsimError, pnratio.PnRatioError, ffratio.FfratioError, wirecap.WirecapError, grid.GridError)
+          ringsim.RingsimError, pnratio.PnRatioError, ffratio.FfratioError, wirecap.WirecapError, grid.GridError,
+          replica.ReplicaError, lock.LockError, passive.PassiveError)
 
 
 def main(argv=None):

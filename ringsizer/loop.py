@@ -4,7 +4,8 @@ import sys
 
 import numpy as np
 
-from ringsizer import BUILD, aside, characterise, corners, transfer
+from ringsizer import BUILD, aside, characterise, corners, passive, transfer
+from ringsizer.kit import MIN_L, MIN_W, NFET, PFET
 
 FOLDER = BUILD / "loop"
 REPORT = FOLDER / "column.txt"
@@ -22,6 +23,41 @@ STEPS_PER_PERIOD = 200
 SETTLE_PERIODS = 60
 # greatest column count searched for the loop's reach
 MOST_COLUMNS = 1 << 16
+# rounds of sizing the pump and then its bias resistor, whose current follows the supply and the corner
+BIAS_ROUNDS = 6
+BIAS_TOLERANCE = 1e-4
+
+# the widest finger that the device tables hold
+FINGER_MAX = 4.0
+# pump reference: an nfet diode in moderate inversion with an always-on switch at its source
+PUMP_N_L = 2.0
+PUMP_N_GM_ID = 16.0
+SWITCH_DROP_V = 0.02
+# The pump's reference current comes from a source that puts an nfet's gate-source voltage across a resistor of
+# the filter's kind, so the pump current times the filter's resistance keeps only that voltage's spread.
+BIAS_RES_WIDTH = 0.35
+BIAS_N_L = 2.0
+BIAS_N_GM_ID = 10.0
+# the source's upper nfet, in weak inversion to keep its drain low for the pfet mirror at the lowest supply, the
+# mirror itself, and the start-up inverter that pulls the mirror's gate down while the source carries no current
+BIAS_UPPER_L = 0.5
+BIAS_UPPER_GM_ID = 20.0
+BIAS_P_L = 1.0
+BIAS_P_GM_ID = 14.0
+BIAS_P_VDS = 0.4
+STARTUP_P_L = 2.0
+# the tables' greatest drain-source voltage, and the lower nfet's drain, two gate-source voltages up, at tt
+VDS_MAX = 2.0
+BIAS_N_VDS = 1.5
+# the VBP driver: an nfet source follower from the filter onto the line, its sink a mirror of the pump's reference
+FOLLOWER_L = 0.5
+FOLLOWER_GM_ID = 14.0
+# the filter's devices
+FILTER_RES_WIDTH = 0.69
+FILTER_CAP_WIDTH = 15.0
+# the filter's locked level below VDD at tt, where the pump's reference is sized, and the first pump current tried
+CTRL_HEADROOM_V = 0.55
+INITIAL_PUMP_A = 7.8e-6
 
 
 class LoopError(ValueError):
@@ -81,8 +117,92 @@ def vco_gain(sizing, corner, row):
     return gain
 
 
-# the linear loop: pump, series R-C to VDD, unity buffer with one pole on the VBP line, ring
+# devices
 
+def device(model, width, length):
+    """A device of total width width (um), split into the fewest fingers the device tables hold."""
+    fingers = max(1, math.ceil(round(width / FINGER_MAX, 6)))
+    per_finger = max(MIN_W, math.ceil(width / fingers * 100 - 1e-6) / 100)
+    return {"model": model, "w": round(per_finger * fingers, 2), "l": length, "nf": fingers}
+
+
+def per_um(table, *, l, vgs, vds, vsb=0.0, quantity="id"):
+    """A quantity per um of width, read at the tables' widest finger."""
+    return float(table.lookup(quantity, w=FINGER_MAX, l=l, vgs=vgs, vds=vds, vsb=vsb)) / FINGER_MAX
+
+
+def gate_voltage(density, target, low=0.0, high=2.0):
+    """The gate voltage at which density(vgs), rising in vgs, reaches target."""
+    if not density(low) < target < density(high):
+        raise LoopError(f"a current of {target:.4g} A/um is not reached between {low:g} V and {high:g} V")
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if density(middle) < target else (low, middle)
+    return (low + high) / 2
+
+
+def nfet_table(corner):
+    return characterise.load(NFET, corner.process, corner.temp)
+
+
+def reference_density(ctrl_v, corner="tt"):
+    """Gate voltage and current per um (A) of the pump's reference diode at its gm/ID."""
+    table = nfet_table(corners.named(corner))
+    vgs = table.at_gm_id("vgs", PUMP_N_GM_ID, w=FINGER_MAX, l=PUMP_N_L, vds=ctrl_v)
+    return vgs, per_um(table, l=PUMP_N_L, vgs=vgs, vds=vgs)
+
+
+def switch_width(current):
+    """The always-on nfet switch that drops SWITCH_DROP_V at current, at ss_hot, the lowest supply of the list."""
+    weakest = corners.named("ss_hot")
+    return current / per_um(nfet_table(weakest), l=MIN_L, vgs=weakest.vdd, vds=SWITCH_DROP_V)
+
+
+def bias_current(source_um, resistor, corner):
+    """The bias source's current (A) at a corner, the gate-source voltage of its lower nfet across the resistor."""
+    table = nfet_table(corner)
+    resistance = passive.resistance(resistor, corner)
+
+    def excess(vgs):
+        return source_um * per_um(table, l=BIAS_N_L, vgs=vgs, vds=min(2 * vgs, VDS_MAX)) - vgs / resistance
+
+    low, high = 0.3, corner.vdd / 2
+    if not excess(low) < 0 < excess(high):
+        raise LoopError(f"the bias source has no working point at {corner.name} between {low:g} V and {high:g} V")
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if excess(middle) < 0 else (low, middle)
+    return (low + high) / 2 / resistance
+
+
+def bias_source():
+    """Gate-source voltage (V) of the bias source's lower nfet at its gm/ID at tt, and its width per A."""
+    table = nfet_table(corners.named("tt"))
+    vgs = table.at_gm_id("vgs", BIAS_N_GM_ID, w=FINGER_MAX, l=BIAS_N_L, vds=BIAS_N_VDS)
+    return vgs, 1 / per_um(table, l=BIAS_N_L, vgs=vgs, vds=min(2 * vgs, VDS_MAX))
+
+
+def follower_point(corner, vbp, density):
+    """Gate-source voltage and small-signal conductances per um of the follower at a current density (A/um) with
+    its source on VBP and its drain on VDD."""
+    table = nfet_table(corner)
+    vds = corner.vdd - vbp
+    vgs = gate_voltage(lambda v: per_um(table, l=FOLLOWER_L, vgs=v, vds=vds, vsb=vbp), density)
+    gm, gmb, gds = (per_um(table, l=FOLLOWER_L, vgs=vgs, vds=vds, vsb=vbp, quantity=name)
+                    for name in ("gm", "gmbs", "gds"))
+    return vgs, gm, gmb, gds
+
+
+def sink_conductance(corner, vbp, density):
+    """Output conductance of the sink per A of its current, a mirror of the reference at the line's level, with
+    the reference's current density (A/um) at the corner."""
+    table = nfet_table(corner)
+    vgs = gate_voltage(lambda v: per_um(table, l=PUMP_N_L, vgs=v, vds=v), density)
+    return per_um(table, l=PUMP_N_L, vgs=vgs, vds=max(vbp - SWITCH_DROP_V, 0.0), quantity="gds") / (
+        per_um(table, l=PUMP_N_L, vgs=vgs, vds=max(vbp - SWITCH_DROP_V, 0.0)))
+
+
+# the linear loop: pump, series R-C to VDD, source follower with one pole on the VBP line, ring
 def loop_gain(omega, pump_a, resistance, capacitance, buffer_rad, gain_hz_v):
     """L(j omega) = I_cp K_V (1 + s R C) / (s^2 C (1 + s / omega_b)), K_V in Hz/V."""
     s = 1j * np.asarray(omega, float)
@@ -125,18 +245,30 @@ def settle_time(pump_a, resistance, capacitance, buffer_rad, gain_hz_v, fref_hz)
     return float(times[outside[-1]]) if len(outside) else 0.0
 
 
-def slew_time(pump_a, resistance, capacitance, vdd, vbp):
-    """Time (s) for the filter to take VBP from VDD to its locked level with the pump fully on."""
-    return max(capacitance * (vdd - vbp - pump_a * resistance) / pump_a, 0.0)
+def slew_time(pump_a, resistance, capacitance, vdd, ctrl):
+    """Time (s) for the pump, fully on, to take the filter from VDD to its locked level."""
+    return max(capacitance * (vdd - ctrl - pump_a * resistance) / pump_a, 0.0)
 
 
-def figures(pump_a, resistance, capacitance, buffer_siemens, line_f, gain_hz_v, fref_hz, vdd, vbp):
-    buffer_rad = buffer_siemens / line_f
-    omega, margin = crossover(pump_a, resistance, capacitance, buffer_rad, gain_hz_v)
-    slew = slew_time(pump_a, resistance, capacitance, vdd, vbp)
-    settle = settle_time(pump_a, resistance, capacitance, buffer_rad, gain_hz_v, fref_hz)
-    return {"gain_hz_per_v": gain_hz_v, "crossover_hz": omega / (2 * math.pi), "phase_margin_deg": margin,
-            "reference_ratio": fref_hz * 2 * math.pi / omega, "buffer_pole_hz": buffer_rad / (2 * math.pi),
+def figures(design, plant, fref_hz, line_f=None):
+    """A corner's loop figures. The plant holds the corner's shares of the nominal pump current, resistance and
+    capacitance, the loop's gain from the filter to frequency (Hz/V) and the driver's output conductance per A of
+    the pump current."""
+    line = plant["line_f"] if line_f is None else line_f
+    pump = design["pump_a"] * plant["pump_share"]
+    resistance = design["resistance_ohm"] * plant["resistance_share"]
+    capacitance = design["capacitance_f"] * plant["capacitance_share"]
+    sink = design["follower_ratio"] * pump
+    buffer_rad = design["follower_ratio"] * design["pump_a"] * plant["conductance_per_a"] / line
+    omega, margin = crossover(pump, resistance, capacitance, buffer_rad, plant["gain_hz_per_v"])
+
+    # the line falls at the sink's current until the follower takes it over
+    slew = max(slew_time(pump, resistance, capacitance, plant["vdd"], plant["ctrl_v"]),
+               line * (plant["vdd"] - plant["vbp_v"]) / sink)
+    settle = settle_time(pump, resistance, capacitance, buffer_rad, plant["gain_hz_per_v"], fref_hz)
+    return {"gain_hz_per_v": plant["gain_hz_per_v"], "crossover_hz": omega / (2 * math.pi),
+            "phase_margin_deg": margin, "reference_ratio": fref_hz * 2 * math.pi / omega,
+            "buffer_pole_hz": buffer_rad / (2 * math.pi), "pump_a": pump, "sink_a": sink, "line_f": line,
             "slew_us": slew * 1e6, "settle_us": settle * 1e6, "lock_us": (slew + settle) * 1e6}
 
 
@@ -155,50 +287,50 @@ def meets(row, goals):
 
 # sizing
 
-def size_loop(goals, gains, levels, lines, fref_hz, vdd):
-    """Pump current, filter and buffer gm that meet every target at every corner with the least buffer gm, and
-    among those the least lock time.
+def size_loop(goals, plants, fref_hz):
+    """Pump current, filter and follower current that meet every target at every corner with the least follower
+    current, and among those the least lock time.
 
-    gains, levels and lines hold each corner's VCO gain (Hz/V), locked VBP (V) and VBP line (F). The crossover at
-    the corner of greatest gain is put at FREF / reference_ratio, and the zero and the buffer's pole on the
-    greatest line are searched as ratios of it.
+    The crossover of the corner with the greatest loop gain is put at FREF / reference_ratio, and the zero and
+    the driver's pole on the line at the corner of least pole are searched as ratios of it. The follower's current
+    mirrors the pump's reference, so both follow the bias resistor from corner to corner.
     """
     capacitance = goals["filter_cap_pf"] * 1e-12
-    fastest = max(gains, key=gains.get)
     target = 2 * math.pi * fref_hz / goals["reference_ratio"]
     best, nearest = None, None
     for zero_ratio in ZERO_RATIOS:
         resistance = zero_ratio / (target * capacitance)
         for buffer_ratio in BUFFER_RATIOS:
-            buffer_siemens = buffer_ratio * target * max(lines.values())
-
-            # the loop gain is proportional to the pump, so one evaluation puts the fastest crossover on target
-            pump = 1 / abs(loop_gain(target, 1.0, resistance, capacitance, buffer_siemens / lines[fastest],
-                                     gains[fastest]))
-            rows = {name: figures(pump, resistance, capacitance, buffer_siemens, lines[name], gain, fref_hz,
-                                  vdd[name], levels[name])
-                    for name, gain in gains.items()}
-            worst = max(rows.values(), key=lambda row: row["lock_us"])["lock_us"]
+            # the follower's current that puts every corner's pole at the ratio, and the pump that then puts the
+            # greatest crossover on target, the loop gain being proportional to the pump
+            follower = buffer_ratio * target * max(plant["line_f"] / plant["conductance_per_a"]
+                                                   for plant in plants.values())
+            pump = 1 / max(abs(loop_gain(target, plant["pump_share"], resistance * plant["resistance_share"],
+                                         capacitance * plant["capacitance_share"],
+                                         follower * plant["conductance_per_a"] / plant["line_f"],
+                                         plant["gain_hz_per_v"]))
+                           for plant in plants.values())
+            design = {"pump_a": pump, "resistance_ohm": resistance, "capacitance_f": capacitance,
+                      "follower_ratio": follower / pump}
+            rows = {name: figures(design, plant, fref_hz) for name, plant in plants.items()}
+            worst = max(row["lock_us"] for row in rows.values())
             missed = {name: meets(row, goals) for name, row in rows.items()}
-            entry = {"pump_a": pump, "resistance_ohm": resistance, "capacitance_f": capacitance,
-                     "buffer_siemens": buffer_siemens, "zero_ratio": zero_ratio, "buffer_ratio": buffer_ratio,
-                     "corners": rows, "missed": missed, "worst_lock_us": worst}
+            entry = design | {"zero_ratio": zero_ratio, "buffer_ratio": buffer_ratio, "follower_a": follower,
+                              "corners": rows, "missed": missed, "worst_lock_us": worst}
             if not any(missed.values()):
-                if best is None or (buffer_siemens, worst) < (best["buffer_siemens"], best["worst_lock_us"]):
+                if best is None or (follower, worst) < (best["follower_a"], best["worst_lock_us"]):
                     best = entry
             elif nearest is None or worst < nearest["worst_lock_us"]:
                 nearest = entry
     return best, nearest
 
 
-def reach(design, goals, gains, levels, per_column, columns, fref_hz, vdd):
+def reach(design, goals, plants, per_column, columns, fref_hz):
     """The greatest column count whose line the sized loop still locks within the targets at every corner."""
 
     def holds(count):
-        rows = [figures(design["pump_a"], design["resistance_ohm"], design["capacitance_f"],
-                        design["buffer_siemens"], count * per_column[name], gain, fref_hz, vdd[name], levels[name])
-                for name, gain in gains.items()]
-        return not any(meets(row, goals) for row in rows)
+        return not any(meets(figures(design, plant, fref_hz, count * per_column[name]), goals)
+                       for name, plant in plants.items())
 
     if not holds(columns):
         return 0
@@ -213,6 +345,83 @@ def reach(design, goals, gains, levels, per_column, columns, fref_hz, vdd):
     return low
 
 
+def plants_for(sizing, rows, lines, resistor, source_um, reference_um):
+    """Each corner's plant for a pump current, with the bias resistor that gives it at tt."""
+    nominal_filter = passive.resistor(20e3, FILTER_RES_WIDTH)
+    nominal_cap = passive.capacitor(10e-12, FILTER_CAP_WIDTH)
+    typical = corners.named("tt")
+    follower_um = None
+    found = {}
+    bias_tt = bias_current(source_um, resistor, typical)
+    for corner in corners.CORNERS:
+        vbp = sizing["vbp"][corner.name]["vbp_v"]
+        bias = bias_current(source_um, resistor, corner)
+        if follower_um is None:
+            # the follower's width per A of its current at tt, at its gm/ID there
+            tt_vbp = sizing["vbp"]["tt"]["vbp_v"]
+            table = nfet_table(typical)
+            vgs = table.at_gm_id("vgs", FOLLOWER_GM_ID, w=FINGER_MAX, l=FOLLOWER_L, vds=typical.vdd - tt_vbp,
+                                 vsb=tt_vbp)
+            follower_um = 1 / per_um(table, l=FOLLOWER_L, vgs=vgs, vds=typical.vdd - tt_vbp, vsb=tt_vbp)
+        vgs, gm, gmb, gds = follower_point(corner, vbp, bias / (bias_tt * follower_um))
+        sink = sink_conductance(corner, vbp, reference_um * bias / bias_tt) * bias
+        width = bias_tt * follower_um
+        conductance = (gm + gmb + gds) * width + sink
+        found[corner.name] = {
+            "vco_gain_hz_per_v": vco_gain(sizing, corner, rows[corner.name]),
+            "buffer_gain": gm * width / conductance,
+            "pump_share": bias / bias_tt,
+            "resistance_share": passive.resistance(nominal_filter, corner) / passive.resistance(nominal_filter,
+                                                                                                typical),
+            "capacitance_share": passive.capacitance(nominal_cap, corner) / passive.capacitance(nominal_cap,
+                                                                                               typical),
+            # per A of the follower's current at tt
+            "conductance_per_a": conductance / bias_tt,
+            "follower_width_per_a": follower_um,
+            "line_f": lines[corner.name], "vdd": corner.vdd, "vbp_v": vbp, "ctrl_v": vbp + vgs,
+            "bias_a": bias,
+        }
+        found[corner.name]["gain_hz_per_v"] = (found[corner.name]["vco_gain_hz_per_v"]
+                                               * found[corner.name]["buffer_gain"])
+    return found
+
+
+def source_devices(pump, source_vgs, source_per_a):
+    """The bias source's devices for a current of pump (A), at tt."""
+    typical = corners.named("tt")
+    nfet = nfet_table(typical)
+    pfet = characterise.load(PFET, typical.process, typical.temp)
+    upper_vgs = nfet.at_gm_id("vgs", BIAS_UPPER_GM_ID, w=FINGER_MAX, l=BIAS_UPPER_L, vds=BIAS_P_VDS,
+                              vsb=source_vgs)
+    upper = pump / per_um(nfet, l=BIAS_UPPER_L, vgs=upper_vgs, vds=BIAS_P_VDS, vsb=source_vgs)
+    mirror_vsg = pfet.at_gm_id("vgs", BIAS_P_GM_ID, w=FINGER_MAX, l=BIAS_P_L, vds=BIAS_P_VDS)
+    mirror = pump / per_um(pfet, l=BIAS_P_L, vgs=mirror_vsg, vds=mirror_vsg)
+    return {
+        "source_lower_n": device(NFET, pump * source_per_a, BIAS_N_L),
+        "source_upper_n": device(NFET, upper, BIAS_UPPER_L),
+        "source_p": device(PFET, mirror, BIAS_P_L),
+        "startup_p": device(PFET, MIN_W, STARTUP_P_L),
+        "startup_n": device(NFET, MIN_W, MIN_L),
+        "kick_n": device(NFET, MIN_W, MIN_L),
+    }
+
+
+def devices(design, reference_um, resistor, plants, source):
+    """The sized devices of the pump's bias, the driver and the filter."""
+    pump = design["pump_a"]
+    follower = design["follower_ratio"] * pump
+    return source | {
+        "bias_resistor": resistor,
+        "reference_n": device(NFET, pump / reference_um, PUMP_N_L),
+        "switch_n": device(NFET, switch_width(pump), MIN_L),
+        "follower_n": device(NFET, follower * plants["tt"]["follower_width_per_a"], FOLLOWER_L),
+        "sink_n": device(NFET, follower / reference_um, PUMP_N_L),
+        "sink_switch_n": device(NFET, switch_width(follower), MIN_L),
+        "filter_resistor": passive.resistor(design["resistance_ohm"], FILTER_RES_WIDTH),
+        "filter_capacitor": passive.capacitor(design["capacitance_f"], FILTER_CAP_WIDTH),
+    }
+
+
 def loop(sizing, prediction=PREDICTION, grid=GRID):
     """The sized loop of a design derived from its targets, with its figures at every corner."""
     if "vbp" not in sizing or "targets" not in sizing:
@@ -223,41 +432,65 @@ def loop(sizing, prediction=PREDICTION, grid=GRID):
     goals = sizing["loop"]
     columns = sizing["targets"]["columns"]
     fref_hz = sizing["targets"]["f_zero_mhz"] * 1e6
-    gains, levels, supplies = {}, {}, {}
-    for corner in corners.CORNERS:
-        gains[corner.name] = vco_gain(sizing, corner, rows[corner.name])
-        levels[corner.name] = sizing["vbp"][corner.name]["vbp_v"]
-        supplies[corner.name] = corner.vdd
     lines = {name: columns * value for name, value in per_column.items()}
-    best, nearest = size_loop(goals, gains, levels, lines, fref_hz, supplies)
-    if best is None:
-        misses = sorted({key for keys in nearest["missed"].values() for key in keys})
-        raise LoopError(f"no pump, filter and buffer meet loop.{misses[0]} at every corner with "
-                        f"{goals['filter_cap_pf']:g} pF; at best the slowest lock is "
-                        f"{nearest['worst_lock_us']:.2f} us")
+    typical = corners.named("tt")
+    ctrl_tt = typical.vdd - CTRL_HEADROOM_V
+
+    # the pump current sets its bias resistor, whose current at each corner sets the pump's and the sink's
+    pump = INITIAL_PUMP_A
+    reference_vgs, reference_um = reference_density(ctrl_tt)
+    for _ in range(BIAS_ROUNDS):
+        source_vgs, source_per_a = bias_source()
+        resistor = passive.resistor(source_vgs / pump, BIAS_RES_WIDTH)
+        source_um = pump * source_per_a
+        plants = plants_for(sizing, rows, lines, resistor, source_um, reference_um)
+        best, nearest = size_loop(goals, plants, fref_hz)
+        if best is None:
+            misses = sorted({key for keys in nearest["missed"].values() for key in keys})
+            raise LoopError(f"no pump, filter and follower meet loop.{misses[0]} at every corner with "
+                            f"{goals['filter_cap_pf']:g} pF; at best the slowest lock is "
+                            f"{nearest['worst_lock_us']:.2f} us")
+        converged = math.isclose(best["pump_a"], pump, rel_tol=BIAS_TOLERANCE)
+        pump = best["pump_a"]
+        if converged:
+            break
+    else:
+        raise LoopError(f"the pump current and its bias resistor did not agree within {BIAS_TOLERANCE:g} after "
+                        f"{BIAS_ROUNDS} rounds")
     for name, row in best["corners"].items():
-        row["line_f"] = lines[name]
+        row |= {key: plants[name][key] for key in ("vco_gain_hz_per_v", "buffer_gain", "ctrl_v", "vbp_v")}
     best |= {"columns": columns, "line_f": max(lines.values()), "fref_hz": fref_hz,
-             "most_columns": reach(best, goals, gains, levels, per_column, columns, fref_hz, supplies)}
+             "most_columns": reach(best, goals, plants, per_column, columns, fref_hz),
+             "devices": devices(best, reference_um, resistor, plants,
+                                source_devices(best["pump_a"], source_vgs, source_per_a))}
     return best
 
 
 # report
 
 def format_table(result, goals):
+    parts = result["devices"]
     lines = [f"FREF {result['fref_hz'] / 1e6:.3f} MHz, {result['columns']} columns on VBP, up to "
              f"{result['line_f'] * 1e12:.1f} pF",
-             f"pump {result['pump_a'] * 1e6:.3f} uA, filter {result['resistance_ohm'] / 1e3:.2f} kohm in series "
-             f"with {result['capacitance_f'] * 1e12:.2f} pF to VDD, buffer gm {result['buffer_siemens'] * 1e3:.3f} mS",
-             f"zero at 1/{result['zero_ratio']:g} and buffer pole at {result['buffer_ratio']:g} times the fastest "
-             f"corner's crossover",
+             f"pump {result['pump_a'] * 1e6:.3f} uA at tt, filter {result['resistance_ohm'] / 1e3:.2f} kohm in series "
+             f"with {result['capacitance_f'] * 1e12:.2f} pF to VDD, follower {result['follower_a'] * 1e6:.1f} uA at tt",
+             f"zero at 1/{result['zero_ratio']:g} and the follower's pole at {result['buffer_ratio']:g} times the "
+             f"fastest corner's crossover or more",
              "",
-             f"{'corner':<12}{'line pF':>8}{'KV MHz/V':>10}{'fc MHz':>8}{'FREF/fc':>9}{'PM deg':>8}{'pole MHz':>10}"
-             f"{'slew us':>9}{'settle us':>10}{'lock us':>9}"]
+             "device              model                         w (um)   l (um)   nf/mult"]
+    for role, entry in parts.items():
+        if isinstance(entry, dict):
+            count = entry.get("nf", entry.get("mult"))
+            lines.append(f"{role:<20}{entry['model']:<30}{entry['w']:>7.2f}{entry['l']:>9.2f}{count:>9}")
+    lines += ["",
+              f"{'corner':<12}{'line pF':>8}{'KV MHz/V':>10}{'A':>6}{'pump uA':>9}{'CTRL V':>8}{'fc MHz':>8}"
+              f"{'FREF/fc':>9}{'PM deg':>8}{'pole MHz':>10}{'slew us':>9}{'settle us':>10}{'lock us':>9}"]
     for name, row in result["corners"].items():
-        lines.append(f"{name:<12}{row['line_f'] * 1e12:>8.2f}{row['gain_hz_per_v'] / 1e6:>10.1f}{row['crossover_hz'] / 1e6:>8.3f}"
-                     f"{row['reference_ratio']:>9.2f}{row['phase_margin_deg']:>8.1f}{row['buffer_pole_hz'] / 1e6:>10.3f}"
-                     f"{row['slew_us']:>9.3f}{row['settle_us']:>10.3f}{row['lock_us']:>9.3f}")
+        lines.append(f"{name:<12}{row['line_f'] * 1e12:>8.2f}{row['vco_gain_hz_per_v'] / 1e6:>10.1f}"
+                     f"{row['buffer_gain']:>6.3f}{row['pump_a'] * 1e6:>9.3f}{row['ctrl_v']:>8.3f}"
+                     f"{row['crossover_hz'] / 1e6:>8.3f}{row['reference_ratio']:>9.2f}{row['phase_margin_deg']:>8.1f}"
+                     f"{row['buffer_pole_hz'] / 1e6:>10.3f}{row['slew_us']:>9.3f}{row['settle_us']:>10.3f}"
+                     f"{row['lock_us']:>9.3f}")
     allowed = goals["lock_time_us"] / (1 + goals["lock_margin"])
     lines += ["", f"slowest lock {result['worst_lock_us']:.3f} us against {allowed:.3f} us "
               f"({goals['lock_time_us']:g} us with margin {goals['lock_margin']:g})",

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from ringsizer import BUILD, ROOT, aside, characterise, corners, emit, kit, loop
+from ringsizer.loop import CTRL_HEADROOM_V, FINGER_MAX, PUMP_N_GM_ID, PUMP_N_L, SWITCH_DROP_V, device, per_um
 from ringsizer.kit import MIN_L, MIN_W, NFET, PFET
 from ringsizer.waves import falling_crossings, mean_between, rising_crossings
 
@@ -27,29 +28,21 @@ VOSC_RANGE = (0.77, 1.14)
 SHIFTER_MHZ = (10.0, 70.0)
 FREF_MHZ = 30.0
 PUMP_UA = 7.8
-# the filter node when locked, and from a cold start
-CTRL_POINTS = (0.15, 0.4, 0.8)
+# the filter's levels below VDD at which the pump's currents are checked, about those that the follower needs
+CTRL_HEADROOMS = (0.65, 0.55, 0.45)
 
 # level shifter: the input nfet sinks this many times the current of one series pfet held on at the lowest VOSC
 SHIFTER_RATIO = 2.0
 # the series pfets are long, so that the input nfets stay small on the replica ring's phases
 SERIES_L = 0.3
-# the widest finger that the device tables hold
-FINGER_MAX = 4.0
 
 # detector: the reset path's inverters are long, to hold both outputs high for a while at zero phase error
 DELAY_STAGES = 4
 DELAY_L = 0.5
 
-# pump: moderate inversion for the mirrors, and the switch drop that the dummy switches copy into the references
-PUMP_N_L = 2.0
+# pump: the pfet mirror in moderate inversion; the nfet mirror and the switches' drop are the loop stage's
 PUMP_P_L = 1.0
-PUMP_N_GM_ID = 16.0
 PUMP_P_GM_ID = 10.0
-SWITCH_DROP_V = 0.02
-# the sink matches its reference at this CTRL, below the middle of the range because the sink's current falls
-# faster towards 0.15 V than it rises towards 0.8 V
-CTRL_CENTER_V = 0.35
 
 # limits of the check
 DUTY_LIMITS_PCT = (45.0, 55.0)
@@ -75,18 +68,6 @@ class LoopCellsError(RuntimeError):
 
 
 # sizing
-
-def device(model, width, length):
-    """A device of total width width (um), split into the fewest fingers the device tables hold."""
-    fingers = max(1, math.ceil(round(width / FINGER_MAX, 6)))
-    per_finger = max(MIN_W, math.ceil(width / fingers * 100 - 1e-6) / 100)
-    return {"model": model, "w": round(per_finger * fingers, 2), "l": length, "nf": fingers}
-
-
-def per_um(table, *, l, vgs, vds, vsb=0.0):
-    """Drain current per um of width (A), read at the tables' widest finger."""
-    return float(table.lookup("id", w=FINGER_MAX, l=l, vgs=vgs, vds=vds, vsb=vsb)) / FINGER_MAX
-
 
 def shifter_sizes(check=CHECK_CORNERS):
     """Level shifter devices: the latch pfets are least size, the input nfet from the tables."""
@@ -133,13 +114,14 @@ def pump_sizes(current_ua=PUMP_UA, corner="tt"):
     nfet = characterise.load(NFET, corner.process, corner.temp)
     pfet = characterise.load(PFET, corner.process, corner.temp)
 
-    # nfet mirror, the sink trimmed to match its diode at CTRL_CENTER_V
-    vgs_n = nfet.at_gm_id("vgs", PUMP_N_GM_ID, w=FINGER_MAX, l=PUMP_N_L, vds=CTRL_CENTER_V)
-    reference_n = current / per_um(nfet, l=PUMP_N_L, vgs=vgs_n, vds=vgs_n)
-    sink_n = current / per_um(nfet, l=PUMP_N_L, vgs=vgs_n, vds=CTRL_CENTER_V)
+    # nfet mirror as the loop stage sizes it, the sink trimmed to match its diode at the filter's level
+    center = corner.vdd - CTRL_HEADROOM_V
+    vgs_n, density = loop.reference_density(center, corner.name)
+    reference_n = current / density
+    sink_n = current / per_um(nfet, l=PUMP_N_L, vgs=vgs_n, vds=center)
 
-    # pfet mirror, the source trimmed to match its diode at CTRL_CENTER_V
-    vsd = corner.vdd - CTRL_CENTER_V
+    # pfet mirror, the source trimmed to match its diode there
+    vsd = CTRL_HEADROOM_V
     vsg_p = pfet.at_gm_id("vgs", PUMP_P_GM_ID, w=FINGER_MAX, l=PUMP_P_L, vds=vsd)
     reference_p = current / per_um(pfet, l=PUMP_P_L, vgs=vsg_p, vds=vsg_p)
     source_p = current / per_um(pfet, l=PUMP_P_L, vgs=vsg_p, vds=vsd)
@@ -497,15 +479,17 @@ def detector_deck(corner, library, netlist, cases=DETECTOR_CASES):
     return text + footer(50e-12, DETECTOR_PERIODS * period, vectors)
 
 
-def pump_schedule():
-    """Times of the pump bench: each CTRL level with UP on, then DN on, then zero-error cycles at 0.4 V."""
+def pump_schedule(vdd=1.8):
+    """Times of the pump bench: each CTRL level with UP on, then DN on, then zero-error cycles at the filter's
+    locked level at tt's headroom."""
     level_s, on_s, settle_s = 200e-9, 60e-9, 40e-9
     levels = []
-    for index, level in enumerate(CTRL_POINTS):
+    for index, headroom in enumerate(CTRL_HEADROOMS):
         begin = index * level_s + 20e-9
-        levels.append((level, ((begin + settle_s, begin + on_s), (begin + on_s + settle_s, begin + 2 * on_s))))
+        levels.append((round(vdd - headroom, 6), ((begin + settle_s, begin + on_s),
+                                                  (begin + on_s + settle_s, begin + 2 * on_s))))
     period = 1e-6 / FREF_MHZ
-    first = len(CTRL_POINTS) * level_s + period
+    first = len(CTRL_HEADROOMS) * level_s + period
     starts = [first + k * period for k in range(3)]
     cycles = [(start - 2e-9, start - 2e-9 + period) for start in starts[1:]]
     return {"levels": levels, "level_s": level_s, "on_s": on_s, "pulses": starts, "period": period,
@@ -517,20 +501,22 @@ def pwl(points):
 
 
 def pump_deck(corner, library, netlist, current_ua):
-    schedule = pump_schedule()
     vdd, edge = corner.vdd, CLOCK_EDGE_S
+    schedule = pump_schedule(vdd)
+    levels = [level for level, _windows in schedule["levels"]]
 
-    # CTRL steps between its levels while both switches are off, and sits at 0.4 V for the zero-error cycles
-    ctrl, up, dnb = [(0, CTRL_POINTS[0])], [(0, 0)], [(0, vdd)]
+    # CTRL steps between its levels while both switches are off, and sits at the locked level for the zero-error
+    # cycles
+    ctrl, up, dnb = [(0, levels[0])], [(0, 0)], [(0, vdd)]
     for index, (level, _windows) in enumerate(schedule["levels"]):
         begin = index * schedule["level_s"] + 20e-9
         if index:
-            ctrl += [(begin - 10e-9 - edge, CTRL_POINTS[index - 1]), (begin - 10e-9, level)]
+            ctrl += [(begin - 10e-9 - edge, levels[index - 1]), (begin - 10e-9, level)]
         on = schedule["on_s"]
         up += [(begin, 0), (begin + edge, vdd), (begin + on, vdd), (begin + on + edge, 0)]
         dnb += [(begin + on, vdd), (begin + on + edge, 0), (begin + 2 * on, 0), (begin + 2 * on + edge, vdd)]
-    last = len(CTRL_POINTS) * schedule["level_s"]
-    ctrl += [(last, CTRL_POINTS[-1]), (last + edge, 0.4)]
+    last = len(levels) * schedule["level_s"]
+    ctrl += [(last, levels[-1]), (last + edge, vdd - CTRL_HEADROOM_V)]
     for start in schedule["pulses"]:
         end = start + edge + PUMP_PULSE_S
         up += [(start, 0), (start + edge, vdd), (end, vdd), (end + edge, 0)]
@@ -588,7 +574,7 @@ def measure(job):
         start = (DETECTOR_PERIODS - MEASURED_PERIODS - 0.9) / FREF_MHZ * 1e-6
         return [detector_figures(case_columns(columns, DETECTOR_VECTORS, index), corner.vdd, start, lead)
                 for index, lead in enumerate(job.cases)]
-    return [pump_figures(read(path, ["i(vctrl)"]), pump_schedule())]
+    return [pump_figures(read(path, ["i(vctrl)"]), pump_schedule(corner.vdd))]
 
 
 def simulate(job):
@@ -679,7 +665,7 @@ def report(found, results, current_ua):
             cells.append(f"{row['up_ua']:.2f} / {row['dn_ua']:.2f} ({row['mismatch_pct']:+.1f} %)")
         rows.append(cells + [figure(result["charge_fc"], 2), figure(result["swing_fc"], 2), mark])
     if rows:
-        heads = ["corner"] + [f"up / down at {level:g} V (uA)" for level in CTRL_POINTS]
+        heads = ["corner"] + [f"up / down at VDD - {headroom:g} V (uA)" for headroom in CTRL_HEADROOMS]
         heads += ["zero-error charge (fC)", "largest running charge (fC)", "verdict"]
         parts.append(table(f"Charge pump at {current_ua:g} uA", heads, rows))
     cpu = sum(cpu for _figures, cpu in results)

@@ -12,7 +12,7 @@ FLOORS = {
     "devices and benches": ("characterise", "wirecap", "draw", "transfer", "mismatch", "startup", "lock"),
     "model": ("device", "model", "latchup"),
     "size": ("size", "predict", "grid", "loop"),
-    "views": ("emit", "place", "loopcells"),
+    "views": ("emit", "place", "loopcells", "replica"),
     "studies": ("ringsim", "pnratio", "ffratio", "relations", "vtmismatch", "cli"),
 }
 

@@ -450,7 +450,7 @@ def test_pump_at_tt(simulated):
     _job, [figures] = simulated["charge_pump"]
     # the mirrors copy the 7.8 uA bias into both the sink and the source
     middle = figures["rows"][1]
-    assert middle["ctrl_v"] == 0.4
+    assert middle["ctrl_v"] == pytest.approx(1.8 - loopcells.CTRL_HEADROOMS[1])
     assert middle["up_ua"] == pytest.approx(7.8, rel=0.1)
     assert middle["dn_ua"] == pytest.approx(7.8, rel=0.1)
     assert loopcells.pump_ok(figures, 7.8)
