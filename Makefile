@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 
 # the floors of the package; a stage is made again when its own module, a floor below it or its inputs change
 GROUND := $(addprefix ringsizer/,__init__.py kit.py corners.py designfile.py waves.py aside.py)
-DEVICES := $(addprefix ringsizer/,characterise.py wirecap.py draw.py transfer.py mismatch.py startup.py)
+DEVICES := $(addprefix ringsizer/,characterise.py wirecap.py draw.py transfer.py mismatch.py startup.py passive.py)
 MODEL := $(addprefix ringsizer/,device.py model.py latchup.py)
 BELOW_SIZE := $(GROUND) $(DEVICES) $(MODEL)
 

@@ -9,7 +9,7 @@ PACKAGE = ROOT / "ringsizer"
 # the floors of the tool, bottom up; a module may import its own floor and those below, and no circle
 FLOORS = {
     "ground": ("__init__", "kit", "corners", "designfile", "waves", "aside"),
-    "devices and benches": ("characterise", "wirecap", "draw", "transfer", "mismatch", "startup"),
+    "devices and benches": ("characterise", "wirecap", "draw", "transfer", "mismatch", "startup", "passive"),
     "model": ("device", "model", "latchup"),
     "size": ("size", "predict", "grid", "loop"),
     "views": ("emit", "place", "loopcells"),

@@ -109,7 +109,7 @@ The modules stand in floors, and none imports one above it or closes a circle wi
 | floor | modules |
 |---|---|
 | ground | `kit` (the kit's location, model names, least sizes and threshold mismatch, the ngspice runner and the wrdata reader), `corners`, `designfile` (the design file and its errors), `waves` (crossings and means of simulated waveforms), `aside` (views written aside and put in place) |
-| devices and benches | `characterise` (device tables), `wirecap` (wiring capacitance), `draw` (device layouts), and the benches' decks and post scripts: `transfer`, `mismatch`, `startup` |
+| devices and benches | `characterise` (device tables), `wirecap` (wiring capacitance), `draw` (device layouts), `passive` (the kit's xhigh_po poly resistor and MIM capacitor, sized and evaluated at a corner by the kit's model equations), and the benches' decks and post scripts: `transfer`, `mismatch`, `startup` |
 | model | `device` (one transistor from its table, with its drawn diffusions), `model` (ring delay and current), `latchup` (static states and the feedforward window) |
 | size | `size`, `predict`, `grid` (the array's VDDC bus and VBP line), `loop` (the replica loop's linear model) |
 | views | `emit` (schematics, netlists, bench decks), `place` (the strip), `loopcells` (the replica loop's level shifter, detector and pump, their sizing, views and check) |
