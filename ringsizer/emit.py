@@ -5,7 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from ringsizer import BUILD, ROOT, aside, kit, mismatch, size, transfer
+from ringsizer import BUILD, ROOT, aside, kit, mismatch, passive, size, transfer
 
 BENCHES = BUILD / "benches"
 CELLS = BUILD / "cells"
@@ -15,11 +15,13 @@ XSCHEM_HOME = BUILD / "xschem_home"
 TOP = "cco_column"
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\n"
 
-# pin offsets of the kit's fet symbols
+# pin offsets of the kit's symbols that are placed
 FET_PINS = {
     "nmos": {"G": (-20, 0), "D": (20, -30), "S": (20, 30), "B": (20, 0)},
     "pmos": {"G": (-20, 0), "S": (20, -30), "D": (20, 30), "B": (20, 0)},
 }
+RESISTOR_PINS = {"P": (0, -30), "M": (0, 30), "B": (-20, 0)}
+CAPACITOR_PINS = {"c0": (0, -30), "c1": (0, 30)}
 
 # name, role, gate, drain, source, body
 DELAY_CELL = [
@@ -101,13 +103,52 @@ def fet(x, y, name, device, gate, drain, source, body, labels):
     ]
 
     # gate to the left, drain and source up or down, body to the right
-    pins = FET_PINS[kind]
-    nets = {"G": gate, "D": drain, "S": source, "B": body}
+    lines += leads(x, y, FET_PINS[kind], {"G": gate, "D": drain, "S": source, "B": body}, labels)
+    return "".join(lines)
+
+
+def resistor(x, y, name, device, plus, minus, body, labels):
+    """The kit's xhigh_po poly resistor, P above M and its body to the left."""
+    model = device["model"].removeprefix("sky130_fd_pr__")
+    lines = [
+        f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\n"
+        f"W={number(device['w'])}\n"
+        f"L={number(device['l'])}\n"
+        f"model={model}\n"
+        "spiceprefix=X\n"
+        f"mult={device['mult']}\n"
+        "}\n"
+    ]
+    lines += leads(x, y, RESISTOR_PINS, {"P": plus, "M": minus, "B": body}, labels)
+    return "".join(lines)
+
+
+def capacitor(x, y, name, device, top, bottom, labels):
+    """The kit's MIM capacitor, its top plate c0 above its bottom plate c1. The symbol counts parallel devices in
+    MF, which it also writes as m."""
+    model = device["model"].removeprefix("sky130_fd_pr__")
+    lines = [
+        f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\n"
+        f"W={number(device['w'])}\n"
+        f"L={number(device['l'])}\n"
+        f"MF={device['mult']}\n"
+        f"model={model}\n"
+        "spiceprefix=X\n"
+        "}\n"
+    ]
+    lines += leads(x, y, CAPACITOR_PINS, {"c0": top, "c1": bottom}, labels)
+    return "".join(lines)
+
+
+def leads(x, y, pins, nets, labels):
+    """A wire and a label on each pin of a symbol at (x, y): out sideways from a pin level with the origin,
+    otherwise up or down."""
+    lines = []
     for terminal, (dx, dy) in pins.items():
         px, py = x + dx, y + dy
-        if terminal == "G":
+        if dy == 0 and dx < 0:
             end, side = (px - 40, py), "left"
-        elif terminal == "B":
+        elif dy == 0:
             end, side = (px + 40, py), "right"
         elif dy < 0:
             end, side = (px, py - 30), "up"
@@ -115,7 +156,7 @@ def fet(x, y, name, device, gate, drain, source, body, labels):
             end, side = (px, py + 30), "down"
         lines.append(wire(px, py, *end, nets[terminal]))
         lines.append(label(*end, nets[terminal], f"l{next(labels)}", side))
-    return "".join(lines)
+    return lines
 
 
 # schematics
@@ -245,11 +286,37 @@ def instance(path, x, y, name, shape, nets, labels):
 
 # netlist
 
+def placed_pins(model):
+    """The pin offsets at which emit wires the symbol of a model."""
+    short = model.removeprefix("sky130_fd_pr__")
+    if model == passive.RESISTOR:
+        return RESISTOR_PINS
+    if model == passive.CAPACITOR:
+        return CAPACITOR_PINS
+    if short.startswith("pfet"):
+        return FET_PINS["pmos"]
+    if short.startswith("nfet"):
+        return FET_PINS["nmos"]
+    raise EmitError(f"no symbol is placed for model {model}")
+
+
+SYMBOL_PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{[^}]*?\bname=(\w+)", re.MULTILINE)
+
+
 def check_symbols(devices, rcfile):
+    """Every device's symbol is in the kit, with its pins where they are wired."""
     for role, device in devices.items():
         path = rcfile.parent / "sky130_fd_pr" / f"{device['model'].removeprefix('sky130_fd_pr__')}.sym"
         if not path.is_file():
             raise EmitError(f"device {role} has model {device['model']}, for which the kit has no symbol {path}")
+        wired = placed_pins(device["model"])
+        try:
+            found = {name: ((float(x1) + float(x2)) / 2, (float(y1) + float(y2)) / 2)
+                     for x1, y1, x2, y2, name in SYMBOL_PIN.findall(path.read_text())}
+        except ValueError:
+            raise EmitError(f"{path}: a pin box does not parse") from None
+        if found != {name: (float(dx), float(dy)) for name, (dx, dy) in wired.items()}:
+            raise EmitError(f"{path}: pins {found} are not at the offsets {wired} that device {role} is wired to")
 
 
 # xschem also reads this file when it is started in the folder, so the views open there as they are

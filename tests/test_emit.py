@@ -1,9 +1,10 @@
 import copy
+import itertools
 import re
 
 import pytest
 
-from ringsizer import BUILD, ROOT, emit, kit, size
+from ringsizer import BUILD, ROOT, emit, kit, passive, size
 
 DESIGN = ROOT / "designs" / "column.toml"
 
@@ -239,3 +240,52 @@ def test_a_variant_leaves_the_bench_decks(tmp_path):
     written = emit.views(sizing, tmp_path / "cells")
     assert all(path.is_relative_to(tmp_path) for path in written)
     assert {path.name: path.read_text() for path in emit.BENCHES.glob("*.sp")} == before
+
+
+# the kit's passive devices
+
+def test_resistor_and_capacitor_netlist(tmp_path):
+    resistor = passive.resistor(19e3, 0.35)
+    capacitor = passive.capacitor(10e-12, 30.0)
+    emit.check_symbols({"filter_r": resistor, "filter_c": capacitor}, kit.xschemrc())
+
+    labels = itertools.count(1)
+    pins = [("CTRL", "inout"), ("VSS", "inout")]
+    lines = emit.page() + emit.pins_column(pins)
+    lines.append(emit.resistor(0, 0, "R1", resistor, "CTRL", "MID", "VSS", labels))
+    lines.append(emit.capacitor(200, 0, "C1", capacitor, "MID", "VSS", labels))
+    (tmp_path / "filter.sch").write_text("".join(lines))
+    (tmp_path / "filter.sym").write_text(emit.symbol(pins, emit.outline(["CTRL"], [], [], ["VSS"])))
+    (tmp_path / "xschemrc").write_text(emit.settings(kit.root().name))
+
+    # the resistor's pins come out in the symbol's order, M and P, so P is the model's r1
+    wanted = {
+        "XR1": ["MID", "CTRL", "VSS", resistor["model"], f"W={resistor['w']:g}", f"L={resistor['l']:g}", "mult=1",
+                "m=1"],
+        "XC1": ["MID", "VSS", capacitor["model"], f"W={capacitor['w']:g}", f"L={capacitor['l']:g}",
+                f"m={capacitor['mult']}"],
+    }
+    circuits = parse(emit.netlist(tmp_path, top="filter").read_text())
+    assert circuits["filter"][0] == ["CTRL", "VSS"]
+    assert {tokens[0]: tokens[1:] for tokens in circuits["filter"][1]} == wanted
+
+    # the simulation netlist also carries the capacitor's count as MF
+    wanted["XC1"][-1:-1] = [f"MF={capacitor['mult']}"]
+    circuits = parse(emit.netlist(tmp_path, top="filter", simulation=True).read_text())
+    assert {tokens[0]: tokens[1:] for tokens in circuits["filter"][1]} == wanted
+
+
+def test_symbol_with_moved_pins_fails(tmp_path):
+    symbols = tmp_path / "sky130_fd_pr"
+    symbols.mkdir()
+    original = kit.xschemrc().parent / "sky130_fd_pr" / "res_xhigh_po.sym"
+    (symbols / "res_xhigh_po.sym").write_text(original.read_text().replace("B 5 -22.5 -2.5 -17.5 2.5 {name=B",
+                                                                           "B 5 17.5 -2.5 22.5 2.5 {name=B"))
+    with pytest.raises(emit.EmitError, match="not at the offsets"):
+        emit.check_symbols({"filter_r": passive.resistor(19e3, 0.35)}, tmp_path / "xschemrc")
+
+
+def test_model_without_a_placed_symbol_fails():
+    device = {"model": "sky130_fd_pr__res_high_po", "w": 0.35, "l": 2.0, "mult": 1}
+    with pytest.raises(emit.EmitError, match="no symbol is placed for model sky130_fd_pr__res_high_po"):
+        emit.check_symbols({"bias_r": device}, kit.xschemrc())
