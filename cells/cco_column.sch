@@ -7,7 +7,7 @@ E {}
 C {iopin.sym} -600 -300 0 0 {name=p1 lab=VDDC}
 C {iopin.sym} -600 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -240 0 0 {name=p3 lab=VBP}
-C {ipin.sym} -600 -210 0 0 {name=p4 lab=IIN}
+C {iopin.sym} -600 -210 0 0 {name=p4 lab=IIN}
 C {opin.sym} -600 -180 0 0 {name=p5 lab=P0}
 C {opin.sym} -600 -150 0 0 {name=p6 lab=P1}
 C {opin.sym} -600 -120 0 0 {name=p7 lab=P2}

@@ -54,7 +54,7 @@ def ring_pins(stages):
 
 
 def column_pins(stages):
-    return [("VDDC", "inout"), ("VSS", "inout"), ("VBP", "in"), ("IIN", "in")] + [(name, "out") for name in phases(stages)]
+    return [("VDDC", "inout"), ("VSS", "inout"), ("VBP", "in"), ("IIN", "inout")] + [(name, "out") for name in phases(stages)]
 
 
 def stage_nets(stages, k):

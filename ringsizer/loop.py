@@ -54,7 +54,7 @@ FOLLOWER_L = 0.5
 FOLLOWER_GM_ID = 14.0
 # the filter's devices
 FILTER_RES_WIDTH = 0.69
-FILTER_CAP_WIDTH = 15.0
+FILTER_CAP_WIDTH = 16.0
 # the filter's locked level below VDD at tt, where the pump's reference is sized, and the first pump current tried
 CTRL_HEADROOM_V = 0.55
 INITIAL_PUMP_A = 7.8e-6
