@@ -158,13 +158,18 @@ def switch_width(current):
     return current / per_um(nfet_table(weakest), l=MIN_L, vgs=weakest.vdd, vds=SWITCH_DROP_V)
 
 
-def bias_current(source_um, resistor, corner):
+def device_current(table, entry, **point):
+    """Drain current (A) of a sized device, finger by finger."""
+    return entry["nf"] * float(table.lookup("id", w=entry["w"] / entry["nf"], l=entry["l"], **point))
+
+
+def bias_current(lower, resistor, corner):
     """The bias source's current (A) at a corner, the gate-source voltage of its lower nfet across the resistor."""
     table = nfet_table(corner)
     resistance = passive.resistance(resistor, corner)
 
     def excess(vgs):
-        return source_um * per_um(table, l=BIAS_N_L, vgs=vgs, vds=min(2 * vgs, VDS_MAX)) - vgs / resistance
+        return device_current(table, lower, vgs=vgs, vds=min(2 * vgs, VDS_MAX)) - vgs / resistance
 
     low, high = 0.3, corner.vdd / 2
     if not excess(low) < 0 < excess(high):
@@ -175,11 +180,15 @@ def bias_current(source_um, resistor, corner):
     return (low + high) / 2 / resistance
 
 
-def bias_source():
-    """Gate-source voltage (V) of the bias source's lower nfet at its gm/ID at tt, and its width per A."""
+def bias_source(current):
+    """The bias source's lower nfet for a current (A) at its gm/ID at tt, and the resistor that puts its
+    gate-source voltage there."""
     table = nfet_table(corners.named("tt"))
     vgs = table.at_gm_id("vgs", BIAS_N_GM_ID, w=FINGER_MAX, l=BIAS_N_L, vds=BIAS_N_VDS)
-    return vgs, 1 / per_um(table, l=BIAS_N_L, vgs=vgs, vds=min(2 * vgs, VDS_MAX))
+    lower = device(NFET, current / per_um(table, l=BIAS_N_L, vgs=vgs, vds=min(2 * vgs, VDS_MAX)), BIAS_N_L)
+    vgs = gate_voltage(lambda v: device_current(table, lower, vgs=v, vds=min(2 * v, VDS_MAX)) / lower["w"],
+                       current / lower["w"], 0.3, 1.0)
+    return lower, passive.resistor(vgs / current, BIAS_RES_WIDTH), vgs
 
 
 def follower_point(corner, vbp, density):
@@ -345,17 +354,17 @@ def reach(design, goals, plants, per_column, columns, fref_hz):
     return low
 
 
-def plants_for(sizing, rows, lines, resistor, source_um, reference_um):
+def plants_for(sizing, rows, lines, resistor, lower, reference_um):
     """Each corner's plant for a pump current, with the bias resistor that gives it at tt."""
     nominal_filter = passive.resistor(20e3, FILTER_RES_WIDTH)
     nominal_cap = passive.capacitor(10e-12, FILTER_CAP_WIDTH)
     typical = corners.named("tt")
     follower_um = None
     found = {}
-    bias_tt = bias_current(source_um, resistor, typical)
+    bias_tt = bias_current(lower, resistor, typical)
     for corner in corners.CORNERS:
         vbp = sizing["vbp"][corner.name]["vbp_v"]
-        bias = bias_current(source_um, resistor, corner)
+        bias = bias_current(lower, resistor, corner)
         if follower_um is None:
             # the follower's width per A of its current at tt, at its gm/ID there
             tt_vbp = sizing["vbp"]["tt"]["vbp_v"]
@@ -386,7 +395,7 @@ def plants_for(sizing, rows, lines, resistor, source_um, reference_um):
     return found
 
 
-def source_devices(pump, source_vgs, source_per_a):
+def source_devices(pump, lower, source_vgs):
     """The bias source's devices for a current of pump (A), at tt."""
     typical = corners.named("tt")
     nfet = nfet_table(typical)
@@ -397,7 +406,7 @@ def source_devices(pump, source_vgs, source_per_a):
     mirror_vsg = pfet.at_gm_id("vgs", BIAS_P_GM_ID, w=FINGER_MAX, l=BIAS_P_L, vds=BIAS_P_VDS)
     mirror = pump / per_um(pfet, l=BIAS_P_L, vgs=mirror_vsg, vds=mirror_vsg)
     return {
-        "source_lower_n": device(NFET, pump * source_per_a, BIAS_N_L),
+        "source_lower_n": lower,
         "source_upper_n": device(NFET, upper, BIAS_UPPER_L),
         "source_p": device(PFET, mirror, BIAS_P_L),
         "startup_p": device(PFET, MIN_W, STARTUP_P_L),
@@ -440,10 +449,8 @@ def loop(sizing, prediction=PREDICTION, grid=GRID):
     pump = INITIAL_PUMP_A
     reference_vgs, reference_um = reference_density(ctrl_tt)
     for _ in range(BIAS_ROUNDS):
-        source_vgs, source_per_a = bias_source()
-        resistor = passive.resistor(source_vgs / pump, BIAS_RES_WIDTH)
-        source_um = pump * source_per_a
-        plants = plants_for(sizing, rows, lines, resistor, source_um, reference_um)
+        lower, resistor, source_vgs = bias_source(pump)
+        plants = plants_for(sizing, rows, lines, resistor, lower, reference_um)
         best, nearest = size_loop(goals, plants, fref_hz)
         if best is None:
             misses = sorted({key for keys in nearest["missed"].values() for key in keys})
@@ -459,10 +466,10 @@ def loop(sizing, prediction=PREDICTION, grid=GRID):
                         f"{BIAS_ROUNDS} rounds")
     for name, row in best["corners"].items():
         row |= {key: plants[name][key] for key in ("vco_gain_hz_per_v", "buffer_gain", "ctrl_v", "vbp_v")}
-    best |= {"columns": columns, "line_f": max(lines.values()), "fref_hz": fref_hz,
+    best |= {"columns": columns, "line_f": max(lines.values()), "fref_hz": fref_hz, "plants": plants,
              "most_columns": reach(best, goals, plants, per_column, columns, fref_hz),
              "devices": devices(best, reference_um, resistor, plants,
-                                source_devices(best["pump_a"], source_vgs, source_per_a))}
+                                source_devices(best["pump_a"], lower, source_vgs))}
     return best
 
 

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from ringsizer import ROOT, characterise, corners, designfile, loop, size
+from ringsizer import ROOT, characterise, corners, designfile, loop, passive, size
 from ringsizer.designfile import DesignError
 
 DESIGN = ROOT / "designs" / "column.toml"
@@ -144,29 +144,84 @@ def test_each_target_just_past_its_limit(changes, missed):
     assert loop.meets(figures_row(**changes), GOALS) == missed
 
 
+def plant(**changes):
+    """A corner's plant: the loop's gain from the filter, the shares of the nominal pump, resistance and
+    capacitance, and the driver's conductance per A of its current."""
+    return {"gain_hz_per_v": 120e6, "pump_share": 1.0, "resistance_share": 1.0, "capacitance_share": 1.0,
+            "conductance_per_a": 20.0, "line_f": 95e-12, "vdd": 1.8, "vbp_v": 0.44, "ctrl_v": 1.25} | changes
+
+
 def test_sizing_takes_the_same_loop_whatever_the_corner_order():
-    gains = {"slow": 100e6, "fast": 180e6}
-    levels = {"slow": 0.3, "fast": 0.6}
-    supplies = {"slow": 1.62, "fast": 1.98}
-    lines = {"slow": 90e-12, "fast": 100e-12}
-    forward, _ = loop.size_loop(GOALS, gains, levels, lines, 30e6, supplies)
-    backward, _ = loop.size_loop(GOALS, dict(reversed(gains.items())), dict(reversed(levels.items())),
-                                 dict(reversed(lines.items())), 30e6, dict(reversed(supplies.items())))
+    plants = {"slow": plant(gain_hz_per_v=90e6, pump_share=0.8, line_f=90e-12, vdd=1.62, vbp_v=0.3, ctrl_v=1.1),
+              "fast": plant(gain_hz_per_v=150e6, pump_share=1.2, line_f=100e-12, vdd=1.98, vbp_v=0.6,
+                            ctrl_v=1.45, conductance_per_a=25.0)}
+    forward, _ = loop.size_loop(GOALS, plants, 30e6)
+    backward, _ = loop.size_loop(GOALS, dict(reversed(plants.items())), 30e6)
     assert forward is not None and backward is not None
-    for key in ("pump_a", "resistance_ohm", "buffer_siemens", "worst_lock_us"):
+    for key in ("pump_a", "resistance_ohm", "follower_a", "worst_lock_us"):
         assert forward[key] == pytest.approx(backward[key])
 
-    # the fastest corner carries the crossover at FREF over the reference ratio, the greatest line sets the
-    # buffer, and the slowest lock is the one reported
+    # the corner of greatest loop gain carries the crossover at FREF over the reference ratio, the corner of least
+    # pole sets the follower's current, and the slowest lock is the one reported
     assert forward["corners"]["fast"]["reference_ratio"] == pytest.approx(8.0, rel=1e-3)
-    assert forward["buffer_siemens"] == pytest.approx(forward["buffer_ratio"] * 2 * math.pi * 30e6 / 8 * 100e-12)
+    assert forward["corners"]["slow"]["reference_ratio"] > 8.0
+    target = 2 * math.pi * 30e6 / 8
+    assert forward["follower_a"] == pytest.approx(forward["buffer_ratio"] * target * 90e-12 / 20.0)
     assert forward["worst_lock_us"] == max(row["lock_us"] for row in forward["corners"].values())
 
 
+def test_corner_figures_scale_the_nominal_loop_by_its_shares():
+    design = {"pump_a": 8e-6, "resistance_ohm": 25e3, "capacitance_f": 10e-12, "follower_ratio": 100.0}
+    shares = plant(pump_share=0.5, resistance_share=1.2, capacitance_share=0.9, conductance_per_a=20.0)
+    row = loop.figures(design, shares, 30e6)
+    buffer_rad = 100.0 * 8e-6 * 20.0 / 95e-12
+    omega, margin = loop.crossover(4e-6, 30e3, 9e-12, buffer_rad, 120e6)
+    assert row["crossover_hz"] == pytest.approx(omega / (2 * math.pi))
+    assert row["phase_margin_deg"] == pytest.approx(margin)
+    assert row["pump_a"] == pytest.approx(4e-6) and row["sink_a"] == pytest.approx(100 * 4e-6)
+    assert row["buffer_pole_hz"] == pytest.approx(buffer_rad / (2 * math.pi))
+
+    # the slew is the filter's, or the line's fall at the sink's current where that is longer
+    filter_slew = loop.slew_time(4e-6, 30e3, 9e-12, 1.8, 1.25)
+    assert row["slew_us"] == pytest.approx(filter_slew * 1e6)
+    weak = loop.figures(design | {"follower_ratio": 5.0}, shares | {"conductance_per_a": 2000.0}, 30e6)
+    assert weak["slew_us"] == pytest.approx(95e-12 * (1.8 - 0.44) / (5.0 * 4e-6) * 1e6)
+
+
 def test_sizing_that_cannot_meet_its_lock_time_names_the_nearest():
-    best, nearest = loop.size_loop(GOALS | {"lock_time_us": 0.2}, {"tt": 140e6}, {"tt": 0.44}, {"tt": 100e-12},
-                                   30e6, {"tt": 1.8})
+    best, nearest = loop.size_loop(GOALS | {"lock_time_us": 0.2}, {"tt": plant()}, 30e6)
     assert best is None and nearest["missed"]["tt"] == ["lock_time_us"]
+
+
+# the bias source and the driver against the device tables
+
+def test_bias_current_puts_the_lower_nfet_gate_voltage_across_the_resistor(result):
+    parts = result["devices"]
+    lower, resistor = parts["source_lower_n"], parts["bias_resistor"]
+    for name in ("tt", "ss_hot", "ff_cold"):
+        corner = corners.named(name)
+        current = loop.bias_current(lower, resistor, corner)
+        table = characterise.load(lower["model"], corner.process, corner.temp)
+        vgs = current * passive.resistance(resistor, corner)
+        per_finger = table.lookup("id", w=lower["w"] / lower["nf"], l=lower["l"], vgs=vgs, vds=min(2 * vgs, 2.0))
+        assert lower["nf"] * per_finger == pytest.approx(current, rel=1e-3), name
+    assert loop.bias_current(lower, resistor, corners.named("tt")) == pytest.approx(result["pump_a"], rel=2e-3)
+
+
+def test_follower_gain_and_pole_from_the_tables(result, sizing):
+    corner = corners.named("tt")
+    row = result["corners"]["tt"]
+    follower = result["devices"]["follower_n"]
+    table = characterise.load(follower["model"], corner.process, corner.temp)
+    vbp = sizing["vbp"]["tt"]["vbp_v"]
+    point = {"w": follower["w"] / follower["nf"], "l": follower["l"], "vgs": row["ctrl_v"] - vbp,
+             "vds": corner.vdd - vbp, "vsb": vbp}
+    current = follower["nf"] * table.lookup("id", **point)
+    assert current == pytest.approx(result["follower_a"], rel=0.03)
+    gm, gmb, gds = (follower["nf"] * table.lookup(name, **point) for name in ("gm", "gmbs", "gds"))
+    # the sink's output conductance is small beside the follower's, so the gain is nearly gm over the sum
+    assert row["buffer_gain"] == pytest.approx(gm / (gm + gmb + gds), rel=0.02)
+    assert row["buffer_pole_hz"] == pytest.approx((gm + gmb + gds) / row["line_f"] / (2 * math.pi), rel=0.03)
 
 
 # the whole stage
@@ -182,15 +237,10 @@ def test_loop_meets_every_target_at_every_corner(result, sizing):
 
 def test_reach_is_the_last_count_that_holds(result, sizing):
     count = result["most_columns"]
-    gains = {name: row["gain_hz_per_v"] for name, row in result["corners"].items()}
-    levels = {name: sizing["vbp"][name]["vbp_v"] for name in gains}
-    supplies = {name: corners.named(name).vdd for name in gains}
 
     def misses(columns):
-        rows = [loop.figures(result["pump_a"], result["resistance_ohm"], result["capacitance_f"],
-                             result["buffer_siemens"], columns * PER_COLUMN_F, gains[name], result["fref_hz"],
-                             supplies[name], levels[name]) for name in gains]
-        return any(loop.meets(row, sizing["loop"]) for row in rows)
+        return any(loop.meets(loop.figures(result, plant, result["fref_hz"], columns * PER_COLUMN_F),
+                              sizing["loop"]) for plant in result["plants"].values())
 
     assert not misses(count) and misses(count + 1)
 
