@@ -37,13 +37,14 @@ SWITCH_DROP_V = 0.02
 # the filter's kind, so the pump current times the filter's resistance keeps only that voltage's spread.
 BIAS_RES_WIDTH = 0.35
 BIAS_N_L = 2.0
-BIAS_N_GM_ID = 10.0
-# the source's upper nfet, in weak inversion to keep its drain low for the pfet mirror at the lowest supply, the
-# mirror itself, and the start-up inverter that pulls the mirror's gate down while the source carries no current
+BIAS_N_GM_ID = 18.0
+# The upper nfet's drain sits a pfet's source-gate voltage below VDD and its source a gate-source voltage above
+# VSS, so the mirror and the lower nfet run near weak inversion to leave it room at 1.62 V. The start-up inverter
+# pulls the mirror's gate down while the source carries no current.
 BIAS_UPPER_L = 0.5
 BIAS_UPPER_GM_ID = 20.0
 BIAS_P_L = 1.0
-BIAS_P_GM_ID = 14.0
+BIAS_P_GM_ID = 22.0
 BIAS_P_VDS = 0.4
 STARTUP_P_L = 2.0
 # the tables' greatest drain-source voltage, and the lower nfet's drain, two gate-source voltages up, at tt
@@ -415,6 +416,16 @@ def source_devices(pump, lower, source_vgs):
     }
 
 
+def source_headroom(source, resistor, corner):
+    """Drain-source voltage (V) of the bias source's upper nfet at a corner: the pfet diode's drain less the
+    lower nfet's gate-source voltage."""
+    current = bias_current(source["source_lower_n"], resistor, corner)
+    pfet = characterise.load(PFET, corner.process, corner.temp)
+    mirror = source["source_p"]
+    vsg = gate_voltage(lambda v: device_current(pfet, mirror, vgs=v, vds=v) / mirror["w"], current / mirror["w"])
+    return corner.vdd - vsg - current * passive.resistance(resistor, corner)
+
+
 def devices(design, reference_um, resistor, plants, source):
     """The sized devices of the pump's bias, the driver and the filter."""
     pump = design["pump_a"]
@@ -464,12 +475,13 @@ def loop(sizing, prediction=PREDICTION, grid=GRID):
     else:
         raise LoopError(f"the pump current and its bias resistor did not agree within {BIAS_TOLERANCE:g} after "
                         f"{BIAS_ROUNDS} rounds")
+    source = source_devices(best["pump_a"], lower, source_vgs)
     for name, row in best["corners"].items():
         row |= {key: plants[name][key] for key in ("vco_gain_hz_per_v", "buffer_gain", "ctrl_v", "vbp_v")}
+        row["source_headroom_v"] = source_headroom(source, resistor, corners.named(name))
     best |= {"columns": columns, "line_f": max(lines.values()), "fref_hz": fref_hz, "plants": plants,
              "most_columns": reach(best, goals, plants, per_column, columns, fref_hz),
-             "devices": devices(best, reference_um, resistor, plants,
-                                source_devices(best["pump_a"], lower, source_vgs))}
+             "devices": devices(best, reference_um, resistor, plants, source)}
     return best
 
 
@@ -491,16 +503,17 @@ def format_table(result, goals):
             lines.append(f"{role:<20}{entry['model']:<30}{entry['w']:>7.2f}{entry['l']:>9.2f}{count:>9}")
     lines += ["",
               f"{'corner':<12}{'line pF':>8}{'KV MHz/V':>10}{'A':>6}{'pump uA':>9}{'CTRL V':>8}{'fc MHz':>8}"
-              f"{'FREF/fc':>9}{'PM deg':>8}{'pole MHz':>10}{'slew us':>9}{'settle us':>10}{'lock us':>9}"]
+              f"{'FREF/fc':>9}{'PM deg':>8}{'pole MHz':>10}{'slew us':>9}{'settle us':>10}{'lock us':>9}{'room V':>8}"]
     for name, row in result["corners"].items():
         lines.append(f"{name:<12}{row['line_f'] * 1e12:>8.2f}{row['vco_gain_hz_per_v'] / 1e6:>10.1f}"
                      f"{row['buffer_gain']:>6.3f}{row['pump_a'] * 1e6:>9.3f}{row['ctrl_v']:>8.3f}"
                      f"{row['crossover_hz'] / 1e6:>8.3f}{row['reference_ratio']:>9.2f}{row['phase_margin_deg']:>8.1f}"
                      f"{row['buffer_pole_hz'] / 1e6:>10.3f}{row['slew_us']:>9.3f}{row['settle_us']:>10.3f}"
-                     f"{row['lock_us']:>9.3f}")
+                     f"{row['lock_us']:>9.3f}{row['source_headroom_v']:>8.3f}")
     allowed = goals["lock_time_us"] / (1 + goals["lock_margin"])
     lines += ["", f"slowest lock {result['worst_lock_us']:.3f} us against {allowed:.3f} us "
               f"({goals['lock_time_us']:g} us with margin {goals['lock_margin']:g})",
+              "room is the drain-source voltage of the bias source's upper nfet",
               f"the loop meets its targets up to {result['most_columns']} columns"
               + (" or more" if result["most_columns"] >= MOST_COLUMNS else ""), ""]
     return "\n".join(lines)
