@@ -101,13 +101,15 @@ relations: all
 	mkdir -p reports
 	cp build/reports/relations_full.md reports/relations.md
 
-# judges what was last built, running every configuration and printing the pending list before the verdict
+# judges what was last built, running every configuration, then holds the lock bench's lock time at tt to the loop
+# model's and prints the pending list
 signoff: all
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  $(TIME) "signoff run $$config: %U s user, %S s system, %e s elapsed" \
 	    signoff run signoff/$$config.toml || status=1; \
 	done; \
+	echo; $(BIN)/python -m ringsizer.lock compare build/signoff/core/spec/lock/tt --corner tt || status=1; \
 	echo; echo "signoff/pending, the rows still open:"; \
 	grep -vE '^[[:space:]]*(#|$$)' signoff/pending; \
 	exit $$status

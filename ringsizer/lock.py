@@ -1,3 +1,4 @@
+import argparse
 import json
 import math
 import os
@@ -30,6 +31,10 @@ UNLOCKED_SHARE = 0.25
 # finite and far above their limits (5 us, 0.5 %), printed where the loop did not lock
 UNLOCKED_LOCK_US = 1000.0
 UNLOCKED_ERR_PCT = 100.0
+
+# The simulated lock time over the model's. The model's slew is the least the circuit can take, and the runs at
+# the CI and skewed corners came out 1.3 to 1.7 times the model, so a model out by a factor of two falls outside.
+MODEL_RATIO = (0.9, 2.5)
 
 # signoff's settings of the bench's corner, without which the model's row cannot be picked
 CORNER_SETTINGS = ("SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD")
@@ -109,19 +114,37 @@ def measure(folder):
     return {"lock_time_us": start * 1e6, "freq_err_pct": error, "locked": 1, **figures}
 
 
-def model_lock_us(path, environment):
-    """The loop stage's modelled lock time (us) at the bench's corner, or None after saying why there is none."""
+def model_rows(path):
+    """The loop stage's corner rows, or None where the table is missing."""
     path = Path(path)
     try:
         table = json.loads(path.read_text())
     except FileNotFoundError:
-        print(f"lock: {path}: no loop table, so no model figures", file=sys.stderr)
         return None
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as problem:
         raise LockError(f"{path}: garbled loop table ({problem})") from None
     rows = table.get("corners") if isinstance(table, dict) else None
     if not isinstance(rows, dict):
         raise LockError(f"{path}: garbled loop table (no corners table)")
+    return rows
+
+
+def model_value(path, rows, name):
+    # true and false load as bool, which Python counts as an int, so they are refused by name
+    row = rows[name]
+    value = row.get("lock_us") if isinstance(row, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
+        raise LockError(f"{path}: garbled loop table (lock_us at {name} is {value!r}, "
+                        "not a positive finite number)")
+    return float(value)
+
+
+def model_lock_us(path, environment):
+    """The loop stage's modelled lock time (us) at the bench's corner, or None after saying why there is none."""
+    rows = model_rows(path)
+    if rows is None:
+        print(f"lock: {path}: no loop table, so no model figures", file=sys.stderr)
+        return None
 
     unset = [name for name in CORNER_SETTINGS if name not in environment]
     if unset:
@@ -136,14 +159,29 @@ def model_lock_us(path, environment):
     if corner.name not in rows:
         print(f"lock: {path}: no row at corner {corner.name}, so no model figures", file=sys.stderr)
         return None
+    return model_value(path, rows, corner.name)
 
-    # true and false load as bool, which Python counts as an int, so they are refused by name
-    row = rows[corner.name]
-    value = row.get("lock_us") if isinstance(row, dict) else None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
-        raise LockError(f"{path}: garbled loop table (lock_us at {corner.name} is {value!r}, "
-                        "not a positive finite number)")
-    return float(value)
+
+def against_model(folder, corner, path=None):
+    """The simulated lock time over the loop model's at a corner, which must lie within MODEL_RATIO: the model's
+    slew runs the pump fully on, so the circuit locks no sooner, and a model out by a factor of two falls
+    outside."""
+    path = MODEL if path is None else path
+    figures = measure(folder)
+    if not figures["locked"]:
+        raise LockError(f"{folder}: the loop did not lock, so there is no lock time to compare")
+    rows = model_rows(path)
+    if rows is None:
+        raise LockError(f"{path}: no loop table; run 'ringsizer loop' first")
+    if corner not in rows:
+        raise LockError(f"{path}: no row at corner {corner}")
+    model = model_value(path, rows, corner)
+    ratio = figures["lock_time_us"] / model
+    low, high = MODEL_RATIO
+    if not low <= ratio <= high:
+        raise LockError(f"the lock time at {corner}, {figures['lock_time_us']:.3f} us, is {ratio:.2f} times the "
+                        f"model's {model:.3f} us, outside {low:g} to {high:g}")
+    return figures["lock_time_us"], model, ratio
 
 
 DECK = """replica bias loop lock from a cold start
@@ -222,7 +260,26 @@ def deck(sizing, table, grid):
                        n_phases=" ".join(f"N{n}" for n in range(stages)))
 
 
+def compare(argv):
+    parser = argparse.ArgumentParser(prog="python -m ringsizer.lock compare",
+                                     description="the lock bench's lock time against the loop model's")
+    parser.add_argument("folder", help="the run folder of a lock bench, holding lock.txt")
+    parser.add_argument("--corner", required=True, help="the corner that the run simulated")
+    args = parser.parse_args(argv)
+    try:
+        simulated, model, ratio = against_model(args.folder, args.corner)
+    except LockError as error:
+        print(f"lock: {error}", file=sys.stderr)
+        return 1
+    print(f"lock time at {args.corner}: {simulated:.3f} us simulated, {model:.3f} us modelled, ratio {ratio:.2f} "
+          f"(allowed {MODEL_RATIO[0]:g} to {MODEL_RATIO[1]:g})")
+    return 0
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["compare"]:
+        return compare(argv[1:])
     folder = run_folder(argv, "lock")
     if folder is None:
         return 2

@@ -319,3 +319,39 @@ def test_run_as_module_from_environment(tmp_path):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     assert "lock_time_us = " in result.stdout and "locked = 1" in result.stdout
+
+
+# the lock time against the loop model
+
+def compared(folder, model_us, corner="tt", capsys=None):
+    model_table(lock.MODEL, {corner: {"lock_us": model_us}})
+    return lock.main(["compare", str(folder), "--corner", "tt"])
+
+
+@pytest.mark.parametrize("ratio, status", [(0.89, 1), (0.91, 0), (2.49, 0), (2.51, 1)])
+def test_lock_time_against_the_model_about_each_bound(tmp_path, capsys, ratio, status):
+    write(tmp_path, train([1.3 * PERIOD] * 10 + [1.05 * PERIOD] * 10))
+    simulated = (FIRST_EDGE + 23.5 * PERIOD) * 1e6
+    assert compared(tmp_path, simulated / ratio) == status
+    out = capsys.readouterr()
+    if status:
+        assert "outside 0.9 to 2.5" in out.err
+    else:
+        assert f"ratio {ratio:.2f}" in out.out
+
+
+def test_lock_time_against_the_model_fails_without_a_lock(tmp_path, capsys):
+    write(tmp_path, [])
+    assert compared(tmp_path, 1.0) == 1
+    assert "did not lock" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("how", ["no table", "no row", "garbled"])
+def test_lock_time_against_a_missing_or_garbled_model_fails(tmp_path, capsys, how):
+    write(tmp_path, train([1.3 * PERIOD] * 10 + [1.05 * PERIOD] * 10))
+    if how == "no row":
+        model_table(lock.MODEL, {"ss_hot": {"lock_us": 1.0}})
+    elif how == "garbled":
+        model_table(lock.MODEL, {"tt": {"lock_us": -1.0}})
+    assert lock.main(["compare", str(tmp_path), "--corner", "tt"]) == 1
+    assert capsys.readouterr().err.startswith("lock: ")

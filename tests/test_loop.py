@@ -235,6 +235,19 @@ def test_loop_meets_every_target_at_every_corner(result, sizing):
     assert result["most_columns"] >= sizing["targets"]["columns"]
 
 
+def test_bias_source_has_room_at_the_ci_corners(result):
+    # the upper nfet runs near weak inversion, where 0.1 V keeps it saturated down to -40 C
+    for name in corners.CI:
+        assert result["corners"][name]["source_headroom_v"] > 0.1, name
+
+
+@pytest.mark.xfail(strict=True, reason="at ss_cold (1.62 V, -40 C) the pfet diode and the lower nfet leave the "
+                                       "upper nfet 0.04 V, below the 0.1 V that keeps it saturated")
+def test_bias_source_has_room_at_every_corner(result):
+    for name, row in result["corners"].items():
+        assert row["source_headroom_v"] > 0.1, name
+
+
 def test_reach_is_the_last_count_that_holds(result, sizing):
     count = result["most_columns"]
 

@@ -170,6 +170,16 @@ def test_column_instance_at_zero_input(circuits, sizing):
     assert column["P0"] != column["N0"]
 
 
+@pytest.mark.xfail(strict=True, reason="the level shifter's inputs load the replica's P0 and N0, which no column "
+                                       "carries, so the replica runs slower than a column on the same VBP; on the "
+                                       "schematic at tt the locked column ran 4.6 % above FREF")
+def test_replica_phases_carry_no_load_that_a_column_lacks(circuits):
+    found = elements(circuits, replica.TOP)
+    column = pins(circuits, found["xcolumn"])
+    loaded = {net for name, tokens in found.items() if name != "xcolumn" for net in split(tokens)[0][:-1]}
+    assert not loaded & {column[name] for name in column if name[0] in "PN" and name[1:].isdigit()}
+
+
 def test_column_is_the_column_cell(circuits):
     column = parse((ROOT / "cells" / "cco_column.spice").read_text())
     for name in ("cco_column", "ring", "delay_cell"):
@@ -437,10 +447,6 @@ def test_follower_gives_the_tables_vbp_at_tt(operating_point, table):
     assert found["v(vbp)"] == pytest.approx(table["corners"]["tt"]["vbp_v"], abs=0.030)
 
 
-@pytest.mark.xfail(strict=True, reason="the bias source has no headroom at tt: BP = VDDR - VSG(MB3) = 0.727 V sits "
-                                       "level with BY = VGS(MB1) = 0.720 V, so MB2 runs at VDS 7 mV against a VDSAT "
-                                       "of 214 mV and MB4 at VSD 68 mV against 111 mV, and MB1 carries 4.3 uA of "
-                                       "MB3's 5.9 uA")
 def test_bias_source_and_driver_saturated_at_tt(operating_point):
     found, models = operating_point
     quantity = {name: [abs(found[f"@m.{name.lower()}.m{models[name]}[{key}]"]) for key in ("vds", "vdsat")]
@@ -449,3 +455,9 @@ def test_bias_source_and_driver_saturated_at_tt(operating_point):
              if not vds > vdsat}
     levels = ", ".join(f"{net} {found[f'v({net.lower()})']:.3f} V" for net in ("BP", "BY", "BX"))
     assert not below, f"not saturated: {below} ({levels})"
+
+
+def test_bias_source_headroom_against_the_loop_table_at_tt(operating_point, table):
+    found, _models = operating_point
+    room = found["v(bp)"] - found["v(by)"]
+    assert room == pytest.approx(table["corners"]["tt"]["source_headroom_v"], abs=0.05)

@@ -8,7 +8,7 @@ Two commands do all the set-up on a fresh machine with the SKY130 PDK under `$PD
 
 | command | what it does |
 |---|---|
-| `make` | makes the Python environment in `.venv`, then runs every stage on the default design (`designs/column.toml`), the loop stage among them; a stage runs again only when its inputs, its own module or a floor below it changed, so a second `make` on an unchanged tree does nothing |
+| `make` | makes the Python environment in `.venv`, then runs every stage on the default design (`designs/column.toml`), the loop and replica stages among them; a stage runs again only when its inputs, its own module or a floor below it changed, so a second `make` on an unchanged tree does nothing |
 | `make test` | `make`, reusing what it built, then the unit tests (a process for each test file, as many at once as there are cores), the relations in short form and `signoff run` on every configuration in `signoff/`, and then prints `signoff/pending`, with the CPU time of each part |
 | `make relations` | the relations in full, with the bisections that give each simulated figure, outside CI; it copies the report to `reports/relations.md`, which names the commit it was made at |
 | `make crossings` | `signoff run` of the transfer bench at the crossing corners (`signoff/crossings.toml`), which is not part of `make test` |
@@ -28,7 +28,8 @@ The stages can also be run one at a time, as `.venv/bin/ringsizer STAGE [DESIGN]
 | `place` | the column strip and its wiring geometry by net and layer (`build/gds`) |
 | `predict` | f, KCCO, VOSC, node capacitance, crowbar and leakage current at zero, mid and full scale for every corner, at its supply and at 100 mV less (`build/predict/column.txt` and `column.json`), and for the transfer bench f, KCCO and VOSC against the ring current at every corner with the nominal wiring that signoff extracts (`build/predict/bench.json`) |
 | `grid` | each column's VBP capacitance split into its shares to VDDC, VOSC and VSS, alone and as the line of the greatest column count, the VDDC bus's largest drop for a dark and a full-scale image and the zero-input frequency spread that it causes, at every corner, and the largest group of columns that holds the spread, fed at its own points or with VBP regenerated against its local VDDC (`build/grid/column.txt` and `column.json`); it reports and never stops the build |
-| `loop` | the replica loop's pump current, series R-C filter and buffer transconductance, sized from the loop's linear model so that phase margin, reference ratio and modelled lock time hold at every corner on that corner's VBP line, and the largest column count at which they still hold (`build/loop/column.txt` and `column.json`). It is not part of `all`, because a design that gives its devices has no VBP of its own to size the loop from. |
+| `loop` | the replica loop's pump current and its bias source, the series R-C filter and the source follower that drives the VBP line, sized from the loop's linear model so that phase margin, reference ratio and modelled lock time hold at every corner on that corner's VBP line, and the largest column count at which they still hold (`build/loop/column.txt` and `column.json`). It is not part of `all`, because a design that gives its devices has no VBP of its own to size the loop from. |
+| `replica` | the replica strip's schematic `cco_replica` (the column's own cell at zero input, the loop cells, the bias source, the filter and the follower), its netlists, and the lock bench deck, in `build/replica`. It runs after `loop` and, like it, is not part of `all`. |
 | `relations` | the reference relations against ngspice (`build/reports`): KCCO by stage count, the PMOS-to-NMOS width ratio, and the feedforward window's edges. Its short form runs only the ends of each tolerance band, which decide the verdict, and `--full` adds the bisections. It is not part of `all`. |
 
 Every stage checks the kit and sizes the design before it writes anything. A bad input stops the stage with one line, `ringsizer: ...`, that names the file and the key or the cause, and with exit status 2. Bad inputs include a missing or garbled design file, a key out of its range, an odd stage count, an unset `PDK_ROOT`, a kit that is not under it, a missing tool and the missing output of an earlier stage. A traceback is printed only for a fault in the tool itself.
@@ -109,8 +110,8 @@ The modules stand in floors, and none imports one above it or closes a circle wi
 | floor | modules |
 |---|---|
 | ground | `kit` (the kit's location, model names, least sizes and threshold mismatch, the ngspice runner and the wrdata reader), `corners`, `designfile` (the design file and its errors), `waves` (crossings and means of simulated waveforms), `aside` (views written aside and put in place) |
-| devices and benches | `characterise` (device tables), `wirecap` (wiring capacitance), `draw` (device layouts), `passive` (the kit's xhigh_po poly resistor and MIM capacitor, sized and evaluated at a corner by the kit's model equations), and the benches' decks and post scripts: `transfer`, `mismatch`, `startup` |
+| devices and benches | `characterise` (device tables), `wirecap` (wiring capacitance), `draw` (device layouts), `passive` (the kit's xhigh_po poly resistor and MIM capacitor, sized and evaluated at a corner by the kit's model equations), and the benches' decks and post scripts: `transfer`, `mismatch`, `startup`, `lock` |
 | model | `device` (one transistor from its table, with its drawn diffusions), `model` (ring delay and current), `latchup` (static states and the feedforward window) |
 | size | `size`, `predict`, `grid` (the array's VDDC bus and VBP line), `loop` (the replica loop's linear model) |
-| views | `emit` (schematics, netlists, bench decks), `place` (the strip), `loopcells` (the replica loop's level shifter, detector and pump, their sizing, views and check) |
+| views | `emit` (schematics, netlists, bench decks), `place` (the strip), `loopcells` (the replica loop's level shifter, detector and pump, their sizing, views and check), `replica` (the replica strip's schematic and the lock bench) |
 | studies and command line | `ringsim` (ring runs), `pnratio` and `ffratio` (the relations' ngspice sides), `relations`, `vtmismatch` (threshold-mismatch coefficients), `cli` |
