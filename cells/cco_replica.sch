@@ -86,9 +86,9 @@ C {lab_pin.sym} 1220 -200 0 1 {name=l70 lab=CTRL}
 C {lab_pin.sym} 1100 -300 1 0 {name=l71 lab=VDDR}
 C {lab_pin.sym} 1100 -100 3 0 {name=l72 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MB1
-W=14.16
+W=26.18
 L=2
-nf=4
+nf=7
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -102,9 +102,9 @@ C {lab_pin.sym} 320 260 3 0 {name=l75 lab=VSS}
 N 320 200 360 200 {lab=VSS}
 C {lab_pin.sym} 360 200 0 1 {name=l76 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 560 200 0 0 {name=MB2
-W=8.16
+W=7.9
 L=0.5
-nf=3
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -118,9 +118,9 @@ C {lab_pin.sym} 580 260 3 0 {name=l79 lab=BY}
 N 580 200 620 200 {lab=VSS}
 C {lab_pin.sym} 620 200 0 1 {name=l80 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 820 200 0 0 {name=MB3
-W=6152
-L=1
-nf=1538
+W=16.2
+L=0.5
+nf=5
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -134,9 +134,9 @@ C {lab_pin.sym} 840 260 3 0 {name=l83 lab=BP}
 N 840 200 880 200 {lab=VDDR}
 C {lab_pin.sym} 880 200 0 1 {name=l84 lab=VDDR}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 200 0 0 {name=MB4
-W=6152
-L=1
-nf=1538
+W=16.2
+L=0.5
+nf=5
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -150,9 +150,9 @@ C {lab_pin.sym} 1100 260 3 0 {name=l87 lab=BX}
 N 1100 200 1140 200 {lab=VDDR}
 C {lab_pin.sym} 1140 200 0 1 {name=l88 lab=VDDR}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 200 0 0 {name=MB5
-W=6152
-L=1
-nf=1538
+W=16.2
+L=0.5
+nf=5
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -214,9 +214,9 @@ C {lab_pin.sym} 580 480 3 0 {name=l103 lab=VSS}
 N 580 420 620 420 {lab=VSS}
 C {lab_pin.sym} 620 420 0 1 {name=l104 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 820 420 0 0 {name=MF
-W=59.85
+W=60.32
 L=0.5
-nf=15
+nf=16
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -230,9 +230,9 @@ C {lab_pin.sym} 840 480 3 0 {name=l107 lab=VBP}
 N 840 420 880 420 {lab=VSS}
 C {lab_pin.sym} 880 420 0 1 {name=l108 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 420 0 0 {name=MSK
-W=334.32
+W=336.6
 L=2
-nf=84
+nf=85
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -246,7 +246,7 @@ C {lab_pin.sym} 1100 480 3 0 {name=l111 lab=SK}
 N 1100 420 1140 420 {lab=VSS}
 C {lab_pin.sym} 1140 420 0 1 {name=l112 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 420 0 0 {name=MSW
-W=12.44
+W=12.52
 L=0.15
 nf=4
 mult=1
@@ -263,7 +263,7 @@ N 1360 420 1400 420 {lab=VSS}
 C {lab_pin.sym} 1400 420 0 1 {name=l116 lab=VSS}
 C {sky130_fd_pr/res_xhigh_po.sym} 300 700 0 0 {name=RB
 W=0.35
-L=14.27
+L=13.71
 model=res_xhigh_po
 spiceprefix=X
 mult=1

@@ -37,14 +37,15 @@ SWITCH_DROP_V = 0.02
 # the filter's kind, so the pump current times the filter's resistance keeps only that voltage's spread.
 BIAS_RES_WIDTH = 0.35
 BIAS_N_L = 2.0
-BIAS_N_GM_ID = 18.0
+BIAS_N_GM_ID = 20.0
 # The upper nfet's drain sits a pfet's source-gate voltage below VDD and its source a gate-source voltage above
-# VSS, so the mirror and the lower nfet run near weak inversion to leave it room at 1.62 V. The start-up inverter
+# VSS. The lower nfet runs near weak inversion and the pfet mirror at the least length, whose threshold is lowest,
+# to leave it room at 1.62 V; a longer pfet in weak inversion needs millimetres of width. The start-up inverter
 # pulls the mirror's gate down while the source carries no current.
 BIAS_UPPER_L = 0.5
 BIAS_UPPER_GM_ID = 20.0
-BIAS_P_L = 1.0
-BIAS_P_GM_ID = 22.0
+BIAS_P_L = 0.5
+BIAS_P_GM_ID = 16.0
 BIAS_P_VDS = 0.4
 STARTUP_P_L = 2.0
 # the tables' greatest drain-source voltage, and the lower nfet's drain, two gate-source voltages up, at tt

@@ -241,8 +241,8 @@ def test_bias_source_has_room_at_the_ci_corners(result):
         assert result["corners"][name]["source_headroom_v"] > 0.1, name
 
 
-@pytest.mark.xfail(strict=True, reason="at ss_cold (1.62 V, -40 C) the pfet diode and the lower nfet leave the "
-                                       "upper nfet 0.04 V, below the 0.1 V that keeps it saturated")
+@pytest.mark.xfail(strict=True, reason="at ss_cold (1.62 V, -40 C) the pfet diode's drain sits 0.15 V below the "
+                                       "lower nfet's gate, where the upper nfet needs 0.1 V above it")
 def test_bias_source_has_room_at_every_corner(result):
     for name, row in result["corners"].items():
         assert row["source_headroom_v"] > 0.1, name
