@@ -114,7 +114,7 @@ signoff: all
 	grep -vE '^[[:space:]]*(#|$$)' signoff/pending; \
 	exit $$status
 
-# the transfer bench at the crossings of the supply, temperature and wiring ranges, outside CI
+# the transfer and lock benches at the crossings of the supply, temperature and wiring ranges, outside CI
 crossings: all
 	$(TIME) "signoff run crossings: %U s user, %S s system, %e s elapsed" \
 	  signoff run signoff/crossings.toml --only spec

@@ -22,7 +22,7 @@ T {VBP} -95 -26 0 0 0.2 0.2 {}
 B 5 -122.5 -22.5 -117.5 -17.5 {name=VBP dir=in}
 L 4 -120 20 -100 20 {}
 T {IIN} -95 14 0 0 0.2 0.2 {}
-B 5 -122.5 17.5 -117.5 22.5 {name=IIN dir=in}
+B 5 -122.5 17.5 -117.5 22.5 {name=IIN dir=inout}
 L 4 100 -940 120 -940 {}
 T {P0} 95 -946 0 1 0.2 0.2 {}
 B 5 117.5 -942.5 122.5 -937.5 {name=P0 dir=out}

@@ -298,3 +298,14 @@ N 820 670 820 640 {lab=FLT}
 C {lab_pin.sym} 820 640 1 0 {name=l123 lab=FLT}
 N 820 730 820 760 {lab=VDDR}
 C {lab_pin.sym} 820 760 3 0 {name=l124 lab=VDDR}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 700 0 0 {name=CB
+W=16
+L=22.48
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+N 1080 670 1080 640 {lab=BX}
+C {lab_pin.sym} 1080 640 1 0 {name=l125 lab=BX}
+N 1080 730 1080 760 {lab=VSS}
+C {lab_pin.sym} 1080 760 3 0 {name=l126 lab=VSS}

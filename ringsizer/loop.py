@@ -48,6 +48,11 @@ BIAS_P_L = 0.5
 BIAS_P_GM_ID = 16.0
 BIAS_P_VDS = 0.4
 STARTUP_P_L = 2.0
+# MB1 and MB2 close a loop of high gain through MB1's drain BX, whose next pole is MB2's source BY on MB1's gate.
+# Without a capacitor on BX the source oscillates (8.7 MHz at tt in the lock bench), so BX carries one that puts the
+# loop's unity gain this many times below the pole on BY, at the corner that needs the most.
+COMP_RATIO = 4.0
+COMP_CAP_WIDTH = 16.0
 # the tables' greatest drain-source voltage, and the lower nfet's drain, two gate-source voltages up, at tt
 VDS_MAX = 2.0
 BIAS_N_VDS = 1.5
@@ -160,9 +165,14 @@ def switch_width(current):
     return current / per_um(nfet_table(weakest), l=MIN_L, vgs=weakest.vdd, vds=SWITCH_DROP_V)
 
 
+def device_quantity(table, entry, quantity, **point):
+    """A quantity of a sized device that scales with its width, finger by finger."""
+    return entry["nf"] * float(table.lookup(quantity, w=entry["w"] / entry["nf"], l=entry["l"], **point))
+
+
 def device_current(table, entry, **point):
-    """Drain current (A) of a sized device, finger by finger."""
-    return entry["nf"] * float(table.lookup("id", w=entry["w"] / entry["nf"], l=entry["l"], **point))
+    """Drain current (A) of a sized device."""
+    return device_quantity(table, entry, "id", **point)
 
 
 def bias_current(lower, resistor, corner):
@@ -427,12 +437,36 @@ def source_headroom(source, resistor, corner):
     return corner.vdd - vsg - current * passive.resistance(resistor, corner)
 
 
+def compensation(source, resistor):
+    """The MIM capacitor on BX that puts the bias source's inner loop, MB1's transconductance into BX and MB2
+    following BX onto BY, at its unity gain COMP_RATIO times below the pole on BY, at the corner that needs the
+    most: C = COMP_RATIO gm1 a / omega_BY, with a = gm2 / (gm2 + gmb2 + 1/RB) and omega_BY = (gm2 + gmb2 + 1/RB)
+    / cgg1."""
+    lower, upper = source["source_lower_n"], source["source_upper_n"]
+    needed = 0.0
+    for corner in corners.CORNERS:
+        table = nfet_table(corner)
+        current = bias_current(lower, resistor, corner)
+        conductance = 1 / passive.resistance(resistor, corner)
+        lower_vgs = current / conductance
+        point = {"vgs": lower_vgs, "vds": min(2 * lower_vgs, VDS_MAX)}
+        gm1, cgg1 = (device_quantity(table, lower, name, **point) for name in ("gm", "cgg"))
+        upper_vgs = gate_voltage(lambda v: device_current(table, upper, vgs=v, vds=BIAS_P_VDS, vsb=lower_vgs)
+                                 / upper["w"], current / upper["w"])
+        gm2, gmb2 = (device_quantity(table, upper, name, vgs=upper_vgs, vds=BIAS_P_VDS, vsb=lower_vgs)
+                     for name in ("gm", "gmbs"))
+        follower = gm2 + gmb2 + conductance
+        needed = max(needed, COMP_RATIO * gm1 * (gm2 / follower) * cgg1 / follower)
+    return passive.capacitor(needed, COMP_CAP_WIDTH)
+
+
 def devices(design, reference_um, resistor, plants, source):
     """The sized devices of the pump's bias, the driver and the filter."""
     pump = design["pump_a"]
     follower = design["follower_ratio"] * pump
     return source | {
         "bias_resistor": resistor,
+        "source_capacitor": compensation(source, resistor),
         "reference_n": device(NFET, pump / reference_um, PUMP_N_L),
         "switch_n": device(NFET, switch_width(pump), MIN_L),
         "follower_n": device(NFET, follower * plants["tt"]["follower_width_per_a"], FOLLOWER_L),

@@ -155,8 +155,9 @@ def resistance(device, corner, body_tc=True):
     0.23 % below its resistance at 0.1 V, and a 150 kohm device at w = 0.69 um 0.005 % below.
 
     ngspice-45 applies no tc1 or tc2 to the body, because the kit's body resistance depends on the voltage across
-    it, which makes ngspice treat it as a behavioural resistor without the model's temperature cards (skywater-pdk
-    issue 169). body_tc=False gives what ngspice computes.
+    it, which makes ngspice treat it as a behavioural resistor without the model's temperature cards (the SkyWater
+    PDK's issue "ngspice does not apply tc1, tc2 to resistors with equation for r"). body_tc=False gives what ngspice
+    computes.
     """
     width, length, mult = _device(device, RESISTOR)
     found = values(corner, ("sheet", "head", "polycd"))

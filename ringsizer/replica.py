@@ -82,6 +82,7 @@ def schematic(devices, stages):
     lines.append(emit.resistor(300, 700, "RB", devices["bias_resistor"], "BY", "VSS", "VSS", labels))
     lines.append(emit.resistor(560, 700, "RF", devices["filter_resistor"], "CTRL", "FLT", "VSS", labels))
     lines.append(emit.capacitor(820, 700, "CF", devices["filter_capacitor"], "FLT", "VDDR", labels))
+    lines.append(emit.capacitor(1080, 700, "CB", devices["source_capacitor"], "BX", "VSS", labels))
     return "".join(lines)
 
 

@@ -224,6 +224,31 @@ def test_follower_gain_and_pole_from_the_tables(result, sizing):
     assert row["buffer_pole_hz"] == pytest.approx((gm + gmb + gds) / row["line_f"] / (2 * math.pi), rel=0.03)
 
 
+def test_compensation_by_hand_at_tt(result, monkeypatch):
+    # the source's inner loop at tt alone: C = ratio gm1 a cgg1 / (gm2 + gmb2 + 1/RB), a = gm2 / (gm2 + gmb2 + 1/RB)
+    parts = result["devices"]
+    lower, upper, resistor = parts["source_lower_n"], parts["source_upper_n"], parts["bias_resistor"]
+    corner = corners.named("tt")
+    table = characterise.load(lower["model"], corner.process, corner.temp)
+    current = loop.bias_current(lower, resistor, corner)
+    conductance = 1 / passive.resistance(resistor, corner)
+    vgs = current / conductance
+    at_lower = {"w": lower["w"] / lower["nf"], "l": lower["l"], "vgs": vgs, "vds": min(2 * vgs, 2.0)}
+    gm1, cgg1 = (lower["nf"] * table.lookup(name, **at_lower) for name in ("gm", "cgg"))
+    upper_vgs = loop.gate_voltage(lambda v: upper["nf"] * table.lookup("id", w=upper["w"] / upper["nf"], l=upper["l"],
+                                                                       vgs=v, vds=loop.BIAS_P_VDS, vsb=vgs), current)
+    at_upper = {"w": upper["w"] / upper["nf"], "l": upper["l"], "vgs": upper_vgs, "vds": loop.BIAS_P_VDS, "vsb": vgs}
+    gm2, gmb2 = (upper["nf"] * table.lookup(name, **at_upper) for name in ("gm", "gmbs"))
+    total = gm2 + gmb2 + conductance
+    by_hand = loop.COMP_RATIO * gm1 * (gm2 / total) * cgg1 / total
+
+    monkeypatch.setattr(loop.corners, "CORNERS", (corner,))
+    sized = loop.compensation({"source_lower_n": lower, "source_upper_n": upper}, resistor)
+    assert passive.capacitance(sized, corner) == pytest.approx(by_hand, rel=0.01)
+    # the design takes the corner that needs the most, at least tt's
+    assert passive.capacitance(parts["source_capacitor"], corner) >= passive.capacitance(sized, corner) * 0.99
+
+
 # the whole stage
 
 def test_loop_meets_every_target_at_every_corner(result, sizing):

@@ -80,7 +80,8 @@ def test_capacitance_agrees_with_ngspice(simulated, case, corner):
 
 @pytest.mark.parametrize("case, corner", [(case, corner) for case, _section, corner in SIMULATED[1:]])
 def test_ngspice_leaves_out_the_body_temperature_cards(simulated, case, corner):
-    # skywater-pdk issue 169: the body's r depends on its voltage, so ngspice drops the model's tc1 and tc2
+    # the body's r depends on its voltage, so ngspice drops the model's tc1 and tc2 (the SkyWater PDK's issue
+    # "ngspice does not apply tc1, tc2 to resistors with equation for r")
     with_cards = passive.resistance(DEVICES["large"], corner)
     without = passive.resistance(DEVICES["large"], corner, body_tc=False)
     assert abs(with_cards / without - 1) > 0.1

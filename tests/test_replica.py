@@ -131,12 +131,14 @@ def test_devices_carry_the_loop_table_sizes(circuits, table):
         sized.add(role)
 
     # the MIM's top plate c0 comes first
-    entry = devices["filter_capacitor"]
-    nodes, parameters = split(found["XCF"])
-    assert nodes == ["FLT", "VDDR", entry["model"]]
-    assert sizes(parameters) == pytest.approx((entry["w"], entry["l"]), abs=5e-5)
-    assert int(parameters["m"]) == entry["mult"]
-    sized.add("filter_capacitor")
+    capacitors = (("XCF", "filter_capacitor", ["FLT", "VDDR"]), ("XCB", "source_capacitor", ["BX", "VSS"]))
+    for name, role, plates in capacitors:
+        entry = devices[role]
+        nodes, parameters = split(found[name])
+        assert nodes == [*plates, entry["model"]], name
+        assert sizes(parameters) == pytest.approx((entry["w"], entry["l"]), abs=5e-5), name
+        assert int(parameters["m"]) == entry["mult"], name
+        sized.add(role)
 
     pump = elements(circuits, "charge_pump")
     for name, role in PUMP_FETS:
@@ -148,7 +150,7 @@ def test_devices_carry_the_loop_table_sizes(circuits, table):
         sized.add(role)
 
     assert sized == {role for role, entry in devices.items() if isinstance(entry, dict)}
-    assert set(found) == {name for name, *_rest in FETS} | {"XRB", "XRF", "XCF"} | set(INSTANCES)
+    assert set(found) == {name for name, *_rest in FETS} | {"XRB", "XRF", "XCF", "XCB"} | set(INSTANCES)
 
 
 def test_column_instance_at_zero_input(circuits, sizing):
@@ -394,20 +396,46 @@ def test_bad_loop_table_keeps_the_previous_build(sizing, previous, text, message
     assert (previous / "lock.sp").read_text() == "earlier deck\n"
 
 
-# ngspice operating point at tt
+# ngspice runs of the bias source and the driver alone
+
+def source_cards(drop=()):
+    """The device lines of the built strip's bias source, start-up and driver, less those named in drop."""
+    circuit = cards(built(SIMULATION).splitlines())
+    top = circuit.index(next(line for line in circuit if line.split()[:2] == [".subckt", replica.TOP]))
+    body = circuit[top + 1:circuit.index(".ends", top)]
+    wanted = [name for name, *_rest in FETS] + ["XRB", "XCB"]
+    copied = [line for line in body if line.split()[0] in wanted]
+    assert [line.split()[0] for line in copied] == wanted
+    return [line for line in copied if line.split()[0] not in drop]
+
+
+def source_deck(library, corner, ctrl, supply, copied, control):
+    """A deck of the copied lines with the pump idle, its reference fed by MB5 through VIBN, and CTRL held."""
+    return (f"bias source and driver of cco_replica at {corner.name} with CTRL at {ctrl:.4f} V\n"
+            f".lib {library} {corner.process}\n.include {SIMULATION}\n.temp {corner.temp:g}\n\n"
+            f"VDDR VDDR 0 {supply}\nVSS VSS 0 0\nVCTRL CTRL 0 {ctrl:.9g}\n\n"
+            f"VUP UP 0 0\nVDNB DNB 0 {corner.vdd:g}\nVIBN IBN IBNP 0\n"
+            "xpump UP DNB IBNP CTRL VDDR VSS charge_pump\n\n"
+            + "\n".join(copied)
+            + f"\n\n.control\n{control}\n.endc\n\n.end\n")
+
+
+def read_printed(path, vectors):
+    found = {}
+    for line in path.read_text().splitlines():
+        name, equals, text = line.partition(" = ")
+        if equals:
+            found[name.strip().lower()] = float(text)
+    missing = [vector for vector in vectors if vector not in found]
+    assert not missing, f"{path} has no {', '.join(missing)}"
+    return found
+
 
 @pytest.fixture(scope="module")
 def operating_point(tmp_path_factory, table):
     """Node voltages, the pump's reference current and the saturation of the bias source and driver at tt, from
     the device lines of the built simulation netlist with CTRL held at the loop table's level."""
     corner = corners.named("tt")
-    circuit = cards(built(SIMULATION).splitlines())
-    top = circuit.index(next(line for line in circuit if line.split()[:2] == [".subckt", replica.TOP]))
-    body = circuit[top + 1:circuit.index(".ends", top)]
-    wanted = [name for name, *_rest in FETS] + ["XRB"]
-    copied = [line for line in body if line.split()[0] in wanted]
-    assert [line.split()[0] for line in copied] == wanted
-
     devices = table["devices"]
     models = {name: devices[role]["model"] for name, role, *_nets in FETS}
     vectors = ["i(vibn)", "v(vbp)", "v(by)", "v(bx)", "v(bp)"]
@@ -415,26 +443,71 @@ def operating_point(tmp_path_factory, table):
 
     folder = tmp_path_factory.mktemp("replica_op")
     library = kit.run_folder(folder)
-    ctrl = table["corners"]["tt"]["ctrl_v"]
-    deck = (f"bias source and driver of cco_replica at tt with CTRL at {ctrl:.4f} V\n"
-            f".lib {library} {corner.process}\n.include {SIMULATION}\n.temp {corner.temp:g}\n\n"
-            f"VDDR VDDR 0 {corner.vdd:g}\nVSS VSS 0 0\nVCTRL CTRL 0 {ctrl:.9g}\n\n"
-            "* the pump idle, its reference fed by MB5 through VIBN\n"
-            f"VUP UP 0 0\nVDNB DNB 0 {corner.vdd:g}\nVIBN IBN IBNP 0\n"
-            "xpump UP DNB IBNP CTRL VDDR VSS charge_pump\n\n"
-            + "\n".join(copied)
-            + f"\n\n.control\nop\nprint {' '.join(vectors)} > op.txt\n.endc\n\n.end\n")
+    control = f"op\nprint {' '.join(vectors)} > op.txt"
+    deck = source_deck(library, corner, table["corners"]["tt"]["ctrl_v"], f"{corner.vdd:g}", source_cards(), control)
     (folder / "op.sp").write_text(deck)
     kit.batch(folder, "op.sp", "ngspice.log")
+    return read_printed(folder / "op.txt", vectors), models
 
-    found = {}
-    for line in (folder / "op.txt").read_text().splitlines():
-        name, equals, text = line.partition(" = ")
-        if equals:
-            found[name.strip().lower()] = float(text)
-    missing = [vector for vector in vectors if vector not in found]
-    assert not missing, f"{folder / 'op.txt'} has no {', '.join(missing)}"
-    return found, models
+
+# The source starts from a supply ramped up from zero and must come to its operating point and stay there. The
+# last window is long against the 115 ns period at which the source oscillated without its capacitor.
+RAMP_NS = 100
+RUN_NS = 1000
+STEADY_NS = 400
+SETTLE_SHARE = 0.02
+RIPPLE_SHARE = 0.02
+
+
+def start_up(folder, corner, ctrl, copied):
+    """The reference current's DC value and its least and greatest over the last window after the ramp."""
+    library = kit.run_folder(folder)
+    supply = f"DC {corner.vdd:g} PWL(0 0 {RAMP_NS}n {corner.vdd:g})"
+    start = (RUN_NS - STEADY_NS) * 1e-9
+    control = (f"op\nprint i(vibn) > start.txt\ntran 0.2n {RUN_NS}n\n"
+               f"meas tran low_ibn min i(vibn) from={start:g} to={RUN_NS}n\n"
+               f"meas tran high_ibn max i(vibn) from={start:g} to={RUN_NS}n\n"
+               "print low_ibn high_ibn >> start.txt")
+    (folder / "start.sp").write_text(source_deck(library, corner, ctrl, supply, copied, control))
+    kit.batch(folder, "start.sp", "ngspice.log")
+    found = read_printed(folder / "start.txt", ["i(vibn)", "low_ibn", "high_ibn"])
+    return found["i(vibn)"], found["low_ibn"], found["high_ibn"]
+
+
+def held(dc, low, high):
+    """Whether the current came to its DC value and holds it: None, or what it did instead."""
+    if not dc > 0:
+        return f"no current at the operating point ({dc:g} A)"
+    if (high - low) / dc > RIPPLE_SHARE:
+        return f"swings from {low * 1e6:.3g} uA to {high * 1e6:.3g} uA about {dc * 1e6:.3g} uA"
+    if abs((low + high) / 2 / dc - 1) > SETTLE_SHARE:
+        return f"holds {(low + high) / 2 * 1e6:.3g} uA, not its operating point's {dc * 1e6:.3g} uA"
+    return None
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_bias_source_starts_and_settles(tmp_path, table, corner):
+    found = start_up(tmp_path, corners.named(corner), table["corners"][corner]["ctrl_v"], source_cards())
+    assert held(*found) is None, held(*found)
+
+
+def test_bias_source_without_its_capacitor_oscillates(tmp_path, table):
+    # the check just above, on a copy of the strip's lines without the capacitor on BX
+    found = start_up(tmp_path, corners.named("tt"), table["corners"]["tt"]["ctrl_v"], source_cards(drop=["XCB"]))
+    assert "swings" in (held(*found) or ""), found
+
+
+@pytest.mark.parametrize("values, verdict", [
+    ((5.9e-6, 5.9e-6 * 0.995, 5.9e-6 * 1.014), None),
+    ((5.9e-6, 5.9e-6 * 0.995, 5.9e-6 * 1.016), "swings"),
+    ((5.9e-6, 5.9e-6 * 1.016, 5.9e-6 * 1.0305), "holds"),
+    ((5.9e-6, 5.9e-6 * 0.9695, 5.9e-6 * 0.984), "holds"),
+    ((0.0, 0.0, 0.0), "no current"),
+    ((float("nan"), 1e-6, 1e-6), "no current"),
+], ids=["inside", "ripple past", "high past", "low past", "none", "garbled"])
+def test_held_about_each_limit(values, verdict):
+    found = held(*values)
+    assert (found is None) if verdict is None else (verdict in found), found
 
 
 def test_pump_reference_current_at_tt(operating_point, table):

@@ -11,7 +11,8 @@ Two commands do all the set-up on a fresh machine with the SKY130 PDK under `$PD
 | `make` | makes the Python environment in `.venv`, then runs every stage on the default design (`designs/column.toml`), the loop and replica stages among them; a stage runs again only when its inputs, its own module or a floor below it changed, so a second `make` on an unchanged tree does nothing |
 | `make test` | `make`, reusing what it built, then the unit tests (a process for each test file, as many at once as there are cores), the relations in short form and `signoff run` on every configuration in `signoff/`, and then prints `signoff/pending`, with the CPU time of each part |
 | `make relations` | the relations in full, with the bisections that give each simulated figure, outside CI; it copies the report to `reports/relations.md`, which names the commit it was made at |
-| `make crossings` | `signoff run` of the transfer bench at the crossing corners (`signoff/crossings.toml`), which is not part of `make test` |
+| `make crossings` | `signoff run` of the transfer and lock benches at the crossing corners (`signoff/crossings.toml`), which is not part of `make test` |
+| `signoff sim signoff/crossings.toml lock --corner sf_hot` | the lock bench alone at one crossing, on the replica's schematic, outside CI; runs of one configuration share its folder, so they go one at a time |
 | `.venv/bin/python -m ringsizer.vtmismatch` | the Monte Carlo of single nfet_01v8 and pfet_01v8 devices at two gate areas that gives the threshold-mismatch coefficients of the size stage (`tests/cases/vt_mismatch.json`) |
 | `.venv/bin/python -m ringsizer.ffratio crossings NETLIST` | the extracted ring (such as `build/signoff/core/netlists/cco_column.spice`) at the four sf and fs crossings, started from forced latched patterns and from equal nodes, at the zero-input and full-scale currents (`build/reports/ffratio_crossings.md`), outside CI |
 | `.venv/bin/python -m ringsizer.loopcells check` | the replica loop's level shifter, phase-frequency detector and charge pump, sized and emitted into `build/loopcells`, then run in ngspice at tt, ss_hot, ff_cold and the four sf and fs crossings (`build/loopcheck/report.rst`), outside CI |
