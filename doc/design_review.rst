@@ -61,8 +61,8 @@ Every case of the "Design review of the column quantizer plan" (DR1 to DR34) has
      - the i_column row on the extracted column
    * - DR13 a cold lock start has stopped rings
      - high
-     - differential kick on the replica ring, lock bench from VBP at VDD
-     - none yet, the replica loop is not built
+     - the replica ring is the column's own cell, which starts by itself from equal nodes (DR16), so it has no kick of its own. The lock bench starts with VBP, CTRL and the filter at VDD, every ring stopped, and no ring node set. The bias source has a start-up inverter that pulls its mirror's gate down while it carries no current, and a capacitor on its high-impedance node that keeps it from oscillating.
+     - the lock bench in ``signoff run signoff/core.toml`` at tt, ss_hot and ff_cold, on the replica's schematic, and outside CI at the four sf and fs crossings: every run locks within 2.02 us ("Replica bias loop", Lock bench). ``tests/test_replica.py`` ramps the bias source's supply from zero at tt, ss_hot and ff_cold and holds its current to the operating point. The bench solves the bias source's operating point before the run, so its start-up from zero current is held by that test alone. The lock rows stand in ``signoff/pending`` until the replica strip is drawn.
    * - DR14 a midpoint eigenvalue cannot find the feedforward window
      - high
      - the window edges come from the ring's static states, solved from the device tables and tested for stability, and the midpoint eigenvalue is kept as the start-up condition. A linearisation at the midpoint cannot see a latched state with nodes near the rails. The size stage places the feedforward width inside the window with the design file's margin.
@@ -70,19 +70,19 @@ Every case of the "Design review of the column quantizer plan" (DR1 to DR34) has
    * - DR15 VBP carries the array's load
      - high
      - the design file states the greatest column count, and the lock, transfer and supply-step benches load VBP with that many columns' capacitance, with the pump and filter sized for it
-     - ``ringsizer loop`` sizes the pump, the series R-C filter and the buffer for each corner's line of 1024 columns, which ``ringsizer grid`` gives, and reports the largest column count at which the linear model still meets its targets (1080). ``tests/test_loop.py`` holds the model to hand calculations and a step-by-step integration. The loop's circuits and the benches that carry the line are not built, and the case stands as ``ringsizer:miss:vbp_array_load``.
+     - ``ringsizer loop`` sizes the pump, its bias source, the series R-C filter and the source follower for each corner's line of 1024 columns, which ``ringsizer grid`` gives, and reports the largest column count at which the linear model still meets its targets (1094). ``tests/test_loop.py`` holds the model to hand calculations and a step-by-step integration. The lock bench carries the line of 1024 columns and locks at the CI and skewed corners. The transfer bench still biases VBP from a diode with one column on it, and the supply-step bench is not written, so the case stands, narrowed to those two, as ``ringsizer:miss:vbp_array_load``.
    * - DR16 every bench hides start-up with .ic
      - medium
      - none needed for the column ring, which started by itself in the one-edge mode from equal nodes, and a cold lock bench with no .ic
-     - ``tests/test_startup.py``. The lock bench is not written.
+     - ``tests/test_startup.py``, and the lock bench, which sets no ring node and sets VBP, CTRL and the filter at VDD (DR13).
    * - DR17 the corner crossings were judged by a bench that cannot miss
      - high
      - at each crossing the transfer benches of both blocks and the core lock bench run and are held to the locked limits
-     - ``make crossings`` runs the core transfer bench at the eight crossings against the locked limits (``signoff/crossings.toml``). The pixel transfer bench and the lock bench are not written.
+     - ``make crossings`` runs the core transfer and lock benches at the eight crossings against the locked limits (``signoff/crossings.toml``). The transfer bench has run at all eight, and the lock bench at the four sf and fs crossings, where it locked; the lock bench has not run at the other four. The pixel transfer bench is not written.
    * - DR18 the skewed corners sf and fs are never simulated
      - high
      - sf and fs at 1.62 V and 85 C and at 1.98 V and -40 C join the crossings and the tool's corner list
-     - ``make crossings`` and the latch-up stage at the four skewed crossings, and ``python -m ringsizer.loopcells check``, which runs the loop's level shifter, detector and pump at the four skewed crossings beside the CI corners ("Replica bias loop", Design-time check). In the kit's device tables the weak nfet belongs to fs, which sizes the shifter's input pair at 1.98 V and -40 C. The lock bench at the skewed corners is not written.
+     - ``make crossings`` and the latch-up stage at the four skewed crossings, and ``python -m ringsizer.loopcells check``, which runs the loop's level shifter, detector and pump at the four skewed crossings beside the CI corners ("Replica bias loop", Design-time check). In the kit's device tables the weak nfet belongs to fs, which sizes the shifter's input pair at 1.98 V and -40 C. The lock bench ran once at the four skewed crossings outside CI and locked at each in 1.15 us to 1.98 us with an error of 0.16 % or less ("Replica bias loop", Lock bench).
    * - DR19 a schematic netlist has no junction capacitance
      - high
      - design-time simulations use a netlist with the drawn devices' areas and perimeters, and the delay model counts the junctions at the drawn geometry
@@ -90,15 +90,15 @@ Every case of the "Design review of the column quantizer plan" (DR1 to DR34) has
    * - DR20 VBP is set against the replica's supply across the array
      - high
      - the design file states the VDDC grid, and the tool computes the drop and the spread it causes. Fed at its two ends alone, the one grid misses the 2 % at every corner, so the default design feeds the 10 um met5 bus every 128 columns, where it holds the spread (at most 1.45 %), and VBP stays one line.
-     - ``ringsizer grid`` gives the bus's largest drop for dark and full-scale images and the spread at every corner, with the largest groups that hold it. ``tests/test_grid.py`` holds the drop to a hand calculation, the bus's resistance to the kit's met5 resistor in ngspice and the source's slope to an ngspice AC run, with cases just inside and just past the limit. The transfer case with VDDC offset by the computed drop is not built, nor are the replica loop's circuits.
+     - ``ringsizer grid`` gives the bus's largest drop for dark and full-scale images and the spread at every corner, with the largest groups that hold it. ``tests/test_grid.py`` holds the drop to a hand calculation, the bus's resistance to the kit's met5 resistor in ngspice and the source's slope to an ngspice AC run, with cases just inside and just past the limit. The lock bench runs the replica loop with the line of 1024 columns. The transfer case with VDDC offset by the computed drop is not built.
    * - DR21 the loop's benches would not carry the VBP line
      - high
      - the split line of the greatest column count on VBP in the transfer, supply-step and lock benches
-     - ``ringsizer grid`` gives each column's VBP capacitance and the line of 1024 columns split into their shares to VDDC, VOSC and VSS at every corner (1.9 fF of 92.7 fF per column not returned to VDDC at tt). ``tests/test_grid.py`` holds the gate's shares to an ngspice AC run and the wiring's to Magic's extraction of the strip. The benches that carry the split line are not built, nor is the replica loop.
+     - ``ringsizer grid`` gives each column's VBP capacitance and the line of 1024 columns split into their shares to VDDC, VOSC and VSS at every corner (1.9 fF of 92.7 fF per column not returned to VDDC at tt). ``tests/test_grid.py`` holds the gate's shares to an ngspice AC run and the wiring's to Magic's extraction of the strip. The lock bench carries the split line, its VOSC share on a copy of the column's VOSC. The transfer and supply-step benches do not carry it yet (``ringsizer:miss:vbp_array_load``).
    * - DR22 a frequency-locked loop on the VBP line cannot lock in time
      - high
-     - phase-frequency detector, charge pump and series R-C filter behind a buffer that drives the line
-     - the linear model of ``ringsizer loop`` carries the buffer's pole on the line, and its sizing meets a phase margin of 50 degrees and a modelled lock of 2.5 us at every corner ("Replica bias loop", Loop model). The lock bench that the model is to be compared with is not built.
+     - phase-frequency detector, charge pump and series R-C filter behind an nfet source follower that drives the line
+     - the linear model of ``ringsizer loop`` carries the source follower's gain and pole on the line, and its sizing meets a phase margin of 50 degrees and a modelled lock of 2.5 us at every corner ("Replica bias loop", Loop model). The lock bench locks 1.27 to 1.66 times slower than the model at the CI and skewed corners, and ``make signoff`` fails if the ratio at tt leaves 0.9 to 2.5.
    * - DR23 the upper window edge would catch the common-mode latch
      - high
      - static states are classified by pattern, the lower edge is the largest width with a stable common-mode state and the upper edge the smallest width with a stable differential state

@@ -31,10 +31,11 @@ RESISTORS = ("small", "large", "short")
 
 def circuit(section, temp):
     text = (CASES / "passive_devices.sp").read_text()
-    fields = {"library": str(kit.models()[0]), "section": section, "temp": f"{temp:g}"}
+    fields = {"section": section, "temp": f"{temp:g}"}
     for name, device in DEVICES.items():
         fields |= {f"{name}_w": f"{device['w']:g}", f"{name}_l": f"{device['l']:g}", f"{name}_mult": device["mult"]}
-    return text.format(**fields)
+    library = kit.models()[0]
+    return kit.LIBRARY_LINE.sub(lambda found: f".lib {library} {found[1]}", text.format(**fields))
 
 
 @pytest.fixture(scope="module")

@@ -1,6 +1,6 @@
 the kit's xhigh_po resistors and MIM capacitor, library section {section} at {temp} C
 
-.lib {library} {section}
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {section}
 .temp {temp}
 
 * resistors with 0.1 V across them and the body at the low end
