@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 
 # the floors of the package; a stage is made again when its own module, a floor below it or its inputs change
 GROUND := $(addprefix ringsizer/,__init__.py kit.py corners.py designfile.py waves.py aside.py)
-DEVICES := $(addprefix ringsizer/,characterise.py wirecap.py draw.py transfer.py mismatch.py startup.py lock.py passive.py)
+DEVICES := $(addprefix ringsizer/,characterise.py wirecap.py draw.py transfer.py mismatch.py startup.py lock.py passive.py supplystep.py)
 MODEL := $(addprefix ringsizer/,device.py model.py latchup.py)
 BELOW_SIZE := $(GROUND) $(DEVICES) $(MODEL)
 
@@ -74,7 +74,7 @@ cells: all
 	cp build/benches/*.sp benches/
 	cp build/replica/cco_replica.sch build/replica/cco_replica.sym build/replica/cco_replica.spice cells/
 	mkdir -p cells/sim && cp build/replica/sim/cco_replica.spice cells/sim/
-	cp build/replica/lock.sp benches/
+	cp build/replica/lock.sp build/replica/supply_step.sp benches/
 
 # The unit tests, one pytest a test file and as many side by side as the machine has cores. Each file's closing
 # line is printed, then the sum. Each pytest has a temporary folder of its own, because pytest removes the older

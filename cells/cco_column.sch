@@ -57,9 +57,9 @@ C {opin.sym} -600 1170 0 0 {name=p50 lab=N21}
 C {opin.sym} -600 1200 0 0 {name=p51 lab=N22}
 C {opin.sym} -600 1230 0 0 {name=p52 lab=N23}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=MBIAS
-W=8
-L=2
-nf=2
+W=24
+L=1
+nf=6
 mult=1
 model=pfet_01v8
 spiceprefix=X

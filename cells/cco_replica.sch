@@ -8,7 +8,7 @@ C {iopin.sym} -600 -300 0 0 {name=p1 lab=VDDR}
 C {iopin.sym} -600 -270 0 0 {name=p2 lab=VSS}
 C {opin.sym} -600 -240 0 0 {name=p3 lab=VBP}
 C {ipin.sym} -600 -210 0 0 {name=p4 lab=FREF}
-T {replica of the column at zero input, locked to FREF; the follower drives the array's VBP line} -600 -460 0 0 0.4 0.4 {}
+T {replica of the column at zero input, locked to FREF; the master diode drives the array's VBP line} -600 -460 0 0 0.4 0.4 {}
 C {cco_column.sym} -200 200 0 0 {name=xcolumn}
 C {lab_pin.sym} -200 -800 1 0 {name=l1 lab=VDDR}
 C {lab_pin.sym} -200 1200 3 0 {name=l2 lab=VSS}
@@ -79,233 +79,158 @@ C {lab_pin.sym} 820 -140 0 1 {name=l64 lab=DNB}
 C {lab_pin.sym} 700 -320 1 0 {name=l65 lab=VDDR}
 C {lab_pin.sym} 700 -80 3 0 {name=l66 lab=VSS}
 C {charge_pump.sym} 1100 -200 0 0 {name=xpump}
-C {lab_pin.sym} 980 -240 0 0 {name=l67 lab=UP}
-C {lab_pin.sym} 980 -200 0 0 {name=l68 lab=DNB}
+C {lab_pin.sym} 980 -240 0 0 {name=l67 lab=UPB}
+C {lab_pin.sym} 980 -200 0 0 {name=l68 lab=DN}
 C {lab_pin.sym} 980 -160 0 0 {name=l69 lab=IBN}
 C {lab_pin.sym} 1220 -200 0 1 {name=l70 lab=CTRL}
 C {lab_pin.sym} 1100 -300 1 0 {name=l71 lab=VDDR}
 C {lab_pin.sym} 1100 -100 3 0 {name=l72 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MB1
-W=26.18
-L=2
-nf=7
+C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MM
+W=1152
+L=1
+nf=288
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 280 200 240 200 {lab=VBP}
+C {lab_pin.sym} 240 200 0 0 {name=l73 lab=VBP}
+N 320 170 320 140 {lab=VDDR}
+C {lab_pin.sym} 320 140 1 0 {name=l74 lab=VDDR}
+N 320 230 320 260 {lab=VBP}
+C {lab_pin.sym} 320 260 3 0 {name=l75 lab=VBP}
+N 320 200 360 200 {lab=VDDR}
+C {lab_pin.sym} 360 200 0 1 {name=l76 lab=VDDR}
+C {sky130_fd_pr/nfet_01v8.sym} 560 200 0 0 {name=MT
+W=110.04
+L=1
+nf=28
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-N 280 200 240 200 {lab=BY}
-C {lab_pin.sym} 240 200 0 0 {name=l73 lab=BY}
-N 320 170 320 140 {lab=BX}
-C {lab_pin.sym} 320 140 1 0 {name=l74 lab=BX}
-N 320 230 320 260 {lab=VSS}
-C {lab_pin.sym} 320 260 3 0 {name=l75 lab=VSS}
-N 320 200 360 200 {lab=VSS}
-C {lab_pin.sym} 360 200 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 560 200 0 0 {name=MB2
-W=7.9
-L=0.5
+N 540 200 500 200 {lab=CTRL}
+C {lab_pin.sym} 500 200 0 0 {name=l77 lab=CTRL}
+N 580 170 580 140 {lab=VBP}
+C {lab_pin.sym} 580 140 1 0 {name=l78 lab=VBP}
+N 580 230 580 260 {lab=VSS}
+C {lab_pin.sym} 580 260 3 0 {name=l79 lab=VSS}
+N 580 200 620 200 {lab=VSS}
+C {lab_pin.sym} 620 200 0 1 {name=l80 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 820 200 0 0 {name=MDN
+W=1.41
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 800 200 760 200 {lab=CTRL}
+C {lab_pin.sym} 760 200 0 0 {name=l81 lab=CTRL}
+N 840 170 840 140 {lab=DP}
+C {lab_pin.sym} 840 140 1 0 {name=l82 lab=DP}
+N 840 230 840 260 {lab=VSS}
+C {lab_pin.sym} 840 260 3 0 {name=l83 lab=VSS}
+N 840 200 880 200 {lab=VSS}
+C {lab_pin.sym} 880 200 0 1 {name=l84 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 200 0 0 {name=MDP
+W=8.52
+L=1
+nf=3
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 1060 200 1020 200 {lab=DP}
+C {lab_pin.sym} 1020 200 0 0 {name=l85 lab=DP}
+N 1100 170 1100 140 {lab=VDDR}
+C {lab_pin.sym} 1100 140 1 0 {name=l86 lab=VDDR}
+N 1100 230 1100 260 {lab=DP}
+C {lab_pin.sym} 1100 260 3 0 {name=l87 lab=DP}
+N 1100 200 1140 200 {lab=VDDR}
+C {lab_pin.sym} 1140 200 0 1 {name=l88 lab=VDDR}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 200 0 0 {name=MDM
+W=8.52
+L=1
+nf=3
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 1320 200 1280 200 {lab=DP}
+C {lab_pin.sym} 1280 200 0 0 {name=l89 lab=DP}
+N 1360 170 1360 140 {lab=VDDR}
+C {lab_pin.sym} 1360 140 1 0 {name=l90 lab=VDDR}
+N 1360 230 1360 260 {lab=DET}
+C {lab_pin.sym} 1360 260 3 0 {name=l91 lab=DET}
+N 1360 200 1400 200 {lab=VDDR}
+C {lab_pin.sym} 1400 200 0 1 {name=l92 lab=VDDR}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MDL
+W=6.94
+L=2
 nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-N 540 200 500 200 {lab=BX}
-C {lab_pin.sym} 500 200 0 0 {name=l77 lab=BX}
-N 580 170 580 140 {lab=BP}
-C {lab_pin.sym} 580 140 1 0 {name=l78 lab=BP}
-N 580 230 580 260 {lab=BY}
-C {lab_pin.sym} 580 260 3 0 {name=l79 lab=BY}
-N 580 200 620 200 {lab=VSS}
-C {lab_pin.sym} 620 200 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 820 200 0 0 {name=MB3
-W=16.2
-L=0.5
-nf=5
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-N 800 200 760 200 {lab=BP}
-C {lab_pin.sym} 760 200 0 0 {name=l81 lab=BP}
-N 840 170 840 140 {lab=VDDR}
-C {lab_pin.sym} 840 140 1 0 {name=l82 lab=VDDR}
-N 840 230 840 260 {lab=BP}
-C {lab_pin.sym} 840 260 3 0 {name=l83 lab=BP}
-N 840 200 880 200 {lab=VDDR}
-C {lab_pin.sym} 880 200 0 1 {name=l84 lab=VDDR}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 200 0 0 {name=MB4
-W=16.2
-L=0.5
-nf=5
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-N 1060 200 1020 200 {lab=BP}
-C {lab_pin.sym} 1020 200 0 0 {name=l85 lab=BP}
-N 1100 170 1100 140 {lab=VDDR}
-C {lab_pin.sym} 1100 140 1 0 {name=l86 lab=VDDR}
-N 1100 230 1100 260 {lab=BX}
-C {lab_pin.sym} 1100 260 3 0 {name=l87 lab=BX}
-N 1100 200 1140 200 {lab=VDDR}
-C {lab_pin.sym} 1140 200 0 1 {name=l88 lab=VDDR}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 200 0 0 {name=MB5
-W=16.2
-L=0.5
-nf=5
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-N 1320 200 1280 200 {lab=BP}
-C {lab_pin.sym} 1280 200 0 0 {name=l89 lab=BP}
-N 1360 170 1360 140 {lab=VDDR}
-C {lab_pin.sym} 1360 140 1 0 {name=l90 lab=VDDR}
-N 1360 230 1360 260 {lab=IBN}
-C {lab_pin.sym} 1360 260 3 0 {name=l91 lab=IBN}
-N 1360 200 1400 200 {lab=VDDR}
-C {lab_pin.sym} 1400 200 0 1 {name=l92 lab=VDDR}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=MSP
-W=0.42
-L=2
+N 1580 200 1540 200 {lab=IBN}
+C {lab_pin.sym} 1540 200 0 0 {name=l93 lab=IBN}
+N 1620 170 1620 140 {lab=DET}
+C {lab_pin.sym} 1620 140 1 0 {name=l94 lab=DET}
+N 1620 230 1620 260 {lab=VSS}
+C {lab_pin.sym} 1620 260 3 0 {name=l95 lab=VSS}
+N 1620 200 1660 200 {lab=VSS}
+C {lab_pin.sym} 1660 200 0 1 {name=l96 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 200 0 0 {name=MBST
+W=1.94
+L=1
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-N 1580 200 1540 200 {lab=BX}
-C {lab_pin.sym} 1540 200 0 0 {name=l93 lab=BX}
-N 1620 170 1620 140 {lab=VDDR}
-C {lab_pin.sym} 1620 140 1 0 {name=l94 lab=VDDR}
-N 1620 230 1620 260 {lab=SU}
-C {lab_pin.sym} 1620 260 3 0 {name=l95 lab=SU}
-N 1620 200 1660 200 {lab=VDDR}
-C {lab_pin.sym} 1660 200 0 1 {name=l96 lab=VDDR}
-C {sky130_fd_pr/nfet_01v8.sym} 300 420 0 0 {name=MSN
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-N 280 420 240 420 {lab=BX}
-C {lab_pin.sym} 240 420 0 0 {name=l97 lab=BX}
-N 320 390 320 360 {lab=SU}
-C {lab_pin.sym} 320 360 1 0 {name=l98 lab=SU}
-N 320 450 320 480 {lab=VSS}
-C {lab_pin.sym} 320 480 3 0 {name=l99 lab=VSS}
-N 320 420 360 420 {lab=VSS}
-C {lab_pin.sym} 360 420 0 1 {name=l100 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 560 420 0 0 {name=MK
-W=0.42
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-N 540 420 500 420 {lab=SU}
-C {lab_pin.sym} 500 420 0 0 {name=l101 lab=SU}
-N 580 390 580 360 {lab=BP}
-C {lab_pin.sym} 580 360 1 0 {name=l102 lab=BP}
-N 580 450 580 480 {lab=VSS}
-C {lab_pin.sym} 580 480 3 0 {name=l103 lab=VSS}
-N 580 420 620 420 {lab=VSS}
-C {lab_pin.sym} 620 420 0 1 {name=l104 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 820 420 0 0 {name=MF
-W=60.32
-L=0.5
-nf=16
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-N 800 420 760 420 {lab=CTRL}
-C {lab_pin.sym} 760 420 0 0 {name=l105 lab=CTRL}
-N 840 390 840 360 {lab=VDDR}
-C {lab_pin.sym} 840 360 1 0 {name=l106 lab=VDDR}
-N 840 450 840 480 {lab=VBP}
-C {lab_pin.sym} 840 480 3 0 {name=l107 lab=VBP}
-N 840 420 880 420 {lab=VSS}
-C {lab_pin.sym} 880 420 0 1 {name=l108 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 420 0 0 {name=MSK
-W=336.6
-L=2
-nf=85
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-N 1060 420 1020 420 {lab=IBN}
-C {lab_pin.sym} 1020 420 0 0 {name=l109 lab=IBN}
-N 1100 390 1100 360 {lab=VBP}
-C {lab_pin.sym} 1100 360 1 0 {name=l110 lab=VBP}
-N 1100 450 1100 480 {lab=SK}
-C {lab_pin.sym} 1100 480 3 0 {name=l111 lab=SK}
-N 1100 420 1140 420 {lab=VSS}
-C {lab_pin.sym} 1140 420 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 420 0 0 {name=MSW
-W=12.52
-L=0.15
-nf=4
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-N 1320 420 1280 420 {lab=VDDR}
-C {lab_pin.sym} 1280 420 0 0 {name=l113 lab=VDDR}
-N 1360 390 1360 360 {lab=SK}
-C {lab_pin.sym} 1360 360 1 0 {name=l114 lab=SK}
-N 1360 450 1360 480 {lab=VSS}
-C {lab_pin.sym} 1360 480 3 0 {name=l115 lab=VSS}
-N 1360 420 1400 420 {lab=VSS}
-C {lab_pin.sym} 1400 420 0 1 {name=l116 lab=VSS}
+N 1840 200 1800 200 {lab=DET}
+C {lab_pin.sym} 1800 200 0 0 {name=l97 lab=DET}
+N 1880 170 1880 140 {lab=VDDR}
+C {lab_pin.sym} 1880 140 1 0 {name=l98 lab=VDDR}
+N 1880 230 1880 260 {lab=FLT}
+C {lab_pin.sym} 1880 260 3 0 {name=l99 lab=FLT}
+N 1880 200 1920 200 {lab=VDDR}
+C {lab_pin.sym} 1920 200 0 1 {name=l100 lab=VDDR}
 C {sky130_fd_pr/res_xhigh_po.sym} 300 700 0 0 {name=RB
 W=0.35
-L=13.71
+L=53.32
 model=res_xhigh_po
 spiceprefix=X
 mult=1
 }
-N 300 670 300 640 {lab=BY}
-C {lab_pin.sym} 300 640 1 0 {name=l117 lab=BY}
-N 300 730 300 760 {lab=VSS}
-C {lab_pin.sym} 300 760 3 0 {name=l118 lab=VSS}
+N 300 670 300 640 {lab=VDDR}
+C {lab_pin.sym} 300 640 1 0 {name=l101 lab=VDDR}
+N 300 730 300 760 {lab=IBN}
+C {lab_pin.sym} 300 760 3 0 {name=l102 lab=IBN}
 N 280 700 240 700 {lab=VSS}
-C {lab_pin.sym} 240 700 0 0 {name=l119 lab=VSS}
+C {lab_pin.sym} 240 700 0 0 {name=l103 lab=VSS}
 C {sky130_fd_pr/res_xhigh_po.sym} 560 700 0 0 {name=RF
 W=0.69
-L=8.96
+L=5.23
 model=res_xhigh_po
 spiceprefix=X
 mult=1
 }
 N 560 670 560 640 {lab=CTRL}
-C {lab_pin.sym} 560 640 1 0 {name=l120 lab=CTRL}
+C {lab_pin.sym} 560 640 1 0 {name=l104 lab=CTRL}
 N 560 730 560 760 {lab=FLT}
-C {lab_pin.sym} 560 760 3 0 {name=l121 lab=FLT}
+C {lab_pin.sym} 560 760 3 0 {name=l105 lab=FLT}
 N 540 700 500 700 {lab=VSS}
-C {lab_pin.sym} 500 700 0 0 {name=l122 lab=VSS}
+C {lab_pin.sym} 500 700 0 0 {name=l106 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 700 0 0 {name=CF
 W=16
-L=28
-MF=11
+L=29.81
+MF=31
 model=cap_mim_m3_1
 spiceprefix=X
 }
 N 820 670 820 640 {lab=FLT}
-C {lab_pin.sym} 820 640 1 0 {name=l123 lab=FLT}
-N 820 730 820 760 {lab=VDDR}
-C {lab_pin.sym} 820 760 3 0 {name=l124 lab=VDDR}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 700 0 0 {name=CB
-W=16
-L=22.48
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-N 1080 670 1080 640 {lab=BX}
-C {lab_pin.sym} 1080 640 1 0 {name=l125 lab=BX}
-N 1080 730 1080 760 {lab=VSS}
-C {lab_pin.sym} 1080 760 3 0 {name=l126 lab=VSS}
+C {lab_pin.sym} 820 640 1 0 {name=l107 lab=FLT}
+N 820 730 820 760 {lab=VSS}
+C {lab_pin.sym} 820 760 3 0 {name=l108 lab=VSS}

@@ -15,9 +15,9 @@ from ringsizer.waves import MIN_CROSSINGS, frequency_mhz, mean_between, rising_c
 MODEL = BUILD / "loop" / "column.json"
 
 DATA = "lock.txt"
-TIME, FREF, FEEDBACK, SUPPLY, PHASE, VOSC, VBP, CURRENT = (
-    "time", "v(fref)", "v(xrep.fb)", "v(vddr)", "v(p0)", "v(iin)", "v(vbp)", "i(vddr)")
-COLUMNS = (TIME, FREF, FEEDBACK, SUPPLY, PHASE, VOSC, VBP, CURRENT)
+TIME, FREF, FEEDBACK, SUPPLY, PHASE, VOSC, VBP, CURRENT, REFERENCE = (
+    "time", "v(fref)", "v(xrep.fb)", "v(vddr)", "v(p0)", "v(iin)", "v(vbp)", "i(vddr)", "v(xrep.ibn)")
+COLUMNS = (TIME, FREF, FEEDBACK, SUPPLY, PHASE, VOSC, VBP, CURRENT, REFERENCE)
 
 # a replica period is in lock within this share of the FREF period
 TOLERANCE = 0.01
@@ -86,7 +86,8 @@ def window_figures(columns, fref, replica, start, end):
     return {"fref_mhz": fref_mhz, "replica_mhz": replica_mhz, "column_mhz": column_mhz,
             "column_err_pct": 100 * (column_mhz - fref_mhz) / fref_mhz,
             "replica_ua": -mean_between(time, columns[CURRENT], start, end) * 1e6,
-            "vbp_v": mean_between(time, columns[VBP], start, end)}
+            "vbp_v": mean_between(time, columns[VBP], start, end),
+            "reference_v": mean_between(time, columns[SUPPLY] - columns[REFERENCE], start, end)}
 
 
 def measure(folder):
@@ -129,18 +130,19 @@ def model_rows(path):
     return rows
 
 
-def model_value(path, rows, name):
+def model_value(path, rows, name, key="lock_us"):
     # true and false load as bool, which Python counts as an int, so they are refused by name
     row = rows[name]
-    value = row.get("lock_us") if isinstance(row, dict) else None
+    value = row.get(key) if isinstance(row, dict) else None
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
-        raise LockError(f"{path}: garbled loop table (lock_us at {name} is {value!r}, "
+        raise LockError(f"{path}: garbled loop table ({key} at {name} is {value!r}, "
                         "not a positive finite number)")
     return float(value)
 
 
-def model_lock_us(path, environment):
-    """The loop stage's modelled lock time (us) at the bench's corner, or None after saying why there is none."""
+def model_figures(path, environment):
+    """The loop stage's modelled lock time (us), pump current (uA, as ngspice computes the reference's resistor)
+    and that resistor (ohm) at the bench's corner, or None after saying why there are none."""
     rows = model_rows(path)
     if rows is None:
         print(f"lock: {path}: no loop table, so no model figures", file=sys.stderr)
@@ -159,7 +161,8 @@ def model_lock_us(path, environment):
     if corner.name not in rows:
         print(f"lock: {path}: no row at corner {corner.name}, so no model figures", file=sys.stderr)
         return None
-    return model_value(path, rows, corner.name)
+    return {key: model_value(path, rows, corner.name, key)
+            for key in ("lock_us", "simulated_pump_a", "reference_sim_ohm")}
 
 
 def against_model(folder, corner, path=None):
@@ -216,10 +219,11 @@ CLINES VBP VSS {line_vss:.6g}
 CLINEO VBP VOSCA {line_vosc:.6g}
 EVOSCA VOSCA 0 IIN 0 1
 
-* cold start: the line and the filter at VDD, so that every bias source is off; no ring has an initial condition
-.ic v(VBP)={{vdd}} v(xrep.CTRL)={{vdd}} v(xrep.FLT)={{vdd}}
+* cold start: the filter at 0 V and the line at VDD, so that the master and every bias source are off; no ring has
+* an initial condition
+.ic v(VBP)={{vdd}} v(xrep.CTRL)=0 v(xrep.FLT)=0
 
-.save v(FREF) v(xrep.FB) v(VDDR) v(P0) v(IIN) v(VBP) i(VDDR)
+.save v(FREF) v(xrep.FB) v(VDDR) v(P0) v(IIN) v(VBP) i(VDDR) v(xrep.IBN)
 .tran {max_step_ps:g}p {stop_us:g}u 0 {max_step_ps:g}p
 
 .control
@@ -227,7 +231,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 run
-wrdata lock.txt v(fref) v(xrep.fb) v(vddr) v(p0) v(iin) v(vbp) i(vddr)
+wrdata lock.txt v(fref) v(xrep.fb) v(vddr) v(p0) v(iin) v(vbp) i(vddr) v(xrep.ibn)
 rusage time
 .endc
 
@@ -285,12 +289,15 @@ def main(argv=None):
         return 2
     try:
         figures = measure(folder)
-        model = model_lock_us(MODEL, os.environ)
+        model = model_figures(MODEL, os.environ)
     except LockError as error:
         print(f"lock: {error}", file=sys.stderr)
         return 1
     if model is not None:
-        figures |= {"model_lock_us": model, "model_ratio": figures["lock_time_us"] / model}
+        pump = figures["reference_v"] / model["reference_sim_ohm"]
+        figures |= {"model_lock_us": model["lock_us"], "model_ratio": figures["lock_time_us"] / model["lock_us"],
+                    "pump_ua": pump * 1e6, "model_pump_ua": model["simulated_pump_a"] * 1e6,
+                    "pump_err_pct": 100 * (pump - model["simulated_pump_a"]) / model["simulated_pump_a"]}
     return print_figures(figures)
 
 

@@ -15,56 +15,57 @@ GRID = BUILD / "grid" / "column.json"
 
 # lock is declared once the frequency error stays inside this share of FREF
 LOCK_SHARE = 0.01
-# searched ratios of the crossover at the fastest corner to the filter's zero, and of the buffer's pole to it
+# searched: the master's current over one column's bias current, FREF over the crossover at the corner of greatest
+# loop gain, and the crossover over the filter's zero
+MASTER_RATIOS = (8, 12, 16, 24, 32, 48, 64, 80, 96, 128)
+CROSSOVER_RATIOS = (8.0, 9.0, 10.0, 11.0, 12.0, 14.0, 16.0, 20.0, 24.0, 32.0)
 ZERO_RATIOS = tuple(np.round(np.geomspace(1.5, 12.0, 22), 3))
-BUFFER_RATIOS = (1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
 # the linear settling run, in steps of this share of the crossover period, up to this many periods
 STEPS_PER_PERIOD = 200
 SETTLE_PERIODS = 60
+# halvings of the crossover's search from 1 to 1e12 rad/s, which leave it within 1e-6 of itself
+CROSSOVER_ROUNDS = 64
 # greatest column count searched for the loop's reach
 MOST_COLUMNS = 1 << 16
-# rounds of sizing the pump and then its bias resistor, whose current follows the supply and the corner
+# rounds of sizing the pump and then its reference, whose current follows the supply and the corner
 BIAS_ROUNDS = 6
 BIAS_TOLERANCE = 1e-4
 
 # the widest finger that the device tables hold
 FINGER_MAX = 4.0
-# pump reference: an nfet diode in moderate inversion with an always-on switch at its source
+# the pump's mirrors: an nfet diode in moderate inversion and a pfet diode, each with an always-on copy of the
+# pump's switch at its source
 PUMP_N_L = 2.0
 PUMP_N_GM_ID = 16.0
+PUMP_P_L = 1.0
+PUMP_P_GM_ID = 10.0
 SWITCH_DROP_V = 0.02
-# The pump's reference current comes from a source that puts an nfet's gate-source voltage across a resistor of
-# the filter's kind, so the pump current times the filter's resistance keeps only that voltage's spread.
+# least drain-source voltage of the reference's devices that must stay saturated (the switches run in triode)
+REFERENCE_ROOM_V = 0.1
+# The pump's reference current flows from VDDR through a resistor of the filter's kind into the nfet diode, so
+# the pump current times the filter's resistance keeps only the spread of the supply less the diode's voltage.
 BIAS_RES_WIDTH = 0.35
-BIAS_N_L = 2.0
-BIAS_N_GM_ID = 20.0
-# The upper nfet's drain sits a pfet's source-gate voltage below VDD and its source a gate-source voltage above
-# VSS. The lower nfet runs near weak inversion and the pfet mirror at the least length, whose threshold is lowest,
-# to leave it room at 1.62 V; a longer pfet in weak inversion needs millimetres of width. The start-up inverter
-# pulls the mirror's gate down while the source carries no current.
-BIAS_UPPER_L = 0.5
-BIAS_UPPER_GM_ID = 20.0
-BIAS_P_L = 0.5
-BIAS_P_GM_ID = 16.0
-BIAS_P_VDS = 0.4
-STARTUP_P_L = 2.0
-# MB1 and MB2 close a loop of high gain through MB1's drain BX, whose next pole is MB2's source BY on MB1's gate.
-# Without a capacitor on BX the source oscillates (8.7 MHz at tt in the lock bench), so BX carries one that puts the
-# loop's unity gain this many times below the pole on BY, at the corner that needs the most.
-COMP_RATIO = 4.0
-COMP_CAP_WIDTH = 16.0
-# the tables' greatest drain-source voltage, and the lower nfet's drain, two gate-source voltages up, at tt
-VDS_MAX = 2.0
-BIAS_N_VDS = 1.5
-# the VBP driver: an nfet source follower from the filter onto the line, its sink a mirror of the pump's reference
-FOLLOWER_L = 0.5
-FOLLOWER_GM_ID = 14.0
+# the master of the VBP line is the column's bias device repeated; the transconductor from CTRL onto it is long,
+# for a high output resistance, and sized at this gm/ID at tt
+TRANSCONDUCTOR_L = 1.0
+TRANSCONDUCTOR_GM_ID = 8.0
+# From a cold start VBP sits at VDD and the pump alone would take microseconds to lift CTRL to the transconductor's
+# threshold. A copy of the transconductor, mirrored onto a load that mirrors the pump's reference at this share of
+# the copy's locked current, holds a boost pfet on into the filter's capacitor until CTRL carries that share. The
+# copy senses CTRL itself, because the line lags CTRL by far too much to stop the boost in time. In lock the copy
+# carries at least DETECTOR_MARGIN times its load.
+DETECT_SHARE = 0.6
+DETECTOR_MARGIN = 1.4
+DETECTOR_A = 10e-6
+BOOST_A = 40e-6
+BOOST_L = 1.0
+# the supply step, and the least drain-source room of the transconductor with the supply that much low
+SUPPLY_DROP_V = 0.1
+ROOM_V = 0.1
 # the filter's devices
 FILTER_RES_WIDTH = 0.69
 FILTER_CAP_WIDTH = 16.0
-# the filter's locked level below VDD at tt, where the pump's reference is sized, and the first pump current tried
-CTRL_HEADROOM_V = 0.55
-INITIAL_PUMP_A = 7.8e-6
+INITIAL_PUMP_A = 6e-6
 
 
 class LoopError(ValueError):
@@ -159,10 +160,8 @@ def reference_density(ctrl_v, corner="tt"):
     return vgs, per_um(table, l=PUMP_N_L, vgs=vgs, vds=vgs)
 
 
-def switch_width(current):
-    """The always-on nfet switch that drops SWITCH_DROP_V at current, at ss_hot, the lowest supply of the list."""
-    weakest = corners.named("ss_hot")
-    return current / per_um(nfet_table(weakest), l=MIN_L, vgs=weakest.vdd, vds=SWITCH_DROP_V)
+def pfet_table(corner):
+    return characterise.load(PFET, corner.process, corner.temp)
 
 
 def device_quantity(table, entry, quantity, **point):
@@ -175,121 +174,247 @@ def device_current(table, entry, **point):
     return device_quantity(table, entry, "id", **point)
 
 
-def bias_current(lower, resistor, corner):
-    """The bias source's current (A) at a corner, the gate-source voltage of its lower nfet across the resistor."""
-    table = nfet_table(corner)
-    resistance = passive.resistance(resistor, corner)
-
-    def excess(vgs):
-        return device_current(table, lower, vgs=vgs, vds=min(2 * vgs, VDS_MAX)) - vgs / resistance
-
-    low, high = 0.3, corner.vdd / 2
-    if not excess(low) < 0 < excess(high):
-        raise LoopError(f"the bias source has no working point at {corner.name} between {low:g} V and {high:g} V")
-    for _ in range(60):
+def bisect(function, low, high, rounds=60):
+    """The root of function, rising from below zero at low to above it at high."""
+    for _ in range(rounds):
         middle = (low + high) / 2
-        low, high = (middle, high) if excess(middle) < 0 else (low, middle)
-    return (low + high) / 2 / resistance
+        low, high = (middle, high) if function(middle) < 0 else (low, middle)
+    return (low + high) / 2
 
 
-def bias_source(current):
-    """The bias source's lower nfet for a current (A) at its gm/ID at tt, and the resistor that puts its
-    gate-source voltage there."""
-    table = nfet_table(corners.named("tt"))
-    vgs = table.at_gm_id("vgs", BIAS_N_GM_ID, w=FINGER_MAX, l=BIAS_N_L, vds=BIAS_N_VDS)
-    lower = device(NFET, current / per_um(table, l=BIAS_N_L, vgs=vgs, vds=min(2 * vgs, VDS_MAX)), BIAS_N_L)
-    vgs = gate_voltage(lambda v: device_current(table, lower, vgs=v, vds=min(2 * v, VDS_MAX)) / lower["w"],
-                       current / lower["w"], 0.3, 1.0)
-    return lower, passive.resistor(vgs / current, BIAS_RES_WIDTH), vgs
+# the pump's reference
+
+def switch_widths(current):
+    """The pump's switches and their always-on copies for a current (A), each dropping SWITCH_DROP_V at ss_hot,
+    the lowest supply of the list."""
+    weakest = corners.named("ss_hot")
+    return {role: device(model, current / per_um(characterise.load(model, weakest.process, weakest.temp), l=MIN_L,
+                                                 vgs=weakest.vdd, vds=SWITCH_DROP_V), MIN_L)
+            for role, model in (("switch_n", NFET), ("switch_p", PFET))}
 
 
-def follower_point(corner, vbp, density):
-    """Gate-source voltage and small-signal conductances per um of the follower at a current density (A/um) with
-    its source on VBP and its drain on VDD."""
-    table = nfet_table(corner)
-    vds = corner.vdd - vbp
-    vgs = gate_voltage(lambda v: per_um(table, l=FOLLOWER_L, vgs=v, vds=vds, vsb=vbp), density)
-    gm, gmb, gds = (per_um(table, l=FOLLOWER_L, vgs=vgs, vds=vds, vsb=vbp, quantity=name)
-                    for name in ("gm", "gmbs", "gds"))
-    return vgs, gm, gmb, gds
+def rising_root(values, grid, target, what):
+    """The grid point at which values, rising along grid, reach target, interpolated."""
+    values = np.maximum.accumulate(np.asarray(values, float))
+    if not values[0] <= target <= values[-1]:
+        raise LoopError(f"{what}: {target:.4g} A lies outside {values[0]:.4g} to {values[-1]:.4g} A")
+    return float(np.interp(target, values, grid))
 
 
-def sink_conductance(corner, vbp, density):
-    """Output conductance of the sink per A of its current, a mirror of the reference at the line's level, with
-    the reference's current density (A/um) at the corner."""
-    table = nfet_table(corner)
-    vgs = gate_voltage(lambda v: per_um(table, l=PUMP_N_L, vgs=v, vds=v), density)
-    return per_um(table, l=PUMP_N_L, vgs=vgs, vds=max(vbp - SWITCH_DROP_V, 0.0), quantity="gds") / (
-        per_um(table, l=PUMP_N_L, vgs=vgs, vds=max(vbp - SWITCH_DROP_V, 0.0)))
+def switch_drop(table, switch, current, vdd):
+    """Drain-source voltage (V) of a switch, its gate at the full supply, carrying current (A)."""
+    grid = np.linspace(0.0, vdd, 801)
+    values = switch["nf"] * table.lookup("id", w=switch["w"] / switch["nf"], l=switch["l"], vgs=np.full_like(grid, vdd),
+                                         vds=grid)
+    return rising_root(values, grid, current, f"a {switch['w']:g} um switch")
 
 
-# the linear loop: pump, series R-C to VDD, source follower with one pole on the VBP line, ring
-def loop_gain(omega, pump_a, resistance, capacitance, buffer_rad, gain_hz_v):
-    """L(j omega) = I_cp K_V (1 + s R C) / (s^2 C (1 + s / omega_b)), K_V in Hz/V."""
+def diode_voltage(table, diode, current, source):
+    """Gate-source voltage (V) of a diode carrying current (A) with its source at source (V) above its body."""
+    grid = np.linspace(0.1, 1.9, 721)
+    values = diode["nf"] * table.lookup("id", w=diode["w"] / diode["nf"], l=diode["l"], vgs=grid, vds=grid,
+                                        vsb=np.full_like(grid, source))
+    return rising_root(values, grid, current, f"a {diode['w']:g} um diode")
+
+
+def reference_point(reference, corner, body_tc=True):
+    """The pump's reference current (A) at a corner, the voltage across each of its devices that must stay
+    saturated and across the resistor, and the drops of its always-on switches (V).
+
+    The current flows from VDDR through the resistor into the nfet diode and its switch. The nfet mirror of the
+    diode feeds the pfet diode and its switch, which the pump's source mirrors.
+    """
+    nfet, pfet = nfet_table(corner), pfet_table(corner)
+    resistance = passive.resistance(reference["bias_resistor"], corner, body_tc)
+
+    def voltages(current):
+        drop_n = switch_drop(nfet, reference["switch_n"], current, corner.vdd)
+        return drop_n, diode_voltage(nfet, reference["reference_n"], current, drop_n)
+
+    def excess(current):
+        drop_n, vgs = voltages(current)
+        return current * resistance + drop_n + vgs - corner.vdd
+
+    high = corner.vdd / resistance
+    current = bisect(excess, 1e-3 * high, high)
+    drop_n, vgs_n = voltages(current)
+    drop_p = switch_drop(pfet, reference["switch_p"], current, corner.vdd)
+    vsg_p = diode_voltage(pfet, reference["reference_p"], current, drop_p)
+    mirror_n = corner.vdd - drop_p - vsg_p - drop_n
+    return current, {"resistor": current * resistance, "reference_n": vgs_n, "mirror_n": mirror_n,
+                     "reference_p": vsg_p}, {"switch_n": drop_n, "switch_p": drop_p}
+
+
+def reference_devices(pump, ctrl_v):
+    """The pump's diodes for a current of pump (A) at tt, its switches, the resistor that sets it there, and the
+    boost."""
+    typical = corners.named("tt")
+    _vgs, density = reference_density(ctrl_v)
+    nfet, pfet = nfet_table(typical), pfet_table(typical)
+    vsg_p = pfet.at_gm_id("vgs", PUMP_P_GM_ID, w=FINGER_MAX, l=PUMP_P_L, vds=typical.vdd - ctrl_v)
+    found = {"reference_n": device(NFET, pump / density, PUMP_N_L),
+             "reference_p": device(PFET, pump / per_um(pfet, l=PUMP_P_L, vgs=vsg_p, vds=vsg_p), PUMP_P_L)}
+    found |= switch_widths(pump)
+    drop = switch_drop(nfet, found["switch_n"], pump, typical.vdd)
+    vgs = diode_voltage(nfet, found["reference_n"], pump, drop)
+    found["bias_resistor"] = passive.resistor((typical.vdd - vgs - drop) / pump, BIAS_RES_WIDTH)
+    found["boost_p"] = device(PFET, BOOST_A / per_um(pfet, l=BOOST_L, vgs=typical.vdd, vds=typical.vdd - ctrl_v),
+                              BOOST_L)
+    return found
+
+
+# the master of the VBP line and its transconductor
+
+def driver_point(sizing, corner, width_per_a):
+    """The master's and the transconductor's operating point at a corner, for one column's bias device as the
+    master (a share of one in the master ratio); the transconductor is width_per_a um wide per A of that current
+    at tt."""
+    bias = sizing["devices"]["bias_p"]
+    vsg = sizing["vbp"][corner.name]["vsg_v"]
+    vbp = sizing["vbp"][corner.name]["vbp_v"]
+    pfet, nfet = pfet_table(corner), nfet_table(corner)
+    master = {name: device_quantity(pfet, bias, name, vgs=vsg, vds=vsg) for name in ("id", "gm", "gds")}
+
+    # the transconductor's width for one column's current at tt, at that corner's current
+    width = width_per_a * master_current(sizing, corners.named("tt"))
+    density = master["id"] / width
+    vgs = gate_voltage(lambda v: per_um(nfet, l=TRANSCONDUCTOR_L, vgs=v, vds=vbp), density, 0.1, 1.9)
+    at = {"l": TRANSCONDUCTOR_L, "vgs": vgs, "vds": vbp}
+    gm, gds, cgg = (width * per_um(nfet, quantity=name, **at) for name in ("gm", "gds", "cgg"))
+    low = vbp - SUPPLY_DROP_V
+    vdsat = float(nfet.lookup("vdsat", w=FINGER_MAX, l=TRANSCONDUCTOR_L, vgs=vgs, vds=low))
+    conductance = master["gm"] + master["gds"] + gds
+
+    return {"master_a": master["id"], "conductance_s": conductance, "driver_gain": gm / conductance,
+            "gate_f": cgg, "ctrl_v": vgs, "vbp_v": vbp, "room_v": low - vdsat,
+            "step_v": gds * SUPPLY_DROP_V / conductance, "transconductor_width_per_master_a": width / master["id"]}
+
+
+def master_current(sizing, corner):
+    """Current (A) of one column's bias device as a diode at a corner's VBP."""
+    bias = sizing["devices"]["bias_p"]
+    vsg = sizing["vbp"][corner.name]["vsg_v"]
+    return device_current(pfet_table(corner), bias, vgs=vsg, vds=vsg)
+
+
+def transconductor_width_per_a(sizing):
+    """Width (um) per A of the transconductor at its gm/ID at tt, with VBP on its drain."""
+    typical = corners.named("tt")
+    vbp = sizing["vbp"]["tt"]["vbp_v"]
+    table = nfet_table(typical)
+    vgs = table.at_gm_id("vgs", TRANSCONDUCTOR_GM_ID, w=FINGER_MAX, l=TRANSCONDUCTOR_L, vds=vbp)
+    return 1 / per_um(table, l=TRANSCONDUCTOR_L, vgs=vgs, vds=vbp)
+
+
+def boost_point(sizing, corner, width_per_a, reference, share):
+    """Where the boost stops at a corner, as the CTRL (V) at which the transconductor carries DETECT_SHARE of its
+    locked current at tt, the load following the pump's reference by its share, and the boost's current (A) there,
+    with the copy's current in lock over its load."""
+    nfet, pfet = nfet_table(corner), pfet_table(corner)
+    locked = master_current(sizing, corners.named("tt"))
+    width = width_per_a * locked
+    load = DETECT_SHARE * share * locked
+    ctrl = bisect(lambda vgs: width * per_um(nfet, l=TRANSCONDUCTOR_L, vgs=vgs, vds=corner.vdd / 2) - load, 0.05, 1.9)
+    boost = device_current(pfet, reference["boost_p"], vgs=corner.vdd, vds=corner.vdd - ctrl)
+    margin = master_current(sizing, corner) / load
+    return {"boost_v": ctrl, "boost_a": boost, "detector_margin": margin}
+
+
+# the linear loop: pump into a series R-C to VSS with the transconductor's gate across it, the master's pole on
+# the VBP line, the ring, and the detector's sampling delay of half a FREF period
+
+def filter_impedance(s, resistance, capacitance, gate_f):
+    """CTRL's impedance to VSS: the series R-C with the gate capacitance across it."""
+    total = capacitance + gate_f
+    return (1 + s * resistance * capacitance) / (s * total * (1 + s * resistance * capacitance * gate_f / total))
+
+
+def loop_gain(omega, pump_a, resistance, capacitance, gate_f, pole_rad, gain_hz_v, fref_hz):
+    """L(j omega) = I_cp Z(s) K_V e^(-s / 2 FREF) / (s (1 + s / omega_b)), K_V in Hz per V of CTRL."""
     s = 1j * np.asarray(omega, float)
-    return pump_a * gain_hz_v * (1 + s * resistance * capacitance) / (s ** 2 * capacitance * (1 + s / buffer_rad))
+    return (pump_a * gain_hz_v * filter_impedance(s, resistance, capacitance, gate_f) / (s * (1 + s / pole_rad))
+            * np.exp(-s / (2 * fref_hz)))
 
 
-def crossover(pump_a, resistance, capacitance, buffer_rad, gain_hz_v):
+def phase_margin(omega, resistance, capacitance, gate_f, pole_rad, fref_hz):
+    """180 degrees plus the loop's phase at omega, summed term by term so that no wrap can hide a lag."""
+    total = capacitance + gate_f
+    lag = (math.atan(omega * resistance * capacitance) - math.atan(omega * resistance * capacitance * gate_f / total)
+           - math.atan(omega / pole_rad) - omega / (2 * fref_hz))
+    return math.degrees(lag)
+
+
+def crossover(pump_a, resistance, capacitance, gate_f, pole_rad, gain_hz_v, fref_hz):
     """Crossover (rad/s) and phase margin (degrees); |L| falls monotonically, so the crossover is bisected."""
     low, high = 1.0, 1e12
-    for _ in range(200):
+    for _ in range(CROSSOVER_ROUNDS):
         middle = math.sqrt(low * high)
-        if abs(loop_gain(middle, pump_a, resistance, capacitance, buffer_rad, gain_hz_v)) > 1:
+        if abs(loop_gain(middle, pump_a, resistance, capacitance, gate_f, pole_rad, gain_hz_v, fref_hz)) > 1:
             low = middle
         else:
             high = middle
     omega = math.sqrt(low * high)
-    phase = math.degrees(np.angle(loop_gain(omega, pump_a, resistance, capacitance, buffer_rad, gain_hz_v)))
-    return omega, 180.0 + phase
+    return omega, phase_margin(omega, resistance, capacitance, gate_f, pole_rad, fref_hz)
 
 
-def settle_time(pump_a, resistance, capacitance, buffer_rad, gain_hz_v, fref_hz):
+def settle_time(pump_a, resistance, capacitance, gate_f, pole_rad, gain_hz_v, fref_hz, driver_gain):
     """Time (s) until the frequency error stays inside LOCK_SHARE of FREF, from a phase error of one cycle with
     the pump fully on, which is how the slew leaves the loop when the ring first reaches FREF.
 
-    The states are the phase error, the filter capacitor's voltage and the buffer's output, and the linear loop's
-    response is summed from its eigenvalues at every sample time.
+    The states are the phase error, the sampling delay's first-order Pade state, CTRL, the filter capacitor and
+    VBP; the linear loop's response is summed from its eigenvalues at every sample time. gain_hz_v is the gain
+    from CTRL, driver_gain of it the share from CTRL to VBP.
     """
-    omega, _margin = crossover(pump_a, resistance, capacitance, buffer_rad, gain_hz_v)
-    pump = pump_a / (2 * math.pi)
-    system = np.array([[0.0, 0.0, -2 * math.pi * gain_hz_v],
-                       [pump / capacitance, 0.0, 0.0],
-                       [buffer_rad * pump * resistance, buffer_rad, -buffer_rad]])
+    omega, _margin = crossover(pump_a, resistance, capacitance, gate_f, pole_rad, gain_hz_v, fref_hz)
+    ring = gain_hz_v / driver_gain
+    delay = 1 / (2 * fref_hz)
+    detector = pump_a / (2 * math.pi)
+    system = np.array([
+        [0.0, 0.0, 0.0, 0.0, 2 * math.pi * ring],
+        [2 / delay, -2 / delay, 0.0, 0.0, 0.0],
+        [-detector / gate_f, 2 * detector / gate_f, -1 / (resistance * gate_f), 1 / (resistance * gate_f), 0.0],
+        [0.0, 0.0, 1 / (resistance * capacitance), -1 / (resistance * capacitance), 0.0],
+        [0.0, 0.0, -pole_rad * driver_gain, 0.0, -pole_rad]])
     values, vectors = np.linalg.eig(system)
-    weights = np.linalg.solve(vectors, np.array([2 * math.pi, 0.0, 0.0]))
+    weights = np.linalg.solve(vectors, np.array([2 * math.pi, 2 * math.pi, 0.0, 0.0, 0.0]))
     times = np.arange(1, STEPS_PER_PERIOD * SETTLE_PERIODS + 1) * (2 * math.pi / omega / STEPS_PER_PERIOD)
-    out = np.real((vectors[2] * weights) @ np.exp(np.outer(values, times)))
-    outside = np.nonzero(np.abs(gain_hz_v * out) > LOCK_SHARE * fref_hz)[0]
+    vbp = np.real((vectors[4] * weights) @ np.exp(np.outer(values, times)))
+    outside = np.nonzero(np.abs(ring * vbp) > LOCK_SHARE * fref_hz)[0]
     if len(outside) and outside[-1] >= len(times) - STEPS_PER_PERIOD:
         raise LoopError(f"the loop has not settled after {SETTLE_PERIODS} crossover periods")
     return float(times[outside[-1]]) if len(outside) else 0.0
 
 
-def slew_time(pump_a, resistance, capacitance, vdd, ctrl):
-    """Time (s) for the pump, fully on, to take the filter from VDD to its locked level."""
-    return max(capacitance * (vdd - ctrl - pump_a * resistance) / pump_a, 0.0)
+def slew_time(pump_a, resistance, capacitance, ctrl, boost_v, boost_a, line_f, vdd, vbp, master_a):
+    """Time (s) from CTRL at 0 V, with the master and every ring off: the boost and the pump lift the filter's
+    capacitor to where the boost stops, the pump alone takes it from there to its locked level, and the
+    transconductor pulls the line from VDD to VBP at the master's current."""
+    return (capacitance * boost_v / (boost_a + pump_a)
+            + max(capacitance * (ctrl - boost_v - pump_a * resistance) / pump_a, 0.0)
+            + line_f * (vdd - vbp) / master_a)
 
 
 def figures(design, plant, fref_hz, line_f=None):
     """A corner's loop figures. The plant holds the corner's shares of the nominal pump current, resistance and
-    capacitance, the loop's gain from the filter to frequency (Hz/V) and the driver's output conductance per A of
-    the pump current."""
+    capacitance, the loop's gain from CTRL to frequency (Hz/V), and the master's and the transconductor's
+    figures for a master ratio of one."""
     line = plant["line_f"] if line_f is None else line_f
+    ratio = design["master_ratio"]
     pump = design["pump_a"] * plant["pump_share"]
     resistance = design["resistance_ohm"] * plant["resistance_share"]
     capacitance = design["capacitance_f"] * plant["capacitance_share"]
-    sink = design["follower_ratio"] * pump
-    buffer_rad = design["follower_ratio"] * design["pump_a"] * plant["conductance_per_a"] / line
-    omega, margin = crossover(pump, resistance, capacitance, buffer_rad, plant["gain_hz_per_v"])
-
-    # the line falls at the sink's current until the follower takes it over
-    slew = max(slew_time(pump, resistance, capacitance, plant["vdd"], plant["ctrl_v"]),
-               line * (plant["vdd"] - plant["vbp_v"]) / sink)
-    settle = settle_time(pump, resistance, capacitance, buffer_rad, plant["gain_hz_per_v"], fref_hz)
+    gate = ratio * plant["gate_f"]
+    pole = ratio * plant["conductance_s"] / line
+    master = ratio * plant["master_a"]
+    omega, margin = crossover(pump, resistance, capacitance, gate, pole, plant["gain_hz_per_v"], fref_hz)
+    slew = slew_time(pump, resistance, capacitance, plant["ctrl_v"], plant["boost_v"],
+                     plant["boost_a"], line, plant["vdd"], plant["vbp_v"], master)
+    settle = settle_time(pump, resistance, capacitance, gate, pole, plant["gain_hz_per_v"], fref_hz,
+                         plant["driver_gain"])
     return {"gain_hz_per_v": plant["gain_hz_per_v"], "crossover_hz": omega / (2 * math.pi),
             "phase_margin_deg": margin, "reference_ratio": fref_hz * 2 * math.pi / omega,
-            "buffer_pole_hz": buffer_rad / (2 * math.pi), "pump_a": pump, "sink_a": sink, "line_f": line,
+            "pole_hz": pole / (2 * math.pi), "gate_pole_hz": (capacitance + gate) / (resistance * capacitance * gate)
+            / (2 * math.pi), "pump_a": pump, "master_a": master, "gate_f": gate, "line_f": line,
             "slew_us": slew * 1e6, "settle_us": settle * 1e6, "lock_us": (slew + settle) * 1e6}
 
 
@@ -309,40 +434,50 @@ def meets(row, goals):
 # sizing
 
 def size_loop(goals, plants, fref_hz):
-    """Pump current, filter and follower current that meet every target at every corner with the least follower
-    current, and among those the least lock time.
+    """The least master ratio whose pump and filter meet every target at every corner, and among those the least
+    lock time.
 
-    The crossover of the corner with the greatest loop gain is put at FREF / reference_ratio, and the zero and
-    the driver's pole on the line at the corner of least pole are searched as ratios of it. The follower's current
-    mirrors the pump's reference, so both follow the bias resistor from corner to corner.
+    For each master ratio, the crossover of the corner with the greatest loop gain is put at FREF over a searched
+    ratio of reference_ratio or more, and the filter's zero is searched as a ratio of it; the loop gain being
+    proportional to the pump, the pump follows from the crossover.
     """
     capacitance = goals["filter_cap_pf"] * 1e-12
-    target = 2 * math.pi * fref_hz / goals["reference_ratio"]
     best, nearest = None, None
-    for zero_ratio in ZERO_RATIOS:
-        resistance = zero_ratio / (target * capacitance)
-        for buffer_ratio in BUFFER_RATIOS:
-            # the follower's current that puts every corner's pole at the ratio, and the pump that then puts the
-            # greatest crossover on target, the loop gain being proportional to the pump
-            follower = buffer_ratio * target * max(plant["line_f"] / plant["conductance_per_a"]
-                                                   for plant in plants.values())
-            pump = 1 / max(abs(loop_gain(target, plant["pump_share"], resistance * plant["resistance_share"],
-                                         capacitance * plant["capacitance_share"],
-                                         follower * plant["conductance_per_a"] / plant["line_f"],
-                                         plant["gain_hz_per_v"]))
-                           for plant in plants.values())
-            design = {"pump_a": pump, "resistance_ohm": resistance, "capacitance_f": capacitance,
-                      "follower_ratio": follower / pump}
-            rows = {name: figures(design, plant, fref_hz) for name, plant in plants.items()}
-            worst = max(row["lock_us"] for row in rows.values())
-            missed = {name: meets(row, goals) for name, row in rows.items()}
-            entry = design | {"zero_ratio": zero_ratio, "buffer_ratio": buffer_ratio, "follower_a": follower,
-                              "corners": rows, "missed": missed, "worst_lock_us": worst}
-            if not any(missed.values()):
-                if best is None or (follower, worst) < (best["follower_a"], best["worst_lock_us"]):
-                    best = entry
-            elif nearest is None or worst < nearest["worst_lock_us"]:
-                nearest = entry
+    for ratio in MASTER_RATIOS:
+        for crossover_ratio in (value for value in CROSSOVER_RATIOS if value >= goals["reference_ratio"]):
+            target = 2 * math.pi * fref_hz / crossover_ratio
+            for zero_ratio in ZERO_RATIOS:
+                resistance = zero_ratio / (target * capacitance)
+                pump = 1 / max(abs(loop_gain(target, plant["pump_share"], resistance * plant["resistance_share"],
+                                             capacitance * plant["capacitance_share"], ratio * plant["gate_f"],
+                                             ratio * plant["conductance_s"] / plant["line_f"],
+                                             plant["gain_hz_per_v"], fref_hz))
+                               for plant in plants.values())
+                design = {"pump_a": pump, "resistance_ohm": resistance, "capacitance_f": capacitance,
+                          "master_ratio": ratio}
+                margins = {name: crossover(pump * plant["pump_share"], resistance * plant["resistance_share"],
+                                           capacitance * plant["capacitance_share"], ratio * plant["gate_f"],
+                                           ratio * plant["conductance_s"] / plant["line_f"], plant["gain_hz_per_v"],
+                                           fref_hz)[1] for name, plant in plants.items()}
+                if min(margins.values()) < goals["phase_margin_deg"]:
+                    if nearest is None or (nearest["worst_lock_us"] == math.inf
+                                           and min(margins.values()) > nearest["least_margin_deg"]):
+                        nearest = design | {"missed": {name: ["phase_margin_deg"] for name, margin in margins.items()
+                                                       if margin < goals["phase_margin_deg"]},
+                                            "worst_lock_us": math.inf, "least_margin_deg": min(margins.values())}
+                    continue
+                rows = {name: figures(design, plant, fref_hz) for name, plant in plants.items()}
+                worst = max(row["lock_us"] for row in rows.values())
+                missed = {name: meets(row, goals) for name, row in rows.items()}
+                entry = design | {"zero_ratio": zero_ratio, "crossover_ratio": crossover_ratio, "corners": rows,
+                                  "missed": missed, "worst_lock_us": worst}
+                if not any(missed.values()):
+                    if best is None or worst < best["worst_lock_us"]:
+                        best = entry
+                elif nearest is None or worst < nearest["worst_lock_us"]:
+                    nearest = entry | {"least_margin_deg": min(margins.values())}
+        if best is not None:
+            break
     return best, nearest
 
 
@@ -366,112 +501,58 @@ def reach(design, goals, plants, per_column, columns, fref_hz):
     return low
 
 
-def plants_for(sizing, rows, lines, resistor, lower, reference_um):
-    """Each corner's plant for a pump current, with the bias resistor that gives it at tt."""
+def plants_for(sizing, rows, lines, reference, width_per_a):
+    """Each corner's plant, with the pump's reference as sized for its current at tt."""
     nominal_filter = passive.resistor(20e3, FILTER_RES_WIDTH)
     nominal_cap = passive.capacitor(10e-12, FILTER_CAP_WIDTH)
     typical = corners.named("tt")
-    follower_um = None
+    pump_tt, _, _ = reference_point(reference, typical)
     found = {}
-    bias_tt = bias_current(lower, resistor, typical)
     for corner in corners.CORNERS:
-        vbp = sizing["vbp"][corner.name]["vbp_v"]
-        bias = bias_current(lower, resistor, corner)
-        if follower_um is None:
-            # the follower's width per A of its current at tt, at its gm/ID there
-            tt_vbp = sizing["vbp"]["tt"]["vbp_v"]
-            table = nfet_table(typical)
-            vgs = table.at_gm_id("vgs", FOLLOWER_GM_ID, w=FINGER_MAX, l=FOLLOWER_L, vds=typical.vdd - tt_vbp,
-                                 vsb=tt_vbp)
-            follower_um = 1 / per_um(table, l=FOLLOWER_L, vgs=vgs, vds=typical.vdd - tt_vbp, vsb=tt_vbp)
-        vgs, gm, gmb, gds = follower_point(corner, vbp, bias / (bias_tt * follower_um))
-        sink = sink_conductance(corner, vbp, reference_um * bias / bias_tt) * bias
-        width = bias_tt * follower_um
-        conductance = (gm + gmb + gds) * width + sink
-        found[corner.name] = {
-            "vco_gain_hz_per_v": vco_gain(sizing, corner, rows[corner.name]),
-            "buffer_gain": gm * width / conductance,
-            "pump_share": bias / bias_tt,
+        pump, voltages, drops = reference_point(reference, corner)
+        simulated, _, _ = reference_point(reference, corner, body_tc=False)
+        driver = driver_point(sizing, corner, width_per_a)
+        boost = boost_point(sizing, corner, width_per_a, reference, pump / pump_tt)
+        vco = vco_gain(sizing, corner, rows[corner.name])
+        found[corner.name] = driver | boost | {
+            "vco_gain_hz_per_v": vco,
+            "gain_hz_per_v": vco * driver["driver_gain"],
+            "pump_share": pump / pump_tt,
+            "simulated_share": simulated / pump_tt,
+            "reference_v": voltages, "switch_v": drops,
             "resistance_share": passive.resistance(nominal_filter, corner) / passive.resistance(nominal_filter,
                                                                                                 typical),
             "capacitance_share": passive.capacitance(nominal_cap, corner) / passive.capacitance(nominal_cap,
                                                                                                typical),
-            # per A of the follower's current at tt
-            "conductance_per_a": conductance / bias_tt,
-            "follower_width_per_a": follower_um,
-            "line_f": lines[corner.name], "vdd": corner.vdd, "vbp_v": vbp, "ctrl_v": vbp + vgs,
-            "bias_a": bias,
+            "line_f": lines[corner.name], "vdd": corner.vdd,
         }
-        found[corner.name]["gain_hz_per_v"] = (found[corner.name]["vco_gain_hz_per_v"]
-                                               * found[corner.name]["buffer_gain"])
     return found
 
 
-def source_devices(pump, lower, source_vgs):
-    """The bias source's devices for a current of pump (A), at tt."""
+def devices(sizing, design, reference, width_per_a):
+    """The sized devices of the pump's reference, the driver and the filter."""
+    ratio = design["master_ratio"]
+    bias = sizing["devices"]["bias_p"]
+    master = {"model": bias["model"], "w": round(bias["w"] * ratio, 2), "l": bias["l"], "nf": bias["nf"] * ratio}
+    current = ratio * master_current(sizing, corners.named("tt"))
     typical = corners.named("tt")
-    nfet = nfet_table(typical)
-    pfet = characterise.load(PFET, typical.process, typical.temp)
-    upper_vgs = nfet.at_gm_id("vgs", BIAS_UPPER_GM_ID, w=FINGER_MAX, l=BIAS_UPPER_L, vds=BIAS_P_VDS,
-                              vsb=source_vgs)
-    upper = pump / per_um(nfet, l=BIAS_UPPER_L, vgs=upper_vgs, vds=BIAS_P_VDS, vsb=source_vgs)
-    mirror_vsg = pfet.at_gm_id("vgs", BIAS_P_GM_ID, w=FINGER_MAX, l=BIAS_P_L, vds=BIAS_P_VDS)
-    mirror = pump / per_um(pfet, l=BIAS_P_L, vgs=mirror_vsg, vds=mirror_vsg)
-    return {
-        "source_lower_n": lower,
-        "source_upper_n": device(NFET, upper, BIAS_UPPER_L),
-        "source_p": device(PFET, mirror, BIAS_P_L),
-        "startup_p": device(PFET, MIN_W, STARTUP_P_L),
-        "startup_n": device(NFET, MIN_W, MIN_L),
-        "kick_n": device(NFET, MIN_W, MIN_L),
-    }
+    _pump, voltages, drops = reference_point(reference, typical)
+    ibn = voltages["reference_n"] + drops["switch_n"]
+    nfet, pfet = nfet_table(typical), pfet_table(typical)
+    transconductor = device(NFET, current * width_per_a, TRANSCONDUCTOR_L)
 
-
-def source_headroom(source, resistor, corner):
-    """Drain-source voltage (V) of the bias source's upper nfet at a corner: the pfet diode's drain less the
-    lower nfet's gate-source voltage."""
-    current = bias_current(source["source_lower_n"], resistor, corner)
-    pfet = characterise.load(PFET, corner.process, corner.temp)
-    mirror = source["source_p"]
-    vsg = gate_voltage(lambda v: device_current(pfet, mirror, vgs=v, vds=v) / mirror["w"], current / mirror["w"])
-    return corner.vdd - vsg - current * passive.resistance(resistor, corner)
-
-
-def compensation(source, resistor):
-    """The MIM capacitor on BX that puts the bias source's inner loop, MB1's transconductance into BX and MB2
-    following BX onto BY, at its unity gain COMP_RATIO times below the pole on BY, at the corner that needs the
-    most: C = COMP_RATIO gm1 a / omega_BY, with a = gm2 / (gm2 + gmb2 + 1/RB) and omega_BY = (gm2 + gmb2 + 1/RB)
-    / cgg1."""
-    lower, upper = source["source_lower_n"], source["source_upper_n"]
-    needed = 0.0
-    for corner in corners.CORNERS:
-        table = nfet_table(corner)
-        current = bias_current(lower, resistor, corner)
-        conductance = 1 / passive.resistance(resistor, corner)
-        lower_vgs = current / conductance
-        point = {"vgs": lower_vgs, "vds": min(2 * lower_vgs, VDS_MAX)}
-        gm1, cgg1 = (device_quantity(table, lower, name, **point) for name in ("gm", "cgg"))
-        upper_vgs = gate_voltage(lambda v: device_current(table, upper, vgs=v, vds=BIAS_P_VDS, vsb=lower_vgs)
-                                 / upper["w"], current / upper["w"])
-        gm2, gmb2 = (device_quantity(table, upper, name, vgs=upper_vgs, vds=BIAS_P_VDS, vsb=lower_vgs)
-                     for name in ("gm", "gmbs"))
-        follower = gm2 + gmb2 + conductance
-        needed = max(needed, COMP_RATIO * gm1 * (gm2 / follower) * cgg1 / follower)
-    return passive.capacitor(needed, COMP_CAP_WIDTH)
-
-
-def devices(design, reference_um, resistor, plants, source):
-    """The sized devices of the pump's bias, the driver and the filter."""
-    pump = design["pump_a"]
-    follower = design["follower_ratio"] * pump
-    return source | {
-        "bias_resistor": resistor,
-        "source_capacitor": compensation(source, resistor),
-        "reference_n": device(NFET, pump / reference_um, PUMP_N_L),
-        "switch_n": device(NFET, switch_width(pump), MIN_L),
-        "follower_n": device(NFET, follower * plants["tt"]["follower_width_per_a"], FOLLOWER_L),
-        "sink_n": device(NFET, follower / reference_um, PUMP_N_L),
-        "sink_switch_n": device(NFET, switch_width(follower), MIN_L),
+    # the detector: a copy of the transconductor at DETECTOR_A in lock, its pfet mirror, and its load
+    copies = max(1, round(current / DETECTOR_A))
+    sensed = current / copies
+    vsg = pfet.at_gm_id("vgs", PUMP_P_GM_ID, w=FINGER_MAX, l=PUMP_P_L, vds=typical.vdd / 2)
+    mirror = device(PFET, sensed / per_um(pfet, l=PUMP_P_L, vgs=vsg, vds=vsg), PUMP_P_L)
+    return reference | {
+        "master_p": master,
+        "transconductor_n": transconductor,
+        "detector_n": device(NFET, current * width_per_a / copies, TRANSCONDUCTOR_L),
+        "detector_p": mirror,
+        "load_n": device(NFET, DETECT_SHARE * sensed / per_um(nfet, l=PUMP_N_L, vgs=ibn, vds=typical.vdd / 2),
+                         PUMP_N_L),
         "filter_resistor": passive.resistor(design["resistance_ohm"], FILTER_RES_WIDTH),
         "filter_capacitor": passive.capacitor(design["capacitance_f"], FILTER_CAP_WIDTH),
     }
@@ -488,19 +569,22 @@ def loop(sizing, prediction=PREDICTION, grid=GRID):
     columns = sizing["targets"]["columns"]
     fref_hz = sizing["targets"]["f_zero_mhz"] * 1e6
     lines = {name: columns * value for name, value in per_column.items()}
-    typical = corners.named("tt")
-    ctrl_tt = typical.vdd - CTRL_HEADROOM_V
+    width_per_a = transconductor_width_per_a(sizing)
+    ctrl_tt = driver_point(sizing, corners.named("tt"), width_per_a)["ctrl_v"]
 
-    # the pump current sets its bias resistor, whose current at each corner sets the pump's and the sink's
+    # the pump current sets its reference resistor, whose current at each corner sets the pump's
     pump = INITIAL_PUMP_A
-    reference_vgs, reference_um = reference_density(ctrl_tt)
     for _ in range(BIAS_ROUNDS):
-        lower, resistor, source_vgs = bias_source(pump)
-        plants = plants_for(sizing, rows, lines, resistor, lower, reference_um)
+        reference = reference_devices(pump, ctrl_tt)
+        plants = plants_for(sizing, rows, lines, reference, width_per_a)
         best, nearest = size_loop(goals, plants, fref_hz)
         if best is None:
             misses = sorted({key for keys in nearest["missed"].values() for key in keys})
-            raise LoopError(f"no pump, filter and follower meet loop.{misses[0]} at every corner with "
+            if nearest["worst_lock_us"] == math.inf:
+                raise LoopError(f"no master ratio up to {MASTER_RATIOS[-1]} gives the loop "
+                                f"{goals['phase_margin_deg']:g} degrees of phase margin at every corner; at best "
+                                f"{nearest['least_margin_deg']:.1f} degrees")
+            raise LoopError(f"no master, pump and filter meet loop.{misses[0]} at every corner with "
                             f"{goals['filter_cap_pf']:g} pF; at best the slowest lock is "
                             f"{nearest['worst_lock_us']:.2f} us")
         converged = math.isclose(best["pump_a"], pump, rel_tol=BIAS_TOLERANCE)
@@ -508,15 +592,40 @@ def loop(sizing, prediction=PREDICTION, grid=GRID):
         if converged:
             break
     else:
-        raise LoopError(f"the pump current and its bias resistor did not agree within {BIAS_TOLERANCE:g} after "
+        raise LoopError(f"the pump current and its reference did not agree within {BIAS_TOLERANCE:g} after "
                         f"{BIAS_ROUNDS} rounds")
-    source = source_devices(best["pump_a"], lower, source_vgs)
+
+    low = {name: plant["room_v"] for name, plant in plants.items() if plant["room_v"] < ROOM_V}
+    if low:
+        name = min(low, key=low.get)
+        raise LoopError(f"the transconductor has {low[name]:.3f} V of room at {name} with the supply "
+                        f"{SUPPLY_DROP_V * 1e3:.0f} mV low, less than {ROOM_V:g} V; VBP there is "
+                        f"{plants[name]['vbp_v']:.3f} V")
+    tight = {name: min(plant["reference_v"].values()) for name, plant in plants.items()
+             if min(plant["reference_v"].values()) < REFERENCE_ROOM_V}
+    if tight:
+        name = min(tight, key=tight.get)
+        raise LoopError(f"a device of the pump's reference has {tight[name]:.3f} V across it at {name}, less than "
+                        f"{REFERENCE_ROOM_V:g} V")
+
+    weak = {name: plant["detector_margin"] for name, plant in plants.items()
+            if plant["detector_margin"] < DETECTOR_MARGIN}
+    if weak:
+        name = min(weak, key=weak.get)
+        raise LoopError(f"the boost's detector carries {weak[name]:.2f} times its load in lock at {name}, less than "
+                        f"{DETECTOR_MARGIN:g}, so the boost may stay on")
+
     for name, row in best["corners"].items():
-        row |= {key: plants[name][key] for key in ("vco_gain_hz_per_v", "buffer_gain", "ctrl_v", "vbp_v")}
-        row["source_headroom_v"] = source_headroom(source, resistor, corners.named(name))
+        plant = plants[name]
+        row |= {key: plant[key] for key in ("vco_gain_hz_per_v", "driver_gain", "ctrl_v", "vbp_v", "room_v",
+                                            "reference_v", "switch_v", "boost_v", "boost_a", "detector_margin")}
+        row["simulated_pump_a"] = best["pump_a"] * plant["simulated_share"]
+        row["reference_sim_ohm"] = passive.resistance(reference["bias_resistor"], corners.named(name), body_tc=False)
+        row["step_mv"] = plant["step_v"] * 1e3
+        row["step_mhz"] = plant["step_v"] * plant["vco_gain_hz_per_v"] / 1e6
     best |= {"columns": columns, "line_f": max(lines.values()), "fref_hz": fref_hz, "plants": plants,
              "most_columns": reach(best, goals, plants, per_column, columns, fref_hz),
-             "devices": devices(best, reference_um, resistor, plants, source)}
+             "devices": devices(sizing, best, reference, width_per_a)}
     return best
 
 
@@ -527,9 +636,10 @@ def format_table(result, goals):
     lines = [f"FREF {result['fref_hz'] / 1e6:.3f} MHz, {result['columns']} columns on VBP, up to "
              f"{result['line_f'] * 1e12:.1f} pF",
              f"pump {result['pump_a'] * 1e6:.3f} uA at tt, filter {result['resistance_ohm'] / 1e3:.2f} kohm in series "
-             f"with {result['capacitance_f'] * 1e12:.2f} pF to VDD, follower {result['follower_a'] * 1e6:.1f} uA at tt",
-             f"zero at 1/{result['zero_ratio']:g} and the follower's pole at {result['buffer_ratio']:g} times the "
-             f"fastest corner's crossover or more",
+             f"with {result['capacitance_f'] * 1e12:.2f} pF to VSS, master {result['master_ratio']} times the column's "
+             f"bias device",
+             f"crossover at FREF/{result['crossover_ratio']:g} at the corner of greatest loop gain, zero at "
+             f"1/{result['zero_ratio']:g} of it",
              "",
              "device              model                         w (um)   l (um)   nf/mult"]
     for role, entry in parts.items():
@@ -537,18 +647,23 @@ def format_table(result, goals):
             count = entry.get("nf", entry.get("mult"))
             lines.append(f"{role:<20}{entry['model']:<30}{entry['w']:>7.2f}{entry['l']:>9.2f}{count:>9}")
     lines += ["",
-              f"{'corner':<12}{'line pF':>8}{'KV MHz/V':>10}{'A':>6}{'pump uA':>9}{'CTRL V':>8}{'fc MHz':>8}"
-              f"{'FREF/fc':>9}{'PM deg':>8}{'pole MHz':>10}{'slew us':>9}{'settle us':>10}{'lock us':>9}{'room V':>8}"]
+              f"{'corner':<12}{'line pF':>8}{'KV MHz/V':>10}{'A':>6}{'pump uA':>9}{'CTRL V':>8}{'VBP V':>7}"
+              f"{'room V':>8}{'fc MHz':>8}{'FREF/fc':>9}{'PM deg':>8}{'pole MHz':>10}{'gate MHz':>10}{'slew us':>9}"
+              f"{'settle us':>10}{'lock us':>9}{'step mV':>9}{'ref V':>7}"]
     for name, row in result["corners"].items():
         lines.append(f"{name:<12}{row['line_f'] * 1e12:>8.2f}{row['vco_gain_hz_per_v'] / 1e6:>10.1f}"
-                     f"{row['buffer_gain']:>6.3f}{row['pump_a'] * 1e6:>9.3f}{row['ctrl_v']:>8.3f}"
-                     f"{row['crossover_hz'] / 1e6:>8.3f}{row['reference_ratio']:>9.2f}{row['phase_margin_deg']:>8.1f}"
-                     f"{row['buffer_pole_hz'] / 1e6:>10.3f}{row['slew_us']:>9.3f}{row['settle_us']:>10.3f}"
-                     f"{row['lock_us']:>9.3f}{row['source_headroom_v']:>8.3f}")
+                     f"{row['driver_gain']:>6.2f}{row['pump_a'] * 1e6:>9.3f}{row['ctrl_v']:>8.3f}{row['vbp_v']:>7.3f}"
+                     f"{row['room_v']:>8.3f}{row['crossover_hz'] / 1e6:>8.3f}{row['reference_ratio']:>9.2f}"
+                     f"{row['phase_margin_deg']:>8.1f}{row['pole_hz'] / 1e6:>10.3f}{row['gate_pole_hz'] / 1e6:>10.3f}"
+                     f"{row['slew_us']:>9.3f}{row['settle_us']:>10.3f}{row['lock_us']:>9.3f}{row['step_mv']:>9.3f}"
+                     f"{min(row['reference_v'].values()):>7.3f}")
     allowed = goals["lock_time_us"] / (1 + goals["lock_margin"])
     lines += ["", f"slowest lock {result['worst_lock_us']:.3f} us against {allowed:.3f} us "
-              f"({goals['lock_time_us']:g} us with margin {goals['lock_margin']:g})",
-              "room is the drain-source voltage of the bias source's upper nfet",
+              f"({goals['lock_time_us']:g} us with margin {goals['lock_margin']:g}), slew from CTRL at 0 V included",
+              f"A is VBP's move per volt of CTRL; room is the transconductor's drain-source voltage above its VDSAT "
+              f"with the supply {SUPPLY_DROP_V * 1e3:.0f} mV low",
+              f"step is what a {SUPPLY_DROP_V * 1e3:.0f} mV supply step leaves on VDD less VBP before the loop acts; "
+              "ref is the least drain-source voltage of the pump's reference",
               f"the loop meets its targets up to {result['most_columns']} columns"
               + (" or more" if result["most_columns"] >= MOST_COLUMNS else ""), ""]
     return "\n".join(lines)

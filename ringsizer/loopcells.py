@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from ringsizer import BUILD, ROOT, aside, characterise, corners, emit, kit, loop
-from ringsizer.loop import CTRL_HEADROOM_V, FINGER_MAX, PUMP_N_GM_ID, PUMP_N_L, SWITCH_DROP_V, device, per_um
+from ringsizer.loop import FINGER_MAX, PUMP_N_L, PUMP_P_GM_ID, PUMP_P_L, SWITCH_DROP_V, device, per_um
 from ringsizer.kit import MIN_L, MIN_W, NFET, PFET
 from ringsizer.waves import falling_crossings, mean_between, rising_crossings
 
@@ -27,9 +27,10 @@ CHECK_CORNERS = ("tt", "ss_hot", "ff_cold", "sf_hot", "fs_hot", "sf_cold", "fs_c
 VOSC_RANGE = (0.77, 1.14)
 SHIFTER_MHZ = (10.0, 70.0)
 FREF_MHZ = 30.0
-PUMP_UA = 7.8
-# the filter's levels below VDD at which the pump's currents are checked, about those that the follower needs
-CTRL_HEADROOMS = (0.65, 0.55, 0.45)
+PUMP_UA = 1.5
+# the filter's level in lock, about the transconductor's gate voltage, and the levels at which the pump is checked
+CTRL_V = 0.8
+CTRL_LEVELS = (0.65, 0.8, 0.95)
 
 # level shifter: the input nfet sinks this many times the current of one series pfet held on at the lowest VOSC
 SHIFTER_RATIO = 2.0
@@ -39,10 +40,6 @@ SERIES_L = 0.3
 # detector: the reset path's inverters are long, to hold both outputs high for a while at zero phase error
 DELAY_STAGES = 4
 DELAY_L = 0.5
-
-# pump: the pfet mirror in moderate inversion; the nfet mirror and the switches' drop are the loop stage's
-PUMP_P_L = 1.0
-PUMP_P_GM_ID = 10.0
 
 # limits of the check
 DUTY_LIMITS_PCT = (45.0, 55.0)
@@ -104,9 +101,9 @@ def detector_sizes():
     }
 
 
-def pump_sizes(current_ua=PUMP_UA, corner="tt"):
-    """Pump devices from its current: the mirrors at their gm/ID at the given corner, the switches for their drop at
-    the weakest corner."""
+def pump_sizes(current_ua=PUMP_UA, corner="tt", ctrl_v=CTRL_V):
+    """Pump devices from its current: the mirrors at their gm/ID at the given corner with CTRL at ctrl_v, the
+    switches for their drop at the weakest corner."""
     current = current_ua * 1e-6
     if not current > 0:
         raise LoopCellsError(f"the pump current must be positive, not {current_ua!r} uA")
@@ -115,35 +112,26 @@ def pump_sizes(current_ua=PUMP_UA, corner="tt"):
     pfet = characterise.load(PFET, corner.process, corner.temp)
 
     # nfet mirror as the loop stage sizes it, the sink trimmed to match its diode at the filter's level
-    center = corner.vdd - CTRL_HEADROOM_V
-    vgs_n, density = loop.reference_density(center, corner.name)
+    vgs_n, density = loop.reference_density(ctrl_v, corner.name)
     reference_n = current / density
-    sink_n = current / per_um(nfet, l=PUMP_N_L, vgs=vgs_n, vds=center)
+    sink_n = current / per_um(nfet, l=PUMP_N_L, vgs=vgs_n, vds=ctrl_v)
 
     # pfet mirror, the source trimmed to match its diode there
-    vsd = CTRL_HEADROOM_V
+    vsd = corner.vdd - ctrl_v
     vsg_p = pfet.at_gm_id("vgs", PUMP_P_GM_ID, w=FINGER_MAX, l=PUMP_P_L, vds=vsd)
     reference_p = current / per_um(pfet, l=PUMP_P_L, vgs=vsg_p, vds=vsg_p)
     source_p = current / per_um(pfet, l=PUMP_P_L, vgs=vsg_p, vds=vsd)
-
-    # switches at ss_hot, the lowest supply of the check
-    weakest = corners.named("ss_hot")
-    switch_n = current / per_um(characterise.load(NFET, weakest.process, weakest.temp), l=MIN_L,
-                                vgs=weakest.vdd, vds=SWITCH_DROP_V)
-    switch_p = current / per_um(characterise.load(PFET, weakest.process, weakest.temp), l=MIN_L,
-                                vgs=weakest.vdd, vds=SWITCH_DROP_V)
     return {
         "reference_n": device(NFET, reference_n, PUMP_N_L),
         "sink_n": device(NFET, sink_n, PUMP_N_L),
         "reference_p": device(PFET, reference_p, PUMP_P_L),
         "source_p": device(PFET, source_p, PUMP_P_L),
-        "switch_n": device(NFET, switch_n, MIN_L),
-        "switch_p": device(PFET, switch_p, MIN_L),
-    }
+    } | loop.switch_widths(current)
 
 
-def sizes(current_ua=PUMP_UA):
-    return {"level_shifter": shifter_sizes(), "pfd": detector_sizes(), "charge_pump": pump_sizes(current_ua)}
+def sizes(current_ua=PUMP_UA, ctrl_v=CTRL_V):
+    return {"level_shifter": shifter_sizes(), "pfd": detector_sizes(),
+            "charge_pump": pump_sizes(current_ua, ctrl_v=ctrl_v)}
 
 
 # cells: name, role, gate, drain, source, body
@@ -172,11 +160,11 @@ PUMP = [
     ("MPR", "reference_p", "PB", "PB", "PR", "VDD"),
     ("MPRS", "switch_p", "VSS", "PR", "VDD", "VDD"),
     ("MNK", "sink_n", "IBN", "CTRL", "NS", "VSS"),
-    ("MNS", "switch_n", "UP", "NS", "VSS", "VSS"),
+    ("MNS", "switch_n", "DN", "NS", "VSS", "VSS"),
     ("MPK", "source_p", "PB", "CTRL", "PS", "VDD"),
-    ("MPS", "switch_p", "DNB", "PS", "VDD", "VDD"),
+    ("MPS", "switch_p", "UPB", "PS", "VDD", "VDD"),
 ]
-PUMP_PINS = [("UP", "in"), ("DNB", "in"), ("IBN", "in"), ("CTRL", "inout"), ("VDD", "inout"), ("VSS", "inout")]
+PUMP_PINS = [("UPB", "in"), ("DN", "in"), ("IBN", "in"), ("CTRL", "inout"), ("VDD", "inout"), ("VSS", "inout")]
 
 DETECTOR_PINS = [("REF", "in"), ("FB", "in"), ("UP", "out"), ("UPB", "out"), ("DN", "out"), ("DNB", "out"),
                  ("VDD", "inout"), ("VSS", "inout")]
@@ -260,7 +248,7 @@ def shape(pins):
 TITLES = {
     "level_shifter": "ring swing to VDD, cross-coupled pfets with series pfets on the inputs, output inverters",
     "pfd": "three-state detector, two NAND flip-flops cleared through a delay chain",
-    "charge_pump": "source-switched pump, UP sinks from CTRL and DN sources into it, bias current into IBN",
+    "charge_pump": "source-switched pump, UP sources into CTRL and DN sinks from it, bias current into IBN",
 }
 
 
@@ -379,15 +367,15 @@ def mismatch_pct(up, down):
 
 
 def pump_figures(columns, schedule):
-    """Up and down currents (uA, positive when UP sinks and DN sources) at each CTRL, their mismatch, and the
+    """Up and down currents (uA, positive when UP sources and DN sinks) at each CTRL, their mismatch, and the
     charge of the zero-error cycles (fC)."""
     time = columns["time"]
-    # i(vctrl) flows into CTRL from the bench's source, so it is negative while the pump sinks
+    # i(vctrl) flows into CTRL from the bench's source, so it is positive while the pump sources
     into_ctrl = columns["i(vctrl)"]
     rows = []
     for level, (up_window, down_window) in schedule["levels"]:
-        up = -1e6 * mean_current(time, into_ctrl, *up_window)
-        down = 1e6 * mean_current(time, into_ctrl, *down_window)
+        up = 1e6 * mean_current(time, into_ctrl, *up_window)
+        down = -1e6 * mean_current(time, into_ctrl, *down_window)
         rows.append({"ctrl_v": level, "up_ua": up, "dn_ua": down, "mismatch_pct": mismatch_pct(up, down)})
 
     # net charge of each zero-error cycle, and the largest swing of the running charge inside it
@@ -411,7 +399,7 @@ SHIFTER_CASES = tuple((vosc, frequency) for vosc in VOSC_RANGE for frequency in 
 DETECTOR_CASES = (0.0, PHASE_STEP_NS * 1e-9, -PHASE_STEP_NS * 1e-9)
 SHIFTER_VECTORS = ("v(inp)", "v(inn)", "v(out)", "v(outb)")
 DETECTOR_VECTORS = ("v(ref)", "v(fb)", "v(up)", "v(upb)", "v(dn)", "v(dnb)")
-PUMP_VECTORS = ("v(ctrl)", "v(up)", "v(dnb)", "i(vctrl)")
+PUMP_VECTORS = ("v(ctrl)", "v(upb)", "v(dn)", "i(vctrl)")
 
 
 @dataclass(frozen=True)
@@ -481,15 +469,15 @@ def detector_deck(corner, library, netlist, cases=DETECTOR_CASES):
 
 def pump_schedule(vdd=1.8):
     """Times of the pump bench: each CTRL level with UP on, then DN on, then zero-error cycles at the filter's
-    locked level at tt's headroom."""
+    locked level."""
     level_s, on_s, settle_s = 200e-9, 60e-9, 40e-9
     levels = []
-    for index, headroom in enumerate(CTRL_HEADROOMS):
+    for index, level in enumerate(CTRL_LEVELS):
         begin = index * level_s + 20e-9
-        levels.append((round(vdd - headroom, 6), ((begin + settle_s, begin + on_s),
+        levels.append((level, ((begin + settle_s, begin + on_s),
                                                   (begin + on_s + settle_s, begin + 2 * on_s))))
     period = 1e-6 / FREF_MHZ
-    first = len(CTRL_HEADROOMS) * level_s + period
+    first = len(CTRL_LEVELS) * level_s + period
     starts = [first + k * period for k in range(3)]
     cycles = [(start - 2e-9, start - 2e-9 + period) for start in starts[1:]]
     return {"levels": levels, "level_s": level_s, "on_s": on_s, "pulses": starts, "period": period,
@@ -516,15 +504,18 @@ def pump_deck(corner, library, netlist, current_ua):
         up += [(begin, 0), (begin + edge, vdd), (begin + on, vdd), (begin + on + edge, 0)]
         dnb += [(begin + on, vdd), (begin + on + edge, 0), (begin + 2 * on, 0), (begin + 2 * on + edge, vdd)]
     last = len(levels) * schedule["level_s"]
-    ctrl += [(last, levels[-1]), (last + edge, vdd - CTRL_HEADROOM_V)]
+    ctrl += [(last, levels[-1]), (last + edge, CTRL_V)]
     for start in schedule["pulses"]:
         end = start + edge + PUMP_PULSE_S
         up += [(start, 0), (start + edge, vdd), (end, vdd), (end + edge, 0)]
         dnb += [(start, vdd), (start + edge, 0), (end, 0), (end + edge, vdd)]
+    # the pump takes UP low and DN high
+    upb = [(time, vdd - value) for time, value in up]
+    dn = [(time, vdd - value) for time, value in dnb]
     text = header(f"charge pump at {corner.name} on {current_ua:g} uA", corner, library, netlist)
-    text += (f"VCTRL CTRL 0 PWL({pwl(ctrl)})\nVUP UP 0 PWL({pwl(up)})\nVDNB DNB 0 PWL({pwl(dnb)})\n"
+    text += (f"VCTRL CTRL 0 PWL({pwl(ctrl)})\nVUPB UPB 0 PWL({pwl(upb)})\nVDN DN 0 PWL({pwl(dn)})\n"
              f"IBIAS VDD IBN {current_ua:g}u\n"
-             "XDUT UP DNB IBN CTRL VDD VSS charge_pump\n")
+             "XDUT UPB DN IBN CTRL VDD VSS charge_pump\n")
     return text + footer(100e-12, schedule["stop"], PUMP_VECTORS)
 
 
@@ -665,7 +656,7 @@ def report(found, results, current_ua):
             cells.append(f"{row['up_ua']:.2f} / {row['dn_ua']:.2f} ({row['mismatch_pct']:+.1f} %)")
         rows.append(cells + [figure(result["charge_fc"], 2), figure(result["swing_fc"], 2), mark])
     if rows:
-        heads = ["corner"] + [f"up / down at VDD - {headroom:g} V (uA)" for headroom in CTRL_HEADROOMS]
+        heads = ["corner"] + [f"up / down at CTRL = {level:g} V (uA)" for level in CTRL_LEVELS]
         heads += ["zero-error charge (fC)", "largest running charge (fC)", "verdict"]
         parts.append(table(f"Charge pump at {current_ua:g} uA", heads, rows))
     cpu = sum(cpu for _figures, cpu in results)

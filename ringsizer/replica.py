@@ -4,7 +4,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from ringsizer import BUILD, aside, emit, kit, lock, loop, loopcells
+from ringsizer import BUILD, aside, emit, kit, lock, loop, loopcells, supplystep
 
 FOLDER = BUILD / "replica"
 TOP = "cco_replica"
@@ -29,71 +29,67 @@ def loop_devices(table):
     try:
         found = table["devices"]
         pump_ua = table["pump_a"] * 1e6
+        ctrl_v = table["corners"]["tt"]["ctrl_v"]
     except (KeyError, TypeError) as error:
-        raise ReplicaError(f"the loop table has no devices or pump current ({error!r}); run 'ringsizer loop' "
-                           "again") from None
-    return found, pump_ua
+        raise ReplicaError(f"the loop table has no devices, pump current or CTRL at tt ({error!r}); run "
+                           "'ringsizer loop' again") from None
+    return found, pump_ua, ctrl_v
 
 
-# (name, role, gate, drain, source, body) of the bias source, its start-up and the VBP driver
-BIAS = [
-    ("MB1", "source_lower_n", "BY", "BX", "VSS", "VSS"),
-    ("MB2", "source_upper_n", "BX", "BP", "BY", "VSS"),
-    ("MB3", "source_p", "BP", "BP", "VDDR", "VDDR"),
-    ("MB4", "source_p", "BP", "BX", "VDDR", "VDDR"),
-    ("MB5", "source_p", "BP", "IBN", "VDDR", "VDDR"),
-    ("MSP", "startup_p", "BX", "SU", "VDDR", "VDDR"),
-    ("MSN", "startup_n", "BX", "SU", "VSS", "VSS"),
-    ("MK", "kick_n", "SU", "BP", "VSS", "VSS"),
-]
+# (name, role, gate, drain, source, body) of the VBP master, its transconductor, and the boost with its detector,
+# a copy of the transconductor mirrored onto a load from the pump's reference
 DRIVER = [
-    ("MF", "follower_n", "CTRL", "VDDR", "VBP", "VSS"),
-    ("MSK", "sink_n", "IBN", "VBP", "SK", "VSS"),
-    ("MSW", "sink_switch_n", "VDDR", "SK", "VSS", "VSS"),
+    ("MM", "master_p", "VBP", "VBP", "VDDR", "VDDR"),
+    ("MT", "transconductor_n", "CTRL", "VBP", "VSS", "VSS"),
+    ("MDN", "detector_n", "CTRL", "DP", "VSS", "VSS"),
+    ("MDP", "detector_p", "DP", "DP", "VDDR", "VDDR"),
+    ("MDM", "detector_p", "DP", "DET", "VDDR", "VDDR"),
+    ("MDL", "load_n", "IBN", "DET", "VSS", "VSS"),
+    ("MBST", "boost_p", "DET", "FLT", "VDDR", "VDDR"),
 ]
 
 
 def schematic(devices, stages):
     labels = itertools.count(1)
     lines = emit.page() + emit.pins_column(PINS)
-    lines.append(emit.text(-600, -460, "replica of the column at zero input, locked to FREF; the follower drives "
+    lines.append(emit.text(-600, -460, "replica of the column at zero input, locked to FREF; the master diode drives "
                                        "the array's VBP line"))
 
     # the column's own cell, its supply VOSC left without input
     nets = {"VDDC": "VDDR", "VSS": "VSS", "VBP": "VBP", "IIN": "VOSC"} | {name: name for name in emit.phases(stages)}
     lines.append(emit.instance("cco_column.sym", -200, 200, "xcolumn", emit.column_shape(stages), nets, labels))
 
-    # shifter, detector and pump
+    # shifter, detector and pump, UP sourcing into CTRL
     supplies = {"VDD": "VDDR", "VSS": "VSS"}
     cells = [
         ("level_shifter", "xshift", {"INP": "P0", "INN": "N0", "OUT": "FB", "OUTB": "FBB"}),
         ("pfd", "xpfd", {"REF": "FREF", "FB": "FB", "UP": "UP", "UPB": "UPB", "DN": "DN", "DNB": "DNB"}),
-        ("charge_pump", "xpump", {"UP": "UP", "DNB": "DNB", "IBN": "IBN", "CTRL": "CTRL"}),
+        ("charge_pump", "xpump", {"UPB": "UPB", "DN": "DN", "IBN": "IBN", "CTRL": "CTRL"}),
     ]
     for index, (cell, name, cell_nets) in enumerate(cells):
         shape = loopcells.shape(loopcells.CELL_PINS[cell])
         lines.append(emit.instance(f"{cell}.sym", 300 + 400 * index, -200, name, shape, cell_nets | supplies,
                                    labels))
 
-    # bias source, start-up and driver
-    for index, (name, role, gate, drain, source, body) in enumerate(BIAS + DRIVER):
-        lines.append(emit.fet(300 + 260 * (index % 6), 200 + 220 * (index // 6), name, devices[role], gate, drain,
-                              source, body, labels))
-    lines.append(emit.resistor(300, 700, "RB", devices["bias_resistor"], "BY", "VSS", "VSS", labels))
+    # master, transconductor, detector and boost
+    for index, (name, role, gate, drain, source, body) in enumerate(DRIVER):
+        lines.append(emit.fet(300 + 260 * index, 200, name, devices[role], gate, drain, source, body, labels))
+
+    # the pump's reference resistor and the filter returned to VSS
+    lines.append(emit.resistor(300, 700, "RB", devices["bias_resistor"], "VDDR", "IBN", "VSS", labels))
     lines.append(emit.resistor(560, 700, "RF", devices["filter_resistor"], "CTRL", "FLT", "VSS", labels))
-    lines.append(emit.capacitor(820, 700, "CF", devices["filter_capacitor"], "FLT", "VDDR", labels))
-    lines.append(emit.capacitor(1080, 700, "CB", devices["source_capacitor"], "BX", "VSS", labels))
+    lines.append(emit.capacitor(820, 700, "CF", devices["filter_capacitor"], "FLT", "VSS", labels))
     return "".join(lines)
 
 
 def views(sizing, table, folder):
     """The replica's schematic with every cell that it instantiates, its symbol and both netlists."""
-    devices, pump_ua = loop_devices(table)
+    devices, pump_ua, ctrl_v = loop_devices(table)
     rcfile = kit.xschemrc()
     emit.check_symbols({role: entry for role, entry in devices.items() if isinstance(entry, dict)}, rcfile)
     folder = Path(folder)
     written = emit.views(sizing, folder, home=FOLDER)
-    written += loopcells.views(loopcells.sizes(pump_ua), folder, home=FOLDER)
+    written += loopcells.views(loopcells.sizes(pump_ua, ctrl_v), folder, home=FOLDER)
     stages = sizing["stages"]
     for path, content in ((folder / f"{TOP}.sch", schematic(devices, stages)),
                           (folder / f"{TOP}.sym", emit.symbol(PINS, emit.outline(["FREF"], ["VBP"], ["VDDR"],
@@ -110,9 +106,10 @@ def run(sizing):
     grid = read_json(GRID, "grid table")
     with aside.folder(FOLDER) as folder:
         written = views(sizing, table, folder)
-        deck = folder / "lock.sp"
-        deck.write_text(lock.deck(sizing, table, grid))
-        written.append(deck)
+        for name, text in (("lock.sp", lock.deck(sizing, table, grid)),
+                           ("supply_step.sp", supplystep.deck(sizing, table, grid))):
+            (folder / name).write_text(text)
+            written.append(folder / name)
     return [FOLDER / path.relative_to(folder) for path in written]
 
 

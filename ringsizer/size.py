@@ -34,6 +34,9 @@ BENCH_MARGIN = 0.1
 # the bias source, kept saturated with the supply 100 mV low, and its share of the supply-step row
 SUPPLY_DROP = 0.1
 HEADROOM_V = 0.1
+# VBP is the drain of the loop's transconductor, which needs this much of it at every corner to stay saturated
+# with the supply 100 mV low
+VBP_MIN_V = 0.35
 SUPPLY_STEP_PCT = 2.0
 SUPPLY_STEP_SHARE = 0.25
 
@@ -294,11 +297,13 @@ def unreachable(path, judged):
 # the bias source
 
 def bias_source(path, chosen, goals, vdd_of):
-    """The bias pfet of least gate area that stays saturated, holds its supply-step share and meets mismatch.
+    """The bias pfet of least mismatch, then least gate area, that stays saturated, leaves VBP its room, holds its
+    supply-step share and meets mismatch.
 
     gm/ID follows from the width, length and current. The source-drain voltage left at every corner with the
-    supply 100 mV low and full-scale input bounds VDSAT, the current change over a 100 mV supply step bounds gds,
-    and the threshold mismatch over the gate area bounds the current's sigma.
+    supply 100 mV low and full-scale input bounds VDSAT, the source-gate voltage bounds VBP from below, the current
+    change over a 100 mV supply step bounds gds, and the threshold mismatch over the gate area bounds the current's
+    sigma.
     """
     zero = chosen["i_zero_ua"] * 1e-6
     full = chosen["i_full_scale_ua"] * 1e-6
@@ -321,12 +326,11 @@ def bias_source(path, chosen, goals, vdd_of):
                 bias_sigma = tt["gm_id"] * sigma_vt * tt["kcco_mid"] * zero / tt["f_mid"]
                 total = math.hypot(ring_sigma, bias_sigma)
                 fits = all(entry["vsd_v"] - entry["vdsat_v"] >= HEADROOM_V and entry["step_ua"] * 1e-6 <= share * full
-                           for entry in figures.values())
+                           and entry["vbp_v"] >= VBP_MIN_V for entry in figures.values())
                 entry = {"device": device, "corners": figures, "width_um": width, "sigma_vt_mv": sigma_vt * 1e3,
                          "bias_pct": 100 * bias_sigma, "total_pct": 100 * total}
-                area = device["w"] * length
                 if fits and total <= allowed:
-                    if best is None or (area, count) < (best["device"]["w"] * best["device"]["l"], best["device"]["nf"]):
+                    if best is None or rank(entry) < rank(best):
                         best = entry
                 elif fits and (nearest is None or total < nearest["total_pct"] / 100):
                     nearest = entry
@@ -335,8 +339,14 @@ def bias_source(path, chosen, goals, vdd_of):
             raise DesignError(f"{path}: targets.mismatch_pct cannot be met; the best bias source inside the pitch "
                               f"gives {nearest['total_pct']:.2f} % against {100 * allowed:.2f} %")
         raise DesignError(f"{path}: no bias source inside targets.pitch_um stays saturated at every corner with "
-                          f"the supply {SUPPLY_DROP * 1e3:.0f} mV low and holds its supply-step share")
+                          f"the supply {SUPPLY_DROP * 1e3:.0f} mV low, holds VBP at {VBP_MIN_V:g} V or more and "
+                          "holds its supply-step share")
     return best
+
+
+def rank(entry):
+    device = entry["device"]
+    return round(entry["total_pct"], 6), device["w"] * device["l"], device["nf"]
 
 
 def bias_width(device):

@@ -10,7 +10,7 @@ PACKAGE = ROOT / "ringsizer"
 FLOORS = {
     "ground": ("__init__", "kit", "corners", "designfile", "waves", "aside"),
     "devices and benches": ("characterise", "wirecap", "draw", "transfer", "mismatch", "startup", "lock",
-                            "passive"),
+                            "passive", "supplystep"),
     "model": ("device", "model", "latchup"),
     "size": ("size", "predict", "grid", "loop"),
     "views": ("emit", "place", "loopcells", "replica"),

@@ -16,6 +16,8 @@ SAMPLE = 0.5e-9
 FIRST_EDGE = PERIOD / 4
 # print_figures keeps six digits, so a lock time of a few us reads to 10 ps
 PRINTED_US = 1e-5
+# the pump's reference node, 0.6 V below the supply
+IBN = 1.2
 TT_ENVIRONMENT = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8"}
 
 
@@ -51,7 +53,8 @@ def level(value, time):
     return np.asarray(value(time) if callable(value) else np.full_like(time, value), dtype=float)
 
 
-def write(folder, replica, fref=None, column=(), vosc=0.8, supply=VDD, current=-25e-6, vbp=0.95, end=RUN):
+def write(folder, replica, fref=None, column=(), vosc=0.8, supply=VDD, current=-25e-6, vbp=0.95, ibn=IBN,
+          end=RUN):
     """lock.txt as the bench's wrdata writes it, with every trapezoid's corners among the samples."""
     fref = train([], end=end) if fref is None else fref
     shapes = {lock.FREF: clock(fref, VDD), lock.FEEDBACK: clock(replica, VDD), lock.PHASE: clock(column, vosc)}
@@ -61,7 +64,7 @@ def write(folder, replica, fref=None, column=(), vosc=0.8, supply=VDD, current=-
     time = np.unique(np.round(time, 14))
 
     columns = {lock.TIME: time, lock.SUPPLY: level(supply, time), lock.VOSC: level(vosc, time),
-               lock.VBP: level(vbp, time), lock.CURRENT: level(current, time)}
+               lock.VBP: level(vbp, time), lock.CURRENT: level(current, time), lock.REFERENCE: level(ibn, time)}
     for name, shape in shapes.items():
         columns[name] = np.interp(time, shape[:, 0], shape[:, 1]) if len(shape) else np.zeros_like(time)
 
@@ -205,15 +208,22 @@ def test_column_with_two_crossings_reads_zero(tmp_path, capsys):
     assert found["column_err_pct"] == pytest.approx(-100)
 
 
-def test_replica_current_and_bias(tmp_path, capsys):
+def test_replica_current_bias_and_reference(tmp_path, capsys):
     edges = train([1.3 * PERIOD] * 10)
-    write(tmp_path, edges, current=-25e-6, vbp=lambda time: 0.5 + 0.1 * time / 1e-6)
+    write(tmp_path, edges, current=-25e-6, vbp=lambda time: 0.5 + 0.1 * time / 1e-6,
+          ibn=lambda time: 1.0 + 0.05 * time / 1e-6)
     found, _ = figures(tmp_path, capsys)
+    middle = (edges[10] + RUN) / 2 / 1e-6
     assert found["replica_ua"] == pytest.approx(25, rel=1e-6)
-    assert found["vbp_v"] == pytest.approx(0.5 + 0.1 * (edges[10] + RUN) / 2 / 1e-6, rel=1e-6)
+    assert found["vbp_v"] == pytest.approx(0.5 + 0.1 * middle, rel=1e-6)
+    assert found["reference_v"] == pytest.approx(VDD - (1.0 + 0.05 * middle), rel=1e-6)
 
 
 # model figures
+
+MODEL_ROW = {"lock_us": 2.5, "simulated_pump_a": 1.6e-6, "reference_sim_ohm": 380e3}
+PUMP_FIGURES = ("pump_ua", "model_pump_ua", "pump_err_pct")
+
 
 def model_table(path, corners):
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -223,11 +233,29 @@ def model_table(path, corners):
 def test_model_figures(tmp_path, capsys, monkeypatch):
     for name, value in TT_ENVIRONMENT.items():
         monkeypatch.setenv(name, value)
-    model_table(lock.MODEL, {"tt": {"lock_us": 2.5, "slew_us": 1.0}, "ss_hot": {"lock_us": 4.0}})
+    # ss_hot's row differs in every field, so that figures from the wrong row show
+    model_table(lock.MODEL, {"tt": MODEL_ROW | {"slew_us": 1.0},
+                             "ss_hot": {"lock_us": 4.0, "simulated_pump_a": 0.9e-6, "reference_sim_ohm": 420e3}})
     write(tmp_path, train([1.3 * PERIOD] * 10 + [1.05 * PERIOD] * 10))
     found, _ = figures(tmp_path, capsys)
     assert found["model_lock_us"] == 2.5
     assert found["model_ratio"] == pytest.approx(found["lock_time_us"] / 2.5, rel=1e-5)
+
+
+@pytest.mark.parametrize("ibn, model_a, pump_ua, error_pct", [
+    (1.23, 1.6e-6, 1.5, -6.25), (1.23, 1.2e-6, 1.5, 25.0), (1.382, 1.0e-6, 1.1, 10.0)],
+    ids=["below the model", "above the model", "another level"])
+def test_pump_figures_against_hand(tmp_path, capsys, monkeypatch, ibn, model_a, pump_ua, error_pct):
+    for name, value in TT_ENVIRONMENT.items():
+        monkeypatch.setenv(name, value)
+    # (1.8 V - ibn) / 380 kohm
+    model_table(lock.MODEL, {"tt": MODEL_ROW | {"simulated_pump_a": model_a}, "ss_hot": {"lock_us": 4.0}})
+    write(tmp_path, train([]), ibn=ibn)
+    found, _ = figures(tmp_path, capsys)
+    assert found["reference_v"] == pytest.approx(VDD - ibn, rel=1e-6)
+    assert found["pump_ua"] == pytest.approx(pump_ua, rel=1e-5)
+    assert found["model_pump_ua"] == pytest.approx(model_a * 1e6, rel=1e-6)
+    assert found["pump_err_pct"] == pytest.approx(error_pct, rel=1e-4)
 
 
 @pytest.mark.parametrize("how", ["no table", "no row", "no corner setting"])
@@ -235,22 +263,19 @@ def test_model_figures_absent(tmp_path, capsys, monkeypatch, how):
     for name, value in TT_ENVIRONMENT.items():
         monkeypatch.setenv(name, value)
     if how == "no row":
-        model_table(lock.MODEL, {"ss_hot": {"lock_us": 4.0}})
+        model_table(lock.MODEL, {"ss_hot": MODEL_ROW})
     elif how == "no corner setting":
-        model_table(lock.MODEL, {"tt": {"lock_us": 2.5}})
+        model_table(lock.MODEL, {"tt": MODEL_ROW})
         monkeypatch.delenv("SIGNOFF_PROCESS")
     write(tmp_path, train([]))
     found, err = figures(tmp_path, capsys)
-    assert "lock_time_us" in found and not any(name.startswith("model_") for name in found)
+    assert "lock_time_us" in found and "reference_v" in found
+    assert not any(name.startswith("model_") or name in PUMP_FIGURES for name in found)
     assert err.startswith("lock: ") and err.count("\n") == 1
 
 
 @pytest.mark.parametrize("text", [
-    "{ corners", json.dumps({"corners": {"tt": {"lock_us": -1.0}}}), json.dumps({"corners": {"tt": {"lock_us": 0}}}),
-    '{"corners": {"tt": {"lock_us": NaN}}}', json.dumps({"corners": {"tt": {"lock_us": "2.5"}}}),
-    json.dumps({"corners": {"tt": {"lock_us": True}}}), json.dumps({"corners": {"tt": {"slew_us": 1.0}}}),
-    json.dumps({"corners": [2.5]}), json.dumps([])],
-    ids=["bad json", "negative", "zero", "nan", "text", "true", "no lock_us", "corners a list", "a list"])
+    "{ corners", json.dumps({"corners": [2.5]}), json.dumps([])], ids=["bad json", "corners a list", "a list"])
 def test_garbled_model_table_fails(tmp_path, capsys, monkeypatch, text):
     for name, value in TT_ENVIRONMENT.items():
         monkeypatch.setenv(name, value)
@@ -260,12 +285,39 @@ def test_garbled_model_table_fails(tmp_path, capsys, monkeypatch, text):
     assert str(lock.MODEL) in failure(tmp_path, capsys)
 
 
+GARBLED = {"negative": -1.0, "zero": 0, "nan": float("nan"), "infinite": float("inf"), "text": "2.5", "true": True,
+           "a list": [2.5]}
+
+
+@pytest.mark.parametrize("how", [*GARBLED, "missing"])
+@pytest.mark.parametrize("key", list(MODEL_ROW))
+def test_garbled_model_row_fails(tmp_path, capsys, monkeypatch, key, how):
+    for name, value in TT_ENVIRONMENT.items():
+        monkeypatch.setenv(name, value)
+    row = {name: value for name, value in MODEL_ROW.items() if name != key}
+    if how != "missing":
+        row[key] = GARBLED[how]
+    model_table(lock.MODEL, {"tt": row, "ss_hot": MODEL_ROW})
+    write(tmp_path, train([]))
+    message = failure(tmp_path, capsys)
+    assert str(lock.MODEL) in message and f"{key} at tt" in message
+
+
+def test_garbled_row_elsewhere_is_not_read(tmp_path, capsys, monkeypatch):
+    for name, value in TT_ENVIRONMENT.items():
+        monkeypatch.setenv(name, value)
+    model_table(lock.MODEL, {"tt": MODEL_ROW, "ss_hot": {"lock_us": -1.0}})
+    write(tmp_path, train([]))
+    found, _ = figures(tmp_path, capsys)
+    assert found["model_lock_us"] == 2.5
+
+
 @pytest.mark.parametrize("name, value", [("SIGNOFF_TEMP", "hot"), ("SIGNOFF_VDD", "1.62")])
 def test_garbled_corner_setting_fails(tmp_path, capsys, monkeypatch, name, value):
     for setting, usual in TT_ENVIRONMENT.items():
         monkeypatch.setenv(setting, usual)
     monkeypatch.setenv(name, value)
-    model_table(lock.MODEL, {"tt": {"lock_us": 2.5}})
+    model_table(lock.MODEL, {"tt": MODEL_ROW})
     write(tmp_path, train([]))
     failure(tmp_path, capsys)
 
@@ -276,12 +328,15 @@ def test_missing_file_fails(tmp_path, capsys):
     assert "no such file" in failure(tmp_path, capsys)
 
 
-def test_missing_column_fails(tmp_path, capsys):
+@pytest.mark.parametrize("name", [lock.CURRENT, lock.REFERENCE])
+def test_missing_column_fails(tmp_path, capsys, name):
     write(tmp_path, train([]))
     data = tmp_path / lock.DATA
     lines = data.read_text().splitlines()
-    data.write_text("".join(" ".join(line.split()[:-1]) + "\n" for line in lines))
-    assert "no column i(vddr)" in failure(tmp_path, capsys)
+    index = lock.COLUMNS.index(name)
+    data.write_text("".join(" ".join(fields[:index] + fields[index + 1:]) + "\n"
+                            for fields in (line.split() for line in lines)))
+    assert f"no column {name}" in failure(tmp_path, capsys)
 
 
 def test_garbled_line_fails(tmp_path, capsys):

@@ -1,3 +1,4 @@
+import cmath
 import json
 import math
 
@@ -11,10 +12,13 @@ DESIGN = ROOT / "designs" / "column.toml"
 GIVEN = ROOT / "tests" / "cases" / "ff_column.toml"
 PER_COLUMN_F = 98e-15
 
-# a loop whose crossover sits well above the zero and below the buffer's pole
-PUMP, RESISTANCE, CAPACITANCE = 10e-6, 20e3, 10e-12
-BUFFER_RAD = 2 * math.pi * 40e6
-GAIN = 150e6
+# a loop near the sized one at tt, its crossover between the filter's zero and the line's pole
+PUMP, RESISTANCE, CAPACITANCE, GATE = 1.5e-6, 28e3, 20e-12, 0.31e-12
+POLE = 2 * math.pi * 7.5e6
+GAIN, DRIVER_GAIN, FREF = 200e6, 0.65, 30e6
+
+GOALS = {"reference_ratio": 8.0, "phase_margin_deg": 50.0, "filter_cap_pf": 20.0, "lock_time_us": 5.0,
+         "lock_margin": 1.0}
 
 
 @pytest.fixture(scope="module")
@@ -72,42 +76,75 @@ def test_design_file_states_the_loop(sizing):
 # the linear model against hand calculations
 
 def test_crossover_against_the_magnitude_and_phase_by_hand():
-    omega, margin = loop.crossover(PUMP, RESISTANCE, CAPACITANCE, BUFFER_RAD, GAIN)
-    magnitude = (PUMP * GAIN * math.hypot(1, omega * RESISTANCE * CAPACITANCE)
-                 / (omega ** 2 * CAPACITANCE * math.hypot(1, omega / BUFFER_RAD)))
-    assert magnitude == pytest.approx(1, rel=1e-9)
-    hand = math.degrees(math.atan(omega * RESISTANCE * CAPACITANCE) - math.atan(omega / BUFFER_RAD))
-    assert margin == pytest.approx(hand, abs=1e-6)
+    omega, margin = loop.crossover(PUMP, RESISTANCE, CAPACITANCE, GATE, POLE, GAIN, FREF)
+    zero = omega * RESISTANCE * CAPACITANCE
+    gate = zero * GATE / (CAPACITANCE + GATE)
+    magnitude = (PUMP * GAIN * math.hypot(1, zero)
+                 / (omega ** 2 * (CAPACITANCE + GATE) * math.hypot(1, gate) * math.hypot(1, omega / POLE)))
+    assert magnitude == pytest.approx(1, rel=1e-6)
+
+    terms = (math.atan(zero), -math.atan(gate), -math.atan(omega / POLE), -omega / (2 * FREF))
+    assert margin == pytest.approx(math.degrees(sum(terms)), abs=1e-6)
+    assert margin == pytest.approx(56.0, abs=1.0)
+
+    # the same margin from the phase of the loop gain itself
+    s = 1j * omega
+    filter_z = 1 / (1 / (RESISTANCE + 1 / (s * CAPACITANCE)) + s * GATE)
+    gain = PUMP * GAIN * filter_z / (s * (1 + s / POLE)) * cmath.exp(-s / (2 * FREF))
+    assert 180 + math.degrees(cmath.phase(gain)) == pytest.approx(margin, abs=1e-6)
 
 
 def test_crossover_is_pump_times_resistance_times_gain_between_zero_and_pole():
-    # I R K is 3e7 rad/s, with the zero at 5e6 rad/s and the pole at 2.5e8 rad/s
-    omega, _margin = loop.crossover(PUMP, RESISTANCE, CAPACITANCE, BUFFER_RAD, GAIN)
-    assert omega == pytest.approx(PUMP * RESISTANCE * GAIN, rel=0.05)
+    # I R K C / (C + Cg) is 8.3e6 rad/s, with the zero at 1.8e6 rad/s and the line's pole at 4.7e7 rad/s
+    omega, _margin = loop.crossover(PUMP, RESISTANCE, CAPACITANCE, GATE, POLE, GAIN, FREF)
+    assert omega == pytest.approx(PUMP * RESISTANCE * GAIN * CAPACITANCE / (CAPACITANCE + GATE), rel=0.05)
+
+
+@pytest.mark.parametrize("omega", [1e4, 1.8e6, 3e7, 1e9])
+def test_filter_impedance_is_the_series_rc_across_the_gate(omega):
+    s = 1j * omega
+    series = RESISTANCE + 1 / (s * CAPACITANCE)
+    gate = 1 / (s * GATE)
+    found = complex(loop.filter_impedance(s, RESISTANCE, CAPACITANCE, GATE))
+    assert found == pytest.approx(series * gate / (series + gate), rel=1e-9)
 
 
 def test_settle_time_against_a_step_by_step_integration():
-    omega, _margin = loop.crossover(PUMP, RESISTANCE, CAPACITANCE, BUFFER_RAD, GAIN)
-    fref = 30e6
-    found = loop.settle_time(PUMP, RESISTANCE, CAPACITANCE, BUFFER_RAD, GAIN, fref)
+    omega, _margin = loop.crossover(PUMP, RESISTANCE, CAPACITANCE, GATE, POLE, GAIN, FREF)
+    found = loop.settle_time(PUMP, RESISTANCE, CAPACITANCE, GATE, POLE, GAIN, FREF, DRIVER_GAIN)
 
-    # forward Euler on a fine grid, in the circuit's own terms
-    step = 2 * math.pi / omega / 20000
-    phase, held, out, time, last = 2 * math.pi, 0.0, 0.0, 0.0, 0.0
-    while time < 60 * 2 * math.pi / omega:
-        current = PUMP * phase / (2 * math.pi)
-        control = held + current * RESISTANCE
-        phase, held, out = (phase - step * 2 * math.pi * GAIN * out, held + step * current / CAPACITANCE,
-                            out + step * BUFFER_RAD * (control - out))
+    # Forward Euler on deviations from lock, the delay as (1 - sT/2) / (1 + sT/2) on the phase error. VBP
+    # falling speeds the ring, which takes phase error away.
+    ring = GAIN / DRIVER_GAIN
+    delay = 1 / (2 * FREF)
+    step = 2 * math.pi / omega / 4000
+    phase, delayed, ctrl, flt, vbp = 2 * math.pi, 2 * math.pi, 0.0, 0.0, 0.0
+    time, last = 0.0, 0.0
+    while time < 10 * 2 * math.pi / omega:
+        slip = 2 * math.pi * ring * vbp
+        pump = PUMP * delayed / (2 * math.pi)
+        through = (ctrl - flt) / RESISTANCE
+        phase, delayed, ctrl, flt, vbp = (phase + step * slip, delayed + step * (2 / delay * (phase - delayed) - slip),
+                                          ctrl + step * (pump - through) / GATE, flt + step * through / CAPACITANCE,
+                                          vbp - step * POLE * (DRIVER_GAIN * ctrl + vbp))
         time += step
-        if abs(GAIN * out) > loop.LOCK_SHARE * fref:
+        if abs(ring * vbp) > loop.LOCK_SHARE * FREF:
             last = time
-    assert found == pytest.approx(last, rel=0.01)
+    assert last > 0
+    assert found == pytest.approx(last, rel=0.02)
 
 
 def test_slew_time_by_hand():
-    assert loop.slew_time(10e-6, 20e3, 10e-12, 1.8, 0.4) == pytest.approx(10e-12 * (1.8 - 0.4 - 0.2) / 10e-6)
-    assert loop.slew_time(10e-6, 200e3, 10e-12, 1.8, 0.4) == 0.0
+    # 0.233 us of boost, 1 us of pump past its 50 mV step across R, 0.275 us of line from VDD down to VBP
+    slew = loop.slew_time(2e-6, 25e3, 20e-12, 0.85, 0.7, 58e-6, 100e-12, 1.8, 0.7, 400e-6)
+    assert slew == pytest.approx(20e-12 * 0.7 / 60e-6 + 20e-12 * 0.1 / 2e-6 + 100e-12 * 1.1 / 400e-6, rel=1e-9)
+    assert slew == pytest.approx(1.5083e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("boost_v", [0.82, 0.95])
+def test_slew_time_without_a_pump_stage_when_the_boost_passes_the_locked_ctrl(boost_v):
+    slew = loop.slew_time(2e-6, 25e3, 20e-12, 0.85, boost_v, 58e-6, 100e-12, 1.8, 0.7, 400e-6)
+    assert slew == pytest.approx(20e-12 * boost_v / 60e-6 + 100e-12 * 1.1 / 400e-6, rel=1e-9)
 
 
 def test_vco_gain_against_the_current_step_of_the_bias_source(sizing):
@@ -115,23 +152,52 @@ def test_vco_gain_against_the_current_step_of_the_bias_source(sizing):
     row = loop.zero_rows()["tt"]
     gain = loop.vco_gain(sizing, corner, row)
 
+    # Step a whole cell of the tables' voltage grid, because inside one cell the lookup is a straight line whose
+    # slope can sit a few percent off gm.
     entry = sizing["devices"]["bias_p"]
     table = characterise.load(entry["model"], corner.process, corner.temp)
-    vsg, step = sizing["vbp"]["tt"]["vsg_v"], 5e-3
+    vsg, step = sizing["vbp"]["tt"]["vsg_v"], characterise.VSTEP
     currents = [entry["nf"] * float(table.lookup("id", w=entry["w"] / entry["nf"], l=entry["l"], vgs=vsg + sign * step,
                                                  vds=row["bias_vsd_v"])) for sign in (1, -1)]
     assert gain == pytest.approx(row["kcco_hz_per_a"] * (currents[0] - currents[1]) / (2 * step), rel=0.03)
 
 
-# limits of a corner's figures
+# a corner's figures
 
-def figures_row(**changes):
-    row = {"phase_margin_deg": 50.0, "reference_ratio": 8.0, "lock_us": 2.5}
-    return row | changes
+def plant(**changes):
+    """A corner's plant for a master ratio of one, with its shares of the nominal pump, resistance and capacitance."""
+    return {"gain_hz_per_v": 200e6, "driver_gain": 0.65, "pump_share": 1.0, "resistance_share": 1.0,
+            "capacitance_share": 1.0, "gate_f": 13e-15, "conductance_s": 200e-6, "master_a": 16e-6,
+            "line_f": 100e-12, "vdd": 1.8, "vbp_v": 0.68, "ctrl_v": 0.82, "boost_v": 0.75, "boost_a": 60e-6} | changes
 
 
-GOALS = {"reference_ratio": 8.0, "phase_margin_deg": 50.0, "filter_cap_pf": 10.0, "lock_time_us": 5.0,
-         "lock_margin": 1.0}
+def test_corner_figures_scale_the_nominal_loop_by_its_shares():
+    design = {"pump_a": 2e-6, "resistance_ohm": 25e3, "capacitance_f": 20e-12, "master_ratio": 24}
+    shares = plant(pump_share=0.5, resistance_share=1.2, capacitance_share=0.9)
+    row = loop.figures(design, shares, FREF)
+    gate, pole = 24 * 13e-15, 24 * 200e-6 / 100e-12
+    omega, margin = loop.crossover(1e-6, 30e3, 18e-12, gate, pole, 200e6, FREF)
+    assert row["crossover_hz"] == pytest.approx(omega / (2 * math.pi))
+    assert row["phase_margin_deg"] == pytest.approx(margin)
+    assert row["reference_ratio"] == pytest.approx(2 * math.pi * FREF / omega)
+    assert row["pump_a"] == pytest.approx(1e-6) and row["master_a"] == pytest.approx(24 * 16e-6)
+    assert row["gate_f"] == pytest.approx(gate) and row["pole_hz"] == pytest.approx(pole / (2 * math.pi))
+    assert row["gate_pole_hz"] == pytest.approx((18e-12 + gate) / (30e3 * 18e-12 * gate) / (2 * math.pi))
+
+    slew = loop.slew_time(1e-6, 30e3, 18e-12, 0.82, 0.75, 60e-6, 100e-12, 1.8, 0.68, 24 * 16e-6)
+    settle = loop.settle_time(1e-6, 30e3, 18e-12, gate, pole, 200e6, FREF, 0.65)
+    assert row["slew_us"] == pytest.approx(slew * 1e6) and row["settle_us"] == pytest.approx(settle * 1e6)
+    assert row["lock_us"] == pytest.approx((slew + settle) * 1e6)
+
+
+def test_master_ratio_scales_the_gate_and_the_pole_and_a_longer_line_lowers_it():
+    design = {"pump_a": 2e-6, "resistance_ohm": 25e3, "capacitance_f": 20e-12, "master_ratio": 24}
+    row = loop.figures(design, plant(), FREF)
+    doubled = loop.figures(design | {"master_ratio": 48}, plant(), FREF)
+    assert doubled["gate_f"] == pytest.approx(2 * row["gate_f"])
+    assert doubled["pole_hz"] == pytest.approx(2 * row["pole_hz"])
+    assert doubled["master_a"] == pytest.approx(2 * row["master_a"])
+    assert loop.figures(design, plant(), FREF, line_f=200e-12)["pole_hz"] == pytest.approx(row["pole_hz"] / 2)
 
 
 @pytest.mark.parametrize("changes, missed", [
@@ -141,115 +207,57 @@ GOALS = {"reference_ratio": 8.0, "phase_margin_deg": 50.0, "filter_cap_pf": 10.0
     ({"lock_us": 2.5001}, ["lock_time_us"]),
 ])
 def test_each_target_just_past_its_limit(changes, missed):
-    assert loop.meets(figures_row(**changes), GOALS) == missed
+    row = {"phase_margin_deg": 50.0, "reference_ratio": 8.0, "lock_us": 2.5} | changes
+    assert loop.meets(row, GOALS) == missed
 
 
-def plant(**changes):
-    """A corner's plant: the loop's gain from the filter, the shares of the nominal pump, resistance and
-    capacitance, and the driver's conductance per A of its current."""
-    return {"gain_hz_per_v": 120e6, "pump_share": 1.0, "resistance_share": 1.0, "capacitance_share": 1.0,
-            "conductance_per_a": 20.0, "line_f": 95e-12, "vdd": 1.8, "vbp_v": 0.44, "ctrl_v": 1.25} | changes
+# sizing on two made-up corners
+
+PLANTS = {"slow": plant(gain_hz_per_v=170e6, pump_share=0.7, resistance_share=1.15, conductance_s=230e-6, vdd=1.62,
+                        vbp_v=0.4, ctrl_v=0.86, boost_v=0.77, boost_a=30e-6),
+          "fast": plant(gain_hz_per_v=250e6, pump_share=1.15, resistance_share=0.9, capacitance_share=1.05, vdd=1.98,
+                        vbp_v=0.78, ctrl_v=0.8, boost_a=95e-6)}
 
 
-def test_sizing_takes_the_same_loop_whatever_the_corner_order():
-    plants = {"slow": plant(gain_hz_per_v=90e6, pump_share=0.8, line_f=90e-12, vdd=1.62, vbp_v=0.3, ctrl_v=1.1),
-              "fast": plant(gain_hz_per_v=150e6, pump_share=1.2, line_f=100e-12, vdd=1.98, vbp_v=0.6,
-                            ctrl_v=1.45, conductance_per_a=25.0)}
-    forward, _ = loop.size_loop(GOALS, plants, 30e6)
-    backward, _ = loop.size_loop(GOALS, dict(reversed(plants.items())), 30e6)
-    assert forward is not None and backward is not None
-    for key in ("pump_a", "resistance_ohm", "follower_a", "worst_lock_us"):
-        assert forward[key] == pytest.approx(backward[key])
-
-    # the corner of greatest loop gain carries the crossover at FREF over the reference ratio, the corner of least
-    # pole sets the follower's current, and the slowest lock is the one reported
-    assert forward["corners"]["fast"]["reference_ratio"] == pytest.approx(8.0, rel=1e-3)
-    assert forward["corners"]["slow"]["reference_ratio"] > 8.0
-    target = 2 * math.pi * 30e6 / 8
-    assert forward["follower_a"] == pytest.approx(forward["buffer_ratio"] * target * 90e-12 / 20.0)
-    assert forward["worst_lock_us"] == max(row["lock_us"] for row in forward["corners"].values())
+@pytest.fixture(scope="module")
+def sized():
+    best, _nearest = loop.size_loop(GOALS, PLANTS, FREF)
+    assert best is not None
+    return best
 
 
-def test_corner_figures_scale_the_nominal_loop_by_its_shares():
-    design = {"pump_a": 8e-6, "resistance_ohm": 25e3, "capacitance_f": 10e-12, "follower_ratio": 100.0}
-    shares = plant(pump_share=0.5, resistance_share=1.2, capacitance_share=0.9, conductance_per_a=20.0)
-    row = loop.figures(design, shares, 30e6)
-    buffer_rad = 100.0 * 8e-6 * 20.0 / 95e-12
-    omega, margin = loop.crossover(4e-6, 30e3, 9e-12, buffer_rad, 120e6)
-    assert row["crossover_hz"] == pytest.approx(omega / (2 * math.pi))
-    assert row["phase_margin_deg"] == pytest.approx(margin)
-    assert row["pump_a"] == pytest.approx(4e-6) and row["sink_a"] == pytest.approx(100 * 4e-6)
-    assert row["buffer_pole_hz"] == pytest.approx(buffer_rad / (2 * math.pi))
+def test_sizing_takes_the_same_loop_whatever_the_corner_order(sized):
+    backward, _ = loop.size_loop(GOALS, dict(reversed(PLANTS.items())), FREF)
+    for key in ("master_ratio", "crossover_ratio", "zero_ratio", "pump_a", "resistance_ohm", "worst_lock_us"):
+        assert backward[key] == pytest.approx(sized[key]), key
 
-    # the slew is the filter's, or the line's fall at the sink's current where that is longer
-    filter_slew = loop.slew_time(4e-6, 30e3, 9e-12, 1.8, 1.25)
-    assert row["slew_us"] == pytest.approx(filter_slew * 1e6)
-    weak = loop.figures(design | {"follower_ratio": 5.0}, shares | {"conductance_per_a": 2000.0}, 30e6)
-    assert weak["slew_us"] == pytest.approx(95e-12 * (1.8 - 0.44) / (5.0 * 4e-6) * 1e6)
+    # the corner of greatest loop gain carries the searched crossover, and the slowest lock is the one reported
+    assert sized["corners"]["fast"]["reference_ratio"] == pytest.approx(sized["crossover_ratio"], rel=1e-6)
+    assert sized["corners"]["slow"]["reference_ratio"] > sized["crossover_ratio"]
+    assert sized["worst_lock_us"] == max(row["lock_us"] for row in sized["corners"].values())
+    assert sized["resistance_ohm"] == pytest.approx(
+        sized["zero_ratio"] * sized["crossover_ratio"] / (2 * math.pi * FREF * 20e-12))
 
 
-def test_sizing_that_cannot_meet_its_lock_time_names_the_nearest():
-    best, nearest = loop.size_loop(GOALS | {"lock_time_us": 0.2}, {"tt": plant()}, 30e6)
-    assert best is None and nearest["missed"]["tt"] == ["lock_time_us"]
+def test_sizing_takes_the_least_master_ratio_that_meets_every_target(sized, monkeypatch):
+    assert sized["master_ratio"] > loop.MASTER_RATIOS[0]
+    assert all(not missed for missed in sized["missed"].values())
+    monkeypatch.setattr(loop, "MASTER_RATIOS", tuple(ratio for ratio in loop.MASTER_RATIOS
+                                                      if ratio < sized["master_ratio"]))
+    best, _nearest = loop.size_loop(GOALS, PLANTS, FREF)
+    assert best is None
 
 
-# the bias source and the driver against the device tables
-
-def test_bias_current_puts_the_lower_nfet_gate_voltage_across_the_resistor(result):
-    parts = result["devices"]
-    lower, resistor = parts["source_lower_n"], parts["bias_resistor"]
-    for name in ("tt", "ss_hot", "ff_cold"):
-        corner = corners.named(name)
-        current = loop.bias_current(lower, resistor, corner)
-        table = characterise.load(lower["model"], corner.process, corner.temp)
-        vgs = current * passive.resistance(resistor, corner)
-        per_finger = table.lookup("id", w=lower["w"] / lower["nf"], l=lower["l"], vgs=vgs, vds=min(2 * vgs, 2.0))
-        assert lower["nf"] * per_finger == pytest.approx(current, rel=1e-3), name
-    assert loop.bias_current(lower, resistor, corners.named("tt")) == pytest.approx(result["pump_a"], rel=2e-3)
+def test_sizing_that_cannot_meet_its_lock_time_names_the_nearest(monkeypatch):
+    # two master ratios are enough, and the full search takes seconds
+    monkeypatch.setattr(loop, "MASTER_RATIOS", (24, 32))
+    best, nearest = loop.size_loop(GOALS | {"lock_time_us": 0.5}, {"tt": plant()}, FREF)
+    assert best is None
+    assert nearest["missed"]["tt"] == ["lock_time_us"]
+    assert 0.25 < nearest["worst_lock_us"] < math.inf
 
 
-def test_follower_gain_and_pole_from_the_tables(result, sizing):
-    corner = corners.named("tt")
-    row = result["corners"]["tt"]
-    follower = result["devices"]["follower_n"]
-    table = characterise.load(follower["model"], corner.process, corner.temp)
-    vbp = sizing["vbp"]["tt"]["vbp_v"]
-    point = {"w": follower["w"] / follower["nf"], "l": follower["l"], "vgs": row["ctrl_v"] - vbp,
-             "vds": corner.vdd - vbp, "vsb": vbp}
-    current = follower["nf"] * table.lookup("id", **point)
-    assert current == pytest.approx(result["follower_a"], rel=0.03)
-    gm, gmb, gds = (follower["nf"] * table.lookup(name, **point) for name in ("gm", "gmbs", "gds"))
-    # the sink's output conductance is small beside the follower's, so the gain is nearly gm over the sum
-    assert row["buffer_gain"] == pytest.approx(gm / (gm + gmb + gds), rel=0.02)
-    assert row["buffer_pole_hz"] == pytest.approx((gm + gmb + gds) / row["line_f"] / (2 * math.pi), rel=0.03)
-
-
-def test_compensation_by_hand_at_tt(result, monkeypatch):
-    # the source's inner loop at tt alone: C = ratio gm1 a cgg1 / (gm2 + gmb2 + 1/RB), a = gm2 / (gm2 + gmb2 + 1/RB)
-    parts = result["devices"]
-    lower, upper, resistor = parts["source_lower_n"], parts["source_upper_n"], parts["bias_resistor"]
-    corner = corners.named("tt")
-    table = characterise.load(lower["model"], corner.process, corner.temp)
-    current = loop.bias_current(lower, resistor, corner)
-    conductance = 1 / passive.resistance(resistor, corner)
-    vgs = current / conductance
-    at_lower = {"w": lower["w"] / lower["nf"], "l": lower["l"], "vgs": vgs, "vds": min(2 * vgs, 2.0)}
-    gm1, cgg1 = (lower["nf"] * table.lookup(name, **at_lower) for name in ("gm", "cgg"))
-    upper_vgs = loop.gate_voltage(lambda v: upper["nf"] * table.lookup("id", w=upper["w"] / upper["nf"], l=upper["l"],
-                                                                       vgs=v, vds=loop.BIAS_P_VDS, vsb=vgs), current)
-    at_upper = {"w": upper["w"] / upper["nf"], "l": upper["l"], "vgs": upper_vgs, "vds": loop.BIAS_P_VDS, "vsb": vgs}
-    gm2, gmb2 = (upper["nf"] * table.lookup(name, **at_upper) for name in ("gm", "gmbs"))
-    total = gm2 + gmb2 + conductance
-    by_hand = loop.COMP_RATIO * gm1 * (gm2 / total) * cgg1 / total
-
-    monkeypatch.setattr(loop.corners, "CORNERS", (corner,))
-    sized = loop.compensation({"source_lower_n": lower, "source_upper_n": upper}, resistor)
-    assert passive.capacitance(sized, corner) == pytest.approx(by_hand, rel=0.01)
-    # the design takes the corner that needs the most, at least tt's
-    assert passive.capacitance(parts["source_capacitor"], corner) >= passive.capacitance(sized, corner) * 0.99
-
-
-# the whole stage
+# the sized loop against the device tables
 
 def test_loop_meets_every_target_at_every_corner(result, sizing):
     assert set(result["corners"]) == {corner.name for corner in corners.CORNERS}
@@ -260,25 +268,76 @@ def test_loop_meets_every_target_at_every_corner(result, sizing):
     assert result["most_columns"] >= sizing["targets"]["columns"]
 
 
-def test_bias_source_has_room_at_the_ci_corners(result):
-    # the upper nfet runs near weak inversion, where 0.1 V keeps it saturated down to -40 C
-    for name in corners.CI:
-        assert result["corners"][name]["source_headroom_v"] > 0.1, name
+def test_vbp_leaves_the_transconductor_its_room_at_every_corner(result, sizing):
+    for name, plant_row in result["plants"].items():
+        assert sizing["vbp"][name]["vbp_v"] >= size.VBP_MIN_V, name
+        assert plant_row["room_v"] >= loop.ROOM_V, name
 
 
-@pytest.mark.xfail(strict=True, reason="at ss_cold (1.62 V, -40 C) the pfet diode's drain sits 0.15 V below the "
-                                       "lower nfet's gate, where the upper nfet needs 0.1 V above it")
-def test_bias_source_has_room_at_every_corner(result):
-    for name, row in result["corners"].items():
-        assert row["source_headroom_v"] > 0.1, name
+@pytest.mark.parametrize("name", [corner.name for corner in corners.CORNERS])
+def test_reference_has_room_at_every_corner(result, name):
+    voltages = result["plants"][name]["reference_v"]
+    assert min(voltages.values()) >= loop.REFERENCE_ROOM_V, voltages
+
+
+def drain_current(entry, corner, **point):
+    table = characterise.load(entry["model"], corner.process, corner.temp)
+    return entry["nf"] * table.lookup("id", w=entry["w"] / entry["nf"], l=entry["l"], **point)
+
+
+def test_reference_current_closes_the_supply_at_tt(result):
+    parts = result["devices"]
+    corner = corners.named("tt")
+    current, voltages, drops = loop.reference_point(parts, corner)
+    resistance = passive.resistance(parts["bias_resistor"], corner)
+    vgs, drop = voltages["reference_n"], drops["switch_n"]
+    assert current * resistance + vgs + drop == pytest.approx(corner.vdd, abs=1e-6)
+    assert current == pytest.approx(result["pump_a"], rel=1e-3)
+    assert drain_current(parts["reference_n"], corner, vgs=vgs, vds=vgs, vsb=drop) == pytest.approx(current, rel=0.01)
+
+
+def test_boost_stops_where_the_transconductor_carries_its_detect_share_at_tt(result, sizing):
+    corner = corners.named("tt")
+    plant_row = result["plants"]["tt"]
+    parts = result["devices"]
+    vsg = sizing["vbp"]["tt"]["vsg_v"]
+    locked = drain_current(parts["master_p"], corner, vgs=vsg, vds=vsg)
+
+    # the detector's copy of the transconductor has its drain near half the supply
+    carried = drain_current(parts["transconductor_n"], corner, vgs=plant_row["boost_v"], vds=corner.vdd / 2)
+    assert carried == pytest.approx(loop.DETECT_SHARE * locked, rel=0.01)
+    assert plant_row["boost_v"] < plant_row["ctrl_v"]
+    assert plant_row["boost_a"] == pytest.approx(loop.BOOST_A, rel=0.1)
+    assert plant_row["detector_margin"] == pytest.approx(1 / loop.DETECT_SHARE)
+
+
+def test_detector_margin_at_every_corner(result):
+    for name, plant_row in result["plants"].items():
+        assert plant_row["detector_margin"] >= loop.DETECTOR_MARGIN, name
+
+
+def test_detector_short_of_its_margin_fails(result, sizing, grid, monkeypatch):
+    # the sized pump stands in for the search, which takes most of the stage's time
+    monkeypatch.setattr(loop, "INITIAL_PUMP_A", result["pump_a"])
+    monkeypatch.setattr(loop, "size_loop", lambda goals, plants, fref_hz: ({"pump_a": result["pump_a"]}, None))
+    margins = {name: plant_row["detector_margin"] for name, plant_row in result["plants"].items()}
+    weakest = min(margins, key=margins.get)
+    monkeypatch.setattr(loop, "DETECTOR_MARGIN", margins[weakest] * 1.01)
+    with pytest.raises(loop.LoopError, match=f"the boost's detector carries .* in lock at {weakest}, less than"):
+        loop.loop(sizing, grid=grid)
+
+
+def test_simulated_pump_current_at_ss_cold(result):
+    row = result["corners"]["ss_cold"]
+    assert math.isfinite(row["simulated_pump_a"]) and row["simulated_pump_a"] > 0
 
 
 def test_reach_is_the_last_count_that_holds(result, sizing):
     count = result["most_columns"]
 
     def misses(columns):
-        return any(loop.meets(loop.figures(result, plant, result["fref_hz"], columns * PER_COLUMN_F),
-                              sizing["loop"]) for plant in result["plants"].values())
+        return any(loop.meets(loop.figures(result, plant_row, result["fref_hz"], columns * PER_COLUMN_F),
+                              sizing["loop"]) for plant_row in result["plants"].values())
 
     assert not misses(count) and misses(count + 1)
 

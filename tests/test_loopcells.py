@@ -5,7 +5,7 @@ import shutil
 import numpy as np
 import pytest
 
-from ringsizer import BUILD, ROOT, characterise, corners, emit, kit, loopcells
+from ringsizer import BUILD, ROOT, characterise, corners, emit, kit, loop, loopcells
 from ringsizer.loopcells import LoopCellsError
 
 CASES = ROOT / "tests" / "cases"
@@ -60,18 +60,14 @@ def detector_wave(lead_ns=2.0, least_ns=1.0, skip=None, longer=None):
 
 
 def pump_wave(currents, charge_fc=0.0, sense=1.0):
-    """i(vctrl) of the pump bench: -up in each UP window, +down in each DN window, and zero-error cycles that each
+    """i(vctrl) of the pump bench: +up in each UP window, -down in each DN window, and zero-error cycles that each
     leave charge_fc (one value, or one for each pulse) on CTRL through a 1 ns pulse."""
-    return pump_current(currents, charge_fc, sense)
-
-
-def pump_current(currents, charge_fc, sense):
     schedule = loopcells.pump_schedule()
     time = np.linspace(0, schedule["stop"], 200001)
     into = np.zeros_like(time)
     for (_level, (up_window, down_window)), (up, down) in zip(schedule["levels"], currents):
-        into[(time >= up_window[0] - 10e-9) & (time <= up_window[1])] = -sense * up * 1e-6
-        into[(time >= down_window[0] - 10e-9) & (time <= down_window[1])] = sense * down * 1e-6
+        into[(time >= up_window[0] - 10e-9) & (time <= up_window[1])] = sense * up * 1e-6
+        into[(time >= down_window[0] - 10e-9) & (time <= down_window[1])] = -sense * down * 1e-6
     charges = np.broadcast_to(charge_fc, len(schedule["pulses"]))
     for start, charge in zip(schedule["pulses"], charges):
         into[(time >= start) & (time < start + 1e-9)] += charge * 1e-15 / 1e-9
@@ -220,8 +216,9 @@ def test_pump_largest_cycle_charge_either_order(charges):
 
 
 def test_pump_with_swapped_sense_fails():
+    # a pump whose UP sinks from CTRL and whose DN sources into it
     figures = loopcells.pump_figures(pump_wave([(7.8, 7.8)] * 3, sense=-1.0), loopcells.pump_schedule())
-    assert figures["rows"][1]["up_ua"] == pytest.approx(-7.8, abs=1e-3)
+    assert [(row["up_ua"], row["dn_ua"]) for row in figures["rows"]] == [pytest.approx((-7.8, -7.8), abs=1e-3)] * 3
     assert not loopcells.pump_ok(figures, 7.8)
 
 
@@ -283,6 +280,48 @@ def test_pump_devices_follow_the_current():
         assert large[role]["w"] == pytest.approx(2 * small[role]["w"], rel=0.03)
         assert large[role]["l"] == small[role]["l"]
     assert large["switch_p"]["w"] == pytest.approx(2 * small["switch_p"]["w"], rel=0.03)
+
+
+def pump_diode(table, diode, current):
+    """Gate-source voltage (V) at which a diode carries current (A)."""
+    return loop.gate_voltage(lambda vgs: loop.device_current(table, diode, vgs=vgs, vds=vgs), current, 0.1, 1.9)
+
+
+@pytest.mark.parametrize("ctrl_v", loopcells.CTRL_LEVELS)
+def test_pump_copies_match_their_diodes_at_ctrl(ctrl_v):
+    corner = corners.named("tt")
+    nfet = characterise.load(kit.NFET, corner.process, corner.temp)
+    pfet = characterise.load(kit.PFET, corner.process, corner.temp)
+    sizes = loopcells.pump_sizes(7.8, ctrl_v=ctrl_v)
+
+    # the sink's drain at CTRL, the source's drain VDD - CTRL below its source
+    vgs = pump_diode(nfet, sizes["reference_n"], 7.8e-6)
+    vsg = pump_diode(pfet, sizes["reference_p"], 7.8e-6)
+    sink = loop.device_current(nfet, sizes["sink_n"], vgs=vgs, vds=ctrl_v)
+    source = loop.device_current(pfet, sizes["source_p"], vgs=vsg, vds=corner.vdd - ctrl_v)
+    # sized for a level 0.15 V away, the sink is 1.1 % or more off
+    assert (sink, source) == (pytest.approx(7.8e-6, rel=0.006), pytest.approx(7.8e-6, rel=0.006))
+
+
+def test_pump_copies_follow_ctrl():
+    low, high = (loopcells.pump_sizes(7.8, ctrl_v=level) for level in (0.65, 0.95))
+
+    def share(sizes, copy, diode):
+        return sizes[copy]["w"] / sizes[diode]["w"]
+
+    # a higher CTRL gives the sink more drain voltage than its diode and the source less
+    assert share(high, "sink_n", "reference_n") < share(low, "sink_n", "reference_n")
+    assert share(high, "source_p", "reference_p") > share(low, "source_p", "reference_p")
+    assert loopcells.pump_sizes(7.8) == loopcells.pump_sizes(7.8, ctrl_v=loopcells.CTRL_V)
+    assert loopcells.sizes(7.8, ctrl_v=0.95)["charge_pump"] == high
+
+
+@pytest.mark.parametrize("current_ua", [1.5, 7.8, 40.0])
+def test_pump_switches_are_the_loop_stage_switches(current_ua):
+    sizes = loopcells.pump_sizes(current_ua)
+    switches = loop.switch_widths(current_ua * 1e-6)
+    assert (sizes["switch_n"], sizes["switch_p"]) == (switches["switch_n"], switches["switch_p"])
+    assert (sizes["switch_n"]["model"], sizes["switch_p"]["model"]) == (kit.NFET, kit.PFET)
 
 
 def test_pump_current_must_be_positive():
@@ -354,13 +393,52 @@ def test_device_counts(emitted):
 
 
 def test_pump_switches_have_the_right_sense(emitted):
-    _ports, found = parse((VIEWS / "charge_pump.spice").read_text())
+    ports, found = parse((VIEWS / "charge_pump.spice").read_text())
+    assert ports == ["UPB", "DN", "IBN", "CTRL", "VDD", "VSS"]
     by_name = {name: (model, drain, gate, source) for name, model, drain, gate, source, _body, _p in found}
-    # UP turns on an nfet under the sink from CTRL, DNB a pfet over the source into CTRL
-    assert by_name["XMNS"] == (kit.NFET, "NS", "UP", "VSS")
-    assert by_name["XMNK"][1:4:2] == ("CTRL", "NS")
-    assert by_name["XMPS"] == (kit.PFET, "PS", "DNB", "VDD")
+    # UPB low turns on a pfet over the source into CTRL, DN high an nfet under the sink from CTRL
+    assert by_name["XMPS"] == (kit.PFET, "PS", "UPB", "VDD")
     assert by_name["XMPK"][1:4:2] == ("CTRL", "PS")
+    assert by_name["XMNS"] == (kit.NFET, "NS", "DN", "VSS")
+    assert by_name["XMNK"][1:4:2] == ("CTRL", "NS")
+
+
+def pwl_corners(text, name):
+    """Times and values of a PWL source of a deck."""
+    [line] = [line for line in text.splitlines() if line.split()[:1] == [name]]
+    found = re.fullmatch(rf"{name} \S+ 0 PWL\((.*)\)", line)
+    assert found, f"{name} is not a PWL source: {line}"
+    values = [float(value) for value in found[1].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_pump_deck_drives_each_switch_in_its_window():
+    corner = corners.named("tt")
+    text = loopcells.pump_deck(corner, "models.lib", "charge_pump.spice", 7.8)
+    lines = text.splitlines()
+    assert "XDUT UPB DN IBN CTRL VDD VSS charge_pump" in lines
+    assert "IBIAS VDD IBN 7.8u" in lines
+    waves = {name: pwl_corners(text, name) for name in ("VCTRL", "VUPB", "VDN")}
+
+    def level(name, start, end):
+        """The one value that a source holds from start to end."""
+        values = np.interp(np.linspace(start, end, 41)[1:-1], *waves[name])
+        assert np.ptp(values) == 0, f"{name} moves between {start * 1e9:.1f} and {end * 1e9:.1f} ns"
+        return float(values[0])
+
+    # UP on takes UPB low with DN low, DN on takes both high
+    schedule = loopcells.pump_schedule(corner.vdd)
+    for ctrl, (up_window, down_window) in schedule["levels"]:
+        assert [level(name, *up_window) for name in waves] == [pytest.approx(ctrl), 0.0, 0.0]
+        assert [level(name, *down_window) for name in waves] == [pytest.approx(ctrl), corner.vdd, corner.vdd]
+        after = down_window[1] + 10e-9
+        assert [level(name, after, after + 40e-9) for name in waves] == [pytest.approx(ctrl), corner.vdd, 0.0]
+
+    # each zero-error pulse turns both on together at the locked level
+    for start in schedule["pulses"]:
+        on = start + loopcells.CLOCK_EDGE_S
+        pulse = [level(name, on, on + loopcells.PUMP_PULSE_S) for name in waves]
+        assert pulse == [pytest.approx(loopcells.CTRL_V), 0.0, corner.vdd]
 
 
 def test_unknown_kit_fails(monkeypatch, emitted):
@@ -442,18 +520,20 @@ def test_pump_charge_against_ngspice_measure(simulated):
     last = loopcells.pump_figures(loopcells.read(job.folder / "data.txt", ["i(vctrl)"]),
                                   {**loopcells.pump_schedule(), "cycles": [cycle]})
     assert last["charge_fc"] == pytest.approx(measured(job, ("charge",))["charge"] * 1e15, abs=0.3)
-    # the UP pulse alone would leave -3.9 fC (7.8 uA for 0.5 ns)
-    assert -2 * 3.9 < figures["charge_fc"] < 0
+    # less than twice what the UP pulse alone would leave
+    pulse_fc = loopcells.PUMP_UA * loopcells.PUMP_PULSE_S * 1e9
+    assert abs(figures["charge_fc"]) < 2 * pulse_fc
 
 
 def test_pump_at_tt(simulated):
-    _job, [figures] = simulated["charge_pump"]
-    # the mirrors copy the 7.8 uA bias into both the sink and the source
-    middle = figures["rows"][1]
-    assert middle["ctrl_v"] == pytest.approx(1.8 - loopcells.CTRL_HEADROOMS[1])
-    assert middle["up_ua"] == pytest.approx(7.8, rel=0.1)
-    assert middle["dn_ua"] == pytest.approx(7.8, rel=0.1)
-    assert loopcells.pump_ok(figures, 7.8)
+    job, [figures] = simulated["charge_pump"]
+    assert job.cases == (loopcells.PUMP_UA,)
+    # the mirrors copy the bias into both the source and the sink, at every level of CTRL
+    assert [row["ctrl_v"] for row in figures["rows"]] == list(loopcells.CTRL_LEVELS)
+    for row in figures["rows"]:
+        assert row["up_ua"] == pytest.approx(loopcells.PUMP_UA, rel=0.1), row["ctrl_v"]
+        assert row["dn_ua"] == pytest.approx(loopcells.PUMP_UA, rel=0.1), row["ctrl_v"]
+    assert loopcells.pump_ok(figures, loopcells.PUMP_UA)
 
 
 # the loop stage's pump current

@@ -3,34 +3,27 @@ import re
 
 import pytest
 
-from ringsizer import ROOT, corners, emit, kit, lock, loop, replica, size
+from ringsizer import ROOT, corners, emit, kit, lock, loop, loopcells, replica, size
 
 DESIGN = ROOT / "designs" / "column.toml"
 LVS = replica.FOLDER / f"{replica.TOP}.spice"
 SIMULATION = replica.FOLDER / emit.SIMULATION / f"{replica.TOP}.spice"
 DECK = replica.FOLDER / "lock.sp"
 
-# name, role, drain, gate, source, body of the bias source, its start-up and the VBP driver
+# name, role, drain, gate, source, body of the VBP master, its transconductor, the boost with its detector, and
+# the bleed
 FETS = [
-    ("XMB1", "source_lower_n", "BX", "BY", "VSS", "VSS"),
-    ("XMB2", "source_upper_n", "BP", "BX", "BY", "VSS"),
-    ("XMB3", "source_p", "BP", "BP", "VDDR", "VDDR"),
-    ("XMB4", "source_p", "BX", "BP", "VDDR", "VDDR"),
-    ("XMB5", "source_p", "IBN", "BP", "VDDR", "VDDR"),
-    ("XMSP", "startup_p", "SU", "BX", "VDDR", "VDDR"),
-    ("XMSN", "startup_n", "SU", "BX", "VSS", "VSS"),
-    ("XMK", "kick_n", "BP", "SU", "VSS", "VSS"),
-    ("XMF", "follower_n", "VDDR", "CTRL", "VBP", "VSS"),
-    ("XMSK", "sink_n", "VBP", "IBN", "SK", "VSS"),
-    ("XMSW", "sink_switch_n", "SK", "VDDR", "VSS", "VSS"),
+    ("XMM", "master_p", "VBP", "VBP", "VDDR", "VDDR"),
+    ("XMT", "transconductor_n", "VBP", "CTRL", "VSS", "VSS"),
+    ("XMD", "detector_p", "DET", "VBP", "VDDR", "VDDR"),
+    ("XMDL", "detector_n", "DET", "IBN", "VSS", "VSS"),
+    ("XMBST", "boost_p", "FLT", "DET", "VDDR", "VDDR"),
+    ("XMBL", "bleed_n", "VBP", "IBN", "VSS", "VSS"),
 ]
-# the pump's reference mirror and its switches, which the loop table sizes beside the VBP sink
+# the pump's reference mirrors and their switches, which the loop table sizes beside the driver
 PUMP_FETS = [("XMNR", "reference_n"), ("XMNL", "reference_n"), ("XMNRS", "switch_n"), ("XMNLS", "switch_n"),
-             ("XMNS", "switch_n")]
+             ("XMNS", "switch_n"), ("XMPR", "reference_p"), ("XMPRS", "switch_p"), ("XMPS", "switch_p")]
 INSTANCES = {"xcolumn": "cco_column", "xshift": "level_shifter", "xpfd": "pfd", "xpump": "charge_pump"}
-
-# devices that must be saturated at the loop's working point
-SATURATED = ("XMB1", "XMB2", "XMB3", "XMB4", "XMB5", "XMF", "XMSK")
 
 
 def built(path):
@@ -122,7 +115,7 @@ def test_devices_carry_the_loop_table_sizes(circuits, table):
         sized.add(role)
 
     # the resistor's pins come out as M, P and body
-    for name, role, ends in (("XRB", "bias_resistor", {"BY", "VSS"}), ("XRF", "filter_resistor", {"CTRL", "FLT"})):
+    for name, role, ends in (("XRB", "bias_resistor", {"VDDR", "IBN"}), ("XRF", "filter_resistor", {"CTRL", "FLT"})):
         entry = devices[role]
         (minus, plus, body, model), parameters = split(found[name])
         assert ({minus, plus}, body, model) == (ends, "VSS", entry["model"]), name
@@ -130,15 +123,13 @@ def test_devices_carry_the_loop_table_sizes(circuits, table):
         assert int(parameters["mult"]) == entry["mult"], name
         sized.add(role)
 
-    # the MIM's top plate c0 comes first
-    capacitors = (("XCF", "filter_capacitor", ["FLT", "VDDR"]), ("XCB", "source_capacitor", ["BX", "VSS"]))
-    for name, role, plates in capacitors:
-        entry = devices[role]
-        nodes, parameters = split(found[name])
-        assert nodes == [*plates, entry["model"]], name
-        assert sizes(parameters) == pytest.approx((entry["w"], entry["l"]), abs=5e-5), name
-        assert int(parameters["m"]) == entry["mult"], name
-        sized.add(role)
+    # the MIM's top plate c0 comes first; the filter returns to VSS
+    entry = devices["filter_capacitor"]
+    nodes, parameters = split(found["XCF"])
+    assert nodes == ["FLT", "VSS", entry["model"]]
+    assert sizes(parameters) == pytest.approx((entry["w"], entry["l"]), abs=5e-5)
+    assert int(parameters["m"]) == entry["mult"]
+    sized.add("filter_capacitor")
 
     pump = elements(circuits, "charge_pump")
     for name, role in PUMP_FETS:
@@ -150,7 +141,34 @@ def test_devices_carry_the_loop_table_sizes(circuits, table):
         sized.add(role)
 
     assert sized == {role for role, entry in devices.items() if isinstance(entry, dict)}
-    assert set(found) == {name for name, *_rest in FETS} | {"XRB", "XRF", "XCF", "XCB"} | set(INSTANCES)
+    assert set(found) == {name for name, *_rest in FETS} | {"XRB", "XRF", "XCF"} | set(INSTANCES)
+
+
+def test_pump_copies_sized_at_the_tables_current_and_ctrl(circuits, table):
+    wanted = loopcells.pump_sizes(table["pump_a"] * 1e6, ctrl_v=table["corners"]["tt"]["ctrl_v"])
+    pump = elements(circuits, "charge_pump")
+    for name, role in (("XMNK", "sink_n"), ("XMPK", "source_p")):
+        entry = wanted[role]
+        nodes, parameters = split(pump[name])
+        assert nodes[-1] == entry["model"], name
+        assert sizes(parameters) == pytest.approx((entry["w"], entry["l"]), abs=5e-5), name
+        assert int(parameters["nf"]) == entry["nf"], name
+
+
+def test_master_and_detector_repeat_the_column_bias_device(circuits, table, sizing):
+    bias = sizing["devices"]["bias_p"]
+    ratio = table["master_ratio"]
+    master = table["devices"]["master_p"]
+    assert isinstance(ratio, int) and ratio > 1
+    assert (master["model"], master["l"], master["nf"]) == (bias["model"], bias["l"], ratio * bias["nf"])
+    assert master["w"] == pytest.approx(ratio * bias["w"], abs=0.005)
+    assert table["devices"]["detector_p"] == bias
+
+    # the emitted master's fingers are the emitted column's
+    fingers = [split(elements(circuits, cell)[name])[1] for cell, name in (("cco_column", "XMBIAS"),
+                                                                           (replica.TOP, "XMM"))]
+    column, repeated = ((float(found["W"]) / int(found["nf"]), float(found["L"])) for found in fingers)
+    assert repeated == pytest.approx(column, abs=5e-3)
 
 
 def test_column_instance_at_zero_input(circuits, sizing):
@@ -172,9 +190,9 @@ def test_column_instance_at_zero_input(circuits, sizing):
     assert column["P0"] != column["N0"]
 
 
-@pytest.mark.xfail(strict=True, reason="the level shifter's inputs load the replica's P0 and N0, which no column "
-                                       "carries, so the replica runs slower than a column on the same VBP; on the "
-                                       "schematic at tt the locked column ran 4.6 % above FREF")
+# the level shifter's inputs load the replica's P0 and N0, which no column carries, so the replica runs slower than
+# a column on the same VBP
+@pytest.mark.xfail(strict=True, reason="listed miss ringsizer:miss:replica_phase_load")
 def test_replica_phases_carry_no_load_that_a_column_lacks(circuits):
     found = elements(circuits, replica.TOP)
     column = pins(circuits, found["xcolumn"])
@@ -193,18 +211,34 @@ def test_detector_and_pump_close_the_loop(circuits):
     shifter, detector, pump = (pins(circuits, found[name]) for name in ("xshift", "xpfd", "xpump"))
     assert (detector["REF"], detector["FB"]) == ("FREF", shifter["OUT"])
 
-    # UP sinks from CTRL, DNB low sources into it, and MB5 feeds the reference that the sink mirrors
-    assert (pump["UP"], pump["DNB"], pump["CTRL"]) == (detector["UP"], detector["DNB"], "CTRL")
-    assert pump["IBN"] == split(found["XMB5"])[0][0] == split(found["XMSK"])[0][1]
+    # UPB low sources into CTRL and DN high sinks from it, so a lagging FB lifts CTRL, which pulls VBP down
+    assert (pump["UPB"], pump["DN"], pump["CTRL"]) == (detector["UPB"], detector["DN"], "CTRL")
     for cell in (shifter, detector, pump):
         assert (cell["VDD"], cell["VSS"]) == ("VDDR", "VSS")
+
+    # RB feeds the pump's reference from VDDR, and the detector's load and the bleed mirror it
+    resistor, _parameters = split(found["XRB"])
+    assert set(resistor[:2]) == {"VDDR", pump["IBN"]}
+    assert split(found["XMDL"])[0][1] == split(found["XMBL"])[0][1] == pump["IBN"]
+
+
+def test_boost_drives_the_filter_until_the_line_falls(circuits):
+    found = elements(circuits, replica.TOP)
+    nets = {name: split(found[name])[0][:4] for name in ("XMM", "XMT", "XMD", "XMDL", "XMBST", "XMBL")}
+    # the detector's gate is on the line that the master, the transconductor and the bleed set
+    assert nets["XMD"][1] == nets["XMM"][0] == nets["XMT"][0] == nets["XMBL"][0] == "VBP"
+    # the boost's gate is the detector's drain, and it sources into the filter's capacitor, not into CTRL
+    assert nets["XMBST"][1] == nets["XMD"][0] == nets["XMDL"][0]
+    assert nets["XMBST"][0] == split(found["XCF"])[0][0] != nets["XMT"][1]
+    assert set(split(found["XRF"])[0][:2]) == {nets["XMT"][1], nets["XMBST"][0]}
 
 
 # committed views
 
 @pytest.mark.parametrize("committed, rebuilt", [
-    ("cells/cco_replica.spice", LVS), ("cells/sim/cco_replica.spice", SIMULATION), ("benches/lock.sp", DECK)],
-    ids=["lvs", "simulation", "lock deck"])
+    ("cells/cco_replica.spice", LVS), ("cells/sim/cco_replica.spice", SIMULATION), ("benches/lock.sp", DECK),
+    ("benches/supply_step.sp", replica.FOLDER / "supply_step.sp")],
+    ids=["lvs", "simulation", "lock deck", "supply-step deck"])
 def test_committed_equals_built(committed, rebuilt):
     assert (ROOT / committed).read_text() == built(rebuilt)
 
@@ -314,7 +348,18 @@ def test_cold_start_sets_no_ring_node(sizing):
     settings = dict(re.findall(r"v\(([^)]+)\)\s*=\s*(\S+)", initial, re.IGNORECASE))
     assert len(settings) == len(initial.split()) - 1, f"an .ic entry does not parse: {initial}"
     assert set(settings) == {"VBP", "xrep.CTRL", "xrep.FLT"}
-    assert all(value(text, names) == pytest.approx(names["vdd"]) for text in settings.values())
+
+    # the filter empty and the line at VDD, so that the master, the transconductor and every column start off
+    levels = {node: value(text, names) for node, text in settings.items()}
+    assert levels == {"VBP": pytest.approx(names["vdd"]), "xrep.CTRL": 0.0, "xrep.FLT": 0.0}
+
+
+def test_deck_names_nets_of_the_replica(sizing, circuits):
+    text = lock.deck(sizing, loop_table(), grid_table())
+    named = {node.upper() for node in re.findall(r"xrep\.(\w+)", text, re.IGNORECASE)}
+    assert named == {"CTRL", "FLT", "FB", "IBN"}
+    nets = {net for tokens in circuits[replica.TOP][1] for net in split(tokens)[0][:-1]}
+    assert named <= nets
 
 
 def test_run_length_and_step(sizing):
@@ -337,6 +382,7 @@ def test_written_columns_are_those_the_post_script_reads(sizing):
     assert command[1] == lock.DATA
     assert [name.lower() for name in command[2:]] == list(lock.COLUMNS[1:])
     assert sorted(name.lower() for name in card(found, ".save")[1:]) == sorted(lock.COLUMNS[1:])
+    assert len(command) == 10 and command[-1].lower() == "v(xrep.ibn)"
 
 
 def test_one_column_has_no_line(sizing):
@@ -370,7 +416,8 @@ def previous(tmp_path, monkeypatch):
     own."""
     folder = tmp_path / "replica"
     folder.mkdir()
-    (folder / "lock.sp").write_text("earlier deck\n")
+    for name in ("lock.sp", "supply_step.sp"):
+        (folder / name).write_text("earlier deck\n")
     monkeypatch.setattr(replica, "FOLDER", folder)
     monkeypatch.setattr(loop, "TABLE", tmp_path / "loop" / "column.json")
     monkeypatch.setattr(replica, "GRID", tmp_path / "grid" / "column.json")
@@ -379,12 +426,18 @@ def previous(tmp_path, monkeypatch):
     return folder
 
 
+NO_DEVICES = "the loop table has no devices, pump current or CTRL at tt"
+
+
 @pytest.mark.parametrize("text, message", [
     (None, "no loop table; run the stage that writes it first"),
     ("{ devices", "garbled loop table"),
-    ("[]", "the loop table has no devices or pump current"),
-    (json.dumps(loop_table(pump_a=6.2e-6)), "the loop table has no devices or pump current"),
-], ids=["missing", "bad json", "a list", "no devices"])
+    ("[]", NO_DEVICES),
+    (json.dumps(loop_table(pump_a=6.2e-6, corners={"tt": {"ctrl_v": 0.82}})), NO_DEVICES),
+    (json.dumps(loop_table(devices={}, corners={"tt": {"ctrl_v": 0.82}})), NO_DEVICES),
+    (json.dumps(loop_table(devices={}, pump_a=6.2e-6, corners={"ss_hot": {"ctrl_v": 0.82}})), NO_DEVICES),
+    (json.dumps(loop_table(devices={}, pump_a=6.2e-6, corners={"tt": {"vbp_v": 0.68}})), NO_DEVICES),
+], ids=["missing", "bad json", "a list", "no devices", "no pump current", "no tt row", "no CTRL at tt"])
 def test_bad_loop_table_keeps_the_previous_build(sizing, previous, text, message):
     if text is not None:
         loop.TABLE.parent.mkdir()
@@ -392,31 +445,37 @@ def test_bad_loop_table_keeps_the_previous_build(sizing, previous, text, message
     with pytest.raises(replica.ReplicaError, match=message) as failure:
         replica.run(sizing)
     assert "\n" not in str(failure.value)
-    assert [path.name for path in previous.iterdir()] == ["lock.sp"]
-    assert (previous / "lock.sp").read_text() == "earlier deck\n"
+    assert sorted(path.name for path in previous.iterdir()) == ["lock.sp", "supply_step.sp"]
+    assert all((previous / name).read_text() == "earlier deck\n" for name in ("lock.sp", "supply_step.sp"))
 
 
-# ngspice runs of the bias source and the driver alone
+# ngspice operating point of the driver and the pump's reference
 
-def source_cards(drop=()):
-    """The device lines of the built strip's bias source, start-up and driver, less those named in drop."""
+def driver_cards():
+    """The pump instance and the device lines of the built simulation netlist's replica, all but its column, level
+    shifter and phase detector, with a zero-volt source VRB in series with RB at its IBN end."""
     circuit = cards(built(SIMULATION).splitlines())
     top = circuit.index(next(line for line in circuit if line.split()[:2] == [".subckt", replica.TOP]))
     body = circuit[top + 1:circuit.index(".ends", top)]
-    wanted = [name for name, *_rest in FETS] + ["XRB", "XCB"]
+    wanted = ["xpump"] + [name for name, *_rest in FETS] + ["XRB", "XRF", "XCF"]
     copied = [line for line in body if line.split()[0] in wanted]
-    assert [line.split()[0] for line in copied] == wanted
-    return [line for line in copied if line.split()[0] not in drop]
+    assert sorted(line.split()[0] for line in copied) == sorted(wanted)
+
+    [resistor] = [index for index, line in enumerate(copied) if line.split()[0] == "XRB"]
+    tokens = copied[resistor].split()
+    assert tokens[1:3].count("IBN") == 1, f"RB does not end on IBN: {copied[resistor]}"
+    tokens[tokens.index("IBN", 1, 3)] = "IBNR"
+    copied[resistor] = " ".join(tokens)
+    return copied + ["VRB IBNR IBN 0"]
 
 
-def source_deck(library, corner, ctrl, supply, copied, control):
-    """A deck of the copied lines with the pump idle, its reference fed by MB5 through VIBN, and CTRL held."""
-    return (f"bias source and driver of cco_replica at {corner.name} with CTRL at {ctrl:.4f} V\n"
+def driver_deck(library, corner, held, control):
+    """A deck of the copied lines with the pump idle and each node of held at its voltage."""
+    sources = "".join(f"V{node} {node} 0 {level:.9g}\n" for node, level in held.items())
+    return (f"driver and pump reference of cco_replica at {corner.name}\n"
             f".lib {library} {corner.process}\n.include {SIMULATION}\n.temp {corner.temp:g}\n\n"
-            f"VDDR VDDR 0 {supply}\nVSS VSS 0 0\nVCTRL CTRL 0 {ctrl:.9g}\n\n"
-            f"VUP UP 0 0\nVDNB DNB 0 {corner.vdd:g}\nVIBN IBN IBNP 0\n"
-            "xpump UP DNB IBNP CTRL VDDR VSS charge_pump\n\n"
-            + "\n".join(copied)
+            f"VDDR VDDR 0 {corner.vdd:g}\nVSS VSS 0 0\n{sources}VUPB UPB 0 {corner.vdd:g}\nVDN DN 0 0\n\n"
+            + "\n".join(driver_cards())
             + f"\n\n.control\n{control}\n.endc\n\n.end\n")
 
 
@@ -431,106 +490,80 @@ def read_printed(path, vectors):
     return found
 
 
+def quantity(name, model, key):
+    return f"@m.{name.lower()}.m{model}[{key}]"
+
+
 @pytest.fixture(scope="module")
 def operating_point(tmp_path_factory, table):
-    """Node voltages, the pump's reference current and the saturation of the bias source and driver at tt, from
-    the device lines of the built simulation netlist with CTRL held at the loop table's level."""
+    """Node voltages, RB's current and the transconductor's and the boost's operating points at tt from the built
+    simulation netlist: in lock, with CTRL and VBP held at the loop table's levels; with VBP left to the master, the
+    transconductor and the bleed; and cold, with CTRL and the filter's capacitor held empty."""
     corner = corners.named("tt")
-    devices = table["devices"]
-    models = {name: devices[role]["model"] for name, role, *_nets in FETS}
-    vectors = ["i(vibn)", "v(vbp)", "v(by)", "v(bx)", "v(bp)"]
-    vectors += [f"@m.{name.lower()}.m{models[name]}[{quantity}]" for name in SATURATED for quantity in ("vds", "vdsat")]
+    row = table["corners"]["tt"]
+    models = {name: table["devices"][role]["model"] for name, role, *_nets in FETS}
+    vectors = ["v(vddr)", "v(ibn)", "v(vbp)", "v(det)", "i(vrb)"]
+    vectors += [quantity(name, models[name], key) for name in ("XMT", "XMBST") for key in ("vds", "vdsat", "id")]
 
-    folder = tmp_path_factory.mktemp("replica_op")
-    library = kit.run_folder(folder)
-    control = f"op\nprint {' '.join(vectors)} > op.txt"
-    deck = source_deck(library, corner, table["corners"]["tt"]["ctrl_v"], f"{corner.vdd:g}", source_cards(), control)
-    (folder / "op.sp").write_text(deck)
-    kit.batch(folder, "op.sp", "ngspice.log")
-    return read_printed(folder / "op.txt", vectors), models
-
-
-# The source starts from a supply ramped up from zero and must come to its operating point and stay there. The
-# last window is long against the 115 ns period at which the source oscillated without its capacitor.
-RAMP_NS = 100
-RUN_NS = 1000
-STEADY_NS = 400
-SETTLE_SHARE = 0.02
-RIPPLE_SHARE = 0.02
-
-
-def start_up(folder, corner, ctrl, copied):
-    """The reference current's DC value and its least and greatest over the last window after the ramp."""
-    library = kit.run_folder(folder)
-    supply = f"DC {corner.vdd:g} PWL(0 0 {RAMP_NS}n {corner.vdd:g})"
-    start = (RUN_NS - STEADY_NS) * 1e-9
-    control = (f"op\nprint i(vibn) > start.txt\ntran 0.2n {RUN_NS}n\n"
-               f"meas tran low_ibn min i(vibn) from={start:g} to={RUN_NS}n\n"
-               f"meas tran high_ibn max i(vibn) from={start:g} to={RUN_NS}n\n"
-               "print low_ibn high_ibn >> start.txt")
-    (folder / "start.sp").write_text(source_deck(library, corner, ctrl, supply, copied, control))
-    kit.batch(folder, "start.sp", "ngspice.log")
-    found = read_printed(folder / "start.txt", ["i(vibn)", "low_ibn", "high_ibn"])
-    return found["i(vibn)"], found["low_ibn"], found["high_ibn"]
-
-
-def held(dc, low, high):
-    """Whether the current came to its DC value and holds it: None, or what it did instead."""
-    if not dc > 0:
-        return f"no current at the operating point ({dc:g} A)"
-    if (high - low) / dc > RIPPLE_SHARE:
-        return f"swings from {low * 1e6:.3g} uA to {high * 1e6:.3g} uA about {dc * 1e6:.3g} uA"
-    if abs((low + high) / 2 / dc - 1) > SETTLE_SHARE:
-        return f"holds {(low + high) / 2 * 1e6:.3g} uA, not its operating point's {dc * 1e6:.3g} uA"
-    return None
-
-
-@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
-def test_bias_source_starts_and_settles(tmp_path, table, corner):
-    found = start_up(tmp_path, corners.named(corner), table["corners"][corner]["ctrl_v"], source_cards())
-    assert held(*found) is None, held(*found)
-
-
-def test_bias_source_without_its_capacitor_oscillates(tmp_path, table):
-    # the check just above, on a copy of the strip's lines without the capacitor on BX
-    found = start_up(tmp_path, corners.named("tt"), table["corners"]["tt"]["ctrl_v"], source_cards(drop=["XCB"]))
-    assert "swings" in (held(*found) or ""), found
-
-
-@pytest.mark.parametrize("values, verdict", [
-    ((5.9e-6, 5.9e-6 * 0.995, 5.9e-6 * 1.014), None),
-    ((5.9e-6, 5.9e-6 * 0.995, 5.9e-6 * 1.016), "swings"),
-    ((5.9e-6, 5.9e-6 * 1.016, 5.9e-6 * 1.0305), "holds"),
-    ((5.9e-6, 5.9e-6 * 0.9695, 5.9e-6 * 0.984), "holds"),
-    ((0.0, 0.0, 0.0), "no current"),
-    ((float("nan"), 1e-6, 1e-6), "no current"),
-], ids=["inside", "ripple past", "high past", "low past", "none", "garbled"])
-def test_held_about_each_limit(values, verdict):
-    found = held(*values)
-    assert (found is None) if verdict is None else (verdict in found), found
+    # Cold, FLT is held as the empty capacitor holds it. Left on RF alone, ngspice's operating point put FLT near
+    # -2.9 kV with the boost on.
+    found = {}
+    cases = {"lock": {"CTRL": row["ctrl_v"], "VBP": row["vbp_v"]}, "free": {"CTRL": row["ctrl_v"]},
+             "cold": {"CTRL": 0.0, "FLT": 0.0}}
+    for case, held in cases.items():
+        folder = tmp_path_factory.mktemp(f"replica_op_{case}")
+        library = kit.run_folder(folder)
+        control = f"op\nprint {' '.join(vectors)} > op.txt"
+        (folder / "op.sp").write_text(driver_deck(library, corner, held, control))
+        kit.batch(folder, "op.sp", "ngspice.log")
+        found[case] = read_printed(folder / "op.txt", vectors)
+    return found, models
 
 
 def test_pump_reference_current_at_tt(operating_point, table):
+    # the lock post script's figure: the voltage across RB over its resistance as ngspice computes it
     found, _models = operating_point
-    assert found["i(vibn)"] == pytest.approx(table["corners"]["tt"]["pump_a"], rel=0.10, abs=0)
+    row = table["corners"]["tt"]
+    current = (found["lock"]["v(vddr)"] - found["lock"]["v(ibn)"]) / row["reference_sim_ohm"]
+    assert current == pytest.approx(row["simulated_pump_a"], rel=0.10, abs=0)
 
 
-def test_follower_gives_the_tables_vbp_at_tt(operating_point, table):
+def test_reference_resistance_is_what_ngspice_computes(operating_point, table):
     found, _models = operating_point
-    assert found["v(vbp)"] == pytest.approx(table["corners"]["tt"]["vbp_v"], abs=0.030)
+    locked = found["lock"]
+    assert locked["i(vrb)"] > 0
+    resistance = (locked["v(vddr)"] - locked["v(ibn)"]) / locked["i(vrb)"]
+    assert resistance == pytest.approx(table["corners"]["tt"]["reference_sim_ohm"], rel=0.01, abs=0)
 
 
-def test_bias_source_and_driver_saturated_at_tt(operating_point):
+def test_transconductor_saturated_at_tt(operating_point, table):
     found, models = operating_point
-    quantity = {name: [abs(found[f"@m.{name.lower()}.m{models[name]}[{key}]"]) for key in ("vds", "vdsat")]
-                for name in SATURATED}
-    below = {name: f"VDS {vds * 1e3:.0f} mV, VDSAT {vdsat * 1e3:.0f} mV" for name, (vds, vdsat) in quantity.items()
-             if not vds > vdsat}
-    levels = ", ".join(f"{net} {found[f'v({net.lower()})']:.3f} V" for net in ("BP", "BY", "BX"))
-    assert not below, f"not saturated: {below} ({levels})"
+    locked = found["lock"]
+    vds, vdsat = (abs(locked[quantity("XMT", models["XMT"], key)]) for key in ("vds", "vdsat"))
+    assert locked["v(vbp)"] == pytest.approx(table["corners"]["tt"]["vbp_v"], abs=1e-6)
+    assert vds > vdsat, f"XMT: VDS {vds * 1e3:.0f} mV, VDSAT {vdsat * 1e3:.0f} mV"
 
 
-def test_bias_source_headroom_against_the_loop_table_at_tt(operating_point, table):
+def test_master_and_transconductor_give_the_tables_vbp_at_tt(operating_point, table):
     found, _models = operating_point
-    room = found["v(bp)"] - found["v(by)"]
-    assert room == pytest.approx(table["corners"]["tt"]["source_headroom_v"], abs=0.05)
+    assert found["free"]["v(vbp)"] == pytest.approx(table["corners"]["tt"]["vbp_v"], abs=0.030)
+
+
+def test_bleed_holds_the_line_from_cold_at_tt(operating_point, table):
+    found, _models = operating_point
+    assert found["cold"]["v(vbp)"] == pytest.approx(table["corners"]["tt"]["start_vbp_v"], abs=0.030)
+
+
+def test_boost_on_from_cold_and_off_in_lock_at_tt(operating_point, table):
+    found, models = operating_point
+    row = table["corners"]["tt"]
+    boost = {case: abs(found[case][quantity("XMBST", models["XMBST"], "id")]) for case in ("cold", "lock")}
+
+    # The line held up by the bleed alone leaves the detector below its load, which pulls the boost's gate to VSS.
+    # The loop model's slew takes the boost's current where it stops, with less drain voltage than from cold.
+    assert found["cold"]["v(det)"] < 0.1
+    assert boost["cold"] == pytest.approx(row["boost_a"], rel=0.15)
+
+    # in lock the detector carries more than its load, so the boost leaks little into the filter
+    assert found["lock"]["v(vddr)"] - found["lock"]["v(det)"] < 0.2
+    assert boost["lock"] < 0.01 * row["simulated_pump_a"]

@@ -4,7 +4,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from ringsizer import ROOT, characterise, designfile, kit, latchup, size
+from ringsizer import ROOT, characterise, corners, designfile, kit, latchup, size
 
 DESIGN = ROOT / "designs" / "column.toml"
 FIRST_CUT = ROOT / "tests" / "cases" / "first_cut.toml"
@@ -53,6 +53,28 @@ def test_default_design_meets_its_targets(sizing):
         assert row["vsd_v"] - row["vdsat_v"] >= size.HEADROOM_V - 1e-6, name
     assert sizing["predicted"]["mismatch"]["total_pct"] <= goals["mismatch_pct"] / (1 + goals["mismatch_margin"])
     assert sizing["predicted"]["bias_width_um"] <= goals["pitch_um"]
+
+
+def test_vbp_leaves_the_transconductor_its_room_at_every_corner(sizing):
+    assert set(sizing["vbp"]) == {corner.name for corner in corners.CORNERS}
+    for name, entry in sizing["vbp"].items():
+        assert entry["vbp_v"] >= size.VBP_MIN_V, name
+        assert entry["vbp_v"] == pytest.approx(corners.named(name).vdd - entry["vsg_v"], abs=2e-4), name
+
+
+def test_bias_source_just_under_the_vbp_floor_is_refused(monkeypatch, sizing):
+    least = min(entry["vbp_v"] for entry in sizing["vbp"].values())
+    monkeypatch.setattr(size, "VBP_MIN_V", least + 1e-3)
+    chosen = {"i_zero_ua": sizing["bias"]["i_zero_ua"], "i_full_scale_ua": sizing["bias"]["i_full_scale_ua"],
+              "corners": sizing["predicted"]["corners"],
+              "mismatch": {"ring_pct": sizing["predicted"]["mismatch"]["ring_pct"]}}
+    goals = sizing["targets"]
+    try:
+        found = size.bias_source("x.toml", chosen, goals, lambda corner: corner.vdd)
+    except designfile.DesignError:
+        return
+    assert found["device"] != sizing["devices"]["bias_p"]
+    assert min(entry["vbp_v"] for entry in found["corners"].values()) >= least + 1e-3
 
 
 def test_derived_devices_lie_on_the_table_grid(sizing):
