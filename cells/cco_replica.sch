@@ -85,6 +85,20 @@ C {lab_pin.sym} 980 -160 0 0 {name=l69 lab=IBN}
 C {lab_pin.sym} 1220 -200 0 1 {name=l70 lab=CTRL}
 C {lab_pin.sym} 1100 -300 1 0 {name=l71 lab=VDDR}
 C {lab_pin.sym} 1100 -100 3 0 {name=l72 lab=VSS}
+C {window.sym} 300 -700 0 0 {name=xwindow}
+C {lab_pin.sym} 180 -720 0 0 {name=l73 lab=UP}
+C {lab_pin.sym} 180 -680 0 0 {name=l74 lab=DN}
+C {lab_pin.sym} 420 -720 0 1 {name=l75 lab=UPBF}
+C {lab_pin.sym} 420 -680 0 1 {name=l76 lab=DNF}
+C {lab_pin.sym} 300 -780 1 0 {name=l77 lab=VDDR}
+C {lab_pin.sym} 300 -620 3 0 {name=l78 lab=VSS}
+C {fast_pump.sym} 700 -700 0 0 {name=xfast}
+C {lab_pin.sym} 580 -740 0 0 {name=l79 lab=UPBF}
+C {lab_pin.sym} 580 -700 0 0 {name=l80 lab=DNF}
+C {lab_pin.sym} 580 -660 0 0 {name=l81 lab=IBN}
+C {lab_pin.sym} 820 -700 0 1 {name=l82 lab=FLT}
+C {lab_pin.sym} 700 -800 1 0 {name=l83 lab=VDDR}
+C {lab_pin.sym} 700 -600 3 0 {name=l84 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MM
 W=1152
 L=1
@@ -94,13 +108,13 @@ model=pfet_01v8
 spiceprefix=X
 }
 N 280 200 240 200 {lab=VBP}
-C {lab_pin.sym} 240 200 0 0 {name=l73 lab=VBP}
+C {lab_pin.sym} 240 200 0 0 {name=l85 lab=VBP}
 N 320 170 320 140 {lab=VDDR}
-C {lab_pin.sym} 320 140 1 0 {name=l74 lab=VDDR}
+C {lab_pin.sym} 320 140 1 0 {name=l86 lab=VDDR}
 N 320 230 320 260 {lab=VBP}
-C {lab_pin.sym} 320 260 3 0 {name=l75 lab=VBP}
+C {lab_pin.sym} 320 260 3 0 {name=l87 lab=VBP}
 N 320 200 360 200 {lab=VDDR}
-C {lab_pin.sym} 360 200 0 1 {name=l76 lab=VDDR}
+C {lab_pin.sym} 360 200 0 1 {name=l88 lab=VDDR}
 C {sky130_fd_pr/nfet_01v8.sym} 560 200 0 0 {name=MT
 W=110.04
 L=1
@@ -110,106 +124,26 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 540 200 500 200 {lab=CTRL}
-C {lab_pin.sym} 500 200 0 0 {name=l77 lab=CTRL}
+C {lab_pin.sym} 500 200 0 0 {name=l89 lab=CTRL}
 N 580 170 580 140 {lab=VBP}
-C {lab_pin.sym} 580 140 1 0 {name=l78 lab=VBP}
+C {lab_pin.sym} 580 140 1 0 {name=l90 lab=VBP}
 N 580 230 580 260 {lab=VSS}
-C {lab_pin.sym} 580 260 3 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 580 260 3 0 {name=l91 lab=VSS}
 N 580 200 620 200 {lab=VSS}
-C {lab_pin.sym} 620 200 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 820 200 0 0 {name=MDN
-W=1.41
-L=1
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-N 800 200 760 200 {lab=CTRL}
-C {lab_pin.sym} 760 200 0 0 {name=l81 lab=CTRL}
-N 840 170 840 140 {lab=DP}
-C {lab_pin.sym} 840 140 1 0 {name=l82 lab=DP}
-N 840 230 840 260 {lab=VSS}
-C {lab_pin.sym} 840 260 3 0 {name=l83 lab=VSS}
-N 840 200 880 200 {lab=VSS}
-C {lab_pin.sym} 880 200 0 1 {name=l84 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 200 0 0 {name=MDP
-W=8.52
-L=1
-nf=3
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-N 1060 200 1020 200 {lab=DP}
-C {lab_pin.sym} 1020 200 0 0 {name=l85 lab=DP}
-N 1100 170 1100 140 {lab=VDDR}
-C {lab_pin.sym} 1100 140 1 0 {name=l86 lab=VDDR}
-N 1100 230 1100 260 {lab=DP}
-C {lab_pin.sym} 1100 260 3 0 {name=l87 lab=DP}
-N 1100 200 1140 200 {lab=VDDR}
-C {lab_pin.sym} 1140 200 0 1 {name=l88 lab=VDDR}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 200 0 0 {name=MDM
-W=8.52
-L=1
-nf=3
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-N 1320 200 1280 200 {lab=DP}
-C {lab_pin.sym} 1280 200 0 0 {name=l89 lab=DP}
-N 1360 170 1360 140 {lab=VDDR}
-C {lab_pin.sym} 1360 140 1 0 {name=l90 lab=VDDR}
-N 1360 230 1360 260 {lab=DET}
-C {lab_pin.sym} 1360 260 3 0 {name=l91 lab=DET}
-N 1360 200 1400 200 {lab=VDDR}
-C {lab_pin.sym} 1400 200 0 1 {name=l92 lab=VDDR}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MDL
-W=6.94
-L=2
-nf=2
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-N 1580 200 1540 200 {lab=IBN}
-C {lab_pin.sym} 1540 200 0 0 {name=l93 lab=IBN}
-N 1620 170 1620 140 {lab=DET}
-C {lab_pin.sym} 1620 140 1 0 {name=l94 lab=DET}
-N 1620 230 1620 260 {lab=VSS}
-C {lab_pin.sym} 1620 260 3 0 {name=l95 lab=VSS}
-N 1620 200 1660 200 {lab=VSS}
-C {lab_pin.sym} 1660 200 0 1 {name=l96 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 200 0 0 {name=MBST
-W=1.94
-L=1
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-N 1840 200 1800 200 {lab=DET}
-C {lab_pin.sym} 1800 200 0 0 {name=l97 lab=DET}
-N 1880 170 1880 140 {lab=VDDR}
-C {lab_pin.sym} 1880 140 1 0 {name=l98 lab=VDDR}
-N 1880 230 1880 260 {lab=FLT}
-C {lab_pin.sym} 1880 260 3 0 {name=l99 lab=FLT}
-N 1880 200 1920 200 {lab=VDDR}
-C {lab_pin.sym} 1920 200 0 1 {name=l100 lab=VDDR}
+C {lab_pin.sym} 620 200 0 1 {name=l92 lab=VSS}
 C {sky130_fd_pr/res_xhigh_po.sym} 300 700 0 0 {name=RB
 W=0.35
-L=53.32
+L=5.95
 model=res_xhigh_po
 spiceprefix=X
 mult=1
 }
 N 300 670 300 640 {lab=VDDR}
-C {lab_pin.sym} 300 640 1 0 {name=l101 lab=VDDR}
+C {lab_pin.sym} 300 640 1 0 {name=l93 lab=VDDR}
 N 300 730 300 760 {lab=IBN}
-C {lab_pin.sym} 300 760 3 0 {name=l102 lab=IBN}
+C {lab_pin.sym} 300 760 3 0 {name=l94 lab=IBN}
 N 280 700 240 700 {lab=VSS}
-C {lab_pin.sym} 240 700 0 0 {name=l103 lab=VSS}
+C {lab_pin.sym} 240 700 0 0 {name=l95 lab=VSS}
 C {sky130_fd_pr/res_xhigh_po.sym} 560 700 0 0 {name=RF
 W=0.69
 L=5.23
@@ -218,11 +152,11 @@ spiceprefix=X
 mult=1
 }
 N 560 670 560 640 {lab=CTRL}
-C {lab_pin.sym} 560 640 1 0 {name=l104 lab=CTRL}
+C {lab_pin.sym} 560 640 1 0 {name=l96 lab=CTRL}
 N 560 730 560 760 {lab=FLT}
-C {lab_pin.sym} 560 760 3 0 {name=l105 lab=FLT}
+C {lab_pin.sym} 560 760 3 0 {name=l97 lab=FLT}
 N 540 700 500 700 {lab=VSS}
-C {lab_pin.sym} 500 700 0 0 {name=l106 lab=VSS}
+C {lab_pin.sym} 500 700 0 0 {name=l98 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 700 0 0 {name=CF
 W=16
 L=29.81
@@ -231,6 +165,6 @@ model=cap_mim_m3_1
 spiceprefix=X
 }
 N 820 670 820 640 {lab=FLT}
-C {lab_pin.sym} 820 640 1 0 {name=l107 lab=FLT}
+C {lab_pin.sym} 820 640 1 0 {name=l99 lab=FLT}
 N 820 730 820 760 {lab=VSS}
-C {lab_pin.sym} 820 760 3 0 {name=l108 lab=VSS}
+C {lab_pin.sym} 820 760 3 0 {name=l100 lab=VSS}

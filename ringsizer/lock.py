@@ -32,9 +32,10 @@ UNLOCKED_SHARE = 0.25
 UNLOCKED_LOCK_US = 1000.0
 UNLOCKED_ERR_PCT = 100.0
 
-# The simulated lock time over the model's. The model's slew is the least the circuit can take, and the runs at
-# the CI and skewed corners came out 1.3 to 1.7 times the model, so a model out by a factor of two falls outside.
-MODEL_RATIO = (0.9, 2.5)
+# The simulated lock time over the model's. The second pump speeds the frequency acquisition, which the linear model
+# leaves out, so the runs at the CI corners came out 0.81 to 1.07 times the model, and a model out by a factor of
+# two in either sense falls outside.
+MODEL_RATIO = (0.6, 1.8)
 
 # signoff's settings of the bench's corner, without which the model's row cannot be picked
 CORNER_SETTINGS = ("SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD")
@@ -134,15 +135,17 @@ def model_value(path, rows, name, key="lock_us"):
     # true and false load as bool, which Python counts as an int, so they are refused by name
     row = rows[name]
     value = row.get(key) if isinstance(row, dict) else None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
+    if (isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0)
+            or (key == "pump_fraction" and value > 1)):
         raise LockError(f"{path}: garbled loop table ({key} at {name} is {value!r}, "
-                        "not a positive finite number)")
+                        "not a positive finite number" + (" of 1 or less)" if key == "pump_fraction" else ")"))
     return float(value)
 
 
 def model_figures(path, environment):
-    """The loop stage's modelled lock time (us), pump current (uA, as ngspice computes the reference's resistor)
-    and that resistor (ohm) at the bench's corner, or None after saying why there are none."""
+    """The loop stage's modelled lock time (us), pump current (A, as ngspice computes the reference's resistor),
+    that resistor (ohm) and the first pump's share of the reference current at the bench's corner, or None after
+    saying why there are none."""
     rows = model_rows(path)
     if rows is None:
         print(f"lock: {path}: no loop table, so no model figures", file=sys.stderr)
@@ -162,13 +165,12 @@ def model_figures(path, environment):
         print(f"lock: {path}: no row at corner {corner.name}, so no model figures", file=sys.stderr)
         return None
     return {key: model_value(path, rows, corner.name, key)
-            for key in ("lock_us", "simulated_pump_a", "reference_sim_ohm")}
+            for key in ("lock_us", "simulated_pump_a", "reference_sim_ohm", "pump_fraction")}
 
 
 def against_model(folder, corner, path=None):
-    """The simulated lock time over the loop model's at a corner, which must lie within MODEL_RATIO: the model's
-    slew runs the pump fully on, so the circuit locks no sooner, and a model out by a factor of two falls
-    outside."""
+    """The simulated lock time over the loop model's at a corner, which must lie within MODEL_RATIO, outside which
+    a model out by a factor of two falls."""
     path = MODEL if path is None else path
     figures = measure(folder)
     if not figures["locked"]:
@@ -294,7 +296,7 @@ def main(argv=None):
         print(f"lock: {error}", file=sys.stderr)
         return 1
     if model is not None:
-        pump = figures["reference_v"] / model["reference_sim_ohm"]
+        pump = figures["reference_v"] / model["reference_sim_ohm"] * model["pump_fraction"]
         figures |= {"model_lock_us": model["lock_us"], "model_ratio": figures["lock_time_us"] / model["lock_us"],
                     "pump_ua": pump * 1e6, "model_pump_ua": model["simulated_pump_a"] * 1e6,
                     "pump_err_pct": 100 * (pump - model["simulated_pump_a"]) / model["simulated_pump_a"]}

@@ -49,16 +49,11 @@ BIAS_RES_WIDTH = 0.35
 # for a high output resistance, and sized at this gm/ID at tt
 TRANSCONDUCTOR_L = 1.0
 TRANSCONDUCTOR_GM_ID = 8.0
-# From a cold start VBP sits at VDD and the pump alone would take microseconds to lift CTRL to the transconductor's
-# threshold. A copy of the transconductor, mirrored onto a load that mirrors the pump's reference at this share of
-# the copy's locked current, holds a boost pfet on into the filter's capacitor until CTRL carries that share. The
-# copy senses CTRL itself, because the line lags CTRL by far too much to stop the boost in time. In lock the copy
-# carries at least DETECTOR_MARGIN times its load.
-DETECT_SHARE = 0.6
-DETECTOR_MARGIN = 1.4
-DETECTOR_A = 10e-6
-BOOST_A = 40e-6
-BOOST_L = 1.0
+# A second pump, the first repeated this many times, is switched by UP and DN only where each lasts longer than the delay
+# of an inverter chain, which is longer than the detector's pulses in lock. It charges the filter's capacitor
+# directly, so that its current gives CTRL no step through the resistor, lifts CTRL from a cold start and speeds
+# the frequency acquisition, and takes no part in the linear loop.
+FAST_RATIO = 8
 # the supply step, and the least drain-source room of the transconductor with the supply that much low
 SUPPLY_DROP_V = 0.1
 ROOM_V = 0.1
@@ -245,21 +240,26 @@ def reference_point(reference, corner, body_tc=True):
                      "reference_p": vsg_p}, {"switch_n": drop_n, "switch_p": drop_p}
 
 
+def scaled(entry, factor):
+    """A device repeated factor times, finger for finger."""
+    return entry | {"w": round(entry["w"] * factor, 2), "nf": entry["nf"] * factor}
+
+
 def reference_devices(pump, ctrl_v):
-    """The pump's diodes for a current of pump (A) at tt, its switches, the resistor that sets it there, and the
-    boost."""
+    """The diodes and switches of both pumps together for a current of pump (A) in the first at tt, the second
+    pump being the first repeated FAST_RATIO times, and the resistor that sets that current."""
     typical = corners.named("tt")
     _vgs, density = reference_density(ctrl_v)
     nfet, pfet = nfet_table(typical), pfet_table(typical)
     vsg_p = pfet.at_gm_id("vgs", PUMP_P_GM_ID, w=FINGER_MAX, l=PUMP_P_L, vds=typical.vdd - ctrl_v)
-    found = {"reference_n": device(NFET, pump / density, PUMP_N_L),
+    first = {"reference_n": device(NFET, pump / density, PUMP_N_L),
              "reference_p": device(PFET, pump / per_um(pfet, l=PUMP_P_L, vgs=vsg_p, vds=vsg_p), PUMP_P_L)}
-    found |= switch_widths(pump)
-    drop = switch_drop(nfet, found["switch_n"], pump, typical.vdd)
-    vgs = diode_voltage(nfet, found["reference_n"], pump, drop)
-    found["bias_resistor"] = passive.resistor((typical.vdd - vgs - drop) / pump, BIAS_RES_WIDTH)
-    found["boost_p"] = device(PFET, BOOST_A / per_um(pfet, l=BOOST_L, vgs=typical.vdd, vds=typical.vdd - ctrl_v),
-                              BOOST_L)
+    first |= switch_widths(pump)
+    found = {role: scaled(entry, 1 + FAST_RATIO) for role, entry in first.items()}
+    both = pump * (1 + FAST_RATIO)
+    drop = switch_drop(nfet, found["switch_n"], both, typical.vdd)
+    vgs = diode_voltage(nfet, found["reference_n"], both, drop)
+    found["bias_resistor"] = passive.resistor((typical.vdd - vgs - drop) / both, BIAS_RES_WIDTH)
     return found
 
 
@@ -304,20 +304,6 @@ def transconductor_width_per_a(sizing):
     table = nfet_table(typical)
     vgs = table.at_gm_id("vgs", TRANSCONDUCTOR_GM_ID, w=FINGER_MAX, l=TRANSCONDUCTOR_L, vds=vbp)
     return 1 / per_um(table, l=TRANSCONDUCTOR_L, vgs=vgs, vds=vbp)
-
-
-def boost_point(sizing, corner, width_per_a, reference, share):
-    """Where the boost stops at a corner, as the CTRL (V) at which the transconductor carries DETECT_SHARE of its
-    locked current at tt, the load following the pump's reference by its share, and the boost's current (A) there,
-    with the copy's current in lock over its load."""
-    nfet, pfet = nfet_table(corner), pfet_table(corner)
-    locked = master_current(sizing, corners.named("tt"))
-    width = width_per_a * locked
-    load = DETECT_SHARE * share * locked
-    ctrl = bisect(lambda vgs: width * per_um(nfet, l=TRANSCONDUCTOR_L, vgs=vgs, vds=corner.vdd / 2) - load, 0.05, 1.9)
-    boost = device_current(pfet, reference["boost_p"], vgs=corner.vdd, vds=corner.vdd - ctrl)
-    margin = master_current(sizing, corner) / load
-    return {"boost_v": ctrl, "boost_a": boost, "detector_margin": margin}
 
 
 # the linear loop: pump into a series R-C to VSS with the transconductor's gate across it, the master's pole on
@@ -385,13 +371,11 @@ def settle_time(pump_a, resistance, capacitance, gate_f, pole_rad, gain_hz_v, fr
     return float(times[outside[-1]]) if len(outside) else 0.0
 
 
-def slew_time(pump_a, resistance, capacitance, ctrl, boost_v, boost_a, line_f, vdd, vbp, master_a):
-    """Time (s) from CTRL at 0 V, with the master and every ring off: the boost and the pump lift the filter's
-    capacitor to where the boost stops, the pump alone takes it from there to its locked level, and the
-    transconductor pulls the line from VDD to VBP at the master's current."""
-    return (capacitance * boost_v / (boost_a + pump_a)
-            + max(capacitance * (ctrl - boost_v - pump_a * resistance) / pump_a, 0.0)
-            + line_f * (vdd - vbp) / master_a)
+def slew_time(pump_a, resistance, capacitance, ctrl, line_f, vdd, vbp, master_a):
+    """Time (s) from CTRL at 0 V, with the master and every ring off: both pumps, fully on, take the filter's
+    capacitor to the locked level of CTRL, where the settling starts, and the transconductor pulls the line from
+    VDD to VBP at the master's current. The first pump's step through the resistor is left to the settling."""
+    return capacitance * ctrl / (pump_a * (1 + FAST_RATIO)) + line_f * (vdd - vbp) / master_a
 
 
 def figures(design, plant, fref_hz, line_f=None):
@@ -407,8 +391,7 @@ def figures(design, plant, fref_hz, line_f=None):
     pole = ratio * plant["conductance_s"] / line
     master = ratio * plant["master_a"]
     omega, margin = crossover(pump, resistance, capacitance, gate, pole, plant["gain_hz_per_v"], fref_hz)
-    slew = slew_time(pump, resistance, capacitance, plant["ctrl_v"], plant["boost_v"],
-                     plant["boost_a"], line, plant["vdd"], plant["vbp_v"], master)
+    slew = slew_time(pump, resistance, capacitance, plant["ctrl_v"], line, plant["vdd"], plant["vbp_v"], master)
     settle = settle_time(pump, resistance, capacitance, gate, pole, plant["gain_hz_per_v"], fref_hz,
                          plant["driver_gain"])
     return {"gain_hz_per_v": plant["gain_hz_per_v"], "crossover_hz": omega / (2 * math.pi),
@@ -512,9 +495,8 @@ def plants_for(sizing, rows, lines, reference, width_per_a):
         pump, voltages, drops = reference_point(reference, corner)
         simulated, _, _ = reference_point(reference, corner, body_tc=False)
         driver = driver_point(sizing, corner, width_per_a)
-        boost = boost_point(sizing, corner, width_per_a, reference, pump / pump_tt)
         vco = vco_gain(sizing, corner, rows[corner.name])
-        found[corner.name] = driver | boost | {
+        found[corner.name] = driver | {
             "vco_gain_hz_per_v": vco,
             "gain_hz_per_v": vco * driver["driver_gain"],
             "pump_share": pump / pump_tt,
@@ -530,29 +512,16 @@ def plants_for(sizing, rows, lines, reference, width_per_a):
 
 
 def devices(sizing, design, reference, width_per_a):
-    """The sized devices of the pump's reference, the driver and the filter."""
+    """The sized devices of the pumps' reference resistor, the driver and the filter; each pump cell sizes its own
+    mirrors and switches."""
     ratio = design["master_ratio"]
     bias = sizing["devices"]["bias_p"]
-    master = {"model": bias["model"], "w": round(bias["w"] * ratio, 2), "l": bias["l"], "nf": bias["nf"] * ratio}
     current = ratio * master_current(sizing, corners.named("tt"))
-    typical = corners.named("tt")
-    _pump, voltages, drops = reference_point(reference, typical)
-    ibn = voltages["reference_n"] + drops["switch_n"]
-    nfet, pfet = nfet_table(typical), pfet_table(typical)
-    transconductor = device(NFET, current * width_per_a, TRANSCONDUCTOR_L)
-
-    # the detector: a copy of the transconductor at DETECTOR_A in lock, its pfet mirror, and its load
-    copies = max(1, round(current / DETECTOR_A))
-    sensed = current / copies
-    vsg = pfet.at_gm_id("vgs", PUMP_P_GM_ID, w=FINGER_MAX, l=PUMP_P_L, vds=typical.vdd / 2)
-    mirror = device(PFET, sensed / per_um(pfet, l=PUMP_P_L, vgs=vsg, vds=vsg), PUMP_P_L)
-    return reference | {
-        "master_p": master,
-        "transconductor_n": transconductor,
-        "detector_n": device(NFET, current * width_per_a / copies, TRANSCONDUCTOR_L),
-        "detector_p": mirror,
-        "load_n": device(NFET, DETECT_SHARE * sensed / per_um(nfet, l=PUMP_N_L, vgs=ibn, vds=typical.vdd / 2),
-                         PUMP_N_L),
+    return {
+        "bias_resistor": reference["bias_resistor"],
+        "master_p": {"model": bias["model"], "w": round(bias["w"] * ratio, 2), "l": bias["l"],
+                     "nf": bias["nf"] * ratio},
+        "transconductor_n": device(NFET, current * width_per_a, TRANSCONDUCTOR_L),
         "filter_resistor": passive.resistor(design["resistance_ohm"], FILTER_RES_WIDTH),
         "filter_capacitor": passive.capacitor(design["capacitance_f"], FILTER_CAP_WIDTH),
     }
@@ -608,18 +577,12 @@ def loop(sizing, prediction=PREDICTION, grid=GRID):
         raise LoopError(f"a device of the pump's reference has {tight[name]:.3f} V across it at {name}, less than "
                         f"{REFERENCE_ROOM_V:g} V")
 
-    weak = {name: plant["detector_margin"] for name, plant in plants.items()
-            if plant["detector_margin"] < DETECTOR_MARGIN}
-    if weak:
-        name = min(weak, key=weak.get)
-        raise LoopError(f"the boost's detector carries {weak[name]:.2f} times its load in lock at {name}, less than "
-                        f"{DETECTOR_MARGIN:g}, so the boost may stay on")
-
     for name, row in best["corners"].items():
         plant = plants[name]
         row |= {key: plant[key] for key in ("vco_gain_hz_per_v", "driver_gain", "ctrl_v", "vbp_v", "room_v",
-                                            "reference_v", "switch_v", "boost_v", "boost_a", "detector_margin")}
+                                            "reference_v", "switch_v")}
         row["simulated_pump_a"] = best["pump_a"] * plant["simulated_share"]
+        row["pump_fraction"] = 1 / (1 + FAST_RATIO)
         row["reference_sim_ohm"] = passive.resistance(reference["bias_resistor"], corners.named(name), body_tc=False)
         row["step_mv"] = plant["step_v"] * 1e3
         row["step_mhz"] = plant["step_v"] * plant["vco_gain_hz_per_v"] / 1e6

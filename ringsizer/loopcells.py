@@ -41,6 +41,11 @@ SERIES_L = 0.3
 DELAY_STAGES = 4
 DELAY_L = 0.5
 
+# acquisition window: UP and DN reach the second pump only past a chain of long inverters, longer than the
+# detector's pulses in lock
+WINDOW_STAGES = 4
+WINDOW_L = 2.0
+
 # limits of the check
 DUTY_LIMITS_PCT = (45.0, 55.0)
 MIN_PULSE_NS = 0.25
@@ -101,6 +106,14 @@ def detector_sizes():
     }
 
 
+def window_sizes():
+    """Acquisition window devices: the detector's gates, and the long inverters of its delay chains."""
+    return {role: entry for role, entry in detector_sizes().items() if not role.startswith(("delay", "nand3"))} | {
+        "window_n": device(NFET, MIN_W, WINDOW_L),
+        "window_p": device(PFET, 2 * MIN_W, WINDOW_L),
+    }
+
+
 def pump_sizes(current_ua=PUMP_UA, corner="tt", ctrl_v=CTRL_V):
     """Pump devices from its current: the mirrors at their gm/ID at the given corner with CTRL at ctrl_v, the
     switches for their drop at the weakest corner."""
@@ -131,7 +144,9 @@ def pump_sizes(current_ua=PUMP_UA, corner="tt", ctrl_v=CTRL_V):
 
 def sizes(current_ua=PUMP_UA, ctrl_v=CTRL_V):
     return {"level_shifter": shifter_sizes(), "pfd": detector_sizes(),
-            "charge_pump": pump_sizes(current_ua, ctrl_v=ctrl_v)}
+            "charge_pump": pump_sizes(current_ua, ctrl_v=ctrl_v), "window": window_sizes(),
+            "fast_pump": {role: loop.scaled(entry, loop.FAST_RATIO)
+                          for role, entry in pump_sizes(current_ua, ctrl_v=ctrl_v).items()}}
 
 
 # cells: name, role, gate, drain, source, body
@@ -218,12 +233,36 @@ def detector_devices():
     return [entry for _kind, devices in detector_gates() for entry in devices]
 
 
+def window_gates():
+    """UPBF is low while UP has been high for longer than the chain's delay, and DNF high while DN has."""
+    window, nand2 = ("window_n", "window_p"), ("nand2_n", "nand2_p")
+    gates = []
+    for signal in ("UP", "DN"):
+        for index in range(WINDOW_STAGES):
+            start = signal if index == 0 else f"{signal}{index}"
+            end = f"{signal}D" if index == WINDOW_STAGES - 1 else f"{signal}{index + 1}"
+            gates.append(gate("inverter", f"W{signal}{index}", [start], end, window))
+    gates.append(gate("nand2", "WU", ["UP", "UPD"], "UPBF", nand2))
+    gates.append(gate("nand2", "WD", ["DN", "DND"], "DNBF", nand2))
+    gates.append(gate("inverter", "WDI", ["DNBF"], "DNF", ("inverter_n", "inverter_p")))
+    return gates
+
+
+def window_devices():
+    return [entry for _kind, devices in window_gates() for entry in devices]
+
+
+WINDOW_PINS = [("UP", "in"), ("DN", "in"), ("UPBF", "out"), ("DNF", "out"), ("VDD", "inout"), ("VSS", "inout")]
+
 CELL_DEVICES = {
     "level_shifter": lambda: SHIFTER,
     "pfd": detector_devices,
     "charge_pump": lambda: PUMP,
+    "window": window_devices,
+    "fast_pump": lambda: PUMP,
 }
-CELL_PINS = {"level_shifter": SHIFTER_PINS, "pfd": DETECTOR_PINS, "charge_pump": PUMP_PINS}
+CELL_PINS = {"level_shifter": SHIFTER_PINS, "pfd": DETECTOR_PINS, "charge_pump": PUMP_PINS, "window": WINDOW_PINS,
+             "fast_pump": PUMP_PINS}
 
 
 # views
@@ -249,6 +288,8 @@ TITLES = {
     "level_shifter": "ring swing to VDD, cross-coupled pfets with series pfets on the inputs, output inverters",
     "pfd": "three-state detector, two NAND flip-flops cleared through a delay chain",
     "charge_pump": "source-switched pump, UP sources into CTRL and DN sinks from it, bias current into IBN",
+    "window": "UP and DN passed on only where each outlasts a chain of long inverters",
+    "fast_pump": "the second pump, switched by the window into the filter's capacitor, bias current into IBN",
 }
 
 

@@ -36,16 +36,10 @@ def loop_devices(table):
     return found, pump_ua, ctrl_v
 
 
-# (name, role, gate, drain, source, body) of the VBP master, its transconductor, and the boost with its detector,
-# a copy of the transconductor mirrored onto a load from the pump's reference
+# (name, role, gate, drain, source, body) of the VBP master and its transconductor
 DRIVER = [
     ("MM", "master_p", "VBP", "VBP", "VDDR", "VDDR"),
     ("MT", "transconductor_n", "CTRL", "VBP", "VSS", "VSS"),
-    ("MDN", "detector_n", "CTRL", "DP", "VSS", "VSS"),
-    ("MDP", "detector_p", "DP", "DP", "VDDR", "VDDR"),
-    ("MDM", "detector_p", "DP", "DET", "VDDR", "VDDR"),
-    ("MDL", "load_n", "IBN", "DET", "VSS", "VSS"),
-    ("MBST", "boost_p", "DET", "FLT", "VDDR", "VDDR"),
 ]
 
 
@@ -59,19 +53,21 @@ def schematic(devices, stages):
     nets = {"VDDC": "VDDR", "VSS": "VSS", "VBP": "VBP", "IIN": "VOSC"} | {name: name for name in emit.phases(stages)}
     lines.append(emit.instance("cco_column.sym", -200, 200, "xcolumn", emit.column_shape(stages), nets, labels))
 
-    # shifter, detector and pump, UP sourcing into CTRL
+    # shifter, detector, pump with UP sourcing into CTRL, and the second pump behind the acquisition window
     supplies = {"VDD": "VDDR", "VSS": "VSS"}
     cells = [
         ("level_shifter", "xshift", {"INP": "P0", "INN": "N0", "OUT": "FB", "OUTB": "FBB"}),
         ("pfd", "xpfd", {"REF": "FREF", "FB": "FB", "UP": "UP", "UPB": "UPB", "DN": "DN", "DNB": "DNB"}),
         ("charge_pump", "xpump", {"UPB": "UPB", "DN": "DN", "IBN": "IBN", "CTRL": "CTRL"}),
+        ("window", "xwindow", {"UP": "UP", "DN": "DN", "UPBF": "UPBF", "DNF": "DNF"}),
+        ("fast_pump", "xfast", {"UPB": "UPBF", "DN": "DNF", "IBN": "IBN", "CTRL": "FLT"}),
     ]
     for index, (cell, name, cell_nets) in enumerate(cells):
         shape = loopcells.shape(loopcells.CELL_PINS[cell])
-        lines.append(emit.instance(f"{cell}.sym", 300 + 400 * index, -200, name, shape, cell_nets | supplies,
-                                   labels))
+        lines.append(emit.instance(f"{cell}.sym", 300 + 400 * (index % 3), -200 - 500 * (index // 3), name, shape,
+                                   cell_nets | supplies, labels))
 
-    # master, transconductor, detector and boost
+    # master and transconductor
     for index, (name, role, gate, drain, source, body) in enumerate(DRIVER):
         lines.append(emit.fet(300 + 260 * index, 200, name, devices[role], gate, drain, source, body, labels))
 

@@ -197,11 +197,12 @@ DECK = """column frequency across a 100 mV step of both supplies, the replica lo
 .param i_full_scale_ua={i_full_scale_ua:g}
 .param i_mid={{i_full_scale_ua*0.5e-6}} i_full={{i_full_scale_ua*1e-6}}
 
-* schedule: settling, a window at VDD, the low supply, a window after the return, then zero and full-scale input
-.param settle={settle_us:g}u window={window_us:g}u low={low_us:g}u drop={drop_v:g} sedge={supply_edge_ns:g}n
+* schedule: settling, a window (frame) at VDD, the low supply, a window after the return, then zero and full-scale
+* input; the window is named frame because the replica has a cell named window
+.param settle={settle_us:g}u frame={window_us:g}u low={low_us:g}u drop={drop_v:g} sedge={supply_edge_ns:g}n
 .param level={level_us:g}u edge={edge_ns:g}n
-.param down={{settle+window}} up={{down+sedge+low}}
-.param zero={{up+sedge+window}} full={{zero+edge+level}} stop={{full+edge+level}}
+.param down={{settle+frame}} up={{down+sedge+low}}
+.param zero={{up+sedge+frame}} full={{zero+edge+level}} stop={{full+edge+level}}
 
 * supplies, the replica's and the column's stepped together
 VDDR VDDR 0 PWL(0 {{vdd}} {{down}} {{vdd}} {{down+sedge}} {{vdd-drop}} {{up}} {{vdd-drop}} {{up+sedge}} {{vdd}})

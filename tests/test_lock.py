@@ -221,7 +221,7 @@ def test_replica_current_bias_and_reference(tmp_path, capsys):
 
 # model figures
 
-MODEL_ROW = {"lock_us": 2.5, "simulated_pump_a": 1.6e-6, "reference_sim_ohm": 380e3}
+MODEL_ROW = {"lock_us": 2.5, "simulated_pump_a": 1.6e-6, "reference_sim_ohm": 38e3, "pump_fraction": 0.1}
 PUMP_FIGURES = ("pump_ua", "model_pump_ua", "pump_err_pct")
 
 
@@ -235,21 +235,27 @@ def test_model_figures(tmp_path, capsys, monkeypatch):
         monkeypatch.setenv(name, value)
     # ss_hot's row differs in every field, so that figures from the wrong row show
     model_table(lock.MODEL, {"tt": MODEL_ROW | {"slew_us": 1.0},
-                             "ss_hot": {"lock_us": 4.0, "simulated_pump_a": 0.9e-6, "reference_sim_ohm": 420e3}})
+                             "ss_hot": {"lock_us": 4.0, "simulated_pump_a": 0.9e-6, "reference_sim_ohm": 42e3,
+                                        "pump_fraction": 0.2}})
     write(tmp_path, train([1.3 * PERIOD] * 10 + [1.05 * PERIOD] * 10))
     found, _ = figures(tmp_path, capsys)
     assert found["model_lock_us"] == 2.5
     assert found["model_ratio"] == pytest.approx(found["lock_time_us"] / 2.5, rel=1e-5)
+    # (1.8 V - 1.2 V) / 38 kohm, a tenth of it in the first pump
+    assert found["pump_ua"] == pytest.approx(1.5789474, rel=1e-5)
+    assert found["model_pump_ua"] == pytest.approx(1.6, rel=1e-6)
 
 
-@pytest.mark.parametrize("ibn, model_a, pump_ua, error_pct", [
-    (1.23, 1.6e-6, 1.5, -6.25), (1.23, 1.2e-6, 1.5, 25.0), (1.382, 1.0e-6, 1.1, 10.0)],
-    ids=["below the model", "above the model", "another level"])
-def test_pump_figures_against_hand(tmp_path, capsys, monkeypatch, ibn, model_a, pump_ua, error_pct):
+@pytest.mark.parametrize("ibn, fraction, model_a, pump_ua, error_pct", [
+    (1.23, 0.1, 1.6e-6, 1.5, -6.25), (1.23, 0.1, 1.2e-6, 1.5, 25.0), (1.382, 0.1, 1.0e-6, 1.1, 10.0),
+    (1.23, 1 / 9, 1.6e-6, 5 / 3, 100 / 24), (1.23, 1.0, 1.6e-6, 15.0, 837.5)],
+    ids=["below the model", "above the model", "another level", "a ninth", "all of it"])
+def test_pump_figures_against_hand(tmp_path, capsys, monkeypatch, ibn, fraction, model_a, pump_ua, error_pct):
     for name, value in TT_ENVIRONMENT.items():
         monkeypatch.setenv(name, value)
-    # (1.8 V - ibn) / 380 kohm
-    model_table(lock.MODEL, {"tt": MODEL_ROW | {"simulated_pump_a": model_a}, "ss_hot": {"lock_us": 4.0}})
+    # (1.8 V - ibn) / 38 kohm, of which the first pump takes the fraction
+    model_table(lock.MODEL, {"tt": MODEL_ROW | {"simulated_pump_a": model_a, "pump_fraction": fraction},
+                             "ss_hot": {"lock_us": 4.0}})
     write(tmp_path, train([]), ibn=ibn)
     found, _ = figures(tmp_path, capsys)
     assert found["reference_v"] == pytest.approx(VDD - ibn, rel=1e-6)
@@ -383,14 +389,19 @@ def compared(folder, model_us, corner="tt", capsys=None):
     return lock.main(["compare", str(folder), "--corner", "tt"])
 
 
-@pytest.mark.parametrize("ratio, status", [(0.89, 1), (0.91, 0), (2.49, 0), (2.51, 1)])
-def test_lock_time_against_the_model_about_each_bound(tmp_path, capsys, ratio, status):
+@pytest.mark.parametrize("bound, step, status", [(0, -0.01, 1), (0, 0.01, 0), (1, -0.01, 0), (1, 0.01, 1)],
+                         ids=["below the low bound", "above the low bound", "below the high bound",
+                              "above the high bound"])
+def test_lock_time_against_the_model_about_each_bound(tmp_path, capsys, bound, step, status):
+    low, high = lock.MODEL_RATIO
+    assert 0 < low < 1 < high
+    ratio = lock.MODEL_RATIO[bound] + step
     write(tmp_path, train([1.3 * PERIOD] * 10 + [1.05 * PERIOD] * 10))
     simulated = (FIRST_EDGE + 23.5 * PERIOD) * 1e6
     assert compared(tmp_path, simulated / ratio) == status
     out = capsys.readouterr()
     if status:
-        assert "outside 0.9 to 2.5" in out.err
+        assert f"outside {low:g} to {high:g}" in out.err
     else:
         assert f"ratio {ratio:.2f}" in out.out
 

@@ -135,16 +135,24 @@ def test_settle_time_against_a_step_by_step_integration():
 
 
 def test_slew_time_by_hand():
-    # 0.233 us of boost, 1 us of pump past its 50 mV step across R, 0.275 us of line from VDD down to VBP
-    slew = loop.slew_time(2e-6, 25e3, 20e-12, 0.85, 0.7, 58e-6, 100e-12, 1.8, 0.7, 400e-6)
-    assert slew == pytest.approx(20e-12 * 0.7 / 60e-6 + 20e-12 * 0.1 / 2e-6 + 100e-12 * 1.1 / 400e-6, rel=1e-9)
-    assert slew == pytest.approx(1.5083e-6, rel=1e-4)
+    # 0.944 us of both pumps, 18 uA taking 20 pF to 0.85 V, and 0.275 us of line from VDD down to VBP
+    slew = loop.slew_time(2e-6, 25e3, 20e-12, 0.85, 100e-12, 1.8, 0.7, 400e-6)
+    assert slew == pytest.approx(20e-12 * 0.85 / 18e-6 + 100e-12 * 1.1 / 400e-6, rel=1e-9)
+    assert slew == pytest.approx(1.21944e-6, rel=1e-5)
 
 
-@pytest.mark.parametrize("boost_v", [0.82, 0.95])
-def test_slew_time_without_a_pump_stage_when_the_boost_passes_the_locked_ctrl(boost_v):
-    slew = loop.slew_time(2e-6, 25e3, 20e-12, 0.85, boost_v, 58e-6, 100e-12, 1.8, 0.7, 400e-6)
-    assert slew == pytest.approx(20e-12 * boost_v / 60e-6 + 100e-12 * 1.1 / 400e-6, rel=1e-9)
+@pytest.mark.parametrize("resistance", [25e3, 600e3])
+def test_slew_time_leaves_the_step_across_the_resistor_to_the_settling(resistance):
+    slew = loop.slew_time(2e-6, resistance, 20e-12, 0.85, 100e-12, 1.8, 0.7, 400e-6)
+    assert slew == pytest.approx(20e-12 * 0.85 / 18e-6 + 100e-12 * 1.1 / 400e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("ratio", [0, 3, 8, 15])
+def test_slew_time_charges_the_filter_with_one_plus_the_fast_ratio(ratio, monkeypatch):
+    # the first pump alone takes 8.5 us to lift 20 pF by 0.85 V
+    monkeypatch.setattr(loop, "FAST_RATIO", ratio)
+    slew = loop.slew_time(2e-6, 25e3, 20e-12, 0.85, 100e-12, 1.8, 0.7, 400e-6)
+    assert slew - 100e-12 * 1.1 / 400e-6 == pytest.approx(8.5e-6 / (1 + ratio), rel=1e-9)
 
 
 def test_vco_gain_against_the_current_step_of_the_bias_source(sizing):
@@ -168,7 +176,7 @@ def plant(**changes):
     """A corner's plant for a master ratio of one, with its shares of the nominal pump, resistance and capacitance."""
     return {"gain_hz_per_v": 200e6, "driver_gain": 0.65, "pump_share": 1.0, "resistance_share": 1.0,
             "capacitance_share": 1.0, "gate_f": 13e-15, "conductance_s": 200e-6, "master_a": 16e-6,
-            "line_f": 100e-12, "vdd": 1.8, "vbp_v": 0.68, "ctrl_v": 0.82, "boost_v": 0.75, "boost_a": 60e-6} | changes
+            "line_f": 100e-12, "vdd": 1.8, "vbp_v": 0.68, "ctrl_v": 0.82} | changes
 
 
 def test_corner_figures_scale_the_nominal_loop_by_its_shares():
@@ -184,7 +192,7 @@ def test_corner_figures_scale_the_nominal_loop_by_its_shares():
     assert row["gate_f"] == pytest.approx(gate) and row["pole_hz"] == pytest.approx(pole / (2 * math.pi))
     assert row["gate_pole_hz"] == pytest.approx((18e-12 + gate) / (30e3 * 18e-12 * gate) / (2 * math.pi))
 
-    slew = loop.slew_time(1e-6, 30e3, 18e-12, 0.82, 0.75, 60e-6, 100e-12, 1.8, 0.68, 24 * 16e-6)
+    slew = loop.slew_time(1e-6, 30e3, 18e-12, 0.82, 100e-12, 1.8, 0.68, 24 * 16e-6)
     settle = loop.settle_time(1e-6, 30e3, 18e-12, gate, pole, 200e6, FREF, 0.65)
     assert row["slew_us"] == pytest.approx(slew * 1e6) and row["settle_us"] == pytest.approx(settle * 1e6)
     assert row["lock_us"] == pytest.approx((slew + settle) * 1e6)
@@ -214,9 +222,9 @@ def test_each_target_just_past_its_limit(changes, missed):
 # sizing on two made-up corners
 
 PLANTS = {"slow": plant(gain_hz_per_v=170e6, pump_share=0.7, resistance_share=1.15, conductance_s=230e-6, vdd=1.62,
-                        vbp_v=0.4, ctrl_v=0.86, boost_v=0.77, boost_a=30e-6),
+                        vbp_v=0.4, ctrl_v=0.86),
           "fast": plant(gain_hz_per_v=250e6, pump_share=1.15, resistance_share=0.9, capacitance_share=1.05, vdd=1.98,
-                        vbp_v=0.78, ctrl_v=0.8, boost_a=95e-6)}
+                        vbp_v=0.78, ctrl_v=0.8)}
 
 
 @pytest.fixture(scope="module")
@@ -285,46 +293,37 @@ def drain_current(entry, corner, **point):
     return entry["nf"] * table.lookup("id", w=entry["w"] / entry["nf"], l=entry["l"], **point)
 
 
-def test_reference_current_closes_the_supply_at_tt(result):
-    parts = result["devices"]
+def reference(result):
+    """The pumps' reference as the loop stage sizes it, for both pumps at tt."""
+    return loop.reference_devices(result["pump_a"] * (1 + loop.FAST_RATIO), result["plants"]["tt"]["ctrl_v"])
+
+
+def test_table_holds_the_driver_the_filter_and_the_reference_resistor(result):
+    assert set(result["devices"]) == {"bias_resistor", "master_p", "transconductor_n", "filter_resistor",
+                                      "filter_capacitor"}
+    assert result["devices"]["bias_resistor"] == reference(result)["bias_resistor"]
+
+
+def test_reference_carries_both_pumps_and_closes_the_supply_at_tt(result):
+    parts = reference(result)
     corner = corners.named("tt")
     current, voltages, drops = loop.reference_point(parts, corner)
     resistance = passive.resistance(parts["bias_resistor"], corner)
     vgs, drop = voltages["reference_n"], drops["switch_n"]
     assert current * resistance + vgs + drop == pytest.approx(corner.vdd, abs=1e-6)
-    assert current == pytest.approx(result["pump_a"], rel=1e-3)
+    assert current == pytest.approx(result["pump_a"] * (1 + loop.FAST_RATIO), rel=0.01)
     assert drain_current(parts["reference_n"], corner, vgs=vgs, vds=vgs, vsb=drop) == pytest.approx(current, rel=0.01)
 
 
-def test_boost_stops_where_the_transconductor_carries_its_detect_share_at_tt(result, sizing):
-    corner = corners.named("tt")
-    plant_row = result["plants"]["tt"]
-    parts = result["devices"]
-    vsg = sizing["vbp"]["tt"]["vsg_v"]
-    locked = drain_current(parts["master_p"], corner, vgs=vsg, vds=vsg)
+@pytest.mark.parametrize("name", [corner.name for corner in corners.CORNERS])
+def test_simulated_pump_is_the_first_pumps_share_of_the_reference(result, name):
+    row = result["corners"][name]
+    assert row["pump_fraction"] == pytest.approx(1 / (1 + loop.FAST_RATIO))
 
-    # the detector's copy of the transconductor has its drain near half the supply
-    carried = drain_current(parts["transconductor_n"], corner, vgs=plant_row["boost_v"], vds=corner.vdd / 2)
-    assert carried == pytest.approx(loop.DETECT_SHARE * locked, rel=0.01)
-    assert plant_row["boost_v"] < plant_row["ctrl_v"]
-    assert plant_row["boost_a"] == pytest.approx(loop.BOOST_A, rel=0.1)
-    assert plant_row["detector_margin"] == pytest.approx(1 / loop.DETECT_SHARE)
-
-
-def test_detector_margin_at_every_corner(result):
-    for name, plant_row in result["plants"].items():
-        assert plant_row["detector_margin"] >= loop.DETECTOR_MARGIN, name
-
-
-def test_detector_short_of_its_margin_fails(result, sizing, grid, monkeypatch):
-    # the sized pump stands in for the search, which takes most of the stage's time
-    monkeypatch.setattr(loop, "INITIAL_PUMP_A", result["pump_a"])
-    monkeypatch.setattr(loop, "size_loop", lambda goals, plants, fref_hz: ({"pump_a": result["pump_a"]}, None))
-    margins = {name: plant_row["detector_margin"] for name, plant_row in result["plants"].items()}
-    weakest = min(margins, key=margins.get)
-    monkeypatch.setattr(loop, "DETECTOR_MARGIN", margins[weakest] * 1.01)
-    with pytest.raises(loop.LoopError, match=f"the boost's detector carries .* in lock at {weakest}, less than"):
-        loop.loop(sizing, grid=grid)
+    # the lock bench reads the first pump as the resistor's voltage over its resistance in ngspice
+    _current, voltages, _drops = loop.reference_point(reference(result), corners.named(name), body_tc=False)
+    simulated = voltages["resistor"] / row["reference_sim_ohm"] * row["pump_fraction"]
+    assert row["simulated_pump_a"] == pytest.approx(simulated, rel=0.01)
 
 
 def test_simulated_pump_current_at_ss_cold(result):

@@ -1,3 +1,4 @@
+import itertools
 import json
 import re
 import shutil
@@ -7,10 +8,12 @@ import pytest
 
 from ringsizer import BUILD, ROOT, characterise, corners, emit, kit, loop, loopcells
 from ringsizer.loopcells import LoopCellsError
+from ringsizer.waves import falling_crossings, rising_crossings
 
 CASES = ROOT / "tests" / "cases"
 VIEWS = BUILD / "test" / "loopcells"
 RUNS = BUILD / "test" / "loopcells_runs"
+WINDOW_RUN = BUILD / "test" / "loopcells_window"
 VDD = 1.8
 
 
@@ -324,6 +327,37 @@ def test_pump_switches_are_the_loop_stage_switches(current_ua):
     assert (sizes["switch_n"]["model"], sizes["switch_p"]["model"]) == (kit.NFET, kit.PFET)
 
 
+@pytest.mark.parametrize("current_ua, ctrl_v", [(loopcells.PUMP_UA, loopcells.CTRL_V), (2.887, 0.82)])
+def test_fast_pump_is_the_pump_at_the_fast_ratio(current_ua, ctrl_v):
+    sizes = loopcells.sizes(current_ua, ctrl_v=ctrl_v)
+    assert sizes["charge_pump"] == loopcells.pump_sizes(current_ua, ctrl_v=ctrl_v)
+    assert sizes["fast_pump"] == loopcells.pump_sizes(current_ua * loop.FAST_RATIO, ctrl_v=ctrl_v)
+    for role in ("reference_n", "sink_n", "reference_p", "source_p"):
+        assert sizes["fast_pump"][role]["w"] == pytest.approx(loop.FAST_RATIO * sizes["charge_pump"][role]["w"],
+                                                              rel=0.03), role
+
+
+def test_window_sizes():
+    window, detector = loopcells.window_sizes(), loopcells.detector_sizes()
+    assert set(window) == {"inverter_n", "inverter_p", "nand2_n", "nand2_p", "window_n", "window_p"}
+    for role in ("inverter_n", "inverter_p", "nand2_n", "nand2_p"):
+        assert window[role] == detector[role], role
+
+    # the chain's inverters are the detector's, drawn long
+    for role, model in (("n", kit.NFET), ("p", kit.PFET)):
+        entry = window[f"window_{role}"]
+        assert (entry["model"], entry["l"]) == (model, loopcells.WINDOW_L)
+        assert (entry["w"], entry["nf"]) == (detector[f"inverter_{role}"]["w"], 1)
+
+
+def test_every_cell_has_sizes_pins_and_a_title():
+    cells = set(loopcells.CELL_DEVICES)
+    assert set(loopcells.sizes()) == set(loopcells.CELL_PINS) == set(loopcells.TITLES) == cells
+    assert {"window", "fast_pump"} <= cells
+    assert loopcells.CELL_DEVICES["fast_pump"]() == loopcells.CELL_DEVICES["charge_pump"]()
+    assert loopcells.CELL_PINS["fast_pump"] == loopcells.CELL_PINS["charge_pump"]
+
+
 def test_pump_current_must_be_positive():
     with pytest.raises(LoopCellsError, match="must be positive"):
         loopcells.pump_sizes(0.0)
@@ -366,7 +400,7 @@ def emitted():
     return sizes
 
 
-@pytest.mark.parametrize("cell", loopcells.CELL_NAMES)
+@pytest.mark.parametrize("cell", list(loopcells.CELL_DEVICES))
 @pytest.mark.parametrize("kind", ["lvs", "sim"])
 def test_netlist_matches_sizing(emitted, cell, kind):
     path = VIEWS / f"{cell}.spice" if kind == "lvs" else VIEWS / emit.SIMULATION / f"{cell}.spice"
@@ -386,10 +420,85 @@ def test_netlist_matches_sizing(emitted, cell, kind):
 
 
 def test_device_counts(emitted):
-    counts = {cell: len(parse((VIEWS / f"{cell}.spice").read_text())[1]) for cell in loopcells.CELL_NAMES}
-    # six NAND gates a flip-flop, the reset NAND, the delay chain and four output inverters
+    counts = {cell: len(parse((VIEWS / f"{cell}.spice").read_text())[1]) for cell in loopcells.CELL_DEVICES}
+    # six NAND gates a flip-flop, the reset NAND, the delay chain and four output inverters; for the window, two
+    # chains, two NAND gates and DN's inverter
     assert counts == {"level_shifter": 10, "pfd": 2 * (3 * 4 + 3 * 6) + 4 + 2 * loopcells.DELAY_STAGES + 4 * 2,
-                      "charge_pump": 10}
+                      "charge_pump": 10, "window": 2 * 2 * loopcells.WINDOW_STAGES + 2 * 4 + 2, "fast_pump": 10}
+
+
+def settle(found, fixed):
+    """Logic levels of a static CMOS netlist's nets with those of fixed held: a net is high where pfets whose gates
+    are low join it to a high held net, and low where nfets whose gates are high join it to a low held net."""
+    free = {net for entry in found for net in (entry[2], entry[4])} - set(fixed)
+    levels = dict(fixed)
+    for _round in range(len(free) + 1):
+        found_levels = {}
+        for net in free:
+            reached = set()
+            for level, model in ((1, kit.PFET), (0, kit.NFET)):
+                seen, edge = {net}, [net]
+                while edge:
+                    here = edge.pop()
+                    if here in fixed:
+                        if fixed[here] == level:
+                            reached.add(level)
+                        continue
+                    for _name, kind, drain, gate, source, _body, _p in found:
+                        if kind == model and levels.get(gate) == 1 - level and here in (drain, source):
+                            other = source if here == drain else drain
+                            if other not in seen:
+                                seen.add(other)
+                                edge.append(other)
+            assert len(reached) < 2, f"{net} is driven both ways with {fixed}"
+            if reached:
+                found_levels[net] = reached.pop()
+        if found_levels.items() <= levels.items():
+            return levels
+        levels |= found_levels
+    raise AssertionError(f"the levels do not settle with {fixed}")
+
+
+def chain(found, start):
+    """The nets of the inverter chain from start, each the output of the one inverter whose input is the net
+    before."""
+    nets = [start]
+    while True:
+        gated = {(kind, drain, source) for _name, kind, drain, gate, source, _body, _p in found if gate == nets[-1]}
+        outputs = [drain for kind, drain, source in gated
+                   if (kind, source) == (kit.PFET, "VDD") and (kit.NFET, drain, "VSS") in gated]
+        if len(outputs) != 1:
+            return nets
+        nets += outputs
+
+
+def test_window_netlist(emitted):
+    ports, found = parse((VIEWS / "window.spice").read_text())
+    assert ports == ["UP", "DN", "UPBF", "DNF", "VDD", "VSS"]
+
+    # each input runs through WINDOW_STAGES long inverters, and only those devices are long
+    long = emitted["window"]["window_n"]["l"]
+    delayed = {}
+    for signal in ("UP", "DN"):
+        nets = chain(found, signal)
+        assert len(nets) >= loopcells.WINDOW_STAGES + 1, signal
+        delayed[signal] = nets[loopcells.WINDOW_STAGES]
+        on_chain = [entry for entry in found if entry[3] in nets[:loopcells.WINDOW_STAGES]]
+        assert len(on_chain) == 2 * loopcells.WINDOW_STAGES + 2, signal
+    gates = [entry[3] for entry in found if float(entry[6]["L"]) == long]
+    assert len(gates) == 2 * 2 * loopcells.WINDOW_STAGES
+    assert set(gates) == {net for signal in ("UP", "DN") for net in chain(found, signal)[:loopcells.WINDOW_STAGES]}
+    assert delayed == {"UP": "UPD", "DN": "DND"}
+
+    # in steady state the outputs follow the inputs
+    for up, down in itertools.product((0, 1), repeat=2):
+        levels = settle(found, {"VDD": 1, "VSS": 0, "UP": up, "DN": down})
+        assert (levels["UPD"], levels["DND"], levels["UPBF"], levels["DNF"]) == (up, down, 1 - up, down)
+
+    # UPBF is low and DNF high only where both the input and its delayed copy are high
+    for now, before in itertools.product((0, 1), repeat=2):
+        levels = settle(found, {"VDD": 1, "VSS": 0, "UP": now, "UPD": before, "DN": now, "DND": before})
+        assert (levels["UPBF"], levels["DNF"]) == (1 - (now and before), now and before), (now, before)
 
 
 def test_pump_switches_have_the_right_sense(emitted):
@@ -534,6 +643,76 @@ def test_pump_at_tt(simulated):
         assert row["up_ua"] == pytest.approx(loopcells.PUMP_UA, rel=0.1), row["ctrl_v"]
         assert row["dn_ua"] == pytest.approx(loopcells.PUMP_UA, rel=0.1), row["ctrl_v"]
     assert loopcells.pump_ok(figures, loopcells.PUMP_UA)
+
+
+# the window in ngspice at tt
+
+WINDOW_SHORT_S = 2e-9
+WINDOW_LONG_S = 20e-9
+# input, output, active level of the output, and the starts of a short and a long pulse
+WINDOW_CASES = [("UP", "UPBF", 0, 10e-9, 30e-9), ("DN", "DNF", 1, 70e-9, 90e-9)]
+WINDOW_STOP_S = 130e-9
+WINDOW_VECTORS = ("v(up)", "v(dn)", "v(upbf)", "v(dnf)")
+
+
+def window_deck(corner, library, netlist):
+    text = loopcells.header(f"acquisition window at {corner.name}, a short and a long pulse on UP, then on DN",
+                            corner, library, netlist)
+    edge, vdd = loopcells.CLOCK_EDGE_S, corner.vdd
+    for signal, _output, _active, short, long in WINDOW_CASES:
+        points = [(0, 0)]
+        for start, length in ((short, WINDOW_SHORT_S), (long, WINDOW_LONG_S)):
+            points += [(start, 0), (start + edge, vdd), (start + edge + length, vdd), (start + 2 * edge + length, 0)]
+        text += f"V{signal} {signal} 0 PWL({loopcells.pwl(points)})\n"
+    text += ("XDUT UP DN UPBF DNF VDD VSS window\n"
+             + "".join(f"C{net} {net} 0 {loopcells.LOAD_F:g}\n" for net in ("UPBF", "DNF")))
+    return text + loopcells.footer(20e-12, WINDOW_STOP_S, WINDOW_VECTORS)
+
+
+@pytest.fixture(scope="module")
+def window_run(emitted):
+    shutil.rmtree(WINDOW_RUN, ignore_errors=True)
+    library = kit.run_folder(WINDOW_RUN)
+    corner = corners.named("tt")
+    (WINDOW_RUN / "deck.sp").write_text(window_deck(corner, library, VIEWS / emit.SIMULATION / "window.spice"))
+    kit.batch(WINDOW_RUN, "deck.sp", "ngspice.log", LoopCellsError)
+    return loopcells.read(WINDOW_RUN / "data.txt", WINDOW_VECTORS), corner.vdd
+
+
+def pulses(time, wave, threshold, start, end):
+    """Starts and ends (s) of the pulses above threshold that begin between start and end."""
+    rises, falls = rising_crossings(time, wave, threshold), falling_crossings(time, wave, threshold)
+    rises = rises[(rises >= start) & (rises < end)]
+    return [(rise, falls[falls > rise][0]) for rise in rises]
+
+
+@pytest.mark.parametrize("signal, output, active, short, long", WINDOW_CASES, ids=["UP", "DN"])
+def test_window_passes_only_pulses_longer_than_its_delay_at_tt(window_run, signal, output, active, short, long):
+    columns, vdd = window_run
+    time, given = columns["time"], columns[f"v({signal.lower()})"]
+    # the output as a wave that is high while the window passes the input on
+    passed = columns[f"v({output.lower()})"] if active else vdd - columns[f"v({output.lower()})"]
+
+    # the short pulse leaves the output where it idles
+    inside = (time > short - 1e-9) & (time < long - 1e-9)
+    assert pulses(time, given, vdd / 2, short - 1e-9, long - 1e-9)
+    assert passed[inside].max() < 0.1 * vdd
+
+    [(rise, fall)] = pulses(time, given, vdd / 2, long - 1e-9, long + 1e-9)
+    [(begin, end)] = pulses(time, passed, vdd / 2, long - 1e-9, WINDOW_STOP_S)
+    delay = begin - rise
+    assert 3e-9 <= delay <= 10e-9, f"{output} follows {signal} by {delay * 1e9:.2f} ns"
+    assert delay > WINDOW_SHORT_S
+    assert end - begin == pytest.approx(fall - rise - delay, abs=0.3e-9)
+    assert end - fall < 0.3e-9
+
+
+def test_window_outputs_stay_idle_while_the_other_input_pulses_at_tt(window_run):
+    columns, vdd = window_run
+    time = columns["time"]
+    up_part = time < WINDOW_CASES[1][3] - 1e-9
+    assert columns["v(dnf)"][up_part].max() < 0.1 * vdd
+    assert columns["v(upbf)"][~up_part].min() > 0.9 * vdd
 
 
 # the loop stage's pump current

@@ -10,20 +10,13 @@ LVS = replica.FOLDER / f"{replica.TOP}.spice"
 SIMULATION = replica.FOLDER / emit.SIMULATION / f"{replica.TOP}.spice"
 DECK = replica.FOLDER / "lock.sp"
 
-# name, role, drain, gate, source, body of the VBP master, its transconductor, the boost with its detector, and
-# the bleed
+# name, role, drain, gate, source, body of the VBP master and its transconductor
 FETS = [
     ("XMM", "master_p", "VBP", "VBP", "VDDR", "VDDR"),
     ("XMT", "transconductor_n", "VBP", "CTRL", "VSS", "VSS"),
-    ("XMD", "detector_p", "DET", "VBP", "VDDR", "VDDR"),
-    ("XMDL", "detector_n", "DET", "IBN", "VSS", "VSS"),
-    ("XMBST", "boost_p", "FLT", "DET", "VDDR", "VDDR"),
-    ("XMBL", "bleed_n", "VBP", "IBN", "VSS", "VSS"),
 ]
-# the pump's reference mirrors and their switches, which the loop table sizes beside the driver
-PUMP_FETS = [("XMNR", "reference_n"), ("XMNL", "reference_n"), ("XMNRS", "switch_n"), ("XMNLS", "switch_n"),
-             ("XMNS", "switch_n"), ("XMPR", "reference_p"), ("XMPRS", "switch_p"), ("XMPS", "switch_p")]
-INSTANCES = {"xcolumn": "cco_column", "xshift": "level_shifter", "xpfd": "pfd", "xpump": "charge_pump"}
+INSTANCES = {"xcolumn": "cco_column", "xshift": "level_shifter", "xpfd": "pfd", "xpump": "charge_pump",
+             "xwindow": "window", "xfast": "fast_pump"}
 
 
 def built(path):
@@ -131,38 +124,39 @@ def test_devices_carry_the_loop_table_sizes(circuits, table):
     assert int(parameters["m"]) == entry["mult"]
     sized.add("filter_capacitor")
 
-    pump = elements(circuits, "charge_pump")
-    for name, role in PUMP_FETS:
-        entry = devices[role]
-        nodes, parameters = split(pump[name])
-        assert nodes[-1] == entry["model"], name
-        assert sizes(parameters) == pytest.approx((entry["w"], entry["l"]), abs=5e-5), name
-        assert int(parameters["nf"]) == entry["nf"], name
-        sized.add(role)
-
     assert sized == {role for role, entry in devices.items() if isinstance(entry, dict)}
     assert set(found) == {name for name, *_rest in FETS} | {"XRB", "XRF", "XCF"} | set(INSTANCES)
 
 
-def test_pump_copies_sized_at_the_tables_current_and_ctrl(circuits, table):
-    wanted = loopcells.pump_sizes(table["pump_a"] * 1e6, ctrl_v=table["corners"]["tt"]["ctrl_v"])
-    pump = elements(circuits, "charge_pump")
-    for name, role in (("XMNK", "sink_n"), ("XMPK", "source_p")):
-        entry = wanted[role]
-        nodes, parameters = split(pump[name])
-        assert nodes[-1] == entry["model"], name
-        assert sizes(parameters) == pytest.approx((entry["w"], entry["l"]), abs=5e-5), name
-        assert int(parameters["nf"]) == entry["nf"], name
+def test_cells_carry_the_loop_cells_sizes(circuits, table):
+    # the second pump at FAST_RATIO times the table's current, both at the table's CTRL
+    current, ctrl = table["pump_a"] * 1e6, table["corners"]["tt"]["ctrl_v"]
+    wanted = {"level_shifter": loopcells.shifter_sizes(), "pfd": loopcells.detector_sizes(),
+              "charge_pump": loopcells.pump_sizes(current, ctrl_v=ctrl), "window": loopcells.window_sizes(),
+              "fast_pump": loopcells.pump_sizes(current * loop.FAST_RATIO, ctrl_v=ctrl)}
+    assert set(wanted) == set(loopcells.CELL_DEVICES)
+    assert json.loads(built(replica.FOLDER / "sizes.json")) == wanted
+
+    for cell, roles in wanted.items():
+        assert circuits[cell][0] == [name for name, _direction in loopcells.CELL_PINS[cell]], cell
+        found = elements(circuits, cell)
+        devices = loopcells.CELL_DEVICES[cell]()
+        assert set(found) == {f"X{name}" for name, *_rest in devices}, cell
+        for name, role, gate, drain, source, body in devices:
+            entry = roles[role]
+            nodes, parameters = split(found[f"X{name}"])
+            assert nodes == [drain, gate, source, body, entry["model"]], (cell, name)
+            assert sizes(parameters) == pytest.approx((entry["w"], entry["l"]), abs=5e-5), (cell, name)
+            assert int(parameters["nf"]) == entry["nf"], (cell, name)
 
 
-def test_master_and_detector_repeat_the_column_bias_device(circuits, table, sizing):
+def test_master_repeats_the_column_bias_device(circuits, table, sizing):
     bias = sizing["devices"]["bias_p"]
     ratio = table["master_ratio"]
     master = table["devices"]["master_p"]
     assert isinstance(ratio, int) and ratio > 1
     assert (master["model"], master["l"], master["nf"]) == (bias["model"], bias["l"], ratio * bias["nf"])
     assert master["w"] == pytest.approx(ratio * bias["w"], abs=0.005)
-    assert table["devices"]["detector_p"] == bias
 
     # the emitted master's fingers are the emitted column's
     fingers = [split(elements(circuits, cell)[name])[1] for cell, name in (("cco_column", "XMBIAS"),
@@ -206,31 +200,48 @@ def test_column_is_the_column_cell(circuits):
         assert circuits[name] == column[name], name
 
 
+def nets_of(circuits, found):
+    """Net to the names of the replica's elements on it."""
+    on = {}
+    for name, tokens in found.items():
+        for net in split(tokens)[0][:-1]:
+            on.setdefault(net, set()).add(name)
+    return on
+
+
 def test_detector_and_pump_close_the_loop(circuits):
     found = elements(circuits, replica.TOP)
-    shifter, detector, pump = (pins(circuits, found[name]) for name in ("xshift", "xpfd", "xpump"))
+    shifter, detector, pump, fast = (pins(circuits, found[name]) for name in ("xshift", "xpfd", "xpump", "xfast"))
     assert (detector["REF"], detector["FB"]) == ("FREF", shifter["OUT"])
 
     # UPB low sources into CTRL and DN high sinks from it, so a lagging FB lifts CTRL, which pulls VBP down
     assert (pump["UPB"], pump["DN"], pump["CTRL"]) == (detector["UPB"], detector["DN"], "CTRL")
-    for cell in (shifter, detector, pump):
-        assert (cell["VDD"], cell["VSS"]) == ("VDDR", "VSS")
+    assert split(found["XMT"])[0][:4] == ["VBP", "CTRL", "VSS", "VSS"]
+    for name in INSTANCES.keys() - {"xcolumn"}:
+        cell = pins(circuits, found[name])
+        assert (cell["VDD"], cell["VSS"]) == ("VDDR", "VSS"), name
 
-    # RB feeds the pump's reference from VDDR, and the detector's load and the bleed mirror it
+    # RB's current goes into the two pumps' reference diodes and nowhere else
     resistor, _parameters = split(found["XRB"])
     assert set(resistor[:2]) == {"VDDR", pump["IBN"]}
-    assert split(found["XMDL"])[0][1] == split(found["XMBL"])[0][1] == pump["IBN"]
+    assert fast["IBN"] == pump["IBN"]
+    assert nets_of(circuits, found)[pump["IBN"]] == {"XRB", "xpump", "xfast"}
 
 
-def test_boost_drives_the_filter_until_the_line_falls(circuits):
+def test_window_gates_the_fast_pump_into_the_capacitor(circuits):
     found = elements(circuits, replica.TOP)
-    nets = {name: split(found[name])[0][:4] for name in ("XMM", "XMT", "XMD", "XMDL", "XMBST", "XMBL")}
-    # the detector's gate is on the line that the master, the transconductor and the bleed set
-    assert nets["XMD"][1] == nets["XMM"][0] == nets["XMT"][0] == nets["XMBL"][0] == "VBP"
-    # the boost's gate is the detector's drain, and it sources into the filter's capacitor, not into CTRL
-    assert nets["XMBST"][1] == nets["XMD"][0] == nets["XMDL"][0]
-    assert nets["XMBST"][0] == split(found["XCF"])[0][0] != nets["XMT"][1]
-    assert set(split(found["XRF"])[0][:2]) == {nets["XMT"][1], nets["XMBST"][0]}
+    detector, window, fast = (pins(circuits, found[name]) for name in ("xpfd", "xwindow", "xfast"))
+    assert (window["UP"], window["DN"]) == (detector["UP"], detector["DN"])
+    assert (fast["UPB"], fast["DN"]) == (window["UPBF"], window["DNF"])
+    on = nets_of(circuits, found)
+    assert on[window["UPBF"]] == on[window["DNF"]] == {"xwindow", "xfast"}
+
+    # The second pump works on the capacitor's plate, so its current takes no path through RF and gives CTRL no
+    # step; the transconductor's gate stays on CTRL.
+    plate = split(found["XCF"])[0][0]
+    assert fast["CTRL"] == plate == "FLT"
+    assert set(split(found["XRF"])[0][:2]) == {"CTRL", plate}
+    assert on[plate] == {"XRF", "XCF", "xfast"}
 
 
 # committed views
@@ -449,15 +460,15 @@ def test_bad_loop_table_keeps_the_previous_build(sizing, previous, text, message
     assert all((previous / name).read_text() == "earlier deck\n" for name in ("lock.sp", "supply_step.sp"))
 
 
-# ngspice operating point of the driver and the pump's reference
+# ngspice operating point of the driver and the pumps' reference
 
 def driver_cards():
-    """The pump instance and the device lines of the built simulation netlist's replica, all but its column, level
-    shifter and phase detector, with a zero-volt source VRB in series with RB at its IBN end."""
+    """The pumps, the window and the device lines of the built simulation netlist's replica, all but its column,
+    level shifter and phase detector, with a zero-volt source VRB in series with RB at its IBN end."""
     circuit = cards(built(SIMULATION).splitlines())
     top = circuit.index(next(line for line in circuit if line.split()[:2] == [".subckt", replica.TOP]))
     body = circuit[top + 1:circuit.index(".ends", top)]
-    wanted = ["xpump"] + [name for name, *_rest in FETS] + ["XRB", "XRF", "XCF"]
+    wanted = ["xpump", "xwindow", "xfast"] + [name for name, *_rest in FETS] + ["XRB", "XRF", "XCF"]
     copied = [line for line in body if line.split()[0] in wanted]
     assert sorted(line.split()[0] for line in copied) == sorted(wanted)
 
@@ -470,11 +481,12 @@ def driver_cards():
 
 
 def driver_deck(library, corner, held, control):
-    """A deck of the copied lines with the pump idle and each node of held at its voltage."""
+    """A deck of the copied lines with both pumps idle and each node of held at its voltage."""
     sources = "".join(f"V{node} {node} 0 {level:.9g}\n" for node, level in held.items())
     return (f"driver and pump reference of cco_replica at {corner.name}\n"
             f".lib {library} {corner.process}\n.include {SIMULATION}\n.temp {corner.temp:g}\n\n"
-            f"VDDR VDDR 0 {corner.vdd:g}\nVSS VSS 0 0\n{sources}VUPB UPB 0 {corner.vdd:g}\nVDN DN 0 0\n\n"
+            f"VDDR VDDR 0 {corner.vdd:g}\nVSS VSS 0 0\n{sources}VUPB UPB 0 {corner.vdd:g}\nVUP UP 0 0\n"
+            "VDN DN 0 0\n\n"
             + "\n".join(driver_cards())
             + f"\n\n.control\n{control}\n.endc\n\n.end\n")
 
@@ -496,20 +508,19 @@ def quantity(name, model, key):
 
 @pytest.fixture(scope="module")
 def operating_point(tmp_path_factory, table):
-    """Node voltages, RB's current and the transconductor's and the boost's operating points at tt from the built
-    simulation netlist: in lock, with CTRL and VBP held at the loop table's levels; with VBP left to the master, the
-    transconductor and the bleed; and cold, with CTRL and the filter's capacitor held empty."""
+    """Node voltages, RB's current, the pumps' reference diodes and the transconductor's operating point at tt from
+    the built simulation netlist: in lock, with CTRL and VBP held at the loop table's levels, and with VBP left to
+    the master and the transconductor."""
     corner = corners.named("tt")
     row = table["corners"]["tt"]
     models = {name: table["devices"][role]["model"] for name, role, *_nets in FETS}
-    vectors = ["v(vddr)", "v(ibn)", "v(vbp)", "v(det)", "i(vrb)"]
-    vectors += [quantity(name, models[name], key) for name in ("XMT", "XMBST") for key in ("vds", "vdsat", "id")]
+    diode = loopcells.pump_sizes()["reference_n"]["model"]
+    vectors = ["v(vddr)", "v(ibn)", "v(vbp)", "v(ctrl)", "v(flt)", "v(upbf)", "v(dnf)", "i(vrb)"]
+    vectors += [quantity("XMT", models["XMT"], key) for key in ("vds", "vdsat", "id")]
+    vectors += [quantity(f"{pump}.XMNR", diode, "id") for pump in ("xpump", "xfast")]
 
-    # Cold, FLT is held as the empty capacitor holds it. Left on RF alone, ngspice's operating point put FLT near
-    # -2.9 kV with the boost on.
     found = {}
-    cases = {"lock": {"CTRL": row["ctrl_v"], "VBP": row["vbp_v"]}, "free": {"CTRL": row["ctrl_v"]},
-             "cold": {"CTRL": 0.0, "FLT": 0.0}}
+    cases = {"lock": {"CTRL": row["ctrl_v"], "VBP": row["vbp_v"]}, "free": {"CTRL": row["ctrl_v"]}}
     for case, held in cases.items():
         folder = tmp_path_factory.mktemp(f"replica_op_{case}")
         library = kit.run_folder(folder)
@@ -517,19 +528,29 @@ def operating_point(tmp_path_factory, table):
         (folder / "op.sp").write_text(driver_deck(library, corner, held, control))
         kit.batch(folder, "op.sp", "ngspice.log")
         found[case] = read_printed(folder / "op.txt", vectors)
-    return found, models
+    return found, models, diode
 
 
 def test_pump_reference_current_at_tt(operating_point, table):
-    # the lock post script's figure: the voltage across RB over its resistance as ngspice computes it
-    found, _models = operating_point
+    # the lock post script's figure: the voltage across RB over its resistance as ngspice computes it, times the
+    # first pump's share
+    found, _models, _diode = operating_point
     row = table["corners"]["tt"]
-    current = (found["lock"]["v(vddr)"] - found["lock"]["v(ibn)"]) / row["reference_sim_ohm"]
+    assert row["pump_fraction"] == pytest.approx(1 / (1 + loop.FAST_RATIO))
+    current = (found["lock"]["v(vddr)"] - found["lock"]["v(ibn)"]) / row["reference_sim_ohm"] * row["pump_fraction"]
     assert current == pytest.approx(row["simulated_pump_a"], rel=0.10, abs=0)
 
 
+def test_first_pump_takes_its_fraction_at_tt(operating_point, table):
+    found, _models, diode = operating_point
+    locked = found["lock"]
+    first, fast = (locked[quantity(f"{pump}.XMNR", diode, "id")] for pump in ("xpump", "xfast"))
+    assert first + fast == pytest.approx(locked["i(vrb)"], rel=1e-3, abs=0)
+    assert first / locked["i(vrb)"] == pytest.approx(table["corners"]["tt"]["pump_fraction"], rel=0.10, abs=0)
+
+
 def test_reference_resistance_is_what_ngspice_computes(operating_point, table):
-    found, _models = operating_point
+    found, _models, _diode = operating_point
     locked = found["lock"]
     assert locked["i(vrb)"] > 0
     resistance = (locked["v(vddr)"] - locked["v(ibn)"]) / locked["i(vrb)"]
@@ -537,33 +558,24 @@ def test_reference_resistance_is_what_ngspice_computes(operating_point, table):
 
 
 def test_transconductor_saturated_at_tt(operating_point, table):
-    found, models = operating_point
+    found, models, _diode = operating_point
     locked = found["lock"]
+    row = table["corners"]["tt"]
     vds, vdsat = (abs(locked[quantity("XMT", models["XMT"], key)]) for key in ("vds", "vdsat"))
-    assert locked["v(vbp)"] == pytest.approx(table["corners"]["tt"]["vbp_v"], abs=1e-6)
+    assert (locked["v(ctrl)"], locked["v(vbp)"]) == (pytest.approx(row["ctrl_v"], abs=1e-6),
+                                                     pytest.approx(row["vbp_v"], abs=1e-6))
     assert vds > vdsat, f"XMT: VDS {vds * 1e3:.0f} mV, VDSAT {vdsat * 1e3:.0f} mV"
 
 
 def test_master_and_transconductor_give_the_tables_vbp_at_tt(operating_point, table):
-    found, _models = operating_point
+    found, _models, _diode = operating_point
     assert found["free"]["v(vbp)"] == pytest.approx(table["corners"]["tt"]["vbp_v"], abs=0.030)
 
 
-def test_bleed_holds_the_line_from_cold_at_tt(operating_point, table):
-    found, _models = operating_point
-    assert found["cold"]["v(vbp)"] == pytest.approx(table["corners"]["tt"]["start_vbp_v"], abs=0.030)
-
-
-def test_boost_on_from_cold_and_off_in_lock_at_tt(operating_point, table):
-    found, models = operating_point
-    row = table["corners"]["tt"]
-    boost = {case: abs(found[case][quantity("XMBST", models["XMBST"], "id")]) for case in ("cold", "lock")}
-
-    # The line held up by the bleed alone leaves the detector below its load, which pulls the boost's gate to VSS.
-    # The loop model's slew takes the boost's current where it stops, with less drain voltage than from cold.
-    assert found["cold"]["v(det)"] < 0.1
-    assert boost["cold"] == pytest.approx(row["boost_a"], rel=0.15)
-
-    # in lock the detector carries more than its load, so the boost leaks little into the filter
-    assert found["lock"]["v(vddr)"] - found["lock"]["v(det)"] < 0.2
-    assert boost["lock"] < 0.01 * row["simulated_pump_a"]
+def test_idle_window_keeps_the_fast_pump_off_at_tt(operating_point):
+    # With UP and DN low, a fast pump left on would draw its current through RF and part FLT from CTRL.
+    found, _models, _diode = operating_point
+    locked = found["lock"]
+    assert (locked["v(upbf)"], locked["v(dnf)"]) == (pytest.approx(locked["v(vddr)"], abs=0.01),
+                                                     pytest.approx(0.0, abs=0.01))
+    assert locked["v(flt)"] == pytest.approx(locked["v(ctrl)"], abs=1e-3)

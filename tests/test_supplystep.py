@@ -375,7 +375,7 @@ def source(found, name, names):
 def test_deck_schedule_agrees_with_the_post_script(tmp_path, capsys):
     found = cards(supplystep.deck(SIZING, loop_table(), GRID))
     names = parameters(found)
-    assert names["window"] == pytest.approx(WINDOW) and names["drop"] == pytest.approx(supplystep.DROP_V)
+    assert names["frame"] == pytest.approx(WINDOW) and names["drop"] == pytest.approx(supplystep.DROP_V)
     assert names["settle"] == pytest.approx(supplystep.SETTLE_US * 1e-6)
     times = schedule(names["settle"])
     assert {name: names[name] for name in times} == pytest.approx(times)

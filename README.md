@@ -11,11 +11,11 @@ Two commands do all the set-up on a fresh machine with the SKY130 PDK under `$PD
 | `make` | makes the Python environment in `.venv`, then runs every stage on the default design (`designs/column.toml`), the loop and replica stages among them; a stage runs again only when its inputs, its own module or a floor below it changed, so a second `make` on an unchanged tree does nothing |
 | `make test` | `make`, reusing what it built, then the unit tests (a process for each test file, as many at once as there are cores), the relations in short form and `signoff run` on every configuration in `signoff/`, and then prints `signoff/pending`, with the CPU time of each part |
 | `make relations` | the relations in full, with the bisections that give each simulated figure, outside CI; it copies the report to `reports/relations.md`, which names the commit it was made at |
-| `make crossings` | `signoff run` of the transfer and lock benches at the crossing corners (`signoff/crossings.toml`), which is not part of `make test` |
+| `make crossings` | `signoff run` of the transfer, lock and supply-step benches at the crossing corners (`signoff/crossings.toml`), which is not part of `make test` |
 | `signoff sim signoff/crossings.toml lock --corner sf_hot` | the lock bench alone at one crossing, on the replica's schematic, outside CI; runs of one configuration share its folder, so they go one at a time |
 | `.venv/bin/python -m ringsizer.vtmismatch` | the Monte Carlo of single nfet_01v8 and pfet_01v8 devices at two gate areas that gives the threshold-mismatch coefficients of the size stage (`tests/cases/vt_mismatch.json`) |
 | `.venv/bin/python -m ringsizer.ffratio crossings NETLIST` | the extracted ring (such as `build/signoff/core/netlists/cco_column.spice`) at the four sf and fs crossings, started from forced latched patterns and from equal nodes, at the zero-input and full-scale currents (`build/reports/ffratio_crossings.md`), outside CI |
-| `.venv/bin/python -m ringsizer.loopcells check` | the replica loop's level shifter, phase-frequency detector and charge pump, sized and emitted into `build/loopcells`, then run in ngspice at tt, ss_hot, ff_cold and the four sf and fs crossings (`build/loopcheck/report.rst`), outside CI |
+| `.venv/bin/python -m ringsizer.loopcells check` | the replica loop's level shifter, phase-frequency detector and charge pump, sized and emitted into `build/loopcells` with the acquisition window and the second pump, then the first three run in ngspice at tt, ss_hot, ff_cold and the four sf and fs crossings (`build/loopcheck/report.rst`), outside CI |
 
 The stages can also be run one at a time, as `.venv/bin/ringsizer STAGE [DESIGN]`. Everything they write goes under `build/`. Each stage sizes the design first, and the size stage keeps its result in `build/size/derived.json` while the design file, the device tables and the code it rests on are unchanged.
 
@@ -29,8 +29,8 @@ The stages can also be run one at a time, as `.venv/bin/ringsizer STAGE [DESIGN]
 | `place` | the column strip and its wiring geometry by net and layer (`build/gds`) |
 | `predict` | f, KCCO, VOSC, node capacitance, crowbar and leakage current at zero, mid and full scale for every corner, at its supply and at 100 mV less (`build/predict/column.txt` and `column.json`), and for the transfer bench f, KCCO and VOSC against the ring current at every corner with the nominal wiring that signoff extracts (`build/predict/bench.json`) |
 | `grid` | each column's VBP capacitance split into its shares to VDDC, VOSC and VSS, alone and as the line of the greatest column count, the VDDC bus's largest drop for a dark and a full-scale image and the zero-input frequency spread that it causes, at every corner, and the largest group of columns that holds the spread, fed at its own points or with VBP regenerated against its local VDDC (`build/grid/column.txt` and `column.json`); it reports and never stops the build |
-| `loop` | the replica loop's pump current and its bias source, the series R-C filter and the source follower that drives the VBP line, sized from the loop's linear model so that phase margin, reference ratio and modelled lock time hold at every corner on that corner's VBP line, and the largest column count at which they still hold (`build/loop/column.txt` and `column.json`). It is not part of `all`, because a design that gives its devices has no VBP of its own to size the loop from. |
-| `replica` | the replica strip's schematic `cco_replica` (the column's own cell at zero input, the loop cells, the bias source, the filter and the follower), its netlists, and the lock bench deck, in `build/replica`. It runs after `loop` and, like it, is not part of `all`. |
+| `loop` | the replica loop's pump current and the resistor that sets it, the series R-C filter returned to VSS, and the VBP line's master diode with the nfet transconductor that feeds it, sized from the loop's linear model so that phase margin, reference ratio and modelled lock time hold at every corner on that corner's VBP line, with VBP, the transconductor's room and the pump reference's drain-source voltages at every corner, and the largest column count at which the targets still hold (`build/loop/column.txt` and `column.json`). It is not part of `all`, because a design that gives its devices has no VBP of its own to size the loop from. |
+| `replica` | the replica strip's schematic `cco_replica` (the column's own cell at zero input, the loop cells with the second pump and its acquisition window, the pumps' reference resistor, the filter, the master and the transconductor), its netlists, and the lock and supply-step bench decks, in `build/replica`. It runs after `loop` and, like it, is not part of `all`. |
 | `relations` | the reference relations against ngspice (`build/reports`): KCCO by stage count, the PMOS-to-NMOS width ratio, and the feedforward window's edges. Its short form runs only the ends of each tolerance band, which decide the verdict, and `--full` adds the bisections. It is not part of `all`. |
 
 Every stage checks the kit and sizes the design before it writes anything. A bad input stops the stage with one line, `ringsizer: ...`, that names the file and the key or the cause, and with exit status 2. Bad inputs include a missing or garbled design file, a key out of its range, an odd stage count, an unset `PDK_ROOT`, a kit that is not under it, a missing tool and the missing output of an earlier stage. A traceback is printed only for a fault in the tool itself.
@@ -111,8 +111,8 @@ The modules stand in floors, and none imports one above it or closes a circle wi
 | floor | modules |
 |---|---|
 | ground | `kit` (the kit's location, model names, least sizes and threshold mismatch, the ngspice runner and the wrdata reader), `corners`, `designfile` (the design file and its errors), `waves` (crossings and means of simulated waveforms), `aside` (views written aside and put in place) |
-| devices and benches | `characterise` (device tables), `wirecap` (wiring capacitance), `draw` (device layouts), `passive` (the kit's xhigh_po poly resistor and MIM capacitor, sized and evaluated at a corner by the kit's model equations), and the benches' decks and post scripts: `transfer`, `mismatch`, `startup`, `lock` |
+| devices and benches | `characterise` (device tables), `wirecap` (wiring capacitance), `draw` (device layouts), `passive` (the kit's xhigh_po poly resistor and MIM capacitor, sized and evaluated at a corner by the kit's model equations), and the benches' decks and post scripts: `transfer`, `mismatch`, `startup`, `lock`, `supplystep` |
 | model | `device` (one transistor from its table, with its drawn diffusions), `model` (ring delay and current), `latchup` (static states and the feedforward window) |
 | size | `size`, `predict`, `grid` (the array's VDDC bus and VBP line), `loop` (the replica loop's linear model) |
-| views | `emit` (schematics, netlists, bench decks), `place` (the strip), `loopcells` (the replica loop's level shifter, detector and pump, their sizing, views and check), `replica` (the replica strip's schematic and the lock bench) |
+| views | `emit` (schematics, netlists, bench decks), `place` (the strip), `loopcells` (the replica loop's level shifter, detector and pump, their sizing, views and check), `replica` (the replica strip's schematic and the lock and supply-step benches) |
 | studies and command line | `ringsim` (ring runs), `pnratio` and `ffratio` (the relations' ngspice sides), `relations`, `vtmismatch` (threshold-mismatch coefficients), `cli` |
