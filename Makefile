@@ -101,13 +101,18 @@ relations: all
 	mkdir -p reports
 	cp build/reports/relations_full.md reports/relations.md
 
-# judges what was last built, running every configuration, then holds the lock bench's lock time at tt to the loop
-# model's and prints the pending list
+# judges what was last built, running every configuration, prints the ngspice time of each core bench, holds the
+# lock bench's lock time at tt to the loop model's and prints the pending list
 signoff: all
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  $(TIME) "signoff run $$config: %U s user, %S s system, %e s elapsed" \
 	    signoff run signoff/$$config.toml || status=1; \
+	done; \
+	echo; for bench in build/signoff/core/spec/*/; do \
+	  awk -v name=$$(basename $$bench) '/Total analysis time \(seconds\)/ { total += $$NF; runs++ } \
+	    END { printf "bench %s: %.0f s of ngspice analysis time in %d runs\n", name, total, runs }' \
+	    $$(find $$bench -name run.log | sort); \
 	done; \
 	echo; $(BIN)/python -m ringsizer.lock compare build/signoff/core/spec/lock/tt --corner tt || status=1; \
 	echo; echo "signoff/pending, the rows still open:"; \

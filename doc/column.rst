@@ -47,7 +47,7 @@ Sizing
    * - mid-scale column current, input included
      - 27 uA or less
    * - column-to-column sigma of the mid-scale frequency at tt, and its margin
-     - 2 %, 200 %
+     - 2 %, 100 %
    * - column pitch
      - 20 um
    * - greatest column count
@@ -62,17 +62,18 @@ The ring is chosen among the inverters that lie on the device tables' own widths
 - The deviation from the best-fit line is taken at nine equally spaced inputs.
 - Of the candidates that meet every target, the one of least mid-scale current is drawn.
 
-The latch-up stage then places the feedforward gate (see Feedforward window). The bias source is searched over lengths of 0.5, 1 and 2 um, fingers of 0.84, 1.68 and 4 um and an even count of 2 to 12 fingers, and the one of least gate area is drawn that meets three conditions at every corner of the list.
+The latch-up stage then places the feedforward gate (see Feedforward window). The bias source is searched over lengths of 0.5, 1 and 2 um, fingers of 0.84, 1.68 and 4 um and an even count of 2 to 12 fingers. A source is kept if it meets four conditions at every corner of the list.
 
 - It stays saturated with 0.1 V to spare when the supply is 100 mV low and the input at full scale.
+- VBP, the corner's supply less the source-gate voltage that carries the zero-input current at mid-scale input, is 0.35 V or more (``size.VBP_MIN_V``). VBP is the drain of the replica loop's nfet transconductor, which must stay saturated with the supply 100 mV low.
 - A 100 mV supply step at mid-scale, with the gate held against the supply, moves its current by no more than 0.5 % of the full-scale current, a quarter of the supply-step row.
 - The predicted column-to-column sigma at tt meets the mismatch target with its margin.
 
-The strip's VSS rails run up beside the bias source, so a guarded bias pfet wider than 10 um does not fit above the 11.04 um ring, and the search leaves it out.
+Of the sources kept, the one of least predicted sigma is drawn, and among equal sigmas the one of least gate area, then of fewest fingers (``size.rank``). The strip's VSS rails run up beside the bias source, so a guarded bias pfet wider than 10 um does not fit above the 11.04 um ring, and the search leaves it out. The floor leaves out the source of 8 um by 2 um in two fingers that the size stage drew at commit 55af775, whose VBP falls below it at ss_cold. The derived source is 24 um by 1 um in six fingers, 9.96 um wide as drawn.
 
 The predicted sigma adds two parts. The bias source's threshold spread moves the zero-input current by gm/ID times sigma VT, which moves the mid-scale frequency by df/dI at mid-scale. Each ring role's threshold shift moves the frequency at the mid-scale current by a slope S that the delay model gives, and the 48 devices of the role shift independently, so the role adds S sigma VT / sqrt(48). sigma VT is A / sqrt(WL), with A of 3.5 mV um for nfet_01v8 and 6.3 mV um for pfet_01v8 (one device against the mean), and with the geometry factor that the kit's nfet_01v8 model applies, which is 2.6 at 0.84 by 0.15 um. The coefficients come from ``python -m ringsizer.vtmismatch``, a Monte Carlo of 200 single devices at 1 by 1 um and 4 by 4 um in the kit's tt_mm section (``tests/cases/vt_mismatch.json``). The two areas agree within 1 % for the pfet and, after the geometry factor, within 1.2 % for the nfet. The kit's own coefficients are 3.356 and 5.856 mV um, so the 200-device draw reads about 5 % high.
 
-``ringsizer size`` prints the derived sizes, each candidate's verdict and each target's predicted figure and margin at every corner (``build/size/column.txt``). The tables below are that output at commit 55af775.
+``ringsizer size`` prints the derived sizes, each candidate's verdict and each target's predicted figure and margin at every corner (``build/size/column.txt``). The tables below are that output, written by ``make`` at commit 91fe33f, with VBP at each corner from ``build/size/column.json`` of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -104,11 +105,11 @@ The predicted sigma adds two parts. The bias source's threshold spread moves the
      - 1
    * - bias source
      - pfet_01v8
-     - 8
-     - 2
-     - 2
+     - 24
+     - 1
+     - 6
 
-The zero-input current is 16.13 uA and full scale 20.08 uA of IIN, so the mid-scale column current is 26.17 uA. VBP at tt is 0.4435 V, 1.3565 V below VDDC.
+The zero-input current is 16.13 uA and full scale 20.08 uA of IIN, so the mid-scale column current is 26.17 uA. VBP at tt is 0.6823 V, 1.1177 V below VDDC, and its least value over the list is 0.391 V at ss_cold. The bias source's gm/ID at mid-scale is 12.05 at tt and 10.66 to 14.42 over the list.
 
 .. list-table::
    :header-rows: 1
@@ -118,75 +119,87 @@ The zero-input current is 16.13 uA and full scale 20.08 uA of IIN, so the mid-sc
      - span (MHz)
      - deviation (% of span)
      - VSD - VDSAT of the bias (V)
-     - supply-step share (% of span)
+     - VBP (V)
+     - supply-step share (% of full-scale current)
    * - tt
      - 30.00
      - 27.67
      - 1.69
-     - 0.407
-     - 0.18
+     - 0.570
+     - 0.682
+     - 0.26
    * - ss_hot
      - 26.51
      - 24.06
      - 1.89
-     - 0.196
-     - 0.30
+     - 0.376
+     - 0.572
+     - 0.33
    * - ff_cold
      - 29.78
      - 29.73
      - 1.44
-     - 0.606
-     - 0.14
+     - 0.747
+     - 0.779
+     - 0.24
    * - ss_cold
      - 24.50
      - 25.31
      - 1.34
-     - 0.117
-     - 0.46
+     - 0.262
+     - 0.391
+     - 0.45
    * - ff_hot
      - 31.01
      - 30.41
      - 1.67
-     - 0.318
-     - 0.22
+     - 0.495
+     - 0.602
+     - 0.29
    * - ff_high_rc
      - 25.29
      - 25.42
      - 1.40
-     - 0.606
-     - 0.14
+     - 0.747
+     - 0.779
+     - 0.24
    * - ss_low_rc
      - 30.79
      - 27.78
      - 1.92
-     - 0.196
-     - 0.30
+     - 0.376
+     - 0.572
+     - 0.33
    * - sf_hot
      - 28.53
      - 26.65
      - 1.62
-     - 0.245
-     - 0.26
+     - 0.424
+     - 0.542
+     - 0.31
    * - fs_hot
      - 24.80
      - 28.23
      - 1.35
-     - 0.245
-     - 0.27
+     - 0.422
+     - 0.631
+     - 0.32
    * - sf_cold
      - 13.95
      - 23.00
      - 0.28
-     - 0.505
-     - 0.16
+     - 0.648
+     - 0.722
+     - 0.26
    * - fs_cold
      - 30.16
      - 28.75
      - 1.61
-     - 0.566
-     - 0.15
+     - 0.708
+     - 0.810
+     - 0.24
 
-The predicted sigma at tt is 0.544 %, 0.330 % from the ring and 0.433 % from the bias source (sigma VT 1.58 mV).
+The predicted sigma at tt is 0.829 %, 0.330 % from the ring and 0.761 % from the bias source (sigma VT 1.286 mV). It meets the target with its margin, and the row itself is judged by the mismatch bench's 30 samples (see Mismatch).
 
 Why the current stays above 20 uA
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -277,12 +290,12 @@ At the first cut's 24 uA the same relation gave 0.0521 against 0.051 um at tt, 0
 
 The plan expects a differential latch past an upper edge. Neither the tables nor ngspice show one. Runs from a forced differential pattern oscillated up to three inverter widths at the three corners, and from the transfer bench's kick the ring still carried a travelling edge at 20 inverter widths at every CI corner (about 1.3 to 1.5 MHz, too slow to count in the run) and at 100 inverter widths at tt. The wider gates slow the ring instead of stopping it. The over-sized feedforward fault (``tests/faults/ff_oversize.patch``) therefore cannot be a width that stops the ring. It draws the gate at twice the inverter's width, four times the placed width, after every other size is derived. In its run within ``signoff run signoff/core.toml`` at commit 55af775 the extracted ring still oscillated and spanned 12.5, 12.1 and 13.2 MHz at tt, ss_hot and ff_cold, and the predict stage put sf_cold at 5.68 MHz at zero input, too slow for the bench's step, so the span was read as 0 and the span row failed. The inverter's width alone, which the first cut's fault drew, would leave the derived design's span at 20.8 to 22.7 MHz in the model at the CI corners, and would not fail the row.
 
-At the four sf and fs crossings, the extracted strip oscillated with one travelling edge from a forced differential pattern, a forced common-mode pattern and equal nodes, at 24 uA and 42 uA on an ideal current (``python -m ringsizer.ffratio crossings`` on the netlist of ``signoff extract signoff/core.toml cco_column``, with the first cut's strip of commit f5f8b4e). It was not run again for the derived design, whose ring devices are the same and whose bias source is narrower.
+At the four sf and fs crossings, the extracted strip oscillated with one travelling edge from a forced differential pattern, a forced common-mode pattern and equal nodes, at 24 uA and 42 uA on an ideal current (``python -m ringsizer.ffratio crossings`` on the netlist of ``signoff extract signoff/core.toml cco_column``, with the first cut's strip of commit f5f8b4e). It was not run again for the derived design, whose ring devices are the same and whose bias source (24 um by 1 um in six fingers) is wider than the first cut's (16 um by 1 um in four).
 
 Measured figures
 ----------------
 
-The figures below come from ``signoff run signoff/core.toml`` on the netlist extracted from the layout, at commit 55af775. VBP came from a diode-connected PMOS of the bias source's size on a 16.13 uA sink in the testbench, because the replica loop is not built yet. The ring current is the measured VDDC current of each step.
+The figures below come from ``signoff run signoff/core.toml`` on the netlist extracted from the layout, run by ``make test`` at commit 91fe33f with the bias source of 24 um by 1 um. VBP came from a diode-connected PMOS of the bias source's size on a 16.13 uA sink in the testbench, because the replica loop is not built yet. The ring current is the measured VDDC current of each step.
 
 .. list-table::
    :header-rows: 1
@@ -293,54 +306,54 @@ The figures below come from ``signoff run signoff/core.toml`` on the netlist ext
      - ff_cold
      - limit
    * - span (MHz)
-     - 28.45
-     - 28.68
-     - 28.16
+     - 28.35
+     - 28.56
+     - 27.96
      - 20 or more
    * - deviation from the best-fit line (% of span)
-     - 1.15
-     - 1.43
-     - 0.72
+     - 1.21
+     - 1.45
+     - 0.80
      - 2 or less
    * - column current at mid-scale (uA)
      - 26.05
-     - 25.96
-     - 26.10
+     - 25.89
+     - 26.28
      - 40 or less
    * - frequency at zero input (MHz)
      - 28.35
-     - 28.96
-     - 25.25
+     - 28.87
+     - 25.50
      -
    * - frequency at mid-scale (MHz)
-     - 43.11
-     - 43.97
-     - 39.67
+     - 43.08
+     - 43.83
+     - 39.86
      -
    * - predicted frequency at the measured current (MHz)
      - 44.52
-     - 43.31
-     - 43.09
+     - 43.22
+     - 43.34
      -
    * - frequency prediction error (%)
-     - 3.2
-     - 1.5
-     - 8.6
+     - 3.3
+     - 1.4
+     - 8.7
      - 15 or less
    * - KCCO, least-squares slope over the ring current (MHz/uA)
-     - 1.418
-     - 1.431
-     - 1.404
+     - 1.414
+     - 1.425
+     - 1.395
      -
    * - predicted KCCO (MHz/uA)
      - 1.385
-     - 1.327
-     - 1.420
+     - 1.328
+     - 1.417
      -
    * - KCCO prediction error (%)
-     - 2.3
-     - 7.3
-     - 1.1
+     - 2.0
+     - 6.8
+     - 1.5
      - 15 or less
 
 At ss_hot the span is 19 % above the sizing table's, because signoff simulates that corner with the nominal wiring while the size stage sizes it with the high coefficients. At tt and ff_cold the two lie within 6 %. The first cut (24 uA of zero input and 18 uA of full scale) drew 32.5 to 33.0 uA at mid-scale and spanned 24.20 to 24.39 MHz (commit 6ffbe79).
@@ -383,9 +396,9 @@ The transfer and mismatch benches hold ngspice's time step to 100 ps. Up to comm
      - 1.121 / 1.642
      - 1.5
 
-The 30 mismatch samples gave a sigma over mean of 0.013755 at 20 ps and 0.013744 at 100 ps (a tenth of the limit is 0.002), and no sample's frequency moved by more than 0.11 %. The three transfer runs took 452 to 467 s of CPU time each at 20 ps and 93 to 116 s at 100 ps, run three at a time, and the 30 mismatch samples took 352 s at 100 ps, eight at a time. The 20 ps samples were not run again beside them, and took 49 to 54 s each in the ``.ci/run``, where they shared the cores with the transfer runs. A 200 ps run at tt with 0.14 us steps and without signoff's start-up file moved the deviation by 0.17 points and the KCCO error by 1.3 points from a 20 ps run in the same set-up, too close to a tenth of those limits, so 200 ps was not taken. At 100 ps, steps of 0.14 us and 0.25 us gave the same figures to four digits. The table of measured figures above holds the 20 ps figures of commit 55af775, and signoff now measures those of the 100 ps columns.
+The 30 mismatch samples gave a sigma over mean of 0.013755 at 20 ps and 0.013744 at 100 ps (a tenth of the limit is 0.002), and no sample's frequency moved by more than 0.11 %. The three transfer runs took 452 to 467 s of CPU time each at 20 ps and 93 to 116 s at 100 ps, run three at a time, and the 30 mismatch samples took 352 s at 100 ps, eight at a time. The 20 ps samples were not run again beside them, and took 49 to 54 s each in the ``.ci/run``, where they shared the cores with the transfer runs. A 200 ps run at tt with 0.14 us steps and without signoff's start-up file moved the deviation by 0.17 points and the KCCO error by 1.3 points from a 20 ps run in the same set-up, too close to a tenth of those limits, so 200 ps was not taken. At 100 ps, steps of 0.14 us and 0.25 us gave the same figures to four digits. The table of measured figures above holds figures measured at 100 ps.
 
-The strip is 11.04 um wide and 57.44 um tall (limit 20 um wide). The signoff run of the measured figures took 4141 s of CPU time and 941 s elapsed for the transfer bench at the three corners, the mismatch bench's 30 samples and both faults, each of which rebuilds from the size stage and runs the transfer bench again at each corner. It shared the machine with a run of the relations stage. In the ``make test`` of ``.ci/run`` on a fresh clone of commit 3c150aa, with the same figures, it took 3967 s of CPU time and 745 s elapsed, after the relations stage's 4650 s and 1255 s, and the whole of ``.ci/run`` took 2646 s. At commit 7ef0c38, whose ``make test`` ran the unit tests, the relations in short form and signoff side by side on the 8 cores, the same figures came out, but ``signoff run signoff/core.toml`` took 8762 s of CPU time and 2123 s elapsed and the relations 4144 s and 1158 s, and the transfer runs of the spec check took 1335 s each where the runs of its fault checks, sharing the cores with fewer runs, took about half of that. ``make test`` therefore runs its parts one after another.
+The strip is 11.04 um wide and 57.44 um tall (limit 20 um wide). The signoff run of the measured figures took 1996 s of CPU time and 398 s elapsed for the transfer, lock and supply-step benches at the three corners, the mismatch bench's 30 samples and both faults, each of which rebuilds from the size stage and runs the transfer bench again at each corner. The run of the earlier figures at commit 55af775, without the lock and supply-step benches, took 4141 s of CPU time and 941 s elapsed, sharing the machine with a run of the relations stage. In the ``make test`` of ``.ci/run`` on a fresh clone of commit 3c150aa, with the figures of commit 55af775, it took 3967 s of CPU time and 745 s elapsed, after the relations stage's 4650 s and 1255 s, and the whole of ``.ci/run`` took 2646 s. At commit 7ef0c38, whose ``make test`` ran the unit tests, the relations in short form and signoff side by side on the 8 cores, the same figures came out, but ``signoff run signoff/core.toml`` took 8762 s of CPU time and 2123 s elapsed and the relations 4144 s and 1158 s, and the transfer runs of the spec check took 1335 s each where the runs of its fault checks, sharing the cores with fewer runs, took about half of that. ``make test`` therefore runs its parts one after another.
 
 With the 100 ps step, ``.ci/run`` on a fresh clone of commit 1762058 with an empty HOME took 1048 s, against 2421 s at commit 497c9d2 with the 20 ps step. Both ran on the same 8-core machine, and its parts took the times below.
 
@@ -413,11 +426,11 @@ With the 100 ps step, ``.ci/run`` on a fresh clone of commit 1762058 with an emp
 
 In the run of 1762058 the spec check took 128 s and the fault checks 218 s.
 
-The model reads the slope of frequency against current 2.3 % and 7.3 % low at tt and ss_hot and 1.1 % high at ff_cold, and the frequency is within 5 % at tt and ss_hot and 8.6 % high at ff_cold (the first cut gave 2 % to 9 % low slopes). The rings on ideal currents and the stages relation show KCCO low in the same direction (8 % at tt on the netlist with the drawn areas). The first-cut ring on ideal currents shows one cause. At tt the charge that the simulated ring draws per node and cycle beyond the node's own (I / 2 M f less the model's node charge at the simulated V_OSC) is 1.42 fC at 20 uA and 1.47 fC at 30 uA, while the model's crowbar term rises from 1.28 fC to 1.48 fC. The crowbar term grows with V_OSC faster than the simulated ring's, which flattens the model's frequency against current.
+The model reads the slope of frequency against current 2.0 % and 6.8 % low at tt and ss_hot and 1.5 % high at ff_cold, and the frequency is within 5 % at tt and ss_hot and 8.7 % high at ff_cold (the first cut gave 2 % to 9 % low slopes). The rings on ideal currents and the stages relation show KCCO low in the same direction (8 % at tt on the netlist with the drawn areas). The first-cut ring on ideal currents shows one cause. At tt the charge that the simulated ring draws per node and cycle beyond the node's own (I / 2 M f less the model's node charge at the simulated V_OSC) is 1.42 fC at 20 uA and 1.47 fC at 30 uA, while the model's crowbar term rises from 1.28 fC to 1.48 fC. The crowbar term grows with V_OSC faster than the simulated ring's, which flattens the model's frequency against current.
 
 Note that the extracted ring runs at about half the frequency of the LVS netlist, which carries no junction capacitance. At tt and 20 uA the LVS netlist ran at 70.5 MHz, the netlist with the drawn areas at 52.6 MHz, and the extracted one at 34.1 MHz (the last in ``signoff run signoff/core.toml`` on commit 8046c69, with a first cut of 20 uA of bias and 12 uA of full scale, which gave a span of only 16.8 to 17.1 MHz, so both were raised).
 
-At the crossings of the operating range, ``make crossings`` at commit 55af775 ran the transfer bench on the extracted strip and met the span, linearity, current and prediction rows at every one. The high and low wiring crossings give the figures of ff_cold and ss_hot, because signoff extracts the wiring with the nominal coefficients. sf at 1.98 V and -40 C is the slowest at zero input, 15.87 MHz against the 13.95 MHz that the size stage predicts, and spans 23.60 MHz. The run took 3084 s of CPU time and 635 s elapsed. Its verdict is FAIL, because the six rows whose benches or cells are not built have no pending rows under the name core-crossings.
+At the crossings of the operating range, ``make crossings`` at commit 55af775 ran the transfer bench on the extracted strip and met the span, linearity, current and prediction rows at every one. The high and low wiring crossings give the figures of ff_cold and ss_hot, because signoff extracts the wiring with the nominal coefficients. sf at 1.98 V and -40 C is the slowest at zero input, 15.87 MHz against the 13.95 MHz that the size stage predicts, and spans 23.60 MHz. The run took 3084 s of CPU time and 635 s elapsed. Its verdict is FAIL, because the six rows whose benches or cells are not built have no pending rows under the name core-crossings. These crossing figures are those of the earlier bias source of 8 um by 2 um, and the transfer bench has not been run at the crossings with the present source.
 
 .. list-table::
    :header-rows: 1
@@ -480,7 +493,7 @@ At the crossings of the operating range, ``make crossings`` at commit 55af775 ra
 Mismatch
 --------
 
-The mismatch bench (``benches/mismatch.sp``, written by the emit stage) holds VBP 1.3565 V below VDDC, the size stage's value for tt, feeds the mid-scale 10.04 uA into IIN, and kicks the ring as the transfer bench does. It runs 0.2 us, and the post script counts the rising crossings of P0 at half of VOSC after the first three. signoff runs it at tt with 30 seeds.
+The mismatch bench (``benches/mismatch.sp``, written by the emit stage) holds VBP 1.1177 V below VDDC, the size stage's value for tt, feeds the mid-scale 10.04 uA into IIN, and kicks the ring as the transfer bench does. It runs 0.2 us, and the post script counts the rising crossings of P0 at half of VOSC after the first three. signoff runs it at tt with 30 seeds.
 
 .. list-table::
    :header-rows: 1
@@ -489,16 +502,18 @@ The mismatch bench (``benches/mismatch.sp``, written by the emit stage) holds VB
      - predicted by the size stage
      - measured (30 samples)
    * - sigma over mean of the mid-scale frequency (%)
-     - 0.544
-     - 1.375
+     - 0.829
+     - 1.505
    * - bias source's share: sigma of the column current over the zero-input current (%)
-     - 0.88
-     - 0.91
+     - 1.55
+     - 1.31
    * - ring's share, the frequency's sigma left after the column current is regressed out (%)
      - 0.330
-     - 1.140
+     - 1.189
 
-The row's limit is 2 %, so it is met with 31 % to spare, but the prediction is 2.5 times low. The bias source's share agrees. The ring's part is low because the delay model's slopes of frequency against the ring devices' thresholds are low. A probe of the tt deck with mismatch off and a 10 mV offset in series with the gate of every device of one role gave the slopes below (ngspice on the deck and netlist of sample 1, from a script outside the tool). With ngspice's slopes the ring's part would be 1.03 %, and the whole 1.12 %.
+The measured sigma is the mismatch row of ``signoff run signoff/core.toml`` under ``make test`` at commit 91fe33f. The two shares are taken from the frequency and column current that the post script prints for each of its 30 samples, with sample sigmas (n - 1) and the frequency regressed on the column current by least squares. The predicted share of the bias source is its gm/ID at tt times sigma VT (12.05 times 1.286 mV). With the earlier source of 8 um by 2 um, at commit 55af775, the size stage predicted 0.544 % and the bench measured 1.375 %, with shares of 0.88 % predicted and 0.91 % measured for the bias source and 0.330 % and 1.140 % for the ring.
+
+The row's limit is 2 %, so it is met with 25 % to spare, but the prediction is 1.8 times low. The bias source's share is predicted 18 % high. The ring's part is low because the delay model's slopes of frequency against the ring devices' thresholds are low. A probe of the tt deck with mismatch off and a 10 mV offset in series with the gate of every device of one role gave the slopes below (ngspice on the deck and netlist of sample 1, from a script outside the tool). With ngspice's slopes the ring's part would be 1.03 %, and the whole 1.12 % with the earlier bias source and 1.28 % with the present one.
 
 .. list-table::
    :header-rows: 1
@@ -524,12 +539,12 @@ The row's limit is 2 %, so it is met with 31 % to spare, but the prediction is 2
      - +0.37
      - 0.12
 
-The size stage's magnitudes are listed (it takes the slope's size alone). The case stands as ``ringsizer:miss:mismatch_prediction``, a strict xfail in ``tests/test_mismatch.py`` that compares the prediction with the committed samples (``tests/fixtures/mismatch_tt.csv``) within 30 %. The design file asks for a mismatch margin of 200 %, so that the under-predicted ring still leaves the row met. The 30 samples took 1263 s of CPU time, 42 s a sample, in a run that shared the machine's 8 cores with other work, and 754 s, 25 s a sample, in the ``make test`` of ``.ci/run`` on a fresh clone of commit 3c150aa, against a budget of about 30 s.
+The size stage's magnitudes are listed (it takes the slope's size alone). The case stands as ``ringsizer:miss:mismatch_prediction``, a strict xfail in ``tests/test_mismatch.py`` that compares the prediction with the committed samples (``tests/fixtures/mismatch_tt.csv``) within 30 %. The design file asked for a mismatch margin of 200 %, so that the under-predicted ring still left the row met. The bias source that holds VBP at its floor puts the prediction at 0.829 %, above the 0.667 % that such a margin allows, so the margin is 100 % and the row rests on the bench's 30 samples. The 30 samples took 1263 s of CPU time, 42 s a sample, in a run that shared the machine's 8 cores with other work, and 754 s, 25 s a sample, in the ``make test`` of ``.ci/run`` on a fresh clone of commit 3c150aa, against a budget of about 30 s.
 
 Array and VDDC grid
 -------------------
 
-The array places its columns side by side at the column pitch along one VDDC bus, 1024 columns at 20 um and so 20.48 mm in the default design. The design file states the bus in its ``[grid]`` table: a 10 um wide met5 bus, fed from the chip's VDDC at every 128th column boundary (nine feeds, the array's two ends among them), which may cause a zero-input frequency spread of at most 2 % of the mid-scale frequency. Every column draws its whole ring current from the bus, the zero-input current (16.13 uA) for a dark image and the full-scale ring current (36.21 uA) for a full-scale image. The ``grid`` stage computes the bus's largest drop for both images and the spread that it causes at every corner of the tool's list, and splits each column's VBP capacitance into its shares to VDDC, VOSC and VSS. It takes the ring's currents, frequencies and KCCO from the predict stage's table, writes ``build/grid/column.txt`` and ``column.json`` in about 10 s, and reports without stopping the build. The figures of the bus fed at its two ends alone come from ``ringsizer grid`` at commit e3df5ff, run by ``make`` from a build folder that held only the device tables, and those of the design's nine feeds from ``make`` at commit 55fab5b.
+The array places its columns side by side at the column pitch along one VDDC bus, 1024 columns at 20 um and so 20.48 mm in the default design. The design file states the bus in its ``[grid]`` table: a 10 um wide met5 bus, fed from the chip's VDDC at every 64th column boundary (17 feeds, the array's two ends among them), which may cause a zero-input frequency spread of at most 2 % of the mid-scale frequency. Every column draws its whole ring current from the bus, the zero-input current (16.13 uA) for a dark image and the full-scale ring current (36.21 uA) for a full-scale image. The ``grid`` stage computes the bus's largest drop for both images and the spread that it causes at every corner of the tool's list, and splits each column's VBP capacitance into its shares to VDDC, VOSC and VSS. It takes the ring's currents, frequencies and KCCO from the predict stage's table, writes ``build/grid/column.txt`` and ``column.json`` in about 10 s, and reports without stopping the build. The figures of the bus fed at its two ends alone come from ``ringsizer grid`` at commit e3df5ff, run by ``make`` from a build folder that held only the device tables, with the earlier bias source of 8 um by 2 um. They were not made again for the present source. The VBP capacitance and the figures of the design's 17 feeds come from ``make`` at commit 91fe33f (``build/grid/column.txt``).
 
 VBP line
 ~~~~~~~~
@@ -547,28 +562,28 @@ Each column loads VBP with the gate of its bias source and with the strip's VBP 
      - line to VOSC (pF)
      - line to VSS (pF)
    * - tt
-     - 90.79
-     - 1.41
-     - 0.48
-     - 92.97
-     - 1.448
-     - 0.492
+     - 122.16
+     - 3.43
+     - 0.75
+     - 125.09
+     - 3.513
+     - 0.765
    * - ss_hot
-     - 90.01
-     - 1.78
-     - 0.50
-     - 92.17
-     - 1.818
-     - 0.511
+     - 119.58
+     - 4.21
+     - 0.77
+     - 122.45
+     - 4.309
+     - 0.790
    * - ff_cold
-     - 92.08
-     - 1.23
-     - 0.45
-     - 94.29
-     - 1.264
-     - 0.464
+     - 127.20
+     - 3.03
+     - 0.71
+     - 130.26
+     - 3.105
+     - 0.723
 
-Of about 93 fF on each column, 1.7 to 2.3 fF do not return to VDDC over the tool's corner list. At tt the gate gives 0.65 fF of it and the wiring 1.25 fF, of which 0.77 fF couples to VOSC, 0.34 fF to the substrate and VSS, and 0.14 fF to the phase node N11.
+Each column carries 121.2 to 134.3 fF over the tool's corner list (126.34 fF at tt), and the line of 1024 columns 124.1 to 137.5 pF. Of each column's capacitance, 3.7 to 5.0 fF do not return to VDDC. At tt that is 4.18 fF, of which the gate gives 1.79 fF to VOSC and the wiring 1.64 fF to VOSC and 0.75 fF to the substrate, VSS and the phase nodes.
 
 Drop and spread
 ~~~~~~~~~~~~~~~
@@ -576,7 +591,7 @@ Drop and spread
 The bus's sheet resistance is the one that the kit's Magic technology file gives for the layer in the variant of the corner's wiring corner (met5: 29, 36 and 21 mohm per square, nominal, high and low). Magic's figure holds no temperature, so it is scaled to the corner's temperature by the tc1 and tc2 of the kit's resistor card for the layer, about the card's reference of 30 C. 
 Between two feeds, which hold the bus at the pad ring's voltage, a column that draws I at s lowers the bus at x by r I (min(x, s) - a)(b - max(x, s)) / (b - a), with r the bus's resistance per length and a and b the feeds. Beyond the outermost feed the bus is an open end. For equal columns fed at both ends the largest drop is the array's current times the bus's resistance over 8, at the centre.
 
-A column at the centre sees VDDC low by the drop while VBP stays, so the source-gate and source-drain voltages of its bias source both fall by the drop and its current by (gm + gds) times the drop. Its frequency moves by KCCO at the image's level times that current, 0.087 to 0.175 MHz per mV over the corners and images. The spread is this shift as a share of the corner's mid-scale frequency.
+A column at the centre sees VDDC low by the drop while VBP stays, so the source-gate and source-drain voltages of its bias source both fall by the drop and its current by (gm + gds) times the drop. Its frequency moves by KCCO at the image's level times that current, 0.185 to 0.389 MHz per mV over the corners and images with the present bias source, whose gm/ID is about 12 at tt, against 0.087 to 0.175 MHz per mV with the earlier source of 8 um by 2 um. The spread is this shift as a share of the corner's mid-scale frequency.
 
 .. list-table::
    :header-rows: 1
@@ -654,9 +669,9 @@ A column at the centre sees VDDC low by the drop while VBP stays, so the source-
      - 206.8
      - 61.7
 
-The table above is the bus fed at its two ends alone. That grid misses the 2 % at every corner, and most at sf_cold with a full-scale image (93.1 %). Its met5 bus would have to be about 465 um wide. The spread is the slopes times the drop, so figures far above the limit only say how far the grid lies from it.
+The table above is the bus fed at its two ends alone, with the earlier bias source. That grid misses the 2 % at every corner, and most at sf_cold with a full-scale image (93.1 %). Its met5 bus would have had to be about 465 um wide. The drops hold for the present source, which draws the same currents, but its slopes are about twice as steep, so the same bus would miss the limit by about twice as far. The spread is the slopes times the drop, so figures far above the limit only say how far the grid lies from it.
 
-Fed at every 128th column boundary, as the design file states, each stretch of 128 columns between two feeds drops by its own current times its own resistance over 8, 1/64 of the drop of the bus fed at its ends, and the grid holds the spread at every corner.
+Fed at every 64th column boundary, as the design file states, each stretch of 64 columns between two feeds drops by its own current times its own resistance over 8, 1/256 of the drop of the bus fed at its ends, and the grid holds the spread at every corner. A feed every 128 columns held it with the earlier source, at most 1.45 % at sf_cold with a full-scale image (``make`` at commit 55fab5b). A stretch of 128 columns carries twice the current over twice the resistance, so its drop is four times that of 64 columns, and with the present source's slopes the spread would reach 3.23 % there, past the 2 %. The bus is therefore fed every 64 columns.
 
 .. list-table::
    :header-rows: 1
@@ -667,76 +682,78 @@ Fed at every 128th column boundary, as the design file states, each stretch of 1
      - full-scale drop (mV)
      - full-scale spread (%)
    * - tt
-     - 1.90
-     - 0.597
-     - 4.26
-     - 1.066
+     - 0.47
+     - 0.321
+     - 1.06
+     - 0.574
    * - ss_hot
-     - 2.83
-     - 0.787
-     - 6.35
-     - 1.403
+     - 0.71
+     - 0.418
+     - 1.59
+     - 0.746
    * - ff_cold
-     - 1.04
-     - 0.400
-     - 2.34
-     - 0.731
+     - 0.26
+     - 0.223
+     - 0.58
+     - 0.406
    * - ss_cold
-     - 1.44
-     - 0.530
-     - 3.23
-     - 1.019
+     - 0.36
+     - 0.295
+     - 0.81
+     - 0.566
    * - ff_hot
-     - 2.28
-     - 0.668
-     - 5.12
-     - 1.215
+     - 0.57
+     - 0.352
+     - 1.28
+     - 0.640
    * - ff_high_rc
-     - 1.79
-     - 0.688
-     - 4.01
-     - 1.262
+     - 0.45
+     - 0.383
+     - 1.00
+     - 0.702
    * - ss_low_rc
-     - 1.65
-     - 0.458
-     - 3.71
-     - 0.813
+     - 0.41
+     - 0.243
+     - 0.93
+     - 0.432
    * - sf_hot
-     - 2.28
-     - 0.656
-     - 5.12
-     - 1.169
+     - 0.57
+     - 0.348
+     - 1.28
+     - 0.622
    * - fs_hot
-     - 2.28
-     - 0.720
-     - 5.12
-     - 1.366
+     - 0.57
+     - 0.379
+     - 1.28
+     - 0.719
    * - sf_cold
-     - 1.44
-     - 0.665
-     - 3.23
-     - 1.454
+     - 0.36
+     - 0.370
+     - 0.81
+     - 0.808
    * - fs_cold
-     - 1.44
+     - 0.36
+     - 0.295
+     - 0.81
      - 0.533
-     - 3.23
-     - 0.964
 
 
 Groups of columns
 ~~~~~~~~~~~~~~~~~
 
-The stage reports the largest group of columns that divides the column count and holds the spread at every corner for both images, in two arrangements, here for the bus fed at its two ends:
+The stage reports the largest group of columns that divides the column count and holds the spread at every corner for both images, in two arrangements:
 
-- each group fed at its own points, with the bus fed at every group boundary: 128 columns, whose largest drop gives 1.45 % at sf_cold with a full-scale image, while 256 columns would give 5.8 %;
-- VBP regenerated for each group against its local VDDC, sensed at the group's centre, on the design's own bus: 4 columns, which give 1.09 %, while 8 would give 2.52 %.
+- each group fed at its own points, with the bus fed at every group boundary: 64 columns, whose largest drop gives 0.808 % at sf_cold with a full-scale image, while 128 columns would give 3.23 %;
+- VBP regenerated for each group against its local VDDC, sensed at the group's centre, on the design's own bus of 17 feeds: 1024 columns, so the one line shared by the array already holds.
+
+On the bus fed at its two ends alone, with the earlier bias source, the regenerated groups were 4 columns, which gave 1.09 %, while 8 would have given 2.52 % (commit e3df5ff). That figure was not made again for the present source.
 
 For regenerated groups the range over the array of each column's VDDC against its group's centre is taken, about twice the largest difference, because columns on either side of a centre differ in sign. The steepest group is the one beside a feed.
 
 Choice
 ~~~~~~
 
-The default design feeds the bus every 128 columns, so one grid holds the spread, at most 1.45 % at sf_cold with a full-scale image, and VBP stays one line shared by all 1024 columns, which the replica loop drives. Eight feeds inside the array take eight straps from the chip's supply grid, where VBP regenerated against the local VDDC would take 256 regenerators of 4 columns, a distributed current to them, and their group-to-group mismatch in the mismatch figure. The feeds are taken as ideal, and the straps' own resistance is not modelled. The transfer case with VDDC offset by the computed drop and the benches that carry the split VBP line are not built.
+The default design feeds the bus every 64 columns, so one grid holds the spread, at most 0.808 % at sf_cold with a full-scale image, and VBP stays one line shared by all 1024 columns, which the replica loop drives. Fifteen feeds inside the array take fifteen straps from the chip's supply grid. VBP regenerated against the local VDDC would instead take a regenerator for every few columns (256 of 4 columns on the bus fed at its ends with the earlier source, and smaller groups with the steeper slopes of the present one), a distributed current to them, and their group-to-group mismatch in the mismatch figure. The feeds are taken as ideal, and the straps' own resistance is not modelled. The lock and supply-step benches carry the split VBP line on the replica's schematic. The transfer bench does not carry it yet, and the transfer case with VDDC offset by the computed drop is not built.
 
 Checks
 ~~~~~~
@@ -782,6 +799,8 @@ Checks
      - 1.90
      - 1.90, closed form
      - 1 ppm
+
+The figures of this table are those of the earlier bias source of 8 um by 2 um and a feed every 128 columns, and were not made again for the present source and feeds.
 
 The kit's ngspice library gives met5 27.5 mohm per square at tt and a width bias of 0.09 um, which put its resistor 4.3 % below Magic's figure. ngspice 45 ignores the card's reference temperature, with a warning, and refers the coefficients to its own nominal 27 C, which raises its figure by 0.9 %.
 

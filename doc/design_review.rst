@@ -1,7 +1,7 @@
 Design review
 =============
 
-Every case of the "Design review of the column quantizer plan" (DR1 to DR34) has one row. The severity is rated here by reading each case: high where a block that misses its specification could be signed off, or one that meets it could not; medium where a check, a budget or a start-up margin is weakened; low where only cost or convenience suffers. Where the part that carries the test is not built, the row says so and the case stands in ``signoff/pending``.
+Every case of the "Design review of the column quantizer plan" (DR1 to DR45) has one row. The severity is rated here by reading each case: high where a block that misses its specification could be signed off, or one that meets it could not; medium where a check, a budget or a start-up margin is weakened; low where only cost or convenience suffers. Where the part that carries the test is not built, the row says so and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ Every case of the "Design review of the column quantizer plan" (DR1 to DR34) has
    * - DR3 a supply step moves every bias
      - high
      - loop filter and decoupling returned to VDD, long-channel bias PMOS, predictions at the corner's supply less 100 mV
-     - ``ringsizer predict`` gives every corner at its supply and 100 mV below, with the voltage left across the bias source and its saturation voltage. The supply-step bench and the replica loop are not built.
+     - ``ringsizer predict`` gives every corner at its supply and 100 mV below, with the voltage left across the bias source and its saturation voltage. The supply-step bench runs on the replica's schematic (DR35).
    * - DR4 the pixel V-to-I stage cannot meet polarity, supply step and 40 uA together
      - high
      - NMOS input degenerated to VSS, mirrored into VOSC by a PMOS mirror referred to VDD
@@ -70,7 +70,7 @@ Every case of the "Design review of the column quantizer plan" (DR1 to DR34) has
    * - DR15 VBP carries the array's load
      - high
      - the design file states the greatest column count, and the lock, transfer and supply-step benches load VBP with that many columns' capacitance, with the pump and filter sized for it
-     - ``ringsizer loop`` sizes the pump, its bias source, the series R-C filter and the source follower for each corner's line of 1024 columns, which ``ringsizer grid`` gives, and reports the largest column count at which the linear model still meets its targets (1094). ``tests/test_loop.py`` holds the model to hand calculations and a step-by-step integration. The lock bench carries the line of 1024 columns and locks at the CI and skewed corners. The transfer bench still biases VBP from a diode with one column on it, and the supply-step bench is not written, so the case stands, narrowed to those two, as ``ringsizer:miss:vbp_array_load``.
+     - ``ringsizer loop`` sizes the pumps, their reference resistor, the series R-C filter, the VBP master and its transconductor for each corner's line of 1024 columns, which ``ringsizer grid`` gives, and reports the largest column count at which the linear model still meets its targets (1105 at 91fe33f). ``tests/test_loop.py`` holds the model to closed forms and a step-by-step integration. The lock and supply-step benches carry the line of 1024 columns and lock at the CI corners and the eight crossings. The transfer bench still biases VBP from a diode with one column on it, so the case stands, narrowed to that bench, as ``ringsizer:miss:vbp_array_load``.
    * - DR16 every bench hides start-up with .ic
      - medium
      - none needed for the column ring, which started by itself in the one-edge mode from equal nodes, and a cold lock bench with no .ic
@@ -89,16 +89,16 @@ Every case of the "Design review of the column quantizer plan" (DR1 to DR34) has
      - the emit stage writes ``build/cells/sim/cco_column.spice`` with the drawn areas, and ``tests/test_predict.py`` holds the model to ngspice on both netlists
    * - DR20 VBP is set against the replica's supply across the array
      - high
-     - the design file states the VDDC grid, and the tool computes the drop and the spread it causes. Fed at its two ends alone, the one grid misses the 2 % at every corner, so the default design feeds the 10 um met5 bus every 128 columns, where it holds the spread (at most 1.45 %), and VBP stays one line.
+     - the design file states the VDDC grid, and the tool computes the drop and the spread it causes. Fed at its two ends alone, the one grid misses the 2 % at every corner, so the default design feeds the 10 um met5 bus every 64 columns, where it holds the spread with the present bias source (at most 0.808 %, where a feed every 128 columns would give 3.23 %), and VBP stays one line (``make`` at commit 91fe33f).
      - ``ringsizer grid`` gives the bus's largest drop for dark and full-scale images and the spread at every corner, with the largest groups that hold it. ``tests/test_grid.py`` holds the drop to a hand calculation, the bus's resistance to the kit's met5 resistor in ngspice and the source's slope to an ngspice AC run, with cases just inside and just past the limit. The lock bench runs the replica loop with the line of 1024 columns. The transfer case with VDDC offset by the computed drop is not built.
    * - DR21 the loop's benches would not carry the VBP line
      - high
      - the split line of the greatest column count on VBP in the transfer, supply-step and lock benches
-     - ``ringsizer grid`` gives each column's VBP capacitance and the line of 1024 columns split into their shares to VDDC, VOSC and VSS at every corner (1.9 fF of 92.7 fF per column not returned to VDDC at tt). ``tests/test_grid.py`` holds the gate's shares to an ngspice AC run and the wiring's to Magic's extraction of the strip. The lock bench carries the split line, its VOSC share on a copy of the column's VOSC. The transfer and supply-step benches do not carry it yet (``ringsizer:miss:vbp_array_load``).
+     - ``ringsizer grid`` gives each column's VBP capacitance and the line of 1024 columns split into their shares to VDDC, VOSC and VSS at every corner (4.18 fF of 126.34 fF per column not returned to VDDC at tt, ``make`` at commit 91fe33f). ``tests/test_grid.py`` holds the gate's shares to an ngspice AC run and the wiring's to Magic's extraction of the strip. The lock and supply-step benches carry the split line, its VOSC share on a copy of the column's VOSC. The transfer bench does not carry it yet (``ringsizer:miss:vbp_array_load``).
    * - DR22 a frequency-locked loop on the VBP line cannot lock in time
      - high
-     - phase-frequency detector, charge pump and series R-C filter behind an nfet source follower that drives the line
-     - the linear model of ``ringsizer loop`` carries the source follower's gain and pole on the line, and its sizing meets a phase margin of 50 degrees and a modelled lock of 2.5 us at every corner ("Replica bias loop", Loop model). The lock bench locks 1.27 to 1.66 times slower than the model at the CI and skewed corners, and ``make signoff`` fails if the ratio at tt leaves 0.9 to 2.5.
+     - phase-frequency detector, charge pump and series R-C filter, whose CTRL drives the VBP master through an nfet transconductor (DR35), with a second pump behind an acquisition window for the slew from a cold start
+     - the linear model of ``ringsizer loop`` carries the transconductor's gain, the master's pole on the line, the transconductor's gate across the filter and the detector's sampling delay, and its sizing meets a phase margin of 50 degrees and a modelled lock of 2.5 us at every corner ("Replica bias loop", Loop model). The lock bench locks 1.02 to 1.20 times the model at the CI corners and 0.71 to 1.27 times at the crossings, and ``make signoff`` fails if the ratio at tt leaves 0.6 to 1.8.
    * - DR23 the upper window edge would catch the common-mode latch
      - high
      - static states are classified by pattern, the lower edge is the largest width with a stable common-mode state and the upper edge the smallest width with a stable differential state
@@ -134,7 +134,7 @@ Every case of the "Design review of the column quantizer plan" (DR1 to DR34) has
    * - DR31 the loop's benches cannot settle from the model's VBP in 0.2 us
      - high
      - the transfer and supply-step benches settle until the loop has locked, for the lock bench's measured time from the tool's VBP with a margin, and check lock when the first window opens. The settle is counted in the CI budget, and no simulated figure feeds the model.
-     - none yet, the replica loop is not built. The column's transfer bench takes VBP from a diode-connected PMOS on a sink in the testbench, so it has no loop to settle. The case stands as ``core:spec:lock_time`` and ``ringsizer:miss:vbp_array_load``.
+     - the supply-step bench settles for 1.5 us from the tool's CTRL and VBP at tt, and its post script fails the figure unless the replica lies within 1 % of FREF over the window before the step. The column's transfer bench still takes VBP from a diode-connected PMOS on a sink in the testbench, so it has no loop to settle (``ringsizer:miss:vbp_array_load``).
    * - DR32 the bench budget does not hold the core on the loop
      - medium
      - the transfer step is set from FREF, long enough for three counted crossings with 10 % to spare, and the size stage weighs FREF against the step's cost. The bench table is rebuilt from measured costs, simulator tolerances are relaxed only where one run at the default tolerances agrees within a tenth of each row's limit, and each review holds CI to the budget of DR28.
@@ -142,8 +142,52 @@ Every case of the "Design review of the column quantizer plan" (DR1 to DR34) has
    * - DR33 the supply step's return is measured against a window still recovering
      - high
      - the low supply is held for 0.4 us, and the return is compared with the settled window from 0.2 to 0.4 us after the step down
-     - none yet, the supply-step bench is not written, and neither are its shift routine and that routine's unit test on a record with equal decaying offsets after both steps. The case stands as ``core:spec:supply_step``.
+     - ``tests/test_supplystep.py``, whose record with equal decaying offsets after both steps gives one step's share, with cases just past and just under the limit, the two shifts in both orders, missing and garbled records, and a second count of the column's edges in the four windows. The supply-step bench at tt, ss_hot and ff_cold (core spec row supply_step, held on the replica's schematic until cco_core is drawn).
    * - DR34 the diffusion's coupling to VDD is set by the reset drain's junction, not by the overlaps
      - high
      - the reset pfet's n-well sits on VRST (DR30), so a VDD step does not reach the diffusion through the reset drain's junction, and the tool's coupling rule counts every junction and overlap on the diffusion
      - none yet, the pixel column is not built. The pixel supply-step bench and the unit test of the coupling ratio against the extracted pixel, with VDD stepped and the diffusion floating, are not written. The case stands in ``pixel:spec:supply_step`` and ``ringsizer:cell:pixel_4t``.
+   * - DR35 the follower leaves a sixth of every supply step on the columns' gate-source voltage
+     - high
+     - VBP is mastered by a pfet_01v8 diode on VDDR, the column's bias device repeated 48 times, fed by a 1 um nfet transconductor from CTRL, with the filter returned to VSS and UP sourcing into CTRL, so VBP follows VDD at a gain of one
+     - the supply-step bench on the replica's schematic with one column at mid-scale input and the split line, at tt, ss_hot and ff_cold in CI and at the eight crossings outside it ("Replica bias loop", Supply-step bench). The same bench on the follower design gave 2.09 % of span at tt and 3.41 % at ss_hot. The row is held on the schematic until cco_core is drawn (``core:spec:supply_step``).
+   * - DR36 the replica is slower than the columns it sets
+     - high
+     - every column carries the same pair of buffers on P0 and N0 as the replica
+     - none yet, the phase buffers are not built. The lock bench prints the column's zero-input error, 2.3 to 2.9 % above FREF at the CI corners, and the case stands as ``ringsizer:miss:replica_phase_load`` with its strict xfail in ``tests/test_replica.py``.
+   * - DR37 the lock figure can pass a loop that slips cycles
+     - high
+     - lock also needs the delay from each FREF edge to the nearest FB edge to hold within 1 ns of its final value, with the bench's stop and hold of DR43, and the error is the mean over the final 0.5 us
+     - none yet. The post script still counts 10 periods within 1 % at the end of the run, and its test still feeds a replica held 0.49 % off FREF. The case stands in ``core:spec:lock_time`` and ``core:spec:lock_error``.
+   * - DR38 the cold start is a loop release, not a power-on
+     - high
+     - the lock bench ramps VDDR and VDDC from 0 V in 0.1 us with no initial condition on any node
+     - in part. The lock bench now starts with CTRL and the filter at 0 V and VBP at VDD, so the master, the bias sources and every ring are off, but the supplies stand at their full value from t = 0 and ngspice solves the pump's reference and the detector into their running state. The case stands in ``core:spec:lock_time``.
+   * - DR39 the pump's bias source has no room at ss_cold
+     - high
+     - the VGS-over-R source gives way to a resistor from VDDR into the pumps' nfet diodes, and every device of the reference that must stay saturated keeps 0.1 V or more of drain-source voltage at every corner by the device tables. The always-on switches copy the pumps' and run in triode
+     - ``tests/test_loop.py`` at every corner of the tool's list, and the lock bench, which prints the pump current from the resistor's voltage beside the model's at every corner it runs, ss_cold among them ("Replica bias loop", Lock bench)
+   * - DR40 the transconductor has only VBP for its drain voltage
+     - high
+     - the size stage holds VBP at 0.35 V or more at every corner, which takes the column's bias pfet to 24 um by 1 um in six fingers, and the loop stage reports VBP and the transconductor's room above its saturation voltage with the supply 100 mV low at every corner
+     - ``tests/test_size.py`` (VBP at every corner, and a floor just above the sizing's least VBP that refuses it) and ``tests/test_loop.py`` (the room at every corner). The supply-step bench at ss_cold in the crossings.
+   * - DR41 a pole rule alone leaves the loop with almost no phase margin
+     - high
+     - the loop model counts the line's pole at the master's conductance, the transconductor's gate across the filter, and the detector's sampling delay of half a FREF period, and the size stage holds the design file's phase margin at every corner of its list
+     - ``tests/test_loop.py``, which holds the crossover and each phase term to closed forms and the settling to a step-by-step integration of the same five states, and the lock bench's time against the model's at tt in ``make signoff``
+   * - DR42 the phase test of lock wraps at zero error
+     - medium
+     - the signed delay to the nearest FB edge, wrapped into plus or minus half a period, is compared with its final value
+     - none yet, the phase test is not written (DR37)
+   * - DR43 the lock bench cannot report the row's range
+     - medium
+     - the bench stops at 5.5 us with 0.5 us in lock, and the tool's lock prediction counts the slew from CTRL at 0 V
+     - in part. The loop stage's lock time counts the slew from CTRL at 0 V with both pumps. The bench still stops at 3 us, so it cannot report a lock later than 2.67 us.
+   * - DR44 dummy input devices with fixed drains do not copy the shifter's load
+     - medium
+     - a pair of minimum inverters on VOSC buffers P0 and N0 in the replica and in every column
+     - none yet (DR36)
+   * - DR45 the bench table does not add up to the CI budget
+     - medium
+     - the budget is held by measured costs, read at each review
+     - the CPU time of each signoff run that ``.ci/run`` prints. ``make signoff`` also prints each core bench's ngspice analysis time. Under ``make test`` at 91fe33f the lock bench took 568 s over its three corners and the supply-step bench 633 s ("Replica bias loop", Lock bench and Supply-step bench).

@@ -42,17 +42,18 @@ PUMP_P_GM_ID = 10.0
 SWITCH_DROP_V = 0.02
 # least drain-source voltage of the reference's devices that must stay saturated (the switches run in triode)
 REFERENCE_ROOM_V = 0.1
-# The pump's reference current flows from VDDR through a resistor of the filter's kind into the nfet diode, so
+# The pumps' reference current flows from VDDR through a resistor of the filter's kind into their nfet diodes, so
 # the pump current times the filter's resistance keeps only the spread of the supply less the diode's voltage.
 BIAS_RES_WIDTH = 0.35
-# the master of the VBP line is the column's bias device repeated; the transconductor from CTRL onto it is long,
-# for a high output resistance, and sized at this gm/ID at tt
+# The master of the VBP line is the column's bias device repeated. The transconductor from CTRL onto it runs at a
+# low gm/ID, so that its VDSAT leaves room at the lowest VBP, and at 1 um, because a longer gate on the filter's
+# node puts a pole too close to the crossover.
 TRANSCONDUCTOR_L = 1.0
 TRANSCONDUCTOR_GM_ID = 8.0
-# A second pump, the first repeated this many times, is switched by UP and DN only where each lasts longer than the delay
-# of an inverter chain, which is longer than the detector's pulses in lock. It charges the filter's capacitor
-# directly, so that its current gives CTRL no step through the resistor, lifts CTRL from a cold start and speeds
-# the frequency acquisition, and takes no part in the linear loop.
+# A second pump, the first repeated this many times, is switched by UP and DN only where each lasts longer than
+# the delay of an inverter chain, which is longer than the detector's pulses in lock. It charges the filter's
+# capacitor directly, so that its current gives CTRL no step through the resistor, lifts CTRL from a cold start
+# and speeds the frequency acquisition, and takes no part in the linear loop.
 FAST_RATIO = 8
 # the supply step, and the least drain-source room of the transconductor with the supply that much low
 SUPPLY_DROP_V = 0.1

@@ -91,10 +91,10 @@ def test_two_columns_as_a_ladder():
 
 
 def test_stage_drop_at_tt_by_hand(sizing, found):
-    # met5 at 29 mohm/sq, the kit's tc1 and tc2 about its 30 C reference, 10 um wide, fed every 128 columns
+    # met5 at 29 mohm/sq, the kit's tc1 and tc2 about its 30 C reference, 10 um wide, fed every 64 columns
     factor = 1 + 3.5e-3 * (27 - 30) - 7.5e-7 * (27 - 30) ** 2
     resistance = 0.029 * factor / 10
-    count, pitch = 128, 20.0
+    count, pitch = 64, 20.0
     bias = sizing["bias"]
     images = found["figures"]["tt"]["images"]
     for image, current in (("dark", bias["i_zero_ua"]), ("full-scale", bias["i_zero_ua"] + bias["i_full_scale_ua"])):
@@ -199,7 +199,7 @@ def test_groups_just_inside_and_just_past_the_limit(sizing, found, kind, factor)
 
 def test_design_takes_one_grid(found):
     assert found["one_grid_holds"]
-    assert found["fed_group_columns"] == 128
+    assert found["fed_group_columns"] == 64
     assert found["chosen"] == {"scheme": "one grid", "group_columns": 1024}
 
 
@@ -208,7 +208,7 @@ def test_bus_fed_at_its_ends_takes_the_largest_regenerated_group(sizing, rows, r
     found = grid.analyse(ends, rows, report)
     assert not found["one_grid_holds"]
     assert found["chosen"] == {"scheme": "VBP regenerated per group", "group_columns": found["regenerated_group_columns"]}
-    assert found["regenerated_group_columns"] == 4
+    assert found["regenerated_group_columns"] == 2
 
 
 # the VBP shares
@@ -303,9 +303,9 @@ def test_bus_resistance_against_the_kits_resistor_in_ngspice(tmp_path):
     ('layer = "met5"\n', "", "grid.layer is missing"),
     ("width_um = 10.0", 'width_um = "ten"', "grid.width_um must be a number, not 'ten'"),
     ("width_um = 10.0", "width_um = 0.0", "grid.width_um = 0.0 lies outside 0.1 to 1000"),
-    ("feeds = [0, 128, 256, 384, 512, 640, 768, 896, 1024]", "feeds = [0, 1025]", "grid.feeds holds 1025, outside the array's boundaries 0 to 1024"),
-    ("feeds = [0, 128, 256, 384, 512, 640, 768, 896, 1024]", 'feeds = "ends"', "grid.feeds must be a list of whole column boundaries, not 'ends'"),
-    ("feeds = [0, 128, 256, 384, 512, 640, 768, 896, 1024]", "feeds = [0, 0]", "grid.feeds names a boundary twice"),
+    ("feeds = [0, 64, 128, 192, 256, 320, 384, 448, 512, 576, 640, 704, 768, 832, 896, 960, 1024]", "feeds = [0, 1025]", "grid.feeds holds 1025, outside the array's boundaries 0 to 1024"),
+    ("feeds = [0, 64, 128, 192, 256, 320, 384, 448, 512, 576, 640, 704, 768, 832, 896, 960, 1024]", 'feeds = "ends"', "grid.feeds must be a list of whole column boundaries, not 'ends'"),
+    ("feeds = [0, 64, 128, 192, 256, 320, 384, 448, 512, 576, 640, 704, 768, 832, 896, 960, 1024]", "feeds = [0, 0]", "grid.feeds names a boundary twice"),
     ("spread_pct = 2.0", "spread_pct = 2.0\nfeed = 3", "grid has no key 'feed'; the keys are layer, width_um, spread_pct, feeds"),
     ("[grid]", "[grids]", "no [grid] table with the array's VDDC bus"),
 ])

@@ -295,7 +295,7 @@ def drain_current(entry, corner, **point):
 
 def reference(result):
     """The pumps' reference as the loop stage sizes it, for both pumps at tt."""
-    return loop.reference_devices(result["pump_a"] * (1 + loop.FAST_RATIO), result["plants"]["tt"]["ctrl_v"])
+    return loop.reference_devices(result["pump_a"], result["plants"]["tt"]["ctrl_v"])
 
 
 def test_table_holds_the_driver_the_filter_and_the_reference_resistor(result):

@@ -331,7 +331,8 @@ def test_pump_switches_are_the_loop_stage_switches(current_ua):
 def test_fast_pump_is_the_pump_at_the_fast_ratio(current_ua, ctrl_v):
     sizes = loopcells.sizes(current_ua, ctrl_v=ctrl_v)
     assert sizes["charge_pump"] == loopcells.pump_sizes(current_ua, ctrl_v=ctrl_v)
-    assert sizes["fast_pump"] == loopcells.pump_sizes(current_ua * loop.FAST_RATIO, ctrl_v=ctrl_v)
+    first = loopcells.pump_sizes(current_ua, ctrl_v=ctrl_v)
+    assert sizes["fast_pump"] == {role: loop.scaled(entry, loop.FAST_RATIO) for role, entry in first.items()}
     for role in ("reference_n", "sink_n", "reference_p", "source_p"):
         assert sizes["fast_pump"][role]["w"] == pytest.approx(loop.FAST_RATIO * sizes["charge_pump"][role]["w"],
                                                               rel=0.03), role

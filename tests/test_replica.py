@@ -129,11 +129,12 @@ def test_devices_carry_the_loop_table_sizes(circuits, table):
 
 
 def test_cells_carry_the_loop_cells_sizes(circuits, table):
-    # the second pump at FAST_RATIO times the table's current, both at the table's CTRL
+    # the second pump is the first repeated FAST_RATIO times, both at the table's CTRL
     current, ctrl = table["pump_a"] * 1e6, table["corners"]["tt"]["ctrl_v"]
     wanted = {"level_shifter": loopcells.shifter_sizes(), "pfd": loopcells.detector_sizes(),
               "charge_pump": loopcells.pump_sizes(current, ctrl_v=ctrl), "window": loopcells.window_sizes(),
-              "fast_pump": loopcells.pump_sizes(current * loop.FAST_RATIO, ctrl_v=ctrl)}
+              "fast_pump": {role: loop.scaled(entry, loop.FAST_RATIO)
+                            for role, entry in loopcells.pump_sizes(current, ctrl_v=ctrl).items()}}
     assert set(wanted) == set(loopcells.CELL_DEVICES)
     assert json.loads(built(replica.FOLDER / "sizes.json")) == wanted
 

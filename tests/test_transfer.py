@@ -697,7 +697,8 @@ def test_deck_writes_what_post_reads():
 def test_crossings_corners_match_the_corner_list():
     configuration = tomllib.loads(CROSSINGS.read_text())
     assert configuration["include"] == "signoff/core.limits.toml"
-    assert [bench["deck"] for bench in configuration["bench"]] == ["benches/transfer.sp", "benches/lock.sp"]
+    assert [bench["deck"] for bench in configuration["bench"]] == ["benches/transfer.sp", "benches/lock.sp",
+                                                                   "benches/supply_step.sp"]
     assert "fault" not in configuration and "rebuilt" not in configuration
 
     names = [entry["name"] for entry in configuration["corner"]]
