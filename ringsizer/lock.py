@@ -73,7 +73,8 @@ def lock_start(crossings, period, end):
 
 
 def window_figures(columns, fref, replica, start, end):
-    """Frequencies (MHz), replica current (uA) and mean VBP (V) between start and end."""
+    """Frequencies (MHz), replica current (uA), mean VBP (V) and mean voltage across the pumps' reference resistor
+    (V) between start and end."""
     time = columns[TIME]
     fref_mhz = frequency_mhz(fref[(fref >= start) & (fref <= end)])
     if not fref_mhz > 0:

@@ -411,7 +411,7 @@ def pump_figures(columns, schedule):
     """Up and down currents (uA, positive when UP sources and DN sinks) at each CTRL, their mismatch, and the
     charge of the zero-error cycles (fC)."""
     time = columns["time"]
-    # i(vctrl) flows into CTRL from the bench's source, so it is positive while the pump sources
+    # i(vctrl) flows from CTRL into the bench's source, so it is positive while the pump sources
     into_ctrl = columns["i(vctrl)"]
     rows = []
     for level, (up_window, down_window) in schedule["levels"]:

@@ -33,8 +33,15 @@ def loop_devices(table):
     except (KeyError, TypeError) as error:
         raise ReplicaError(f"the loop table has no devices, pump current or CTRL at tt ({error!r}); run "
                            "'ringsizer loop' again") from None
+    roles = [entry[1] for entry in DRIVER] + list(PASSIVES)
+    missing = [role for role in roles if not isinstance(found.get(role), dict)]
+    if missing:
+        raise ReplicaError(f"the loop table has no {', '.join(missing)}; run 'ringsizer loop' again")
     return found, pump_ua, ctrl_v
 
+
+# the loop table's resistors and capacitor that the strip draws
+PASSIVES = ("bias_resistor", "filter_resistor", "filter_capacitor")
 
 # (name, role, gate, drain, source, body) of the VBP master and its transconductor
 DRIVER = [

@@ -449,7 +449,9 @@ NO_DEVICES = "the loop table has no devices, pump current or CTRL at tt"
     (json.dumps(loop_table(devices={}, corners={"tt": {"ctrl_v": 0.82}})), NO_DEVICES),
     (json.dumps(loop_table(devices={}, pump_a=6.2e-6, corners={"ss_hot": {"ctrl_v": 0.82}})), NO_DEVICES),
     (json.dumps(loop_table(devices={}, pump_a=6.2e-6, corners={"tt": {"vbp_v": 0.68}})), NO_DEVICES),
-], ids=["missing", "bad json", "a list", "no devices", "no pump current", "no tt row", "no CTRL at tt"])
+    (json.dumps(loop_table(devices={}, pump_a=6.2e-6, corners={"tt": {"ctrl_v": 0.82}})),
+     "the loop table has no master_p, transconductor_n, bias_resistor, filter_resistor, filter_capacitor"),
+], ids=["missing", "bad json", "a list", "no devices", "no pump current", "no tt row", "no CTRL at tt", "no roles"])
 def test_bad_loop_table_keeps_the_previous_build(sizing, previous, text, message):
     if text is not None:
         loop.TABLE.parent.mkdir()
