@@ -98,7 +98,7 @@ Every case of the "Design review of the column quantizer plan" (DR1 to DR45) has
    * - DR22 a frequency-locked loop on the VBP line cannot lock in time
      - high
      - phase-frequency detector, charge pump and series R-C filter, whose CTRL drives the VBP master through an nfet transconductor (DR35), with a second pump behind an acquisition window for the slew from a cold start
-     - the linear model of ``ringsizer loop`` carries the transconductor's gain, the master's pole on the line, the transconductor's gate across the filter and the detector's sampling delay, and its sizing meets a phase margin of 50 degrees and a modelled lock of 2.5 us at every corner ("Replica bias loop", Loop model). The lock bench locks 1.02 to 1.20 times the model at the CI corners and 0.71 to 1.27 times at the crossings, and ``make signoff`` fails if the ratio at tt leaves 0.6 to 1.8.
+     - the linear model of ``ringsizer loop`` carries the transconductor's gain, the master's pole on the line, the transconductor's gate across the filter and the detector's sampling delay, and its sizing meets a phase margin of 50 degrees and a modelled lock of 2.5 us at every corner ("Replica bias loop", Loop model). The lock bench locks 1.02 to 1.20 times the model at the CI corners and 0.71 to 1.27 times at the crossings, and ``make signoff`` fails if the ratio at tt leaves 0.9 to 1.8.
    * - DR23 the upper window edge would catch the common-mode latch
      - high
      - static states are classified by pattern, the lower edge is the largest width with a stable common-mode state and the upper edge the smallest width with a stable differential state

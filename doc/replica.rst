@@ -514,7 +514,7 @@ Lock bench
 
 The post script (``python -m ringsizer.lock``) takes the rising edges of FREF and of the replica's shifted phase FB at half the replica's supply. The lock time is the start of the last unbroken run of replica periods within 1 % of the FREF period, which must hold at least 10 periods and reach the end of the run, and the open stretch after the last edge counts as one more period. The locked error is the replica's mean frequency over that run against FREF's. A run that does not lock prints a lock time of 1000 us and an error of 100 %, so that both rows fail. The script also prints the column's frequency and its error against FREF, the replica's mean supply current and the mean VBP over the locked run. It prints the pump current as the mean voltage across RB over its resistance as ngspice computes it, times the first pump's share of 1/9 (pump_ua), beside the model's figure (model_pump_ua), and the model's lock time at the bench's corner with the ratio of the two lock times. ``tests/test_lock.py`` holds the script to synthetic clock waves, with cases just past the 1 % tolerance in both senses, the least number of locked periods, two late periods in both orders, a replica that stops late, the frequency error on both sides of 0.5 %, the pump figures, and missing and garbled inputs, which fail.
 
-``make signoff`` holds the lock time at tt to the model's. ``python -m ringsizer.lock compare build/signoff/core/spec/lock/tt --corner tt`` fails unless the simulated lock time lies between 0.6 and 1.8 times the model's. The bound reaches below one because the second pump speeds the frequency acquisition, which the linear model leaves out.
+``make signoff`` holds the lock time at tt to the model's. ``python -m ringsizer.lock compare build/signoff/core/spec/lock/tt --corner tt`` fails unless the simulated lock time lies between 0.9 and 1.8 times the model's, so a model out by a factor of two in either sense falls outside. The linear model leaves out the second pump's part in the frequency acquisition, and the crossings, which are not held to the band, run from 0.71 to 1.27 times the model.
 
 The table below comes from ``signoff sim CONFIG lock --corner CORNER`` at commit 91fe33f on the replica's simulation netlist. The CI corners ran from copies of ``signoff/core.toml`` and the crossings from copies of ``signoff/crossings.toml``, each copy holding one bench under a separate name so that each run had a separate folder, with seven runs side by side on 8 cores. The CPU time is the user time of each whole command. The limits are 5 us for the lock time and 0.5 % for the locked error.
 
@@ -642,7 +642,7 @@ The table below comes from ``signoff sim CONFIG lock --corner CORNER`` at commit
      - 0.802
      - 187
 
-Every run locks from the cold start, within 1.39 us to 2.28 us against the 5 us limit, with a locked error of 0.051 % to 0.212 % against 0.5 %. The simulated lock is 1.02 times the model's at tt, inside the 0.6 to 1.8 of ``make signoff``, and 0.71 to 1.27 times the model's over the other corners. The measured pump current lies within 0.7 % of the model's at every corner.
+Every run locks from the cold start, within 1.39 us to 2.28 us against the 5 us limit, with a locked error of 0.051 % to 0.212 % against 0.5 %. The simulated lock is 1.02 times the model's at tt, inside the 0.9 to 1.8 of ``make signoff``, and 0.71 to 1.27 times the model's over the other corners. The measured pump current lies within 0.7 % of the model's at every corner.
 
 The loop model reads every corner at the VBP that the size stage gives for the one zero-input current of the design, 16.13 uA. Under the loop each corner runs the current that gives FREF instead. Where the column runs slow at 16.13 uA, the locked VBP therefore lies below the model's and the master carries more current. The size stage at commit 91fe33f puts the zero-input frequency at 24.50 MHz at ss_cold and 13.95 MHz at sf_cold, and the lock bench puts VBP there at 0.366 V and 0.676 V, against the model's 0.391 V and 0.722 V. At ss_cold this leaves MT less room than the loop table gives. The replica draws from 0.85 mA at ff_hot to 1.52 mA at sf_cold, most of it the master's current.
 

@@ -32,10 +32,10 @@ UNLOCKED_SHARE = 0.25
 UNLOCKED_LOCK_US = 1000.0
 UNLOCKED_ERR_PCT = 100.0
 
-# The simulated lock time over the model's. The linear model leaves out the second pump's part in the frequency
-# acquisition, and the runs came out 1.02 to 1.20 times the model at the CI corners and 0.71 to 1.27 at the
-# crossings, so the band is wide enough for both senses and a model out by a factor of two falls outside.
-MODEL_RATIO = (0.6, 1.8)
+# The simulated lock time over the model's at tt. The runs came out 1.02 to 1.20 times the model at the CI corners,
+# and a model out by a factor of two in either sense falls outside. The linear model leaves out the second pump's
+# part in the frequency acquisition, so the crossings run from 0.71 to 1.27 and are not held to the band.
+MODEL_RATIO = (0.9, 1.8)
 
 # signoff's settings of the bench's corner, without which the model's row cannot be picked
 CORNER_SETTINGS = ("SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD")

@@ -515,8 +515,7 @@ def pump_schedule(vdd=1.8):
     levels = []
     for index, level in enumerate(CTRL_LEVELS):
         begin = index * level_s + 20e-9
-        levels.append((level, ((begin + settle_s, begin + on_s),
-                                                  (begin + on_s + settle_s, begin + 2 * on_s))))
+        levels.append((level, ((begin + settle_s, begin + on_s), (begin + on_s + settle_s, begin + 2 * on_s))))
     period = 1e-6 / FREF_MHZ
     first = len(CTRL_LEVELS) * level_s + period
     starts = [first + k * period for k in range(3)]
